@@ -1,0 +1,63 @@
+# ==============================================================================
+# Makefile     luzrc build, benches and tests
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+BUILD    := build
+
+LEAVES := luzrc_bias luzrc_dac luzrc_ring luzrc_div32 luzrc_drvref luzrc_drv \
+          luzrc_ppf_a luzrc_ppf_b luzrc_zcd luzrc_sampler luzrc_selector \
+          luzrc_dtc luzrc_outbuf
+
+NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlist rtl test loop band plots signoff clean
+
+all: netlist rtl
+
+# ------------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# Each run gets its own undo store, because parallel xschem runs share ~/.xschem.
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+include rtl/rtl.mk
+
+# ------------------------------------------------------------------------------
+# Benches, plots, tests and sign-off
+# ------------------------------------------------------------------------------
+
+SIMDIR := $(BUILD)/signoff/luzrc.sim
+
+loop: netlist rtl
+	signoff sim signoff/luzrc.toml loop --corner tt
+	$(PYTHON) -m luzrc.plots $(SIMDIR).loop/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots --only lock
+
+band: netlist
+	signoff sim signoff/luzrc.toml band --corner tt
+
+plots:
+	$(PYTHON) -m luzrc.plots $(SIMDIR).loop/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist rtl
+	signoff run signoff/luzrc.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,93 @@
+# ==============================================================================
+# plots.py     datasheet plots from bench output
+# ==============================================================================
+"""Writes doc/plots/*.png from the CSV files that the loop and band benches
+leave in build/signoff/.
+
+    python -m luzrc.plots LOOP_DIR BAND_DIR OUT_DIR [--only lock|tuning]"""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+F_TARGET = 28e6
+
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no bench output {path}")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return rows
+
+
+def lock_transient(loop_dir, out):
+    """Fine code at each A update of the settling and reference runs."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
+    for name, style in (("settling", "-"), ("reference", "o-")):
+        rows = [row for row in _read(Path(loop_dir) / f"{name}_trace.csv")
+                if row["parity"] == "1"]
+        time = [float(row["time"]) * 1e6 for row in rows]
+        fine = [int(row["fine"]) for row in rows]
+        axes.step(time, fine, style, where="post", markersize=3,
+                  label=f"{name} run ({'fitted ring, divider and selector' if name == 'settling' else 'all transistors'})")
+        locked = [t for t, row in zip(time, rows) if row["locked"] == "1"]
+        if locked and name == "settling":
+            axes.axvline(locked[0], color="grey", linestyle=":", label="locked asserted")
+    axes.set_xlabel("time (µs)")
+    axes.set_ylabel("fine code")
+    axes.set_title("luzrc lock transient at tt (schematic)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def tuning_curves(band_dir, out):
+    """DCO frequency against band, at both fine-code ends, for each temperature."""
+    rows = _read(Path(band_dir) / "tuning.csv")
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
+    temps = sorted({float(row["temp_c"]) for row in rows})
+    for temp in temps:
+        for fine in sorted({int(row["fine"]) for row in rows}):
+            points = sorted((int(row["band"]), float(row["f_hz"]) / 1e6) for row in rows
+                            if float(row["temp_c"]) == temp and int(row["fine"]) == fine)
+            if len(points) < 2:
+                continue
+            axes.plot(*zip(*points), marker=".", label=f"{temp:g} °C, fine {fine}")
+    axes.axhline(F_TARGET / 1e6, color="grey", linestyle=":")
+    axes.set_xlabel("band code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("luzrc DCO tuning at tt (schematic)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv):
+    only = None
+    if len(argv) == 5 and argv[3] == "--only" and argv[4] in ("lock", "tuning"):
+        only = argv[4]
+    elif len(argv) != 3:
+        raise SystemExit("usage: python -m luzrc.plots LOOP_DIR BAND_DIR OUT_DIR [--only lock|tuning]")
+    loop_dir, band_dir, out_dir = (Path(arg) for arg in argv[:3])
+    out_dir.mkdir(parents=True, exist_ok=True)
+    if only in (None, "lock"):
+        lock_transient(loop_dir, out_dir / "lock_transient.png")
+    if only in (None, "tuning"):
+        tuning_curves(band_dir, out_dir / "dco_tuning.png")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,86 @@
+# luzrc register map
+
+## 1. Access
+
+The register block sits in the clk_drv domain (875 kHz). A transfer uses a four-phase handshake. The master sets reg_addr, reg_we and, for a write, reg_wdata, and then raises reg_req. The logic passes reg_req through a two-flop synchroniser, performs the access and raises reg_ack. For a read, reg_rdata is valid while reg_ack is high. The master then drops reg_req and the logic drops reg_ack. Address, direction and data must be held from the rise of reg_req until reg_ack rises. A phase takes two to three drive cycles, so a complete transfer takes about 6 µs.
+
+All registers are 16 bits wide. Unused bits read as zero, and writes to read-only registers or unused addresses are ignored.
+
+## 2. Map
+
+The registers are listed in the table below.
+
+| Address | Name | Access | Reset | Content |
+|---|---|---|---|---|
+| 0x00 | CONTROL | read/write | 0x0001 | enable, restart, gear hold and overrides (section 3) |
+| 0x01 | STATUS | read | | state, flags and gear (section 4) |
+| 0x02 | BAND | read/write | 16 | band code [4:0] |
+| 0x03 | FINE | read/write | 512 | fine code [9:0] |
+| 0x04 | TARGET | read/write | 2025 | A target θ_A [13:0] in codes of 1/16384 drive cycle |
+| 0x05 | B_PHASE | read | 2025 | tracked B code φ_B [13:0] |
+| 0x06 | B_AVERAGE | read | 2025 | average φ̄_B [13:0], integer part |
+| 0x07 | B_FRACTION | read | 0 | average φ̄_B [7:0], fraction in 1/256 code |
+| 0x08 | DTC_GAIN | read/write | 64 | DTC gain trim [6:0] |
+| 0x09 | BAND_STEP | read/write | 0 | change of fine code across one band step [9:0] |
+| 0x0a | TRIM_A0 | read/write | 0x0000 | a0, signed Q13.2 codes |
+| 0x0b | TRIM_A1 | read/write | 0x4000 | a1, signed Q2.14 |
+| 0x0c | TRIM_C0 | read/write | 0x0000 | c0, signed Q13.2 codes |
+| 0x0d | TRIM_C1 | read/write | 0x4000 | c1, signed Q2.14 |
+| 0x0e | GEARS | read/write | 0x0020 | start gear [2:0], relock gear [6:4] |
+| 0x0f | LOCK | read/write | 0x0106 | lock tolerance [3:0], lock updates [8:4] |
+| 0x10 | LOSS | read/write | 0x4018 | loss threshold [5:0], loss updates [14:8] |
+
+Gears are given as an index, where index 0 steps the fine code by 32 and index 5 by 1. The default start gear is 32 steps and the default relock gear is 8 steps.
+
+## 3. Control
+
+The CONTROL bits are listed below.
+
+| Bit | Name | Function |
+|---|---|---|
+| 0 | enable | 1 runs the sequencer. 0 stops it in the idle state with all codes held. |
+| 1 | restart | Writing 1 restarts from the bias settling wait and repeats the calibration. Reads as 0. |
+| 2 | gear_hold | Holds the fine loop in gear 1 and masks loss of lock. |
+| 3 | target_override | θ_A is taken from TARGET instead of the polynomial. |
+| 4 | band_hold | The band search is skipped and the band in BAND is kept. |
+| 5 | cal_skip | The DTC gain calibration is skipped and DTC_GAIN is kept. |
+| 6 | b_hold | B tracking is frozen. |
+
+## 4. Status
+
+The STATUS fields are listed below.
+
+| Bits | Name | Function |
+|---|---|---|
+| 3:0 | state | sequencer state (table below) |
+| 4 | locked | lock flag, also on the locked port |
+| 5 | cal_done | the DTC gain calibration has finished |
+| 6 | cal_fail | the calibration failed and the trim was left at its reset value |
+| 7 | band_fail | the acquisition passes reached their limit of 16 without settling |
+| 10:8 | gear | current gear index |
+
+The sequencer states are encoded as follows.
+
+| Code | State | Activity |
+|---|---|---|
+| 0 | IDLE | stopped, or waiting for the first clock after reset |
+| 1 | SETTLE | bias settling wait of 64 drive cycles |
+| 2 | SEARCH | binary band search, 8 A decisions a bit |
+| 3 | ACQUIRE | fine acquisition with gears, then the B reading check |
+| 4 | BAND_MEASURE | lock in the neighbouring band to measure the band step |
+| 5 | CAL_LOCK | A locked on a selector boundary |
+| 6 | CAL_GAIN | DTC gain trim loop |
+| 7 | REACQUIRE | acquisition passes after calibration |
+| 8 | TRACK | tracking, lock detection and band handover |
+
+## 5. Side effects
+
+A write to TARGET, TRIM_A0, TRIM_A1, TRIM_C0 or TRIM_C1 recomputes θ_A and, while tracking, restarts the band check from the band search. The calibration is not repeated. A write to FINE is applied at the next A update in place of that update's step, so the step lands at a fixed phase of the limit cycle. Writes to BAND, DTC_GAIN and BAND_STEP take effect at once. Band handover while tracking is enabled only when BAND_STEP is not zero.
+
+## 6. Target arithmetic
+
+The A target is computed from the B average as
+
+  u = a0 + a1·φ̄_B,   θ_A = c0 + c1·p5(u)
+
+with u clamped to the range over which p5 was fitted (1900 to 2150 codes). p5 is evaluated in v = (u − 2025)/128 by Horner's rule, one multiply a drive cycle, and θ_A is rounded to an integer code and limited to 0 to 16383. A new θ_A is ready 8 drive cycles after a new average. During start-up θ_A is updated only at the end of each acquisition pass, and while tracking after every average of 256 odd cycles.
