@@ -46,7 +46,6 @@ SETTLING_STEP = 2e-9
 SETTLING_TRTOL = 1
 RAMP_HIGH = 0.1
 RAMP_LOW = 0.3
-IDTC_GUESS = 10e-6
 SAMPLE_AFTER = 20e-9
 TRACKING = 8
 CODE_TIME = T_DRIVE / CODES
@@ -134,8 +133,13 @@ def path_timing(corner, preset, name, behavioural=None):
             offsets.append(hits[0] - start)
     if not offsets:
         raise SpiceError(f"{name}: no target edge was found within half a drive cycle of d0")
+
+    # DCO frequency over the last drive cycle, from the output clock
+    clock = edges(wave, "clk_out", corner.vdd) if not behavioural else np.array([])
+    clock = clock[clock > time[-1] - T_DRIVE]
+    f_dco = (len(clock) - 1) / (clock[-1] - clock[0]) if len(clock) > 8 else float("nan")
     return (float(np.median(delays)), float(np.median(slopes)), float(np.median(offsets)),
-            run.cpu_s)
+            f_dco, run.cpu_s)
 
 
 # ------------------------------------------------------------------------------
@@ -207,15 +211,15 @@ def main():
     guess = int(round(crossings.t_a / CODE_TIME))
     probe = Preset(band=tuning.band, fine=fine_28, theta_a=guess, phase_b=guess, gear=1,
                    gear_hold=True)
-    delay, slope, offset, cpu["path"] = path_timing(corner, probe, "path")
-    fitted = {"dco_f0": tuning.f_hz, "dco_fine0": tuning.fine,
+    delay, slope, offset, f_path, cpu["path"] = path_timing(corner, probe, "path")
+    if not np.isfinite(f_path):
+        raise SpiceError("path run: the output clock did not run over its last drive cycle")
+    fitted = {"dco_f0": f_path, "dco_fine0": fine_28,
               "dco_kfine": tuning.hz_per_code / tuning.f_hz,
-              "dco_band0": tuning.band, "dco_kband": 0.0, "sel_offset": 0.0,
-              "dco_idtc": IDTC_GUESS}
-    delay_fit, slope_fit, _, cpu["path_fit"] = path_timing(corner, probe, "path_fit", fitted)
-    fitted["dco_idtc"] *= slope / slope_fit
+              "dco_band0": tuning.band, "dco_kband": 0.0, "sel_offset": 0.0}
+    delay_fit, slope_fit, _, _, cpu["path_fit"] = path_timing(corner, probe, "path_fit", fitted)
     fitted["sel_offset"] = (delay - delay_fit) / T_DRIVE
-    delay_check, slope_check, _, seconds = path_timing(corner, probe, "path_check", fitted)
+    delay_check, slope_check, _, _, seconds = path_timing(corner, probe, "path_check", fitted)
     cpu["path_fit"] += seconds
 
     # codes whose target edges fall on the effective crossings
@@ -252,12 +256,12 @@ def main():
         "reference_a_updates": len(ref_a["fine"]),
         "preset_band": tuning.band,
         "fine_28mhz": tuning.fine,
+        "f_path_mhz": f_path / 1e6,
         "lock_code": lock_code,
         "start_error_codes": start.fine - lock_code,
         "theta_a_code": theta_a,
         "phase_b_code": phase_b,
         "sel_offset_cycles": fitted["sel_offset"],
-        "fit_idtc_ua": fitted["dco_idtc"] * 1e6,
         "fit_residual_ps": (delay_check - delay) * 1e12,
         "fit_slope_residual_pct": (slope_check / slope - 1) * 100,
         "f_out_mhz": f_out / 1e6,

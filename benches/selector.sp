@@ -1,4 +1,4 @@
-* selector.sp  phase selector, divider and output buffer testbench
+* luzrc selector testbench
 * ==============================================================================
 * selector.sp     divider, phase selector and output buffer testbench
 * ==============================================================================
@@ -158,6 +158,9 @@ while m < cycles
   let edges[m] = mean(rising*window)*length(window)
   let m = m + 1
 end
+* At the 0.7 ns step the edge times carry an integration error of about ten
+* picoseconds that depends on the events sharing each step, and it dominates
+* mismatch_ps and t0_ns.
 let t0 = mean(offset)
 let t0_ns = t0*1e9
 let mismatch_ps = vecmax(abs(offset - t0))*1e12

@@ -2,18 +2,19 @@
 * luzrc_clock_beh.spice     fitted DCO, divider and selector for settling runs
 * ==============================================================================
 * Stands in for the ring, divider and phase selector in the settling run of the
-* two-run method only. The DCO follows dco_f0 * (1 + dco_kfine * (fine -
-* dco_fine0)) * (1 + dco_kband * (band - dco_band0)), fitted to the band bench
-* at the corner. The selector's edge rises at drive phase sel_offset +
-* code/256 after the rise of i, with sel_offset fitted to a transistor run of
-* the target path. Outputs pass through kit inverters for real edges.
+* two-run method only; the bias and DAC stay transistors, so the comparator
+* bias, vref and the DTC current are the real ones. The DCO follows dco_f0 *
+* (1 + dco_kfine * (fine - dco_fine0)) * (1 + dco_kband * (band - dco_band0)),
+* fitted to the band bench at the corner. The selector's edge rises at drive
+* phase sel_offset + code/256 after the rise of i, with sel_offset fitted to a
+* transistor run of the target path. Outputs pass through kit inverters.
 
 .subckt luzrc_clock_beh band4 band3 band2 band1 band0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + sel_st4 sel_st3 sel_st2 sel_st1 sel_st0 sel_ph2 sel_ph1 sel_ph0
 + i q ib qb edge idtc ibias_cmpa ibias_cmpb vref vdd vss
 + dco_f0=28e6 dco_fine0=512 dco_kfine=80e-6 dco_band0=16 dco_kband=0.035
-+ sel_offset=0 dco_idtc=10u sharp=60
++ sel_offset=0 sharp=60
 
 * codes
 Bband band vss V = (v(band4,vss) > v(vdd,vss)/2 ? 16 : 0) + (v(band3,vss) > v(vdd,vss)/2 ? 8 : 0)
@@ -56,10 +57,9 @@ Xc2 nqb vss vss vdd vdd qb  sky130_fd_sc_hd__inv_2
 Xe1 redge vss vss vdd vdd nedge sky130_fd_sc_hd__inv_2
 Xe2 nedge vss vss vdd vdd edge  sky130_fd_sc_hd__inv_2
 
-* bias outputs
-Bidtc idtc vss I = dco_idtc * v(freq,vss) * 32e6 / 28e6
-Icmpa vdd ibias_cmpa 10u
-Icmpb vdd ibias_cmpb 10u
-Bvref vrefi vss V = 0.75
-Rvref vrefi vref 10k
+* bias and DAC in transistors; the ring's input diode loads ictl
+Xbias ibias_dco ibias_cmpa ibias_cmpb vref vdd vss luzrc_bias
+Xdac band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ ibias_dco ictl idtc vdd vss luzrc_dac
+XMring ictl ictl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends luzrc_clock_beh

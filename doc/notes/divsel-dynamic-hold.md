@@ -11,3 +11,5 @@ The third TSPC stage is clocked at 7 MHz and holds its nodes for 71 ns, and the 
 ## 3. Fix
 
 The second and third TSPC stages and both Johnson flops use L = 0.5 µm. The first stage, clocked at 28 MHz, keeps minimum length. After the change the same run at ff, 1.89 V and 85 °C counted correctly and gave a quadrature error of 6.9 ps.
+
+A 5.4 µs cut of the selector testbench at ff, 1.89 V and 85 °C (codes 0, 120 and 5, schematic) then gave exactly one edge per drive cycle at the selected code, with a quadrature error of 3.6 ps. The selector's own C2MOS nodes hold for at most half a DCO cycle.
