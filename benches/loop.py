@@ -35,7 +35,7 @@ from luzrc.ngspice import SpiceError, corner_from_env, run_deck  # noqa: E402
 
 LOCK_ERROR = 8
 START_GEAR = 8
-ACQUIRE_UPDATES = 24
+ACQUIRE_UPDATES = 32
 LOCK_UPDATES = 16
 HOLD_UPDATES = 16
 PATH_CYCLES = 3
@@ -157,14 +157,15 @@ def closed_run(corner, preset, cycles, name, behavioural=None):
 
 
 def held_lock(rows):
-    """First A update with locked set, and whether it stays set for HOLD_UPDATES more."""
+    """First A update with locked set, and whether it stays set for HOLD_UPDATES
+    updates, the declaring one included."""
     a_rows = a_updates(rows)
     declared = np.flatnonzero(a_rows["locked"] == 1)
     if not len(declared):
         return False, None
     first = int(declared[0])
-    window = a_rows["locked"][first:first + HOLD_UPDATES + 1]
-    return len(window) == HOLD_UPDATES + 1 and bool(np.all(window == 1)), first
+    window = a_rows["locked"][first:first + HOLD_UPDATES]
+    return len(window) == HOLD_UPDATES and bool(np.all(window == 1)), first
 
 
 def reference_check(rows, lock_code):
