@@ -38,7 +38,7 @@ START_GEAR = 8
 ACQUIRE_UPDATES = 32
 LOCK_UPDATES = 16
 HOLD_UPDATES = 16
-PATH_CYCLES = 3
+PATH_CYCLES = 4
 PRESET_CYCLES = 5
 REFERENCE_CYCLES = 10
 REFERENCE_ERROR = 8
@@ -91,15 +91,16 @@ def edges(wave, name, vdd):
 
 
 def path_timing(corner, preset, name, behavioural=None):
-    """The DTC ramp against filter A's zero crossing, with the preset codes
+    """The DTC ramp against filter A's drive edge d0, with the preset codes
     held on the outputs before the logic loads them.
 
-    Both are slow waveforms, so their crossings interpolate well between the
-    time points of either run. Returns the median delay from the filter
-    crossing to the ramp's RAMP_HIGH crossing, the ramp's slope, and the
-    median delay from filter A's d0 rising to the target edge; the last two
-    are sharp edges, good to about a time step."""
-    probes = ("xana.xdtc.ramp", "xana.xfe.fa_p", "xana.xfe.fa_n", "xana.target", "xana.xfe.da0")
+    The ramp is slow, so its crossing interpolates well between the time
+    points of either run, and d0 does not wait for the filter to settle from
+    its operating point. Returns the median delay from d0 rising to the ramp's
+    RAMP_HIGH crossing, the ramp's slope, the median delay from d0 rising to
+    the target edge (a sharp edge, good to about a time step) and the DCO
+    frequency over the last drive cycle (transistor runs only)."""
+    probes = ("xana.xdtc.ramp", "xana.target", "xana.xfe.da0")
     body = deck(preset, PATH_CYCLES, f"{name}.vcd", wave=f"{name}.txt",
                 behavioural=behavioural, probes=probes,
                 maxstep=SETTLING_STEP if behavioural else 0.7e-9,
@@ -107,34 +108,28 @@ def path_timing(corner, preset, name, behavioural=None):
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
     time = wave["time"]
-    crossings = measure.edge_times(time, wave["v(xana.xfe.fa_p)"] - wave["v(xana.xfe.fa_n)"], 0.0)
+    starts = edges(wave, "xana.xfe.da0", corner.vdd)
+    starts = starts[starts > T_DRIVE / 2]
     ramp = wave["v(xana.xdtc.ramp)"]
     high = measure.edge_times(time, ramp, corner.vdd - RAMP_HIGH, rising=False)
     low = measure.edge_times(time, ramp, corner.vdd - RAMP_LOW, rising=False)
-    delays, slopes = [], []
-    for crossing in crossings[crossings > T_DRIVE / 2]:
-        near = (high > crossing - T_DRIVE / 4) & (high < crossing + T_DRIVE / 4)
+    targets = edges(wave, "xana.target", corner.vdd)
+
+    delays, slopes, offsets = [], [], []
+    for start in starts:
+        near = (high > start) & (high < start + T_DRIVE / 2)
         if np.count_nonzero(near) != 1:
             continue
         t_high = high[near][0]
         after = low[low > t_high]
-        if len(after):
-            delays.append(t_high - crossing)
+        hits = targets[(targets > start) & (targets < start + T_DRIVE / 2)]
+        if len(after) and len(hits) == 1:
+            delays.append(t_high - start)
             slopes.append((RAMP_LOW - RAMP_HIGH) / (after[0] - t_high))
-    if not delays:
-        raise SpiceError(f"{name}: no DTC ramp was found near filter A's crossing")
-
-    starts = edges(wave, "xana.xfe.da0", corner.vdd)
-    targets = edges(wave, "xana.target", corner.vdd)
-    offsets = []
-    for start in starts[starts > T_DRIVE / 2]:
-        hits = targets[(targets > start - T_DRIVE / 2) & (targets < start + T_DRIVE / 2)]
-        if len(hits) == 1:
             offsets.append(hits[0] - start)
-    if not offsets:
-        raise SpiceError(f"{name}: no target edge was found within half a drive cycle of d0")
+    if not delays:
+        raise SpiceError(f"{name}: no DTC ramp and target edge were found after d0")
 
-    # DCO frequency over the last drive cycle, from the output clock
     clock = edges(wave, "clk_out", corner.vdd) if not behavioural else np.array([])
     clock = clock[clock > time[-1] - T_DRIVE]
     f_dco = (len(clock) - 1) / (clock[-1] - clock[0]) if len(clock) > 8 else float("nan")
