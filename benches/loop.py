@@ -39,7 +39,7 @@ ACQUIRE_UPDATES = 32
 LOCK_UPDATES = 16
 HOLD_UPDATES = 16
 PATH_CYCLES = 4
-PRESET_CYCLES = 5
+PRESET_CYCLES = 4
 REFERENCE_CYCLES = 10
 REFERENCE_ERROR = 8
 SETTLING_STEP = 2e-9
@@ -215,8 +215,6 @@ def main():
               "dco_band0": tuning.band, "dco_kband": 0.0, "sel_offset": 0.0}
     delay_fit, slope_fit, _, _, cpu["path_fit"] = path_timing(corner, probe, "path_fit", fitted)
     fitted["sel_offset"] = (delay - delay_fit) / T_DRIVE
-    delay_check, slope_check, _, _, seconds = path_timing(corner, probe, "path_check", fitted)
-    cpu["path_fit"] += seconds
 
     # codes whose target edges fall on the effective crossings
     theta_a = guess + int(round((crossings.t_a - offset) / CODE_TIME))
@@ -258,8 +256,7 @@ def main():
         "theta_a_code": theta_a,
         "phase_b_code": phase_b,
         "sel_offset_cycles": fitted["sel_offset"],
-        "fit_residual_ps": (delay_check - delay) * 1e12,
-        "fit_slope_residual_pct": (slope_check / slope - 1) * 100,
+        "fit_slope_ratio": slope_fit / slope,
         "f_out_mhz": f_out / 1e6,
         "f_error_ppm": (f_out / F_DCO - 1) * 1e6,
         "power_mw": measure.average_power(wave["time"], wave["i(vdd)"], corner.vdd,

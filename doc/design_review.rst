@@ -37,10 +37,12 @@ stands until then is named; signoff/pending holds every such row.
      - critical
      - Drive rails at VDD/2 ± 0.375 V (luzrc_drvref). The model uses the
        square-drive response of the RC network.
-     - The front-end bench (benches/frontend.sp) prints each filter node's
-       lowest and highest voltage and the largest voltage across a comparator
-       device at tt, ss and ff. The model's crossing against the filter bench
-       is pending (``model``).
+     - The front-end bench (benches/frontend.sp) at tt, ss and ff, judged by
+       the project rows filter_node_low, filter_node_high, comparator_device_v,
+       comparator_gate_bulk_v, crossing_a and crossing_b. At ff the
+       preamplifier gates reach 1.974 V against the bulk, over 1.95 V
+       (``luzrc:spec:comparator_gate_bulk_v``). The model's crossing against
+       the filter bench is pending (``model``).
    * - R3
      - Band chosen before B is read: at ss and ff the loop settles 11% to 20%
        from its final frequency and never searches again.

@@ -40,10 +40,54 @@ SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Verilator.
 
 ## 2. Results
 
-The table gives the figures of the last runs. All come from the schematic
-(no layout has been drawn yet); none comes from the model, which is not built.
+The figures below come from the sign-off run of .ci/run on a clean clone
+(the CI run), with every block as its schematic; none comes from an extracted
+layout, and none from the model, which is not built yet. Limits marked
+"project" are the project's own rows, from the design review; the rest are the
+specification's.
 
-RESULTS_TABLE
+| Row | Figure (bench) | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| band_inside | inside_pct (band) | 3.27 | 3.34 | 3.00 | ≥ 1 % |
+| band_overlap | overlap_pct (band) | 70.7 | 75.0 | 59.8 | ≥ 20 % |
+| band_hold | hold_margin_pct (band) | 3.27 | 2.47 | 2.94 | ≥ 0 % |
+| fine_step | fine_step_ppm at -40, 27, 85 °C (band) | 87.2, 84.0, 88.7 | 75.5, 76.6, 81.5 | 89.7, 92.2, 89.8 | 60 to 100 ppm |
+| filter_node_low | node_min_v (frontend) | -0.057 | 0.017 | -0.113 | ≥ -0.2 V (project) |
+| filter_node_high | node_margin_v (frontend) | 0.171 | 0.237 | 0.116 | ≥ 0 V under VDD + 0.2 V (project) |
+| comparator_device_v | max_device_v (frontend) | 1.73 | 1.58 | 1.87 | ≤ 1.95 V (project) |
+| comparator_gate_bulk_v | max_gate_bulk_v (frontend) | 1.83 | 1.67 | 1.97, unmet | ≤ 1.95 V (project) |
+| crossing_a | crossing_a_deg (frontend) | 47.9 | 64.3 | 33.8 | 30 to 70° (project) |
+| crossing_b | crossing_b_deg (frontend) | 46.5 | 69.8 | 30.1 | 30 to 70° (project) |
+| dtc_inl | inl_step (dtc) | 0.082 | 0.069 | 0.092 | ≤ 0.15 step (project) |
+| lock_typical | locked (loop) | 0, unmet | | | = 1 |
+| power | power_mw (loop, reference run) | 0.835 | | | ≤ 2.5 mW |
+
+In the CI run the loop bench at tt was stopped by its 45-minute limit during
+the reference run, so its rows have no CI figure; the limit is now 75 minutes.
+The loop figures above, and the CPU times below, come from the last complete
+run of the loop bench at tt, made outside CI with the same blocks and the
+path fit of the previous version (DTC ramp against filter A's crossing).
+
+The closed loop at tt is run by the specification's two-run method, because
+the whole deck simulates at about 70 CPU seconds a microsecond (see
+doc/notes/loop-transistor-speed.md). The settling run locked (locked rose at
+A update 40 and stayed set), but the reference run on transistors, started
+8 codes above the settled code, stepped up on each of its 5 A updates, so the
+two runs disagree on the lock point and locked is 0. The period deviation of
+that run (1008 ps) spans its start-up and is not a figure in lock.
+
+| Run (loop bench, tt) | Blocks in transistors | Length | CPU time (s) |
+|---|---|---|---|
+| DCO tuning | bias, DAC, ring, stand-in loads | 7 points of about 0.6 µs | 86 |
+| effective crossings | front end | 3 runs | 266 |
+| target path | all | 3 drive cycles | 226 |
+| path fit | all but ring, divider and selector | 2 runs of 3 drive cycles | 43 |
+| settling | all but ring, divider and selector | 117 drive cycles (134 µs) | 472 |
+| reference | all | 15 drive cycles (17 µs) | 1081 |
+
+The loop at ss and ff, the spur row, the model rows, the supply and jitter
+benches, the logic bench and the flow are not done yet; signoff/pending gives
+each with its reason.
 
 Rows that are not met yet, and parts of the specification not yet built, are
 listed with their reasons in signoff/pending, which CI prints.

@@ -10,6 +10,7 @@ settled code, moved up on every A update, so its own lock point lay higher.
 |---|---|---|---|---|---|
 | 1 | ideal comparator bias and vref, ideal DTC current | target edge against d0 | 611 | 615 | 616 to 620, rising |
 | 2 | transistor bias and DAC | DTC ramp against filter A's crossing, 3 cycles | 593 | 601 | 602 to 606, rising |
+| 3 (CI run) | transistor bias and DAC | DTC ramp against d0, 4 cycles | 620 | 628 | not finished within the bench's 45 minutes |
 
 ## Cause
 Run 1: the stand-in fed the preamplifiers and the DTC from ideal sources, so
@@ -17,7 +18,15 @@ their delays differed from the transistor loop's. Run 2: the fit was taken in
 the first drive cycles after the operating point, while filter A still
 settled; the check run after the fit was still 214 ps off, about 14 codes.
 
+Run 3 showed a further cause: in the transistor path run at a 0.7 ns step
+and trtol 7, d0's period read 1142.2, 1143.2 and 1142.9 ns in successive
+drive cycles while the output clock held 27.990 MHz to 150 ppm, so sharp
+edges in the transistor deck are timed only to a few hundred ps, which is
+several fine codes.
+
 ## Fix
-The stand-in keeps the transistor bias and DAC. The fit now times the DTC ramp
-against d0, which does not wait for the filters, over four drive cycles. The
-outcome of this third attempt is recorded with the loop bench's figures.
+The stand-in keeps the transistor bias and DAC, and the fit times the DTC ramp
+against d0 over four drive cycles. The open part is the transistor deck's
+timing accuracy: trtol 1 in the reference run made the deck about three times
+slower, over a run's 30 minutes, so the deck needs fewer devices first.
+lock_typical stays in signoff/pending until a reference run agrees.
