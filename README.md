@@ -59,22 +59,22 @@ specification's.
 | crossing_a | crossing_a_deg (frontend) | 47.9 | 64.3 | 33.8 | 30 to 70° (project) |
 | crossing_b | crossing_b_deg (frontend) | 46.5 | 69.8 | 30.1 | 30 to 70° (project) |
 | dtc_inl | inl_step (dtc) | 0.082 | 0.069 | 0.092 | ≤ 0.15 step (project) |
-| lock_typical | locked (loop) | 0, unmet | | | = 1 |
-| power | power_mw (loop, reference run) | 0.835 | | | ≤ 2.5 mW |
-
-In the CI run the loop bench at tt was stopped by its 45-minute limit during
-the reference run, so its rows have no CI figure; the limit is now 75 minutes.
-The loop figures above, and the CPU times below, come from the last complete
-run of the loop bench at tt, made outside CI with the same blocks and the
-path fit of the previous version (DTC ramp against filter A's crossing).
+| lock_typical | locked (loop: settling and reference runs) | 1 | | | = 1 |
+| power | power_mw (loop, reference run) | 0.836 | | | ≤ 2.5 mW |
 
 The closed loop at tt is run by the specification's two-run method, because
-the whole deck simulates at about 70 CPU seconds a microsecond (see
-doc/notes/loop-transistor-speed.md). The settling run locked (locked rose at
-A update 40 and stayed set), but the reference run on transistors, started
-8 codes above the settled code, stepped up on each of its 5 A updates, so the
-two runs disagree on the lock point and locked is 0. The period deviation of
-that run (1008 ps) spans its start-up and is not a figure in lock.
+the whole deck simulates at 70 to 100 CPU seconds a microsecond (see
+doc/notes/loop-transistor-speed.md). In the CI run the settling run locked at
+A update 22 around fine code 620 and held lock to its end; the bench's
+45-minute limit then stopped the reference run, so the loop rows have no CI
+figure, and the limit is now 75 minutes. The reference run's deck from that CI
+run was rerun outside CI: started at code 628, 8 above the settled code, it
+stepped 627, 626, 625, 624, 623 on its 5 A updates, the right count and the
+right sign, and drew 0.836 mW with the output at 28.057 MHz. The lock
+transient plot and the CPU times below are from the previous complete loop
+run at tt (the fit against filter A's crossing), whose reference run
+disagreed with its settling run; doc/notes/loop-reference-mismatch.md gives
+the three attempts.
 
 | Run (loop bench, tt) | Blocks in transistors | Length | CPU time (s) |
 |---|---|---|---|
@@ -84,6 +84,10 @@ that run (1008 ps) spans its start-up and is not a figure in lock.
 | path fit | all but ring, divider and selector | 2 runs of 3 drive cycles | 43 |
 | settling | all but ring, divider and selector | 117 drive cycles (134 µs) | 472 |
 | reference | all | 15 drive cycles (17 µs) | 1081 |
+
+The rerun of the CI run's reference deck took about 30 CPU minutes for the
+same 15 drive cycles, on a machine shared with the rest of the CI run for half
+of that time.
 
 The loop at ss and ff, the spur row, the model rows, the supply and jitter
 benches, the logic bench and the flow are not done yet; signoff/pending gives

@@ -10,7 +10,7 @@ settled code, moved up on every A update, so its own lock point lay higher.
 |---|---|---|---|---|---|
 | 1 | ideal comparator bias and vref, ideal DTC current | target edge against d0 | 611 | 615 | 616 to 620, rising |
 | 2 | transistor bias and DAC | DTC ramp against filter A's crossing, 3 cycles | 593 | 601 | 602 to 606, rising |
-| 3 (CI run) | transistor bias and DAC | DTC ramp against d0, 4 cycles | 620 | 628 | not finished within the bench's 45 minutes |
+| 3 (CI run) | transistor bias and DAC | DTC ramp against d0, 4 cycles | 620 | 628 | 627 to 623, falling (deck rerun outside CI after the 45-minute limit) |
 
 ## Cause
 Run 1: the stand-in fed the preamplifiers and the DTC from ideal sources, so
@@ -26,7 +26,9 @@ several fine codes.
 
 ## Fix
 The stand-in keeps the transistor bias and DAC, and the fit times the DTC ramp
-against d0 over four drive cycles. The open part is the transistor deck's
-timing accuracy: trtol 1 in the reference run made the deck about three times
-slower, over a run's 30 minutes, so the deck needs fewer devices first.
-lock_typical stays in signoff/pending until a reference run agrees.
+against d0 over four drive cycles. With both, the third
+attempt's reference run stepped down by one code on each of its five A
+updates, as the settling run predicts. The transistor deck's edge timing
+stays the weak point: trtol 1 made the deck about three times slower, over a
+run's 30 minutes, so the deck needs fewer devices before its timing can be
+tightened.
