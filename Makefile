@@ -5,8 +5,10 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-PYTHON   ?= python3
 BUILD    := build
+VENV     := $(BUILD)/venv
+PYTHON   := $(VENV)/bin/python
+RUN      := PATH=$(abspath $(VENV))/bin:$$PATH
 
 LEAVES := luzrc_bias luzrc_dac luzrc_ring luzrc_div32 luzrc_drvref luzrc_drv \
           luzrc_ppf_a luzrc_ppf_b luzrc_zcd luzrc_sampler luzrc_selector \
@@ -43,21 +45,26 @@ include rtl/rtl.mk
 
 SIMDIR := $(BUILD)/signoff/luzrc.sim
 
-loop: netlist rtl
-	signoff sim signoff/luzrc.toml loop --corner tt
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+loop: netlist rtl $(PYTHON)
+	$(RUN) signoff sim signoff/luzrc.toml loop --corner tt
 	$(PYTHON) -m luzrc.plots $(SIMDIR).loop/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots --only lock
 
-band: netlist
-	signoff sim signoff/luzrc.toml band --corner tt
+band: netlist $(PYTHON)
+	$(RUN) signoff sim signoff/luzrc.toml band --corner tt
 
-plots:
+plots: $(PYTHON)
 	$(PYTHON) -m luzrc.plots $(SIMDIR).loop/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist rtl
-	signoff run signoff/luzrc.toml
+signoff: netlist rtl $(PYTHON)
+	$(RUN) signoff run signoff/luzrc.toml
 
 clean:
 	rm -rf $(BUILD)
