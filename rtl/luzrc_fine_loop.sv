@@ -134,16 +134,15 @@ module luzrc_fine_loop (
       loss_count    <= 7'd0;
       settled       <= 1'b0;
     end else begin
-
-      if (write) begin
-        write_pending <= 1'b1;
-        write_value   <= write_fine;
-      end
-
+      // A load discards a write that has not been applied yet, so a FINE
+      // write made while the loop was stopped cannot replace the load. A
+      // gear index above gear 1 would step by zero and is ignored.
       if (load) begin
-        fine       <= load_fine;
-        gear       <= load_gear;
-        last_valid <= 1'b0;
+        fine          <= load_fine;
+        last_valid    <= 1'b0;
+        write_pending <= 1'b0;
+        if (load_gear <= GEAR_ONE)
+          gear <= load_gear;
         lock_ref   <= load_fine;
         lock_count <= 5'd0;
         loss_ref   <= load_fine;
@@ -158,7 +157,7 @@ module luzrc_fine_loop (
         // gear shift
         if (loss_seen)
           gear <= relock_gear;
-        else if (reversal && gear != GEAR_ONE)
+        else if (reversal && gear < GEAR_ONE)
           gear <= gear + 3'd1;
 
         // lock window
@@ -183,6 +182,13 @@ module luzrc_fine_loop (
         end else begin
           loss_count <= loss_count + 7'd1;
         end
+      end
+
+      // A write that arrives with an update waits for the next one instead
+      // of being cleared by it.
+      if (write && !load) begin
+        write_pending <= 1'b1;
+        write_value   <= write_fine;
       end
     end
   end

@@ -109,6 +109,7 @@ module luzrc_logic (
   logic        cal_done;
   logic        cal_fail;
   logic        band_fail;
+  logic        timeout;
   logic [9:0]  band_step;
   logic [21:0] average_b;
 
@@ -129,6 +130,7 @@ module luzrc_logic (
     .cal_done        (cal_done),
     .cal_fail        (cal_fail),
     .band_fail       (band_fail),
+    .timeout         (timeout),
     .gear            (gear),
     .band            (band),
     .fine            (fine),
@@ -238,7 +240,8 @@ module luzrc_logic (
     .gain_abort      (gain_abort),
     .cal_done        (cal_done),
     .cal_fail        (cal_fail),
-    .band_fail       (band_fail)
+    .band_fail       (band_fail),
+    .timeout         (timeout)
   );
 
   // ---------------------------------------------------------------------------

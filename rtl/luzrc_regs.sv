@@ -22,6 +22,7 @@ module luzrc_regs (
   input  logic        cal_done,
   input  logic        cal_fail,
   input  logic        band_fail,
+  input  logic        timeout,
   input  logic [2:0]  gear,
   input  logic [4:0]  band,
   input  logic [9:0]  fine,
@@ -80,6 +81,8 @@ module luzrc_regs (
   localparam logic [5:0] LOCK      = 6'h0f;
   localparam logic [5:0] LOSS      = 6'h10;
 
+  localparam logic [2:0] GEAR_ONE  = 3'd5;
+
   // ---------------------------------------------------------------------------
   // Handshake
   // ---------------------------------------------------------------------------
@@ -107,7 +110,7 @@ module luzrc_regs (
   always_comb begin
     case (reg_addr)
       CONTROL:   read_value = {9'd0, b_hold, cal_skip, band_hold, target_override, gear_hold, 1'b0, enable};
-      STATUS:    read_value = {5'd0, gear, band_fail, cal_fail, cal_done, locked, state};
+      STATUS:    read_value = {4'd0, timeout, gear, band_fail, cal_fail, cal_done, locked, state};
       BAND:      read_value = {11'd0, band};
       FINE:      read_value = {6'd0, fine};
       TARGET:    read_value = {2'd0, theta};
@@ -209,9 +212,13 @@ module luzrc_regs (
           TRIM_A1: begin a1 <= reg_wdata; trim_written <= 1'b1; end
           TRIM_C0: begin c0 <= reg_wdata; trim_written <= 1'b1; end
           TRIM_C1: begin c1 <= reg_wdata; trim_written <= 1'b1; end
+          // an index above gear 1 would give a zero step, so such a write
+          // is refused whole
           GEARS: begin
-            start_gear  <= reg_wdata[2:0];
-            relock_gear <= reg_wdata[6:4];
+            if (reg_wdata[2:0] <= GEAR_ONE && reg_wdata[6:4] <= GEAR_ONE) begin
+              start_gear  <= reg_wdata[2:0];
+              relock_gear <= reg_wdata[6:4];
+            end
           end
           LOCK: begin
             lock_tolerance <= reg_wdata[3:0];

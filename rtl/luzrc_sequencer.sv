@@ -59,7 +59,8 @@ module luzrc_sequencer (
 
   output logic        cal_done,
   output logic        cal_fail,
-  output logic        band_fail
+  output logic        band_fail,
+  output logic        timeout
 );
 
   // ---------------------------------------------------------------------------
@@ -76,8 +77,8 @@ module luzrc_sequencer (
   localparam logic [3:0] REACQUIRE    = 4'd7;
   localparam logic [3:0] TRACK        = 4'd8;
 
-  localparam logic [7:0]  SETTLE_CYCLES = 8'd63;
-  localparam logic [7:0]  UPDATE_LIMIT  = 8'd255;
+  localparam logic [8:0]  SETTLE_CYCLES = 9'd63;
+  localparam logic [8:0]  PASS_CYCLES   = 9'd511;
   localparam logic [4:0]  PASS_LIMIT    = 5'd16;
   localparam logic [21:0] ONE_CODE      = 22'd256;
   localparam logic [9:0]  FINE_MID      = 10'd512;
@@ -97,7 +98,7 @@ module luzrc_sequencer (
   logic [9:0]  fine_offset;
   logic        fine_in_range;
   logic        timed_out;
-  logic [7:0]  updates;
+  logic [8:0]  cycles;
   logic [21:0] last_average;
   logic [4:0]  passes;
 
@@ -107,7 +108,7 @@ module luzrc_sequencer (
   assign first_offset    = first_fine > FINE_MID ? first_fine - FINE_MID : FINE_MID - first_fine;
   assign fine_offset     = fine > FINE_MID ? fine - FINE_MID : FINE_MID - fine;
   assign fine_in_range   = fine >= FINE_LOW && fine <= FINE_HIGH;
-  assign timed_out       = update_a && updates == UPDATE_LIMIT;
+  assign timed_out       = cycles == PASS_CYCLES && !fine_load;
 
   // ---------------------------------------------------------------------------
   // Sequence
@@ -124,10 +125,12 @@ module luzrc_sequencer (
   logic       pass_failed;
 
   // The fine loop clears settled at the edge that loads it, so a load
-  // still in flight masks the old value.
+  // still in flight masks the old value. A pass that runs out of drive
+  // cycles fails even with A locked, because a stuck or random B decision
+  // never gives a steady average.
   assign lock_seen   = settled && !fine_load;
   assign pass_done   = lock_seen && average_valid && average_steady;
-  assign pass_failed = timed_out && !lock_seen;
+  assign pass_failed = timed_out && !pass_done;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -146,7 +149,8 @@ module luzrc_sequencer (
       cal_done        <= 1'b0;
       cal_fail        <= 1'b0;
       band_fail       <= 1'b0;
-      updates         <= 8'd0;
+      timeout         <= 1'b0;
+      cycles          <= 9'd0;
       last_average    <= 22'd0;
       passes          <= 5'd0;
       first_fine      <= FINE_MID;
@@ -164,11 +168,11 @@ module luzrc_sequencer (
       gain_start <= 1'b0;
       gain_abort <= 1'b0;
 
-      // A updates since the last load
+      // drive cycles since the last load
       if (fine_load)
-        updates <= 8'd0;
-      else if (update_a && updates != UPDATE_LIMIT)
-        updates <= updates + 8'd1;
+        cycles <= 9'd0;
+      else if (cycles != PASS_CYCLES)
+        cycles <= cycles + 9'd1;
 
       // register writes
       if (write_band)
@@ -182,6 +186,7 @@ module luzrc_sequencer (
         cal_done   <= 1'b1;
         cal_fail   <= 1'b0;
         band_fail  <= 1'b0;
+        timeout    <= 1'b0;
         cal_target <= 1'b0;
       end else if (!enable) begin
         state      <= IDLE;
@@ -189,10 +194,11 @@ module luzrc_sequencer (
         gain_abort <= state == CAL_GAIN;
       end else if (restart) begin
         state      <= SETTLE;
-        updates    <= 8'd0;
+        cycles     <= 9'd0;
         cal_done   <= 1'b0;
         cal_fail   <= 1'b0;
         band_fail  <= 1'b0;
+        timeout    <= 1'b0;
         cal_target <= 1'b0;
         gain_abort <= 1'b1;
       end else begin
@@ -200,14 +206,13 @@ module luzrc_sequencer (
 
           // ------------------------------------------------------------------
           IDLE: begin
-            state   <= SETTLE;
-            updates <= 8'd0;
+            state  <= SETTLE;
+            cycles <= 9'd0;
           end
 
-          // bias settling, counted in drive cycles
+          // bias settling
           SETTLE: begin
-            updates <= updates + 8'd1;
-            if (updates == SETTLE_CYCLES) begin
+            if (cycles == SETTLE_CYCLES) begin
               b_restart <= 1'b1;
               passes    <= 5'd0;
               state     <= SEARCH;
@@ -247,6 +252,8 @@ module luzrc_sequencer (
             if (pass_done || pass_failed) begin
               passes       <= passes + 5'd1;
               last_average <= average;
+              if (pass_failed)
+                timeout <= 1'b1;
               if (pass_done && reading_settled) begin
                 end_passes();
               end else if (passes + 5'd1 == PASS_LIMIT) begin
@@ -286,12 +293,15 @@ module luzrc_sequencer (
                     phase <= 2'd2;
                   end
                 end else if (timed_out) begin
-                  band <= first_band;
+                  timeout <= 1'b1;
+                  band    <= first_band;
                   load_fine(first_fine, relock_gear);
                   phase <= 2'd2;
                 end
               end
               default: begin
+                if (timed_out)
+                  timeout <= 1'b1;
                 if ((lock_seen && update_a) || timed_out)
                   after_band_measure();
               end
@@ -305,6 +315,8 @@ module luzrc_sequencer (
               state      <= CAL_GAIN;
               gain_start <= 1'b1;
             end else if (timed_out || (lock_seen && update_a)) begin
+              if (timed_out)
+                timeout <= 1'b1;
               if (!second_try) begin
                 second_try   <= 1'b1;
                 cal_boundary <= theta_upper ? theta_sel : theta_sel + 8'd1;

@@ -30,7 +30,7 @@ The registers are listed in the table below.
 | 0x0f | LOCK | read/write | 0x0106 | lock tolerance [3:0], lock updates [8:4] |
 | 0x10 | LOSS | read/write | 0x4018 | loss threshold [5:0], loss updates [14:8] |
 
-Gears are given as an index, where index 0 steps the fine code by 32 and index 5 by 1. The default start gear is 32 steps and the default relock gear is 8 steps.
+Gears are given as an index, where index 0 steps the fine code by 32 and index 5 by 1. The default start gear is 32 steps and the default relock gear is 8 steps. Indices 6 and 7 would give a step of zero, so a GEARS write with either index above 5 is ignored as a whole and the register keeps its previous value. A preset gear above 5 is ignored in the same way, and the fine loop then starts in index 0.
 
 ## 3. Control
 
@@ -58,6 +58,9 @@ The STATUS fields are listed below.
 | 6 | cal_fail | the calibration failed and the trim was left at its reset value |
 | 7 | band_fail | the acquisition passes reached their limit of 16 without settling |
 | 10:8 | gear | current gear index |
+| 11 | timeout | a pass, the band step measurement or a boundary lock ran out of drive cycles |
+
+The flags cal_fail, band_fail and timeout stay set until a restart or a preset load.
 
 The sequencer states are encoded as follows.
 
@@ -73,9 +76,11 @@ The sequencer states are encoded as follows.
 | 7 | REACQUIRE | acquisition passes after calibration |
 | 8 | TRACK | tracking, lock detection and band handover |
 
+An acquisition pass ends when A is locked and a 16-cycle average of B has been taken with one-code steps only. Each pass, the band step measurement and each boundary lock is limited to 511 drive cycles from the load of the fine code. A pass that reaches the limit counts as failed even when A is locked, because a stuck or random B decision never gives a steady average, and a failed pass is repeated like one whose reading moved. The limit sets timeout, and after 16 passes band_fail is set and the sequence continues. In the directed Icarus testbench of the pass limit (RTL, behavioural decision model), a start-up with B stuck at either value reached TRACK after 21,078 drive cycles (24 ms).
+
 ## 5. Side effects
 
-A write to TARGET, TRIM_A0, TRIM_A1, TRIM_C0 or TRIM_C1 recomputes θ_A and, while tracking, restarts the band check from the band search. The calibration is not repeated. A write to FINE is applied at the next A update in place of that update's step, so the step lands at a fixed phase of the limit cycle. Writes to BAND, DTC_GAIN and BAND_STEP take effect at once. Band handover while tracking is enabled only when BAND_STEP is not zero.
+A write to TARGET, TRIM_A0, TRIM_A1, TRIM_C0 or TRIM_C1 recomputes θ_A and, while tracking, restarts the band check from the band search. The calibration is not repeated. A write to FINE is applied at the next A update in place of that update's step, so the step lands at a fixed phase of the limit cycle. A write that is still waiting when the sequencer loads the fine code (at the start of a band search, a pass, the band step measurement or a boundary lock) is discarded, so a FINE write made while the loop is stopped never replaces the load. Writes to BAND, DTC_GAIN and BAND_STEP take effect at once. Band handover while tracking is enabled only when BAND_STEP is not zero.
 
 ## 6. Target arithmetic
 
