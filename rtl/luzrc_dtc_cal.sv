@@ -28,7 +28,10 @@ module luzrc_dtc_cal (
   localparam logic [5:0] COMPARISONS    = 6'd63;
   localparam logic [4:0] REVERSALS      = 5'd16;
   localparam logic [4:0] FIRST_AVERAGED = 5'd9;
-  localparam logic [7:0] STEP_LIMIT     = 8'd255;
+
+  // 128 trim steps of 64 comparisons in odd cycles. A trim 4% inside its
+  // range needs 59 steps to reach and 16 more for the reversals.
+  localparam logic [13:0] CYCLE_LIMIT   = 14'd16383;
 
   // ---------------------------------------------------------------------------
   // Gain loop
@@ -43,7 +46,7 @@ module luzrc_dtc_cal (
   logic        stepped;
   logic [4:0]  reversals;
   logic [9:0]  reversal_sum;
-  logic [7:0]  steps;
+  logic [13:0] cycles;
   logic        active;
   logic        go_down;
   logic        go_up;
@@ -68,7 +71,7 @@ module luzrc_dtc_cal (
       stepped      <= 1'b0;
       reversals    <= 5'd0;
       reversal_sum <= 10'd0;
-      steps        <= 8'd0;
+      cycles       <= 14'd0;
       active       <= 1'b0;
       done         <= 1'b0;
       fail         <= 1'b0;
@@ -84,7 +87,7 @@ module luzrc_dtc_cal (
         stepped      <= 1'b0;
         reversals    <= 5'd0;
         reversal_sum <= 10'd0;
-        steps        <= 8'd0;
+        cycles       <= 14'd0;
         active       <= 1'b1;
         fail         <= 1'b0;
       end else if (abort) begin
@@ -92,36 +95,44 @@ module luzrc_dtc_cal (
         active <= 1'b0;
         fail   <= active;
         done   <= active;
-      end else if (active && run && update) begin
-        if (count != COMPARISONS) begin
-          votes <= total;
-          count <= count + 6'd1;
-        end else begin
-          votes <= 7'd0;
-          count <= 6'd0;
-          steps <= steps + 8'd1;
+      end else if (active && cycles == CYCLE_LIMIT) begin
+        gain   <= GAIN_RESET;
+        active <= 1'b0;
+        fail   <= 1'b1;
+        done   <= 1'b1;
+      end else if (active) begin
+        cycles <= cycles + 14'd1;
 
-          if (go_down || go_up) begin
-            gain      <= go_down ? gain - 7'd1 : gain + 7'd1;
-            last_down <= go_down;
-            stepped   <= 1'b1;
-          end
+        if (run && update) begin
+          if (count != COMPARISONS) begin
+            votes <= total;
+            count <= count + 6'd1;
+          end else begin
+            votes <= 7'd0;
+            count <= 6'd0;
 
-          // trim codes at the last reversals
-          if (reversal)
-            reversals <= reversals + 5'd1;
-          reversal_sum <= sum_next;
+            if (go_down || go_up) begin
+              gain      <= go_down ? gain - 7'd1 : gain + 7'd1;
+              last_down <= go_down;
+              stepped   <= 1'b1;
+            end
 
-          // finish, or give up at either end
-          if (reversal && reversals + 5'd1 == REVERSALS) begin
-            gain   <= mean;
-            active <= 1'b0;
-            done   <= 1'b1;
-          end else if ((go_down && gain == 7'd1) || (go_up && gain == 7'd126) || steps == STEP_LIMIT) begin
-            gain   <= GAIN_RESET;
-            active <= 1'b0;
-            fail   <= 1'b1;
-            done   <= 1'b1;
+            // trim codes at the last reversals
+            if (reversal)
+              reversals <= reversals + 5'd1;
+            reversal_sum <= sum_next;
+
+            // finish, or give up at either end
+            if (reversal && reversals + 5'd1 == REVERSALS) begin
+              gain   <= mean;
+              active <= 1'b0;
+              done   <= 1'b1;
+            end else if ((go_down && gain == 7'd1) || (go_up && gain == 7'd126)) begin
+              gain   <= GAIN_RESET;
+              active <= 1'b0;
+              fail   <= 1'b1;
+              done   <= 1'b1;
+            end
           end
         end
       end

@@ -103,6 +103,7 @@ module luzrc_fine_loop (
   logic [9:0] loss_distance;
   logic       in_gear_one;
   logic       lock_window_ok;
+  logic       loss_moved;
   logic       loss_seen;
 
   assign lock_distance  = next_fine[9:0] > lock_ref ? next_fine[9:0] - lock_ref : lock_ref - next_fine[9:0];
@@ -111,10 +112,13 @@ module luzrc_fine_loop (
   assign lock_window_ok = in_gear_one && !at_end && lock_distance <= {6'd0, lock_tolerance};
 
   // A handover or a register write moves the code on purpose and restarts
-  // the loss window instead of tripping it.
-  assign loss_seen      = track && settled && !gear_hold &&
-                          !near_top && !near_bottom && !write_pending &&
-                          (at_end || loss_distance > {4'd0, loss_threshold});
+  // the loss window instead of tripping it. The test runs in every state
+  // that runs the loop, so the sequencer never takes a lock that a loss
+  // has already ended. Gear hold masks only the movement test, and a code
+  // at either end still ends the lock.
+  assign loss_moved     = !gear_hold && loss_distance > {4'd0, loss_threshold};
+  assign loss_seen      = settled && !near_top && !near_bottom && !write_pending &&
+                          (at_end || loss_moved);
 
   // ---------------------------------------------------------------------------
   // Registers
@@ -155,9 +159,10 @@ module luzrc_fine_loop (
         write_pending <= 1'b0;
 
         // gear shift
-        if (loss_seen)
-          gear <= relock_gear;
-        else if (reversal && gear < GEAR_ONE)
+        if (loss_seen) begin
+          if (!gear_hold)
+            gear <= relock_gear;
+        end else if (reversal && gear < GEAR_ONE)
           gear <= gear + 3'd1;
 
         // lock window

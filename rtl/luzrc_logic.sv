@@ -110,6 +110,7 @@ module luzrc_logic (
   logic        cal_fail;
   logic        band_fail;
   logic        timeout;
+  logic        b_range;
   logic [9:0]  band_step;
   logic [21:0] average_b;
 
@@ -131,6 +132,7 @@ module luzrc_logic (
     .cal_fail        (cal_fail),
     .band_fail       (band_fail),
     .timeout         (timeout),
+    .b_range         (b_range),
     .gear            (gear),
     .band            (band),
     .fine            (fine),
@@ -191,6 +193,7 @@ module luzrc_logic (
   logic        handover_down;
   logic        average_valid;
   logic        average_steady;
+  logic        reading_clamped;
 
   luzrc_sequencer sequencer (
     .clk             (clk_drv),
@@ -220,6 +223,7 @@ module luzrc_logic (
     .theta_upper     (theta_a[5]),
     .gain_done       (gain_done),
     .gain_fail       (gain_fail),
+    .reading_clamped (reading_clamped),
     .state           (state),
     .band            (band),
     .band_step       (band_step),
@@ -241,7 +245,8 @@ module luzrc_logic (
     .cal_done        (cal_done),
     .cal_fail        (cal_fail),
     .band_fail       (band_fail),
-    .timeout         (timeout)
+    .timeout         (timeout),
+    .b_range         (b_range)
   );
 
   // ---------------------------------------------------------------------------
@@ -275,7 +280,10 @@ module luzrc_logic (
     .handover_down  (handover_down)
   );
 
-  assign locked = settled && fine_track;
+  // A B reading outside p5's fitted range leaves the A target at its clamp instead
+  // of following temperature, so locked is withheld while the target comes
+  // from the polynomial.
+  assign locked = settled && fine_track && !(reading_clamped && !target_override);
 
   // ---------------------------------------------------------------------------
   // B tracking and A target
@@ -312,6 +320,7 @@ module luzrc_logic (
     .c0      (c0),
     .c1      (c1),
     .theta   (theta_fit),
+    .clamped (reading_clamped),
     .busy    (target_busy)
   );
 

@@ -34,6 +34,7 @@ module luzrc_sequencer (
   input  logic        theta_upper,
   input  logic        gain_done,
   input  logic        gain_fail,
+  input  logic        reading_clamped,
 
   output logic [3:0]  state,
   output logic [4:0]  band,
@@ -60,7 +61,8 @@ module luzrc_sequencer (
   output logic        cal_done,
   output logic        cal_fail,
   output logic        band_fail,
-  output logic        timeout
+  output logic        timeout,
+  output logic        b_range
 );
 
   // ---------------------------------------------------------------------------
@@ -150,6 +152,7 @@ module luzrc_sequencer (
       cal_fail        <= 1'b0;
       band_fail       <= 1'b0;
       timeout         <= 1'b0;
+      b_range         <= 1'b0;
       cycles          <= 9'd0;
       last_average    <= 22'd0;
       passes          <= 5'd0;
@@ -187,6 +190,7 @@ module luzrc_sequencer (
         cal_fail   <= 1'b0;
         band_fail  <= 1'b0;
         timeout    <= 1'b0;
+        b_range    <= 1'b0;
         cal_target <= 1'b0;
       end else if (!enable) begin
         state      <= IDLE;
@@ -199,6 +203,7 @@ module luzrc_sequencer (
         cal_fail   <= 1'b0;
         band_fail  <= 1'b0;
         timeout    <= 1'b0;
+        b_range    <= 1'b0;
         cal_target <= 1'b0;
         gain_abort <= 1'b1;
       end else begin
@@ -342,10 +347,19 @@ module luzrc_sequencer (
           end
 
           // ------------------------------------------------------------------
+          // A trim write repeats the band check, so the flags of the
+          // previous check are cleared with it. The calibration is not
+          // repeated and keeps its own.
           TRACK: begin
+            if (reading_clamped)
+              b_range <= 1'b1;
+
             if (trim_written) begin
-              passes <= 5'd0;
-              state  <= SEARCH;
+              passes    <= 5'd0;
+              band_fail <= 1'b0;
+              timeout   <= 1'b0;
+              b_range   <= 1'b0;
+              state     <= SEARCH;
               start_search();
             end else if (handover_up) begin
               band <= band + 5'd1;

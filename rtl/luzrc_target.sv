@@ -16,6 +16,7 @@ module luzrc_target
   input  logic signed [15:0] c1,
 
   output logic        [13:0] theta,
+  output logic               clamped,
   output logic               busy
 );
 
@@ -96,11 +97,12 @@ module luzrc_target
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step  <= IDLE;
-      term  <= 3'd5;
-      y     <= 26'sd0;
-      v     <= 18'sd0;
-      theta <= 14'(P0 >> FRAC_BITS);
+      step    <= IDLE;
+      term    <= 3'd5;
+      y       <= 26'sd0;
+      v       <= 18'sd0;
+      theta   <= 14'(P0 >> FRAC_BITS);
+      clamped <= 1'b0;
     end else begin
       case (step)
         IDLE: begin
@@ -109,10 +111,11 @@ module luzrc_target
         end
 
         MAP: begin
-          v    <= V_SHIFT >= 0 ? 18'(offset <<< V_SHIFT) : 18'(offset >>> (-V_SHIFT));
-          y    <= 26'(P5);
-          term <= 3'd4;
-          step <= HORNER;
+          v       <= V_SHIFT >= 0 ? 18'(offset <<< V_SHIFT) : 18'(offset >>> (-V_SHIFT));
+          y       <= 26'(P5);
+          term    <= 3'd4;
+          clamped <= u != u_clamped;
+          step    <= HORNER;
         end
 
         HORNER: begin

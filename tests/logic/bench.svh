@@ -6,14 +6,31 @@
 // Design under test
 // -----------------------------------------------------------------------------
 
-localparam logic [5:0] CONTROL = 6'h00;
-localparam logic [5:0] STATUS  = 6'h01;
-localparam logic [5:0] FINE    = 6'h03;
-localparam logic [5:0] GEARS   = 6'h0e;
+localparam logic [5:0] CONTROL   = 6'h00;
+localparam logic [5:0] STATUS    = 6'h01;
+localparam logic [5:0] FINE      = 6'h03;
+localparam logic [5:0] BAND_STEP = 6'h09;
+localparam logic [5:0] TRIM_A0   = 6'h0a;
+localparam logic [5:0] GEARS     = 6'h0e;
+
+localparam logic [15:0] ENABLE          = 16'h0001;
+localparam logic [15:0] GEAR_HOLD       = 16'h0004;
+localparam logic [15:0] TARGET_OVERRIDE = 16'h0008;
+localparam logic [15:0] CAL_SKIP        = 16'h0020;
+localparam logic [15:0] B_HOLD          = 16'h0040;
+
+localparam int LOCKED_BIT   = 4;
+localparam int CAL_DONE_BIT = 5;
+localparam int CAL_FAIL     = 6;
+localparam int BAND_FAIL    = 7;
+localparam int TIMEOUT_BIT  = 11;
+localparam int B_RANGE_BIT  = 12;
 
 localparam logic [3:0] IDLE      = 4'd0;
 localparam logic [3:0] SEARCH    = 4'd2;
 localparam logic [3:0] ACQUIRE   = 4'd3;
+localparam logic [3:0] CAL_LOCK  = 4'd5;
+localparam logic [3:0] CAL_GAIN  = 4'd6;
 localparam logic [3:0] REACQUIRE = 4'd7;
 localparam logic [3:0] TRACK     = 4'd8;
 
@@ -57,6 +74,11 @@ logic [13:0] phase_b_average;
 luzrc_logic dut (.*);
 
 always #571 clk_drv = ~clk_drv;
+
+int drive_cycle = 0;
+
+always @(posedge clk_drv)
+  drive_cycle++;
 
 // -----------------------------------------------------------------------------
 // Decision models
@@ -117,6 +139,23 @@ endtask
 
 task automatic cycles(input int count);
   repeat (count) @(posedge clk_drv);
+endtask
+
+// Waits at most limit drive cycles and returns the count.
+task automatic wait_for_state(input logic [3:0] wanted, input int limit, output int count);
+  count = 0;
+  while (state != wanted && count < limit) begin
+    @(negedge clk_drv);
+    count++;
+  end
+endtask
+
+task automatic wait_for_lock(input logic wanted, input int limit, output int count);
+  count = 0;
+  while (locked != wanted && count < limit) begin
+    @(negedge clk_drv);
+    count++;
+  end
 endtask
 
 task automatic reset(input logic preset);

@@ -8,9 +8,6 @@ module tb_fine_write;
 
   `include "bench.svh"
 
-  localparam logic [15:0] ENABLE      = 16'h0001;
-  localparam logic [15:0] GEAR_HOLD   = 16'h0004;
-  localparam logic [15:0] CAL_SKIP    = 16'h0020;
   localparam int          FINE_MID    = 512;
   localparam int          FIRST_STEP  = 32;
   localparam int          WRITTEN     = 100;
@@ -19,12 +16,8 @@ module tb_fine_write;
 
   int count;
 
-  task automatic wait_for_state(input logic [3:0] wanted);
-    count = 0;
-    while (state != wanted && count < WAIT_CYCLES) begin
-      @(negedge clk_drv);
-      count++;
-    end
+  task automatic reach(input logic [3:0] wanted);
+    wait_for_state(wanted, WAIT_CYCLES, count);
     if (state != wanted)
       fail($sformatf("state %0d not reached", wanted));
   endtask
@@ -36,7 +29,7 @@ module tb_fine_write;
   task automatic check_acquisition(input string name);
     logic [9:0] loaded;
 
-    wait_for_state(ACQUIRE);
+    reach(ACQUIRE);
 
     // the fine loop takes the load at the edge after the state changes
     @(negedge clk_drv);
@@ -90,7 +83,7 @@ module tb_fine_write;
     // written during the band search, where the fine loop does not run
     reset(1'b0);
     reg_write(CONTROL, CAL_SKIP | ENABLE);
-    wait_for_state(SEARCH);
+    reach(SEARCH);
     reg_write(FINE, 16'(WRITTEN));
     if (state != SEARCH)
       fail("write did not land in the band search");

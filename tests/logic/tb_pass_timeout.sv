@@ -12,10 +12,8 @@ module tb_pass_timeout;
   // the band measurement and both boundary locks fits well within this.
   localparam int START_LIMIT = 120000;
 
-  localparam int LOCKED_BIT  = 4;
-  localparam int CAL_FAIL    = 6;
-  localparam int BAND_FAIL   = 7;
-  localparam int TIMEOUT_BIT = 11;
+  // one long B average after TRACK is entered, and the target after it
+  localparam int TRACK_CYCLES = 600;
 
   // ---------------------------------------------------------------------------
   // One start-up from reset
@@ -23,7 +21,8 @@ module tb_pass_timeout;
 
   // Each expectation is 1 (flag set), 0 (flag clear) or -1 (either).
   task automatic start_up(input string name, input source_t a, input source_t b,
-                          input int band_failed, input int timed_out, input int cal_failed);
+                          input int band_failed, input int timed_out, input int cal_failed,
+                          input int b_out);
     int          count;
     logic [15:0] status;
 
@@ -40,12 +39,13 @@ module tb_pass_timeout;
     if (state != TRACK) begin
       fail($sformatf("%s: still in state %0d after %0d drive cycles", name, state, count));
     end else begin
-      cycles(4);
+      cycles(TRACK_CYCLES);
       reg_read(STATUS, status);
       $display("INFO: %s: TRACK after %0d drive cycles, STATUS 0x%04h", name, count, status);
       check_flag(name, "band_fail", status[BAND_FAIL],   band_failed);
       check_flag(name, "timeout",   status[TIMEOUT_BIT], timed_out);
       check_flag(name, "cal_fail",  status[CAL_FAIL],    cal_failed);
+      check_flag(name, "b_range",   status[B_RANGE_BIT], b_out);
     end
   endtask
 
@@ -60,14 +60,15 @@ module tb_pass_timeout;
   // ---------------------------------------------------------------------------
 
   // A random B decision can pass the steady test by chance, so only the end
-  // of its start-up is required.
+  // of its start-up is required. A stuck B reaches a rail of the fitted
+  // range by the first long average.
   initial begin
-    start_up("healthy",            MODEL,      MODEL,      0,  0,  0);
-    start_up("B stuck high",       MODEL,      STUCK_HIGH, 1,  1,  -1);
-    start_up("B stuck low",        MODEL,      STUCK_LOW,  1,  1,  -1);
-    start_up("B random",           MODEL,      RANDOM,     -1, -1, -1);
-    start_up("A and B stuck high", STUCK_HIGH, STUCK_HIGH, 1,  1,  1);
-    start_up("A random, B stuck",  RANDOM,     STUCK_LOW,  1,  1,  -1);
+    start_up("healthy",            MODEL,      MODEL,      0,  0,  0,  0);
+    start_up("B stuck high",       MODEL,      STUCK_HIGH, 1,  1,  -1, 1);
+    start_up("B stuck low",        MODEL,      STUCK_LOW,  1,  1,  -1, 1);
+    start_up("B random",           MODEL,      RANDOM,     -1, -1, -1, -1);
+    start_up("A and B stuck high", STUCK_HIGH, STUCK_HIGH, 1,  1,  1,  1);
+    start_up("A random, B stuck",  RANDOM,     STUCK_LOW,  1,  1,  -1, 1);
     finish("pass timeout");
   end
 

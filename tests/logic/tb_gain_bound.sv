@@ -1,0 +1,80 @@
+// =============================================================================
+// tb_gain_bound.sv     DTC gain trim bounded in drive cycles
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module tb_gain_bound;
+
+  `include "bench.svh"
+
+  localparam int START_LIMIT = 20000;
+  localparam int GAIN_BOUND  = 16384;
+  localparam int GAIN_LIMIT  = 40000;
+  localparam int WANDER_LOW  = 40;
+  localparam int WANDER_HIGH = 90;
+
+  int   count;
+  logic wander = 1'b0;
+
+  // The wandering trim turns only when it reaches the far target, so it
+  // makes a reversal every 50 steps and never reaches an end.
+  always @(negedge clk_drv) begin
+    if (wander && int'(dtc_gain) >= WANDER_HIGH)
+      cal_gain = WANDER_LOW;
+    else if (wander && int'(dtc_gain) <= WANDER_LOW)
+      cal_gain = WANDER_HIGH;
+  end
+
+  // ---------------------------------------------------------------------------
+  // One calibration from reset
+  // ---------------------------------------------------------------------------
+
+  task automatic calibrate(input string name, input int gain, input logic wandering,
+                           input logic expect_fail);
+    int          start;
+    int          spent;
+    logic [15:0] status;
+
+    cal_gain = gain;
+    wander   = wandering;
+    reset(1'b0);
+    wait_for_state(CAL_GAIN, START_LIMIT, count);
+    if (state != CAL_GAIN) begin
+      fail($sformatf("%s: CAL_GAIN not reached", name));
+      return;
+    end
+
+    start = drive_cycle;
+    while (state == CAL_GAIN && drive_cycle - start < GAIN_LIMIT)
+      @(negedge clk_drv);
+    spent = drive_cycle - start;
+    reg_read(STATUS, status);
+
+    $display("INFO: %s: CAL_GAIN for %0d drive cycles, trim %0d, STATUS 0x%04h",
+             name, spent, dtc_gain, status);
+    if (state == CAL_GAIN)
+      fail($sformatf("%s: still trimming after %0d drive cycles", name, spent));
+    else if (spent > GAIN_BOUND + 4)
+      fail($sformatf("%s: trim took %0d drive cycles, bound %0d", name, spent, GAIN_BOUND));
+    if (!status[CAL_DONE_BIT])
+      fail($sformatf("%s: cal_done clear", name));
+    if (status[CAL_FAIL] != expect_fail)
+      fail($sformatf("%s: cal_fail is %0d", name, status[CAL_FAIL]));
+    if (!expect_fail && (int'(dtc_gain) < gain - 1 || int'(dtc_gain) > gain + 1))
+      fail($sformatf("%s: trim %0d, expected %0d", name, dtc_gain, gain));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  // Trims 4% inside either end of the range must still finish.
+  initial begin
+    calibrate("wandering trim", WANDER_HIGH, 1'b1, 1'b1);
+    calibrate("trim near the bottom", 5, 1'b0, 1'b0);
+    calibrate("trim near the top", 122, 1'b0, 1'b0);
+    finish("gain bound");
+  end
+
+endmodule
