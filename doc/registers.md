@@ -40,7 +40,7 @@ The CONTROL bits are listed below.
 |---|---|---|
 | 0 | enable | 1 runs the sequencer. 0 stops it in the idle state with all codes held. |
 | 1 | restart | Writing 1 restarts from the bias settling wait and repeats the calibration. Reads as 0. |
-| 2 | gear_hold | Holds the fine loop in gear 1 and masks loss of lock. |
+| 2 | gear_hold | Holds the fine loop in gear 1 and masks the movement test of loss of lock (section 5). |
 | 3 | target_override | θ_A is taken from TARGET instead of the polynomial. |
 | 4 | band_hold | The band search is skipped and the band in BAND is kept. |
 | 5 | cal_skip | The DTC gain calibration is skipped and DTC_GAIN is kept. |
@@ -53,14 +53,15 @@ The STATUS fields are listed below.
 | Bits | Name | Function |
 |---|---|---|
 | 3:0 | state | sequencer state (table below) |
-| 4 | locked | lock flag, also on the locked port |
+| 4 | locked | lock flag, also on the locked port (section 5) |
 | 5 | cal_done | the DTC gain calibration has finished |
 | 6 | cal_fail | the calibration failed and the trim was left at its reset value |
 | 7 | band_fail | the acquisition passes reached their limit of 16 without settling |
 | 10:8 | gear | current gear index |
 | 11 | timeout | a pass, the band step measurement or a boundary lock ran out of drive cycles |
+| 12 | b_range | while tracking, the B reading mapped to u lay outside the fitted range of p5 |
 
-The flags cal_fail, band_fail and timeout stay set until a restart or a preset load.
+The flags cal_fail, band_fail, timeout and b_range stay set until a restart or a preset load. A trim write that repeats the band check from TRACK also clears band_fail, timeout and b_range, but not cal_fail, because the calibration is not repeated.
 
 The sequencer states are encoded as follows.
 
@@ -78,14 +79,24 @@ The sequencer states are encoded as follows.
 
 An acquisition pass ends when A is locked and a 16-cycle average of B has been taken with one-code steps only. Each pass, the band step measurement and each boundary lock is limited to 511 drive cycles from the load of the fine code. A pass that reaches the limit counts as failed even when A is locked, because a stuck or random B decision never gives a steady average, and a failed pass is repeated like one whose reading moved. The limit sets timeout, and after 16 passes band_fail is set and the sequence continues. In the directed Icarus testbench of the pass limit (RTL, behavioural decision model), a start-up with B stuck at either value reached TRACK after 21,078 drive cycles (24 ms).
 
-## 5. Side effects
+The gain trim fails when it reaches either end of its range, and also when it has not finished within 16,384 drive cycles (18.7 ms, 128 trim steps). Either sets cal_fail but not timeout. A trim 4% inside either end of its range needs 75 steps, and in the directed Icarus testbench of the bound (RTL, behavioural decision model) trims of 5 and 122 finished after 9,602 drive cycles.
+
+## 5. Lock and loss of lock
+
+The fine loop declares a lock when the fine code has stayed within the lock tolerance for the number of A updates in LOCK, in gear 1. It declares a loss when the code has moved by more than the loss threshold within the number of updates in LOSS, or sits at 0 or 1023, and it then drops to the relock gear. An update that hands the band over, or that applies a FINE write, restarts the loss window instead. The same test runs in every state in which the fine loop runs, so an acquisition pass, the band step measurement and a boundary lock end only on a lock that still holds.
+
+While gear_hold is set, the movement test and the change to the relock gear are masked. A code at either end still ends the lock, because the DCO has then run out of fine range and its frequency is not controlled.
+
+The locked flag is the fine loop's lock while the sequencer is in TRACK. It is withheld while the last B reading, mapped to u, lies outside p5's fitted range of 1900 to 2150 codes and θ_A comes from the polynomial. A user of the clock takes locked to mean that the frequency is within its tolerance, and with u at the clamp θ_A no longer follows temperature. A B decision stuck high moved θ_A from 2068 to its clamp at 1953 in the directed Icarus testbench (RTL, behavioural decision model), which is 4.5% of frequency by calculation at k = 0.98 rad. locked returns when a reading inside the range is taken, while b_range records the event. With target_override set, θ_A does not depend on B and locked is not withheld.
+
+## 6. Side effects
 
 A write to TARGET, TRIM_A0, TRIM_A1, TRIM_C0 or TRIM_C1 recomputes θ_A and, while tracking, restarts the band check from the band search. The calibration is not repeated. A write to FINE is applied at the next A update in place of that update's step, so the step lands at a fixed phase of the limit cycle. A write that is still waiting when the sequencer loads the fine code (at the start of a band search, a pass, the band step measurement or a boundary lock) is discarded, so a FINE write made while the loop is stopped never replaces the load. Writes to BAND, DTC_GAIN and BAND_STEP take effect at once. Band handover while tracking is enabled only when BAND_STEP is not zero.
 
-## 6. Target arithmetic
+## 7. Target arithmetic
 
 The A target is computed from the B average as
 
   u = a0 + a1·φ̄_B,   θ_A = c0 + c1·p5(u)
 
-with u clamped to the range over which p5 was fitted (1900 to 2150 codes). p5 is evaluated in v = (u − 2025)/128 by Horner's rule, one multiply a drive cycle, and θ_A is rounded to an integer code and limited to 0 to 16383. A new θ_A is ready 8 drive cycles after a new average. During start-up θ_A is updated only at the end of each acquisition pass, and while tracking after every average of 256 odd cycles.
+with u clamped to the range over which p5 was fitted (1900 to 2150 codes), which sets b_range while tracking (section 5). p5 is evaluated in v = (u − 2025)/128 by Horner's rule, one multiply a drive cycle, and θ_A is rounded to an integer code and limited to 0 to 16383. A new θ_A is ready 8 drive cycles after a new average. During start-up θ_A is updated only at the end of each acquisition pass, and while tracking after every average of 256 odd cycles.
