@@ -24,14 +24,14 @@ module luzrc_dtc_cal (
   // Constants
   // ---------------------------------------------------------------------------
 
-  localparam logic [6:0] GAIN_RESET     = 7'd64;
-  localparam logic [5:0] COMPARISONS    = 6'd63;
-  localparam logic [4:0] REVERSALS      = 5'd16;
-  localparam logic [4:0] FIRST_AVERAGED = 5'd9;
+  localparam logic [6:0]  GAIN_RESET     = 7'd64;
+  localparam logic [5:0]  COMPARISONS    = 6'd63;
+  localparam logic [4:0]  REVERSALS      = 5'd16;
+  localparam logic [4:0]  FIRST_AVERAGED = 5'd9;
 
   // 128 trim steps of 64 comparisons in odd cycles. A trim 4% inside its
   // range needs 59 steps to reach and 16 more for the reversals.
-  localparam logic [13:0] CYCLE_LIMIT   = 14'd16383;
+  localparam logic [13:0] CYCLE_LIMIT    = 14'd16383;
 
   // ---------------------------------------------------------------------------
   // Gain loop

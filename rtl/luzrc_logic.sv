@@ -280,9 +280,9 @@ module luzrc_logic (
     .handover_down  (handover_down)
   );
 
-  // A B reading outside p5's fitted range leaves the A target at its clamp instead
-  // of following temperature, so locked is withheld while the target comes
-  // from the polynomial.
+  // With B's reading outside p5's fitted range the A target sits at its
+  // clamp instead of following temperature, so locked is withheld while the
+  // target comes from the polynomial.
   assign locked = settled && fine_track && !(reading_clamped && !target_override);
 
   // ---------------------------------------------------------------------------
