@@ -21,7 +21,7 @@ stands until then is named; signoff/pending holds every such row.
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - P1
      - Per-part trim placed after the fixed p5: fitted at tt, the trimmed error
        reaches -11,500 ppm at ss and 85 °C, and ff has no lock point above 50 °C.
      - critical
@@ -31,7 +31,7 @@ stands until then is named; signoff/pending holds every such row.
        trim_error at ss and ff and the logic-bench case with φ̄_B outside the
        typical range are pending (``luzrc:spec:trim_error``, ``model``,
        ``logic-bench``).
-   * - R2
+   * - P2
      - Full-swing square drive kicks the filter nodes to -1.4 V and 3.2 V,
        overstressing the comparator gates; atan(x) is the wrong filter model.
      - critical
@@ -43,7 +43,7 @@ stands until then is named; signoff/pending holds every such row.
        preamplifier gates reach 1.974 V against the bulk, over 1.95 V
        (``luzrc:spec:comparator_gate_bulk_v``). The model's crossing against
        the filter bench is pending (``model``).
-   * - R3
+   * - P3
      - Band chosen before B is read: at ss and ff the loop settles 11% to 20%
        from its final frequency and never searches again.
      - critical
@@ -51,7 +51,7 @@ stands until then is named; signoff/pending holds every such row.
        repeat until φ̄_B moves by less than one DTC code.
      - Sequencer in rtl/luzrc_sequencer.sv. Model cold starts at ss, ff and tt and
        the logic-bench case are pending (``model``, ``logic-bench``).
-   * - R4
+   * - P4
      - Fine code runs out while tracking from -40 °C to 85 °C, and a pinned code
        reads as locked.
      - serious
@@ -61,7 +61,7 @@ stands until then is named; signoff/pending holds every such row.
      - band_hold row of the band bench. The model temperature ramp, the noisy
        one-second lock and the logic-bench case are pending (``model``,
        ``logic-bench``).
-   * - R5
+   * - P5
      - DTC gain calibration stopped on single noisy decisions: 0.2 to 0.35 step
        rms against 0.2 allocated.
      - serious
@@ -70,39 +70,39 @@ stands until then is named; signoff/pending holds every such row.
      - Calibration in rtl/luzrc_dtc_cal.sv. The 200-seed model calibration and
        the DTC bench with a frozen trim over temperature are pending
        (``model``); benches/dtc.sp gives the trim range and step.
-   * - R6
+   * - P6
      - The calibration boundary can push the fine code off its range.
      - serious
      - Boundary chosen by the fine code's room; A must hold lock there, else
        cal_fail with the trim at reset.
      - Logic-bench case at 60 ppm a step, code 300, θ_A 0.45 step above the
        lower boundary: pending (``logic-bench``).
-   * - R7
+   * - P7
      - Error allocation undercounted the extrapolated INL and phase spacing.
      - serious
      - Allocation rebuilt (architecture section 4).
      - Model trim_error with seeded spacing and INL patterns, with and
        without noise: pending (``luzrc:spec:trim_error``).
-   * - R8
+   * - P8
      - Comparator offset with a supply-dependent slope moves the crossing with
        the supply.
      - serious
      - Fixed drive rails make the slope independent of the supply.
      - Supply bench on mismatch samples: pending (``luzrc:spec:supply_shift``).
-   * - R9
+   * - P9
      - ΣΔ dither of A's fractional target makes a tone at 875 kHz/32.
      - serious
      - A's target is an integer code.
      - The spur row of the transistor loop at tt (loop bench). The model sweep
        over target positions is pending (``model``).
-   * - R10
+   * - P10
      - Relock agreement decided by a single update.
      - moderate
      - Gear-hold register bit; the step is written at a fixed phase of the
        limit cycle.
      - Relock run and model relock: pending
        (``luzrc:spec:relock_agreement``).
-   * - R11
+   * - P11
      - Transistor runs longer than a corner's 30 minutes.
      - serious
      - The lock run starts 8 codes off with a 16-update hold; the spur window
