@@ -17,9 +17,8 @@
 
 vfe   vfe   0 {vdd}
 vstim vstim 0 {vdd}
-vref  vref  0 0.75
-iba   vfe ibias_a 10u
-ibb   vfe ibias_b 10u
+xbias ibias_dco ibias_a ibias_b vref vfe 0 luzrc_bias
+xdco  ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 
 * quadrature drive, inverted here and restored by the kit inverters
 vsi  si  0 pwl(0 {vdd} {tedge} {vdd} {tedge+trise} 0 {tedge+tdrv/2} 0 {tedge+tdrv/2+trise} {vdd} {tdrv} {vdd}) r=0
@@ -48,15 +47,15 @@ xla dec_a 0 0 vstim vstim la sky130_fd_sc_hd__inv_2
 xlb dec_b 0 0 vstim vstim lb sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
-* Analysis: 10 cycles to settle, 4 kept
+* Analysis: 4 cycles to settle, 4 kept
 * ------------------------------------------------------------------------------
 
 .option method=trap
-.tran 0.1n {14*tdrv} {10*tdrv} 0.7n
+.tran 0.1n {8*tdrv} {4*tdrv} 0.18n
 
 .control
 run
-let t0    = 10*1.142857e-6
+let t0    = 4*1.142857e-6
 let tdrv  = 1.142857e-6
 
 * filter nodes

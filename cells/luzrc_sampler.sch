@@ -16,13 +16,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {clocked tail} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 0 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=xn}
 C {lab_pin.sym} 260 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 300 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 300 0 0 1 {name=l8 lab=vss}
-T {input pair, offset under 10% of swing} 320 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {low Vt input pair, at least 0.3 V over threshold on the preamplifier common mode} 320 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 1 {name=l9 lab=xp}
 C {lab_pin.sym} 540 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 580 30 0 1 {name=l11 lab=tail}
