@@ -146,22 +146,43 @@ def decisions(wave, t_drv, cycles):
     return rows
 
 
-def flip(delays, decided):
-    """The delay where decisions turn from 0 to 1, between the two samples around it."""
-    delays = np.asarray(delays, dtype=float)
-    decided = np.asarray(decided, dtype=bool)
-    if len(delays) < 2:
+def flip(delays, decided, tolerance=1):
+    """The delay where decisions turn from 0 to 1, between the two samples around it.
+
+    Up to TOLERANCE disagreeing decisions are accepted, each at most one
+    sample from the flip (an adjacent pair swapped), because the first decision after a run of equal ones can lean on
+    the latch's previous state. Anything else (inverted, alternating, stuck
+    or garbled decisions) raises SpiceError."""
+    try:
+        delays = np.asarray(delays, dtype=float)
+        raw = np.asarray(decided, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SpiceError(f"decisions are not numbers: {error}") from error
+    if delays.ndim != 1 or raw.ndim != 1 or len(delays) != len(raw):
+        raise SpiceError(f"{len(np.atleast_1d(delays))} delays against "
+                         f"{len(np.atleast_1d(raw))} decisions")
+    if len(delays) < 4:
         raise SpiceError("too few decisions to find a flip")
+    if not np.all(np.isfinite(delays)) or not np.all(np.isin(raw, (0.0, 1.0))):
+        raise SpiceError("a delay is not finite or a decision is neither 0 nor 1")
     order = np.argsort(delays)
-    delays, decided = delays[order], decided[order]
-    if decided.all() or not decided.any():
-        raise SpiceError("decisions do not flip inside the window "
+    delays, decided = delays[order], raw[order].astype(bool)
+    if np.any(np.diff(delays) <= 0):
+        raise SpiceError("two decisions share one delay")
+    if decided[0] or not decided[-1]:
+        raise SpiceError("decisions do not turn from 0 to 1 inside the window "
                          f"{delays[0]:.4e} to {delays[-1]:.4e} s")
-    # Threshold with the fewest disagreeing decisions, so that a lone decision
-    # disturbed by the previous cycle's state does not stop the search.
+
+    # Threshold with the fewest disagreeing decisions
     errors = [np.count_nonzero(decided[:cut]) + np.count_nonzero(~decided[cut:])
               for cut in range(1, len(delays))]
     cut = 1 + int(np.argmin(errors))
+    early = np.nonzero(decided[:cut])[0]
+    late = cut + np.nonzero(~decided[cut:])[0]
+    stray = np.concatenate([cut - early, late - cut + 1])
+    if len(stray) > tolerance or np.any(stray > tolerance + 1):
+        raise SpiceError(f"{len(stray)} decisions disagree with a single flip "
+                         f"near {delays[cut]:.4e} s")
     return 0.5 * (delays[cut - 1] + delays[cut])
 
 
