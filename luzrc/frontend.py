@@ -69,9 +69,8 @@ def _deck(t_drv, delays, data):
     return f"""
 vfe   vfe   0 {{vdd}}
 vstim vstim 0 {{vdd}}
-vref  vref  0 0.75
-iba   vfe ibias_a 10u
-ibb   vfe ibias_b 10u
+xbias ibias_dco ibias_a ibias_b vref vfe 0 luzrc_bias
+xdco  ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 {_drive(t_drv)}
 {_target(t_drv, delays)}
 xdi  si  0 0 vstim vstim i      sky130_fd_sc_hd__inv_2
@@ -82,7 +81,7 @@ xdt  st  0 0 vstim vstim target sky130_fd_sc_hd__inv_2
 xfe i q ib qb target ibias_a ibias_b vref dec_a dec_b vfe 0 luzrc_frontend
 xla dec_a 0 0 vstim vstim la sky130_fd_sc_hd__inv_2
 xlb dec_b 0 0 vstim vstim lb sky130_fd_sc_hd__inv_2
-.option method=trap
+.option method=trap trtol=1
 .tran 0.1n {cycles * t_drv:.6e} 0 0.7n
 .control
 run

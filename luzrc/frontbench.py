@@ -1,0 +1,421 @@
+# ==============================================================================
+# frontbench.py     front-end crossings, drive and comparator delay
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from luzrc.frontend import DIVIDE, EDGE, RISE, _pwl, _rising, flip
+from luzrc.ngspice import SpiceError, need, run_deck
+
+LEVELS = ("luzrc_frontend.spice",)
+F_DCO = 28e6
+T_DRV = DIVIDE / F_DCO
+SWING = 0.33
+SETTLE = 2
+IDLE_DEG = 150.0
+STEP = 0.18e-9
+SUPPLY_ENDS = (1.71, 1.89)
+
+# At the default trtol of 7 the StrongARM's 50 ps regeneration got two or
+# three time points inside the 0.18 ns cap and resolved against its input.
+OPTIONS = ".option method=trap trtol=1"
+
+# Filter stand-ins of the delay run: resistor and capacitor of each filter
+STAND_IN = {"a": (180e3, 1.0e-12), "b": (80e3, 2.0e-12)}
+RAMP_ZERO = 20e-9
+RESET_AT = 5e-9
+SEARCH_SPAN = (-0.3e-9, 0.9e-9)
+SEARCH_STEPS = 11
+
+
+# ------------------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------------------
+
+def _first_after(times, start, end=np.inf):
+    inside = times[(times >= start) & (times < end)]
+    return float(inside[0]) if len(inside) else None
+
+
+def load_table(path, names):
+    """Columns of a wrdata file (single scale); a short or ragged file fails."""
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"no waveform data in {path}: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 100:
+        raise SpiceError(f"waveform data in {path} has shape {np.shape(table)}")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def crossing_after_d0(time, d0_wave, diff_wave, start, t_drv=T_DRV):
+    """Time from the first rising d0 after START to the next rising zero of
+    the filter difference, and the slope of the difference there."""
+    d0 = _first_after(_rising(time, d0_wave), start, start + t_drv)
+    if d0 is None:
+        raise SpiceError("d0 does not rise in the measured cycle")
+    zeros = _rising(time, diff_wave)
+    zero = _first_after(zeros, d0, d0 + t_drv / 2)
+    if zero is None:
+        raise SpiceError("the filter difference does not cross zero rising after d0")
+    near = (time > zero - 2e-9) & (time < zero + 2e-9)
+    if np.count_nonzero(near) < 4:
+        raise SpiceError("too few points around the zero crossing for its slope")
+    slope = np.polyfit(time[near] - zero, diff_wave[near], 1)[0]
+    if slope <= 0:
+        raise SpiceError("the filter difference falls at its rising zero")
+    return d0, zero - d0, slope
+
+
+def curvature(temps, values, anchors=(-30.0, 40.0)):
+    """Largest distance of VALUES from the line through the two anchor temperatures."""
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if temps.shape != values.shape or len(temps) < 3 or not np.all(np.isfinite(values)):
+        raise SpiceError("curvature needs three or more finite values, one a temperature")
+    at = [np.nonzero(np.isclose(temps, anchor))[0] for anchor in anchors]
+    if any(len(index) != 1 for index in at):
+        raise SpiceError(f"no single value at each of {anchors}")
+    (t0, t1), (v0, v1) = anchors, (values[at[0][0]], values[at[1][0]])
+    line = v0 + (v1 - v0) * (temps - t0) / (t1 - t0)
+    return float(np.max(np.abs(values - line)))
+
+
+def step_ratio(figure, halved, limit_low=None, limit_high=None):
+    """Change on halving the step, in tenths of the figure's margin to its
+    limits; infinite when the figure has no margin left."""
+    margins = [figure - limit_low if limit_low is not None else np.inf,
+               limit_high - figure if limit_high is not None else np.inf]
+    margin = min(margins)
+    if not np.isfinite(margin) or margin <= 0:
+        return np.inf
+    return abs(halved - figure) / (0.1 * margin)
+
+
+# ------------------------------------------------------------------------------
+# Whole front end with ideal-rail reference filters
+# ------------------------------------------------------------------------------
+
+def _square(start, rises, high, low, t_drv):
+    first, second = (low, high) if rises else (high, low)
+    return _pwl([(0, first), (start, first), (start + RISE, second),
+                 (start + t_drv / 2, second), (start + t_drv / 2 + RISE, first), (t_drv, first)])
+
+
+def _targets(delays, t_drv, width=18e-9):
+    points = [(0.0, "{vdd}")]
+    for cycle, delay in enumerate(delays):
+        start = cycle * t_drv + EDGE + delay
+        points += [(start, "{vdd}"), (start + RISE, "0"),
+                   (start + width, "0"), (start + width + RISE, "{vdd}")]
+    return f"vst st 0 pwl({_pwl(points)})"
+
+
+def _circuit(t_drv, target_delays):
+    high, low = f"{{vdd/2+{SWING}}}", f"{{vdd/2-{SWING}}}"
+    vdd, zero = "{vdd}", "0"
+    return f"""
+vfe   vfe   0 {{vdd}}
+vstim vstim 0 {{vdd}}
+xbias ibias_dco ibias_a ibias_b vref vfe 0 luzrc_bias
+xdco  ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+vsi  si  0 pwl({_square(EDGE, False, vdd, zero, t_drv)}) r=0
+vsib sib 0 pwl({_square(EDGE, True, vdd, zero, t_drv)}) r=0
+vsq  sq  0 pwl({_square(EDGE + t_drv / 4, False, vdd, zero, t_drv)}) r=0
+vsqb sqb 0 pwl({_square(EDGE + t_drv / 4, True, vdd, zero, t_drv)}) r=0
+{_targets(target_delays, t_drv)}
+xdi  si  0 0 vstim vstim i      sky130_fd_sc_hd__inv_2
+xdib sib 0 0 vstim vstim ib     sky130_fd_sc_hd__inv_2
+xdq  sq  0 0 vstim vstim q      sky130_fd_sc_hd__inv_2
+xdqb sqb 0 0 vstim vstim qb     sky130_fd_sc_hd__inv_2
+xdt  st  0 0 vstim vstim target sky130_fd_sc_hd__inv_2
+xfe i q ib qb target ibias_a ibias_b vref dec_a dec_b vfe 0 luzrc_frontend
+xla dec_a 0 0 vstim vstim la sky130_fd_sc_hd__inv_2
+xlb dec_b 0 0 vstim vstim lb sky130_fd_sc_hd__inv_2
+* reference: identical filters on ideal rails, loaded by identical preamplifiers
+vrd0 rd0 0 pwl({_square(EDGE, True, high, low, t_drv)}) r=0
+vrd1 rd1 0 pwl({_square(EDGE + t_drv / 4, True, high, low, t_drv)}) r=0
+vrd2 rd2 0 pwl({_square(EDGE, False, high, low, t_drv)}) r=0
+vrd3 rd3 0 pwl({_square(EDGE + t_drv / 4, False, high, low, t_drv)}) r=0
+vref_supply vrf 0 {{vdd}}
+xrbias rib_dco rib_a rib_b rvref vrf 0 luzrc_bias
+xrdco  rib_dco rib_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+xrppfa rd0 rd1 rd2 rd3 rfa_p rfa_n 0 luzrc_ppf_a
+xrzcda rfa_p rfa_n rib_a rza_p rza_n vrf 0 luzrc_zcd
+xrppfb rd0 rd1 rd2 rd3 rfb_p rfb_n 0 luzrc_ppf_b
+xrsubb rd0 rd2 rfb_p rfb_n 0 luzrc_ppf_b_substrate
+xrzcdb rfb_p rfb_n rib_b rzb_p rzb_n vrf 0 luzrc_zcd
+{OPTIONS}
+"""
+
+
+WAVES = ["time", "dmid_a", "dmid_b", "diff_a", "diff_b", "rmid", "rdiff_a", "rdiff_b",
+         "swing", "deca", "decb", "tgt"]
+
+_VECTORS = """let dmid_a = v(xfe.da0) - (v(xfe.vdrv_hi) + v(xfe.vdrv_lo))/2
+let dmid_b = v(xfe.db0) - (v(xfe.vdrv_hi) + v(xfe.vdrv_lo))/2
+let diff_a = v(xfe.fa_p) - v(xfe.fa_n)
+let diff_b = v(xfe.fb_p) - v(xfe.fb_n)
+let rmid = v(rd0) - v(vfe)/2
+let rdiff_a = v(rfa_p) - v(rfa_n)
+let rdiff_b = v(rfb_p) - v(rfb_n)
+let swing = v(xfe.vdrv_hi) - v(xfe.vdrv_lo)
+let deca = v(dec_a)/v(vfe)
+let decb = v(dec_b)/v(vfe)
+let tgt = v(target) - v(vfe)/2
+set wr_singlescale
+"""
+
+_NODES = """meas tran amin_p min v(xfe.fa_p)
+meas tran amin_n min v(xfe.fa_n)
+meas tran bmin_p min v(xfe.fb_p)
+meas tran bmin_n min v(xfe.fb_n)
+meas tran amax_p max v(xfe.fa_p)
+meas tran amax_n max v(xfe.fa_n)
+meas tran bmax_p max v(xfe.fb_p)
+meas tran bmax_n max v(xfe.fb_n)
+let node_min_v = min(min(amin_p, amin_n), min(bmin_p, bmin_n))
+let node_max_v = max(max(amax_p, amax_n), max(bmax_p, bmax_n))
+let node_margin_v = vecmax(v(vfe)) + 0.2 - node_max_v
+print node_min_v node_max_v node_margin_v
+let vmax = 0
+let gbmax = 0
+foreach side a b
+  let g1 = v(xfe.f{$side}_p)
+  let g2 = v(xfe.f{$side}_n)
+  let tl = v(xfe.xzcd{$side}.tail)
+  let dn = v(xfe.z{$side}_n)
+  let dp = v(xfe.z{$side}_p)
+  let cm = v(xfe.xzcd{$side}.cm)
+  let st = v(xfe.xsmp{$side}.tail)
+  let xn = v(xfe.xsmp{$side}.xn)
+  let xp = v(xfe.xsmp{$side}.xp)
+  let on = v(xfe.xsmp{$side}.on)
+  let op = v(xfe.xsmp{$side}.op)
+  let vfe = v(vfe)
+  let dv = vecmax(abs(g1-tl)) vecmax(abs(g1-dn)) vecmax(abs(dn-tl)) vecmax(abs(g2-tl)) vecmax(abs(g2-dp)) vecmax(abs(dp-tl)) vecmax(abs(vfe-cm)) vecmax(abs(vfe-dn)) vecmax(abs(vfe-dp)) vecmax(abs(cm-dn)) vecmax(abs(cm-dp)) vecmax(abs(dp-xn)) vecmax(abs(dp-st)) vecmax(abs(xn-st)) vecmax(abs(dn-xp)) vecmax(abs(dn-st)) vecmax(abs(xp-st)) vecmax(abs(op-on)) vecmax(abs(op-xn)) vecmax(abs(on-xn)) vecmax(abs(on-xp)) vecmax(abs(op-xp)) vecmax(abs(vfe-on)) vecmax(abs(vfe-op)) vecmax(abs(vfe-tl))
+  let vmax = max(vmax, vecmax(dv))
+  let gbmax = max(gbmax, max(vecmax(abs(g1-tl)), vecmax(abs(g2-tl))))
+end
+let max_device_v = vmax
+let max_gate_bulk_v = max(max(node_max_v, -node_min_v), gbmax)
+print max_device_v max_gate_bulk_v
+meas tran ife avg i(vfe)
+let frontend_ma = -ife*1000
+print frontend_ma
+"""
+
+
+@dataclass
+class Condition:
+    vdd: float
+    step: float
+    nodes: bool = False
+
+
+@dataclass
+class Drive:
+    vdd: float
+    step: float
+    crossing_a: float
+    crossing_b: float
+    reference_a: float
+    reference_b: float
+    slope_a: float
+    slope_b: float
+    swing: float
+    d0_time: float
+    target_lag: float
+
+
+def supply_runs(corner, name, conditions, cycles=SETTLE + 1):
+    """One ngspice run over CONDITIONS: crossings of the front end and of the
+    ideal-rail reference after d0 rises in the last cycle, and the swing."""
+    lines = []
+    for index, condition in enumerate(conditions):
+        lines += [f"alterparam vdd = {condition.vdd}", "reset",
+                  f"tran 0.1n {(cycles - 0.5) * T_DRV:.6e} {(cycles - 1) * T_DRV:.6e} {condition.step:.4e}",
+                  _VECTORS,
+                  f"wrdata {name}_{index}.txt " + " ".join(WAVES[1:])]
+        if condition.nodes:
+            lines.append(_NODES)
+        lines.append(f"echo condition_done = {index}")
+    body = _circuit(T_DRV, [IDLE_DEG / 360 * T_DRV] * cycles) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+    run = run_deck(corner, name, body, levels=LEVELS)
+    done = run.figures.get("condition_done")
+    done = done if isinstance(done, list) else [done]
+    if len(done) != len(conditions):
+        raise SpiceError(f"{name}: {len(done)} of {len(conditions)} conditions finished")
+
+    results = []
+    start = (cycles - 1) * T_DRV
+    for index, condition in enumerate(conditions):
+        wave = load_table(corner.workdir / f"{name}_{index}.txt", WAVES)
+        time = wave["time"]
+        d0, cross_a, slope_a = crossing_after_d0(time, wave["dmid_a"], wave["diff_a"], start)
+        _, cross_b, slope_b = crossing_after_d0(time, wave["dmid_b"], wave["diff_b"], start)
+        _, ref_a, _ = crossing_after_d0(time, wave["rmid"], wave["rdiff_a"], start)
+        _, ref_b, _ = crossing_after_d0(time, wave["rmid"], wave["rdiff_b"], start)
+        asked = start + EDGE + IDLE_DEG / 360 * T_DRV
+        fire = _first_after(_rising(time, wave["tgt"]), asked - 1e-9, asked + 5e-9)
+        if fire is None:
+            raise SpiceError("the target edge does not rise in the measured cycle")
+        results.append(Drive(condition.vdd, condition.step, cross_a, cross_b, ref_a, ref_b,
+                             slope_a, slope_b, float(np.mean(wave["swing"])), d0, fire - asked))
+    return results, run
+
+
+# ------------------------------------------------------------------------------
+# Walk of the target edge over both filters' crossings
+# ------------------------------------------------------------------------------
+
+def walk(corner, name, vdd, centre_a, centre_b, offsets):
+    """Target delays after the source edge; A's trials in even cycles, B's in odd."""
+    idle = IDLE_DEG / 360 * T_DRV
+    delays = [idle] * SETTLE
+    for offset in offsets:
+        delays += [centre_a + offset, centre_b + offset]
+    body = (_circuit(T_DRV, delays) + ".control\n"
+            f"alterparam vdd = {vdd}\nreset\n"
+            f"tran 0.1n {len(delays) * T_DRV:.6e} {(SETTLE - 1) * T_DRV:.6e} {STEP:.4e}\n"
+            + _VECTORS + f"wrdata {name}.txt " + " ".join(WAVES[1:]) + "\necho walk_done = 1\n.endc\n")
+    run = run_deck(corner, name, body, levels=LEVELS)
+    need(run.figures, "walk_done")
+    wave = load_table(corner.workdir / f"{name}.txt", WAVES)
+    return decisions(wave, len(delays)), run
+
+
+def decisions(wave, cycles, t_drv=T_DRV):
+    """Per cycle from SETTLE on: target delay after d0 at the sampler, and both decisions."""
+    time = wave["time"]
+    d0 = _rising(time, wave["dmid_a"])
+    fires = _rising(time, wave["tgt"])
+    rows = []
+    for cycle in range(SETTLE, cycles):
+        start = cycle * t_drv
+        edge = _first_after(d0, start, start + t_drv / 2)
+        fire = None if edge is None else _first_after(fires, edge - t_drv / 4, edge + t_drv / 2)
+        if fire is None:
+            raise SpiceError(f"no d0 edge or target edge in cycle {cycle}")
+        at = np.searchsorted(time, fire + 15e-9)
+        if at >= len(time):
+            raise SpiceError(f"the run ends before the decision of cycle {cycle}")
+        rows.append((cycle, fire - edge, wave["deca"][at] > 0.5, wave["decb"][at] > 0.5))
+    return rows
+
+
+def walk_flips(rows):
+    """Flip of A from even walk cycles and of B from odd ones."""
+    side_a = [row for row in rows if (row[0] - SETTLE) % 2 == 0]
+    side_b = [row for row in rows if (row[0] - SETTLE) % 2 == 1]
+    t_a = flip([row[1] for row in side_a], [row[2] for row in side_a], tolerance=0)
+    t_b = flip([row[1] for row in side_b], [row[3] for row in side_b], tolerance=0)
+    return t_a, t_b
+
+
+# ------------------------------------------------------------------------------
+# Comparator delay on a filter stand-in, by bisection of the target edge
+# ------------------------------------------------------------------------------
+
+def _delay_circuit(slopes):
+    parts = ["""
+vcmp vc 0 {vdd}
+vstim vs 0 {vdd}
+xbias ibias_dco ibias_a ibias_b vref vc 0 luzrc_bias
+xdco  ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+vmid mid 0 {vdd/2}
+""" + OPTIONS + "\n"]
+    for side, (resistance, capacitance) in STAND_IN.items():
+        slope = slopes[side]
+        start = -RAMP_ZERO * slope
+        stop = 2 * RAMP_ZERO + 100e-9
+        end = (stop - RAMP_ZERO) * slope
+        parts.append(f"""
+* filter {side}: ramp through the filter's resistor and capacitor
+vr{side} r{side} 0 pwl(0 {start:.6e} {stop:.6e} {end:.6e})
+ep{side} sp{side} mid r{side} 0 0.5
+en{side} sn{side} mid r{side} 0 -0.5
+rp{side} sp{side} in{side}p {resistance:.6g}
+cp{side} sp{side} in{side}p {capacitance:.6g}
+rn{side} sn{side} in{side}n {resistance:.6g}
+cn{side} sn{side} in{side}n {capacitance:.6g}
+vt{side} t{side} 0 pwl(0 {{vdd}} 1n {{vdd}})
+xck{side} t{side} 0 0 vs vs clk{side} sky130_fd_sc_hd__inv_2
+xz{side} in{side}p in{side}n ibias_{side} z{side}p z{side}n vc 0 luzrc_zcd
+xs{side} clk{side} z{side}p z{side}n dec{side} vc 0 luzrc_sampler
+xl{side} dec{side} 0 0 vs vs dl{side} sky130_fd_sc_hd__inv_2
+""")
+    return "".join(parts)
+
+
+def _trial(stop, step):
+    """One trial at the delays held in the variables mid_a and mid_b; leaves
+    the decisions in the vectors da and db."""
+    lines = []
+    for side in "ab":
+        lines += [f"let t = $mid_{side} + {RAMP_ZERO}", f"set t{side} = \"$&t\"",
+                  f"let t = $t{side} + {RISE}", f"set r{side} = \"$&t\"",
+                  f"let t = $t{side} + 10e-9", f"set e{side} = \"$&t\"",
+                  f"alter @vt{side}[pwl] = [ 0 $v1 {RESET_AT:.6e} $v1 {RESET_AT + RISE:.6e} 0 "
+                  f"{RESET_AT + 8e-9:.6e} 0 {RESET_AT + 8e-9 + RISE:.6e} $v1 "
+                  f"$t{side} $v1 $r{side} 0 $e{side} 0 ]"]
+    lines.append(f"tran 2p {stop:.6e} 0 {step:.4e}")
+    for side in "ab":
+        lines += [f"let t = $t{side} + 8e-9",
+                  f"meas tran d{side} find v(dec{side}) at=$&t",
+                  f"let d{side} = d{side}/$v1"]
+    return lines
+
+
+def delay_runs(corner, name, slopes, conditions):
+    """Target delay after the stand-in's zero crossing at which each sampler
+    flips, for each (vdd, temp, step) in CONDITIONS, both filters at once."""
+    low, high = SEARCH_SPAN
+    stop = RAMP_ZERO + high + 14e-9
+    lines = []
+    for index, (vdd, temp, step) in enumerate(conditions):
+        lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}", f"set v1 = {vdd}"]
+
+        # window around each stand-in's own zero crossing, whose ends must decide 0 and 1
+        lines += ["set mid_a = 0", "set mid_b = 0", *_trial(stop, step)]
+        for side in "ab":
+            lines += [f"meas tran z{side} when v(in{side}p)=v(in{side}n) rise=1 from=10n",
+                      f"let t = z{side} - {RAMP_ZERO} + {low}", f"set low_{side} = \"$&t\"",
+                      f"let t = z{side} - {RAMP_ZERO} + {high}", f"set high_{side} = \"$&t\""]
+        for edge, test in (("low", ">"), ("high", "<")):
+            lines += [f"set mid_a = \"${edge}_a\"", f"set mid_b = \"${edge}_b\"", *_trial(stop, step)]
+            lines += [f"if da {test} 0.5", "  echo bad_edge = 1", "end",
+                      f"if db {test} 0.5", "  echo bad_edge = 1", "end"]
+
+        # bisection
+        lines += [f"repeat {SEARCH_STEPS}",
+                  "  let t = ($low_a + $high_a)/2", "  set mid_a = \"$&t\"",
+                  "  let t = ($low_b + $high_b)/2", "  set mid_b = \"$&t\"",
+                  *["  " + line for line in _trial(stop, step)],
+                  "  if da > 0.5", "    set high_a = \"$mid_a\"", "  else", "    set low_a = \"$mid_a\"", "  end",
+                  "  if db > 0.5", "    set high_b = \"$mid_b\"", "  else", "    set low_b = \"$mid_b\"", "  end",
+                  "end"]
+
+        # stand-in zero crossing and target inverter delay, from the last trial
+        lines += ["meas tran za when v(inap)=v(inan) rise=1 from=10n",
+                  "meas tran zb when v(inbp)=v(inbn) rise=1 from=10n",
+                  "let half = $v1/2",
+                  "meas tran ca when v(clka)=$&half rise=2",
+                  "meas tran cb when v(clkb)=$&half rise=2",
+                  f"let flip_a = ($low_a + $high_a)/2 + {RAMP_ZERO} + (ca - $ta) - za",
+                  f"let flip_b = ($low_b + $high_b)/2 + {RAMP_ZERO} + (cb - $tb) - zb",
+                  f"echo delay_case = {index}",
+                  "print flip_a flip_b"]
+    body = _delay_circuit(slopes) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+    run = run_deck(corner, name, body)
+    if "bad_edge" in run.figures:
+        raise SpiceError(f"{name}: a decision at an end of the search window is wrong")
+    found = []
+    for key in ("delay_case", "flip_a", "flip_b"):
+        value = run.figures.get(key)
+        found.append([] if value is None else value if isinstance(value, list) else [value])
+    if any(len(values) != len(conditions) for values in found):
+        raise SpiceError(f"{name}: {len(found[0])} of {len(conditions)} delay searches finished")
+    return list(zip(found[1], found[2])), run

@@ -1,0 +1,152 @@
+# ==============================================================================
+# test_frontbench.py     crossings, curvature and step checks of the front end
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from luzrc import frontbench as fb
+from luzrc.ngspice import SpiceError
+
+T_DRV = fb.T_DRV
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def square_cycle(d0_at, zero_at, slope=3.6e6, cycles=2, step=0.1e-9):
+    """d0 rising at D0_AT each cycle and a filter difference rising through
+    zero at ZERO_AT after it with SLOPE in V/s, falling half a cycle later."""
+    time = np.arange(0, cycles * T_DRV, step)
+    phase = (time - d0_at) % T_DRV
+    d0 = np.where(phase < T_DRV / 2, 0.33, -0.33)
+    rising = slope * (phase - zero_at)
+    diff = np.where(phase < T_DRV / 2, np.clip(rising, -0.5, 0.5), -0.5)
+    return time, d0, diff
+
+
+def test_crossing_known_answer():
+    time, d0, diff = square_cycle(12e-9, 150e-9)
+    edge, crossing, slope = fb.crossing_after_d0(time, d0, diff, T_DRV)
+    assert edge == pytest.approx(T_DRV + 12e-9, abs=0.11e-9)
+    assert crossing == pytest.approx(150e-9, abs=0.11e-9)
+    assert slope == pytest.approx(3.6e6, rel=1e-3)
+
+
+def test_crossing_follows_a_later_zero():
+    time, d0, diff = square_cycle(12e-9, 150e-9)
+    _, early, _ = fb.crossing_after_d0(time, d0, diff, T_DRV)
+    time, d0, diff = square_cycle(12e-9, 300e-9)
+    _, late, _ = fb.crossing_after_d0(time, d0, diff, T_DRV)
+    assert late - early == pytest.approx(150e-9, abs=0.2e-9)
+
+
+def test_crossing_with_swapped_filter_sign_fails():
+    time, d0, diff = square_cycle(12e-9, 150e-9)
+    with pytest.raises(SpiceError):
+        fb.crossing_after_d0(time, d0, -np.abs(diff) - 0.01, T_DRV)
+
+
+def test_crossing_without_d0_fails():
+    time, d0, diff = square_cycle(12e-9, 150e-9)
+    with pytest.raises(SpiceError):
+        fb.crossing_after_d0(time, np.full_like(d0, 0.33), diff, T_DRV)
+
+
+def test_curvature_known_answer():
+    temps = [-40, -30, 27, 40, 85]
+    line = [2e-12 * t for t in temps]
+    assert fb.curvature(temps, line) == pytest.approx(0, abs=1e-18)
+    bowed = [value + 1e-15 * (t - 5) ** 2 for value, t in zip(line, temps)]
+    # line through -30 and 40 C removed: residual at 85 C is the largest
+    expected = max(abs(1e-15 * (t - 5) ** 2 - (1e-15 * 35 ** 2)) for t in temps)
+    assert fb.curvature(temps, bowed) == pytest.approx(expected, rel=1e-9)
+
+
+def test_curvature_picks_the_worst_end_in_either_order():
+    temps = [-40, -30, 40, 85]
+    one = [5e-12, 0, 0, -1e-12]
+    other = [-1e-12, 0, 0, 5e-12]
+    assert fb.curvature(temps, one) == pytest.approx(5e-12)
+    assert fb.curvature(temps, other) == pytest.approx(5e-12)
+    assert fb.curvature(temps[::-1], one[::-1]) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("temps, values", [
+    ([-40, 40, 85], [0, 0, 0]),                 # no -30 C anchor
+    ([-40, -30, 40], [0, 0]),                   # lengths differ
+    ([-40, -30, 40, 85], [0, np.nan, 0, 0]),    # lost value
+    ([-30, 40], [0, 0]),                        # too few
+])
+def test_curvature_bad_input_fails(temps, values):
+    with pytest.raises(SpiceError):
+        fb.curvature(temps, values)
+
+
+def test_step_ratio():
+    assert fb.step_ratio(8.0, 8.1, None, 10.0) == pytest.approx(0.5)
+    assert fb.step_ratio(8.0, 7.9, None, 10.0) == pytest.approx(0.5)
+    assert fb.step_ratio(40.0, 40.5, 30.0, 70.0) == pytest.approx(0.5)
+    assert fb.step_ratio(65.0, 65.5, 30.0, 70.0) == pytest.approx(1.0)
+    assert fb.step_ratio(12.0, 12.0, None, 10.0) == np.inf
+
+
+def walk_wave(flip_a, flip_b, delays, cycles, step=0.02e-9):
+    """Waveforms of a walk: d0 at 12 ns, the target at each delay, and
+    decisions that are 1 where the delay is past each flip."""
+    time = np.arange(0, cycles * T_DRV, step)
+    phase = time % T_DRV
+    cycle = (time // T_DRV).astype(int)
+    d0 = np.where((phase > 12e-9) & (phase < 12e-9 + T_DRV / 2), 1.0, -1.0)
+    tgt = -np.ones_like(time)
+    deca = np.zeros_like(time)
+    decb = np.zeros_like(time)
+    for k, delay in enumerate(delays):
+        start = k * T_DRV + 12e-9 + delay
+        high = (time >= start) & (time < start + 18e-9)
+        tgt[high] = 1.0
+        after = (time >= start) & (cycle == k)
+        deca[after] = float(delay > flip_a)
+        decb[after] = float(delay > flip_b)
+    return {"time": time, "dmid_a": d0, "tgt": tgt, "deca": deca, "decb": decb}
+
+
+def test_walk_flips_known_answer():
+    delays = [400e-9, 400e-9]
+    for offset in (-0.3e-9, -0.1e-9, 0.1e-9, 0.3e-9):
+        delays += [150e-9 + offset, 140e-9 + offset]
+    wave = walk_wave(150.15e-9, 139.95e-9, delays, len(delays))
+    rows = fb.decisions(wave, len(delays))
+    t_a, t_b = fb.walk_flips(rows)
+    assert t_a == pytest.approx(150.2e-9, abs=0.25e-9)
+    assert t_b == pytest.approx(140.0e-9, abs=0.25e-9)
+    assert t_a - t_b == pytest.approx(10.2e-9, abs=0.25e-9)
+
+
+def test_walk_with_inverted_decisions_fails():
+    delays = [400e-9, 400e-9]
+    for offset in (-0.3e-9, -0.1e-9, 0.1e-9, 0.3e-9):
+        delays += [150e-9 + offset, 140e-9 + offset]
+    wave = walk_wave(150.15e-9, 139.95e-9, delays, len(delays))
+    wave["deca"] = 1.0 - wave["deca"]
+    with pytest.raises(SpiceError):
+        fb.walk_flips(fb.decisions(wave, len(delays)))
+
+
+def test_walk_without_a_target_fails():
+    delays = [400e-9] * 6
+    wave = walk_wave(150e-9, 140e-9, delays, len(delays))
+    wave["tgt"][:] = -1.0
+    with pytest.raises(SpiceError):
+        fb.decisions(wave, len(delays))
+
+
+def test_load_table_refuses_garbled_files(tmp_path):
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("0 1 2\n1 2\n")
+    with pytest.raises(SpiceError):
+        fb.load_table(ragged, ["time", "a", "b"])
+    with pytest.raises(SpiceError):
+        fb.load_table(tmp_path / "missing.txt", ["time", "a"])
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(f"{k} {k}" for k in range(10)))
+    with pytest.raises(SpiceError):
+        fb.load_table(short, ["time", "a"])
