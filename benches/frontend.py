@@ -16,6 +16,7 @@ from luzrc.ngspice import SpiceError, corner_from_env  # noqa: E402
 TEMPS = (-40.0, -30.0, 40.0, 85.0)
 DELAY_STEP = 0.05e-9
 WALK_OFFSETS = (-300e-12, -100e-12, 100e-12, 300e-12)
+SUPPLY_SPAN = (-5e-9, 5.5e-9)
 
 # Limits that the step-halving check measures margins against
 CROSSING_DEG = (30.0, 70.0)
@@ -120,8 +121,10 @@ def supply_bench(corner):
     cpu += run.cpu_s
     low, high = drives
     slopes = {"a": (low.slope_a + high.slope_a) / 2, "b": (low.slope_b + high.slope_b) / 2}
+    # mismatch moves the flip by up to a few ns, so the window is wider
     delays, run = fb.delay_runs(corner, "supply_delay", slopes,
-                                [(vdd, corner.temp, DELAY_STEP) for vdd in fb.SUPPLY_ENDS])
+                                [(vdd, corner.temp, DELAY_STEP) for vdd in fb.SUPPLY_ENDS],
+                                span=SUPPLY_SPAN, steps=15)
     cpu += run.cpu_s
 
     moves = {}

@@ -369,10 +369,10 @@ def _trial(stop, step):
     return lines
 
 
-def delay_runs(corner, name, slopes, conditions):
+def delay_runs(corner, name, slopes, conditions, span=SEARCH_SPAN, steps=SEARCH_STEPS):
     """Target delay after the stand-in's zero crossing at which each sampler
     flips, for each (vdd, temp, step) in CONDITIONS, both filters at once."""
-    low, high = SEARCH_SPAN
+    low, high = span
     stop = RAMP_ZERO + high + 14e-9
     lines = []
     for index, (vdd, temp, step) in enumerate(conditions):
@@ -390,7 +390,7 @@ def delay_runs(corner, name, slopes, conditions):
                       f"if db {test} 0.5", "  echo bad_edge = 1", "end"]
 
         # bisection
-        lines += [f"repeat {SEARCH_STEPS}",
+        lines += [f"repeat {steps}",
                   "  let t = ($low_a + $high_a)/2", "  set mid_a = \"$&t\"",
                   "  let t = ($low_b + $high_b)/2", "  set mid_b = \"$&t\"",
                   *["  " + line for line in _trial(stop, step)],

@@ -17,3 +17,9 @@ luzrc_drvref was redesigned around two followers and two slow loops:
 - vref is buffered first, because the bias cell's vref has about 110 kΩ of source resistance.
 
 The VDD share of the high target cancels the bias cell's own vref slope (56 mV/V at tt), so that the swing stays within 0.05% between 1.71 V and 1.89 V at tt (operating point, schematic). The OTA loads are low-threshold pMOS devices. With standard-threshold loads the diode drop of 1.2 V put the input pair in triode at 1.71 V, and the rails were 20 mV off.
+
+A first version took its loop and sink currents from a resistor to VDD. The low follower's current then moved by about 20% over the supply range, and with it the rail impedance, so the shifts were still 530 ps (A) and 470 ps (B). The loop tails and the sink now run from a current set by the buffered vref across a resistor.
+
+## 4. Still open
+
+The rails still sag by about 37 mV peak to peak after each driver edge, because each follower has about 1 kΩ of output resistance against current steps of some 30 µA that decay with the filters' RC. Against ideal rails the crossings sit about 1.8 ns (A) and 1.4 ns (B) late, and they move by 76 ps (A) and 61 ps (B) between 1.71 V and 1.89 V, over the 20 ps row (front-end bench, tt, schematic). A rail impedance near 50 Ω up to a few MHz is needed, for example a flipped voltage follower on each rail, and headroom at 1.71 V is its difficulty.
