@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# band.py     DCO band plan at -40, 27 and 85 C
+# band.py     DCO band plan and fine DAC carries
 # ==============================================================================
 
 import csv
+import math
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -12,103 +14,292 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from luzrc import dco  # noqa: E402
 from luzrc.ngspice import SpiceError, corner_from_env  # noqa: E402
 
-TEMPS = (-40.0, 27.0, 85.0)
+TEMPS = (27.0, -40.0, 85.0)
 ENDS = (-40.0, 85.0)
 CHOICE_TEMP = 27.0
-STEP_SPAN = 32
+TABLE_CODES = (0, 256, 512, 767, 1023)
+CANDIDATE_SPAN = 0.16        # current either side of the 27 C target that can matter
+CURVE_SPAN = 0.12            # ring runs either side of the target current
+HALF = dco.MAX_STEP / 2
+
+# Limits of the project rows, for the time-step check
+LIMITS = {"inside_pct": (1.0, None), "overlap_pct": (20.0, None),
+          "hold_margin_pct": (0.0, None), "fine_step_ppm": (60.0, 100.0)}
 
 
-def overlap_pct(ends: dict, bands, temp: float) -> float:
-    """Worst overlap of adjacent bands, in % of the lower band's fine range."""
-    worst = None
-    for lower, upper in zip(bands, bands[1:]):
-        f_low, f_high = ends[lower, temp]
-        share = (f_high - ends[upper, temp][0]) / (f_high - f_low) * 100
-        worst = share if worst is None else min(worst, share)
+# ------------------------------------------------------------------------------
+# Band plan from current tables and ring curves
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Plan:
+    inside: dict          # {temp: margin of the best band}
+    overlap: dict         # {temp: worst overlap of reachable pairs}
+    hold: float
+    step_ppm: dict        # {temp: fine step at 28 MHz}
+    accepted: list
+    reachable: list
+    ends: dict            # {(band, temp): (f_low, f_high)}
+
+
+def plan(tables: dict, curves: dict) -> Plan:
+    """Figures of the band plan. TABLES is {temp: {band: {fine: amps}}},
+    CURVES is {temp: dco.Curve}; the curve at 27 C is read only at the target."""
+    target = {temp: curves[temp].amps(dco.TARGET_HZ) for temp in TEMPS}
+    accepted = dco.accepted_bands(tables[CHOICE_TEMP], target[CHOICE_TEMP])
+    if not accepted:
+        raise ValueError("no band settles in the middle half at 27 C")
+
+    # accepted bands, their neighbours, and any band that holds the target
+    reach = set(accepted)
+    reach |= {band + step for band in accepted for step in (-1, 1)}
+    for temp in TEMPS:
+        for band, table in tables[temp].items():
+            if table[0] <= target[temp] <= table[dco.FINE_CODES - 1]:
+                reach.add(band)
+    reachable = sorted(band for band in reach if band in tables[CHOICE_TEMP])
+    if reachable != list(range(reachable[0], reachable[-1] + 1)):
+        raise ValueError(f"reachable bands are not consecutive: {reachable}")
+
+    ends = {}
+    for temp in ENDS:
+        for band in reachable:
+            table = tables[temp][band]
+            ends[band, temp] = (curves[temp].hz(table[0]), curves[temp].hz(table[dco.FINE_CODES - 1]))
+    inside = {temp: max(dco.margin_pct(*ends[band, temp]) for band in reachable) for temp in ENDS}
+    overlap = {temp: dco.overlap_pct(ends, reachable, temp) for temp in ENDS}
+    hold = min(dco.margin_pct(*ends[band, temp]) for band in accepted for temp in ENDS)
+
+    step_ppm = {}
+    for temp in ENDS:
+        band = dco.best_band({key: value for key, value in ends.items() if key[1] == temp}, temp)
+        table = tables[temp][band]
+        per_code = (table[767] - table[256]) / (767 - 256) / target[temp]
+        step_ppm[temp] = curves[temp].exponent(target[temp]) * per_code * 1e6
+    return Plan(inside, overlap, hold, step_ppm, accepted, reachable, ends)
+
+
+def figures(result: Plan) -> dict:
+    return {"inside_pct": min(result.inside[temp] for temp in ENDS),
+            "overlap_pct": min(result.overlap[temp] for temp in ENDS),
+            "hold_margin_pct": result.hold,
+            "fine_step_ppm": [result.step_ppm[temp] for temp in ENDS]}
+
+
+def margin(name: str, value: float) -> float:
+    low, high = LIMITS[name]
+    gaps = [value - low] if low is not None else []
+    gaps += [high - value] if high is not None else []
+    return min(gaps)
+
+
+def step_check(coarse: dict, fine: dict) -> float:
+    """Largest move of a figure on halving the step, as a share of its margin."""
+    worst = 0.0
+    for name in LIMITS:
+        before = coarse[name] if isinstance(coarse[name], list) else [coarse[name]]
+        after = fine[name] if isinstance(fine[name], list) else [fine[name]]
+        if len(before) != len(after):
+            raise ValueError(f"{name}: {len(before)} figures before halving, {len(after)} after")
+        for old, new in zip(before, after):
+            room = margin(name, old)
+            if room <= 0:
+                return math.inf
+            worst = max(worst, abs(new - old) / room)
     return worst
 
 
-def step_points(ends: dict, temp: float) -> tuple:
-    """Best band at TEMP and the two fine codes that bracket the target."""
-    band = dco.best_band(ends, temp)
-    centre = dco.fine_for(*ends[band, temp], dco.TARGET_HZ)
-    centre = int(round(min(max(centre, STEP_SPAN), dco.FINE_CODES - 1 - STEP_SPAN)))
-    return band, centre - STEP_SPAN, centre + STEP_SPAN
+# ------------------------------------------------------------------------------
+# Carries of the fine DAC
+# ------------------------------------------------------------------------------
+
+SEGMENT = 32
 
 
-def write_tuning(path: Path, sweeps):
+def carry_codes() -> list:
+    """Codes whose currents give every segment carry and the binary carries at mid-scale."""
+    codes = {0, dco.FINE_CODES - 1}
+    for k in range(1, dco.FINE_CODES // SEGMENT):
+        codes |= {SEGMENT * k - 1, SEGMENT * k}
+    codes |= {512 + c for c in (1, 2, 3, 4, 7, 8, 15, 16)}
+    return sorted(codes)
+
+
+def carry_dnl(amps: dict) -> dict:
+    """DNL of each carry step, in local steps: {(from, to): dnl}.
+
+    The local step of a segment carry is the mean step over the two segments
+    around it; the binary carries at mid-scale use the segment that holds them."""
+    dnl = {}
+    for k in range(1, dco.FINE_CODES // SEGMENT):
+        low, high = SEGMENT * (k - 1), SEGMENT * (k + 1) - 1
+        local = (amps[high] - amps[low]) / (high - low)
+        dnl[SEGMENT * k - 1, SEGMENT * k] = (amps[SEGMENT * k] - amps[SEGMENT * k - 1]) / local - 1
+    local = (amps[543] - amps[512]) / 31
+    for first in (1, 3, 7, 15):
+        dnl[512 + first, 513 + first] = (amps[513 + first] - amps[512 + first]) / local - 1
+    if not local > 0:
+        raise ValueError("control current does not rise with the fine code")
+    return dnl
+
+
+def carries(corner, band: int) -> tuple:
+    points = [dco.Point(band, code, corner.temp) for code in carry_codes()]
+    found, cpu = dco.currents(corner, points, "band_carry")
+    return carry_dnl({point.fine: found[point] for point in points}), cpu
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def current_tables(corner, bands, temps, name) -> tuple:
+    points = [dco.Point(band, fine, temp) for temp in temps for band in bands for fine in TABLE_CODES]
+    found, cpu = dco.currents(corner, points, name)
+    tables = {temp: {band: {fine: found[dco.Point(band, fine, temp)] for fine in TABLE_CODES}
+                     for band in bands} for temp in temps}
+    return tables, cpu
+
+
+def nearest_code(tables: dict, amps: float) -> tuple:
+    """Band and fine code nearest AMPS, preferring codes inside the fine range."""
+    best = None
+    for band, table in tables.items():
+        code = dco.code_for(table, amps)
+        clipped = min(max(code, 0.0), dco.FINE_CODES - 1.0)
+        score = (abs(code - clipped), abs(code - (dco.FINE_CODES - 1) / 2))
+        if best is None or score < best[0]:
+            best = (score, band, int(round(clipped)))
+    return best[1], best[2]
+
+
+def write_tuning(path: Path, rows):
     with open(path, "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["band", "fine", "temp_c", "f_hz"])
-        for sweep in sweeps:
-            for result in sweep.results:
-                point = result.point
-                writer.writerow([point.band, point.fine, f"{point.temp:g}", f"{result.f_hz:.6e}"])
+        writer.writerow(["band", "fine", "temp_c", "ictl_a", "f_hz", "step_s"])
+        for point, amps, f_hz, step in rows:
+            writer.writerow([point.band, point.fine, f"{point.temp:g}", f"{amps:.6e}",
+                             f"{f_hz:.6e}", f"{step:.3g}"])
+
+
+def sample_run(corner):
+    """Mismatch sample: carries of the fine DAC at mid band, from operating
+    points only. The fine units scale with the band current, so the carries'
+    DNL in steps is the same in every band."""
+    dnl, cpu = carries(corner, dco.BANDS // 2)
+    worst = min(dnl, key=dnl.get)
+    print(f"carry_dnl_min = {dnl[worst]:.4f}")
+    print(f"carry_worst_code = {worst[1]}")
+    print(f"carry_dnl_mid = {dnl[511, 512]:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+def expected_low(amps: float, guess: float) -> float:
+    """A frequency safely under what AMPS gives, for the run's length."""
+    return 0.88 * dco.TARGET_HZ * (amps / guess) ** 0.85
 
 
 def main():
     corner = corner_from_env()
-    cpu = 0.0
+    if corner.seed:
+        sample_run(corner)
+        return
+    cpu = {}
 
-    # coverage, every band at mid-scale
-    cover = dco.measure(corner, [dco.Point(band, dco.FINE_CODES // 2, CHOICE_TEMP)
-                                 for band in range(dco.BANDS)],
-                        "band_cover", f_low_hz=16e6, cycles=3)
-    cpu += cover.cpu_s
-    nearest = min(cover.results, key=lambda result: abs(result.f_hz - dco.TARGET_HZ)).point.band
-    bands = [band for band in (nearest - 1, nearest, nearest + 1) if 0 <= band < dco.BANDS]
+    # probe at 27 C, and the bands near the current it points to
+    probe = dco.Point(dco.BANDS // 2, dco.FINE_CODES // 2, CHOICE_TEMP)
+    probe_run = dco.measure(corner, [probe], "band_probe", f_low_hz=dco.PROBE_LOW_HZ, cycles=2,
+                            settle=3)
+    cpu["probe"] = probe_run.cpu_s
+    mids = [dco.Point(band, 512, CHOICE_TEMP) for band in range(dco.BANDS)]
+    found, cpu["current_mid"] = dco.currents(corner, mids, "band_mid")
+    guess = found[probe] * (dco.TARGET_HZ / probe_run.results[0].f_hz) ** (1 / dco.CURRENT_EXPONENT)
+    bands = [band for band in range(dco.BANDS)
+             if abs(math.log(found[mids[band]] / guess)) < CANDIDATE_SPAN]
+    if len(bands) < 2:
+        raise ValueError(f"fewer than two bands lie near {guess * 1e6:.3f} uA at 27 C")
+    tables, cpu["current_tables"] = current_tables(corner, bands, TEMPS, "band_tables")
 
-    # fine range ends of the bands around 28 MHz
-    ends, range_sweep = dco.fine_ends(corner, bands, TEMPS, "band_ends")
-    cpu += range_sweep.cpu_s
-    per_us = range_sweep.cpu_s / (range_sweep.simulated_s * 1e6)
+    # ring runs: one near the target at 27 C, three across the bands at either end
+    home = dco.Point(*nearest_code(tables[CHOICE_TEMP], guess), CHOICE_TEMP)
+    if home == probe:
+        home = dco.Point(probe.band, probe.fine + 64, CHOICE_TEMP)
+    points = [home]
+    for temp in ENDS:
+        for amps in (guess * (1 - CURVE_SPAN), guess, guess * (1 + CURVE_SPAN)):
+            points.append(dco.Point(*nearest_code(tables[temp], amps), temp))
+    fixed = [dco.Point(home.band, home.fine, temp) for temp in ENDS]
+    amps, cpu["current_ring"] = dco.currents(corner, [probe] + points + fixed, "band_ring_current")
+    lows = [expected_low(amps[point], guess) for point in points]
+    sweep = dco.measure(corner, points, "band_ring", f_low_hz=lows)
+    cpu["ring"] = sweep.cpu_s
+    measured = {result.point: result for result in sweep.results}
 
-    inside = min(max(dco.margin_pct(*ends[band, temp]) for band in bands) for temp in TEMPS)
-    overlap = min(overlap_pct(ends, bands, temp) for temp in ENDS)
-    chosen = dco.best_band(ends, CHOICE_TEMP)
-    hold = min(dco.margin_pct(*ends[chosen, temp]) for temp in ENDS)
+    curves = {CHOICE_TEMP: dco.fit_curve([(amps[probe], probe_run.results[0].f_hz),
+                                          (amps[home], measured[home].f_hz)])}
+    for temp in ENDS:
+        at = [point for point in points if point.temp == temp]
+        if len(set(at)) < 3:
+            raise ValueError(f"ring runs at {temp:g} C fall on the same code: {at}")
+        curves[temp] = dco.fit_curve([(amps[point], measured[point].f_hz) for point in at])
+    result = plan(tables, curves)
+    coarse = figures(result)
+    rows = [(probe, amps[probe], probe_run.results[0].f_hz, dco.MAX_STEP)]
+    rows += [(point, amps[point], measured[point].f_hz, dco.MAX_STEP) for point in points]
 
-    # fine step around 28 MHz
-    brackets = {temp: step_points(ends, temp) for temp in TEMPS}
-    points = [dco.Point(band, fine, temp) for temp, (band, low, high) in brackets.items()
-              for fine in (low, high)]
-    steps = dco.measure(corner, points, "band_step")
-    cpu += steps.cpu_s
-    found = {(result.point.temp, result.point.fine): result for result in steps.results}
-    step_ppm = {}
-    for temp, (band, low, high) in brackets.items():
-        f_low, f_high = found[temp, low].f_hz, found[temp, high].f_hz
-        step_ppm[temp] = (f_high - f_low) / (high - low) / dco.TARGET_HZ * 1e6
+    # the target runs at either end again at half the step, each read as a
+    # shift of its curve; the 27 C curve takes the mean of the two shifts
+    middles = [points[2], points[5]]
+    half = dco.measure(corner, middles, "band_half", f_low_hz=[lows[2], lows[5]], step=HALF)
+    cpu["half"] = half.cpu_s
+    shifts = {}
+    for again in half.results:
+        shifts[again.point.temp] = math.log(again.f_hz / measured[again.point].f_hz)
+        rows.append((again.point, amps[again.point], again.f_hz, HALF))
+    shifts[CHOICE_TEMP] = sum(shifts.values()) / len(shifts)
+    halved = {}
+    for temp, base in curves.items():
+        coefficients = list(base.coefficients)
+        coefficients[-1] += shifts[temp]
+        halved[temp] = replace(base, coefficients=tuple(coefficients))
+    fine = figures(plan(tables, halved))
+    step_share = step_check(coarse, fine)
+    if step_share > 0.1:
+        raise ValueError(f"halving the step moves a figure by {step_share:.2f} of its margin")
 
-    # preset at the corner's own temperature
-    own = min(TEMPS, key=lambda temp: abs(temp - corner.temp))
-    band, low, high = brackets[own]
-    f_low, f_high = found[own, low].f_hz, found[own, high].f_hz
-    fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ, low, high)
-    supply = (found[own, low].supply_a + found[own, high].supply_a) / 2
+    # carries at the band that holds 28 MHz at 27 C, nominal devices
+    dnl, cpu["carries"] = carries(corner, home.band)
+    write_tuning(corner.workdir / "tuning.csv", rows)
 
-    spacing, spacing_cpu = dco.phase_spacing(corner, band, int(round(fine)), own)
-    cpu += spacing_cpu
-
-    write_tuning(corner.workdir / "tuning.csv", [cover, range_sweep, steps])
-
-    print(f"inside_pct = {inside:.4f}")
-    print(f"overlap_pct = {overlap:.3f}")
-    print(f"hold_margin_pct = {hold:.4f}")
-    for temp in TEMPS:
-        print(f"fine_step_ppm = {step_ppm[temp]:.2f}")
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine:.1f}")
-    print(f"cover_low_mhz = {cover.results[0].f_hz / 1e6:.3f}")
-    print(f"cover_high_mhz = {cover.results[-1].f_hz / 1e6:.3f}")
-    print(f"phase_error_ps = {spacing * 1e12:.2f}")
-    print(f"dco_power_mw = {supply * corner.vdd * 1e3:.4f}")
-    print(f"dco_cpu_s_per_us = {per_us:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
-    for temp in TEMPS:
-        for band_code in bands:
-            f_low, f_high = ends[band_code, temp]
-            print(f"* band {band_code} at {temp:g} C: {f_low / 1e6:.4f} to {f_high / 1e6:.4f} MHz")
+    print(f"inside_pct = {coarse['inside_pct']:.4f}")
+    print(f"overlap_pct = {coarse['overlap_pct']:.3f}")
+    print(f"hold_margin_pct = {coarse['hold_margin_pct']:.4f}")
+    for value in coarse["fine_step_ppm"]:
+        print(f"fine_step_ppm = {value:.2f}")
+    print(f"step_share = {step_share:.4f}")
+    for temp in ENDS:
+        print(f"half_step_shift_ppm = {shifts[temp] * 1e6:.1f}")
+    print(f"carry_dnl_min = {min(dnl.values()):.4f}")
+    print(f"accepted_bands = {len(result.accepted)}")
+    print(f"first_accepted_band = {result.accepted[0]}")
+    print(f"reachable_bands = {len(result.reachable)}")
+    print(f"home_band = {home.band}")
+    print(f"home_fine = {home.fine}")
+    print(f"home_mhz = {measured[home].f_hz / 1e6:.5f}")
+    for temp in ENDS:
+        print(f"curve_residual_ppm = {curves[temp].residual_ppm:.1f}")
+        print(f"current_exponent = {curves[temp].exponent(curves[temp].amps(dco.TARGET_HZ)):.4f}")
+    for temp, point in zip(ENDS, fixed):
+        drift = curves[temp].hz(amps[point]) / measured[home].f_hz - 1
+        print(f"drift_pct = {drift * 100:.3f}")
+    print(f"dco_power_mw = {measured[home].supply_a * corner.vdd * 1e3:.4f}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+    for temp in ENDS:
+        for band in result.reachable:
+            f_low, f_high = result.ends[band, temp]
+            print(f"* band {band} at {temp:g} C: {f_low / 1e6:.4f} to {f_high / 1e6:.4f} MHz")
 
 
 if __name__ == "__main__":

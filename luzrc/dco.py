@@ -1,8 +1,11 @@
 # ==============================================================================
-# dco.py     DCO testbench text and frequency measurement
+# dco.py     DCO testbench text, frequency, current and band plan
 # ==============================================================================
 
+import math
 from dataclasses import dataclass
+
+import numpy as np
 
 from .ngspice import Corner, SpiceError, run_deck
 
@@ -10,14 +13,21 @@ BANDS = 32
 FINE_CODES = 1024
 TARGET_HZ = 28e6
 LEVEL = "luzrc_dco.spice"
+MIDDLE = (256, 767)
 
-MAX_STEP = "0.7n"
-SETTLE_CYCLES = 2
-COUNT_CYCLES = 8
-START_S = 0.1e-6
+MAX_STEP = 0.18e-9
+SETTLE_CYCLES = 4
+COUNT_CYCLES = 2
+START_S = 50e-9
 PROBE = "v(xdco.xring.op0)"
+ICTL = "@m.xdco.xdac.xmictl.msky130_fd_pr__nfet_01v8[id]"
+
+# Frequency against control current is close to a power law
+CURRENT_EXPONENT = 0.83
+PROBE_LOW_HZ = 18e6
 
 BITS = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(9, -1, -1)]
+SELECT = [f"sel_st{k}" for k in range(4, -1, -1)] + [f"sel_ph{k}" for k in range(2, -1, -1)]
 
 
 # ------------------------------------------------------------------------------
@@ -47,18 +57,23 @@ def code_drivers(band: int, fine: int, vdd: float) -> str:
 
 
 def phase_load() -> str:
-    """Load on the eight phases.
+    """The ring's own loads: divider, selector and output buffer.
 
-    Kit inverters plus capacitors stand in for the selector (about 15 fF a
-    phase) and, on ph0, for the divider clock and the output buffer (about
-    30 fF more). Swap this text for the real cells to load the ring with them."""
-    lines = []
-    for k in range(8):
-        lines.append(f"Xsel{k} ph{k} 0 0 vload vload sel{k} sky130_fd_sc_hd__inv_2")
-        lines.append(f"Csel{k} ph{k} 0 11f")
-    lines.append("Xdiv ph0 0 0 vload vload div_clk sky130_fd_sc_hd__inv_2")
-    lines.append("Xout ph0 0 0 vload vload out_in sky130_fd_sc_hd__inv_2")
-    lines.append("Cdivout ph0 0 22f")
+    The selector is held on ph0 of state 0 through kit inverters, as the
+    logic drives it. Divider outputs, the selected edge and the buffer
+    output carry what their next stages present."""
+    phases = " ".join(f"ph{k}" for k in range(8))
+    states = " ".join(f"st{k}" for k in range(4, -1, -1))
+    lines = [f"Xdiv ph0 {states} div_i div_q div_ib div_qb vload 0 luzrc_div32",
+             f"Xsel {phases} {states} {' '.join(SELECT)} edge vload 0 luzrc_selector",
+             "Xout ph0 clk_out vload 0 luzrc_outbuf",
+             "Cclk clk_out 0 2p",
+             "Xedge edge 0 0 vload vload edge_out sky130_fd_sc_hd__inv_2"]
+    for name in ("div_i", "div_q", "div_ib", "div_qb"):
+        lines.append(f"X{name} {name} 0 0 vload vload {name}_out sky130_fd_sc_hd__inv_2")
+    for name in SELECT:
+        lines.append(f"Vs_{name} s_{name} 0 {{vdd}}")
+        lines.append(f"Xs_{name} s_{name} 0 0 vload vload {name} sky130_fd_sc_hd__inv_2")
     return "\n".join(lines)
 
 
@@ -73,7 +88,7 @@ def port_load() -> str:
     ])
 
 
-def bench_text(band: int, fine: int, vdd: float) -> str:
+def bench_text(band: int, fine: int, vdd: float, loads: bool = True) -> str:
     codes = " ".join(BITS)
     phases = " ".join(f"ph{k}" for k in range(8))
     return "\n".join([
@@ -86,13 +101,13 @@ def bench_text(band: int, fine: int, vdd: float) -> str:
         "",
         "* DCO and its loads",
         f"Xdco {codes} {phases} idtc ibias_cmpa ibias_cmpb vref vdco 0 luzrc_dco",
-        phase_load(),
+        phase_load() if loads else "",
         port_load(),
     ])
 
 
 # ------------------------------------------------------------------------------
-# Frequency at given codes and temperatures
+# Frequency and control current at given codes and temperatures
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -116,23 +131,30 @@ class Sweep:
     simulated_s: float
 
 
-def stop_time(f_low_hz: float, cycles: int) -> float:
-    return START_S + (SETTLE_CYCLES + cycles + 1) / f_low_hz
+def stop_time(f_low_hz: float, cycles: int, settle: int = SETTLE_CYCLES) -> float:
+    return START_S + (settle + cycles + 1) / f_low_hz
 
 
-def point_control(index: int, point: Point, previous: dict, vdd: float, tstop: float,
-                  cycles: int) -> list:
+def code_control(point: Point, previous: dict, vdd: float) -> list:
     lines = [f"option temp={point.temp:g}"]
     for name, bit in code_bits(point.band, point.fine).items():
         if previous.get(name) != bit:
             lines.append(f"alter vc_{name} dc={drive_level(bit, vdd):.4g}")
-    first, last = SETTLE_CYCLES, SETTLE_CYCLES + cycles
+    return lines
+
+
+def point_control(index: int, point: Point, previous: dict, vdd: float, tstop: float,
+                  cycles: int, step: float, settle: int = SETTLE_CYCLES) -> list:
+    # The ring starts from its operating point within 50 ns and its period
+    # then settles by about a factor of 8 a cycle, so counting starts after
+    # SETTLE whole cycles (4 leave about 5 ppm).
+    first, last = settle + 1, settle + 1 + cycles
     # A failed meas keeps no vector here, because every plot is destroyed
     # after its point, so a ring that stops makes the let fail loudly.
-    lines += [
-        f"tran {MAX_STEP} {tstop:.4g}",
-        f"meas tran t_first when {PROBE}={vdd / 2:.4g} rise={first} from={START_S:.4g}",
-        f"meas tran t_last when {PROBE}={vdd / 2:.4g} rise={last} from={START_S:.4g}",
+    return code_control(point, previous, vdd) + [
+        f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
+        f"meas tran t_first when {PROBE}={vdd / 2:.4g} rise={first}",
+        f"meas tran t_last when {PROBE}={vdd / 2:.4g} rise={last}",
         "meas tran i_avg avg i(vdco) from=t_first to=t_last",
         f"let f_point = {cycles}/(t_last - t_first)",
         "let i_point = -i_avg",
@@ -140,37 +162,75 @@ def point_control(index: int, point: Point, previous: dict, vdd: float, tstop: f
         f"echo supply_{index} = $&i_point",
         "destroy all",
     ]
-    return lines
 
 
-def measure(corner: Corner, points, name: str = "dco", f_low_hz: float = 20e6,
-            cycles: int = COUNT_CYCLES) -> Sweep:
-    """One ngspice run through every point, in the order given.
-
-    F_LOW_HZ sets the run length, so a point below it fails rather than
-    returning a frequency counted over too few cycles."""
+def measure(corner: Corner, points, name: str = "dco", f_low_hz=20e6,
+            cycles: int = COUNT_CYCLES, step: float = MAX_STEP,
+            settle: int = SETTLE_CYCLES) -> Sweep:
+    """One ngspice run through every point, in the order given, on the
+    ring's real loads. F_LOW_HZ (one value, or one a point) sets each run's
+    length, so a point below it fails rather than returning a frequency
+    counted over too few cycles."""
     points = list(points)
     if not points:
         raise ValueError("no points to measure")
-    tstop = stop_time(f_low_hz, cycles)
+    if not 0 < step <= MAX_STEP:
+        raise ValueError(f"time step {step:g} s lies outside (0, {MAX_STEP:g}]")
+    lows = list(f_low_hz) if isinstance(f_low_hz, (list, tuple)) else [f_low_hz] * len(points)
+    if len(lows) != len(points) or not all(low > 0 for low in lows):
+        raise ValueError("one positive lowest frequency a point is needed")
+    stops = [stop_time(low, cycles, settle) for low in lows]
     first = points[0]
     control, previous = [], code_bits(first.band, first.fine)
     for index, point in enumerate(points):
-        control += point_control(index, point, previous, corner.vdd, tstop, cycles)
+        control += point_control(index, point, previous, corner.vdd, stops[index], cycles, step,
+                                 settle)
         previous = code_bits(point.band, point.fine)
     body = "\n".join([bench_text(first.band, first.fine, corner.vdd), "",
-                      ".control", "set num_threads=1", *control, ".endc"])
+                      ".control", "set num_threads=1", *control, "echo run_done = 1",
+                      ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))
+    if run.figures.get("run_done") != 1:
+        raise SpiceError(f"{name}: the run did not finish (see {run.deck.with_suffix('.log')})")
 
     results = []
     for index, point in enumerate(points):
         f_hz = run.figures.get(f"freq_{index}")
         supply = run.figures.get(f"supply_{index}")
-        if f_hz is None or supply is None or not f_hz > 0:
+        if not isinstance(f_hz, float) or not isinstance(supply, float) or not f_hz > 0:
             raise SpiceError(f"{name}: no frequency at band {point.band}, fine {point.fine}, "
                              f"{point.temp:g} C (see {run.deck.with_suffix('.log')})")
         results.append(Result(point, f_hz, supply))
-    return Sweep(results, run.cpu_s, tstop * len(points))
+    return Sweep(results, run.cpu_s, sum(stops))
+
+
+def currents(corner: Corner, points, name: str = "dco_current") -> tuple:
+    """Control current into the ring at each point, from operating points of
+    the DCO alone (its loads draw nothing from ictl): ({point: amps}, cpu_s)."""
+    points = list(points)
+    if not points:
+        raise ValueError("no points to measure")
+    first = points[0]
+    control, previous = [], code_bits(first.band, first.fine)
+    for index, point in enumerate(points):
+        control += code_control(point, previous, corner.vdd)
+        control += ["op", f"let ictl_{index} = {ICTL}", f"print ictl_{index}", "destroy all"]
+        previous = code_bits(point.band, point.fine)
+    body = "\n".join([bench_text(first.band, first.fine, corner.vdd, loads=False), "",
+                      ".control", "set num_threads=1", "set numdgt=10", *control,
+                      "echo run_done = 1",
+                      ".endc"])
+    run = run_deck(corner, name, body, levels=(LEVEL,))
+    if run.figures.get("run_done") != 1:
+        raise SpiceError(f"{name}: the run did not finish (see {run.deck.with_suffix('.log')})")
+    found = {}
+    for index, point in enumerate(points):
+        value = run.figures.get(f"ictl_{index}")
+        if not isinstance(value, float) or not value > 0:
+            raise SpiceError(f"{name}: no control current at band {point.band}, "
+                             f"fine {point.fine}, {point.temp:g} C")
+        found[point] = value
+    return found, run.cpu_s
 
 
 # ------------------------------------------------------------------------------
@@ -180,10 +240,145 @@ def measure(corner: Corner, points, name: str = "dco", f_low_hz: float = 20e6,
 def fine_for(f_low: float, f_high: float, target_hz: float,
              low: int = 0, high: int = FINE_CODES - 1) -> float:
     """Fine code at TARGET_HZ by straight-line interpolation between two codes."""
+    values = (f_low, f_high, target_hz)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"frequencies must be finite and positive: {values}")
+    if not high > low:
+        raise ValueError(f"codes out of order: {low} to {high}")
     if not f_high > f_low:
         raise SpiceError(f"fine code does not raise the frequency ({f_low:.6g} to {f_high:.6g} Hz)")
     return low + (high - low) * (target_hz - f_low) / (f_high - f_low)
 
+
+def margin_pct(f_low: float, f_high: float, target_hz: float = TARGET_HZ) -> float:
+    """How far TARGET_HZ lies inside [f_low, f_high], in % of the target; negative outside."""
+    values = (f_low, f_high, target_hz)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+        raise ValueError(f"frequencies must be finite and positive: {values}")
+    if not f_high > f_low:
+        raise ValueError(f"fine range falls: {f_low:.6g} to {f_high:.6g} Hz")
+    return min(f_high - target_hz, target_hz - f_low) / target_hz * 100
+
+
+def best_band(ends: dict, temp: float, target_hz: float = TARGET_HZ) -> int:
+    """Band whose fine range centres TARGET_HZ best at TEMP; the lower band wins a tie."""
+    bands = sorted(band for band, at in ends if at == temp)
+    if not bands:
+        raise ValueError(f"no band measured at {temp:g} C")
+    return max(bands, key=lambda band: (margin_pct(*ends[band, temp], target_hz), -band))
+
+
+def overlap_pct(ends: dict, bands, temp: float) -> float:
+    """Worst overlap of adjacent bands at TEMP, in % of the lower band's fine range."""
+    bands = list(bands)
+    if len(bands) < 2:
+        raise ValueError("overlap needs two bands or more")
+    if any(upper != lower + 1 for lower, upper in zip(bands, bands[1:])):
+        raise ValueError(f"bands are not consecutive and rising: {bands}")
+    worst = None
+    for lower, upper in zip(bands, bands[1:]):
+        f_low, f_high = ends[lower, temp]
+        up_low, up_high = ends[upper, temp]
+        if not (f_high > f_low and up_high > up_low):
+            raise ValueError(f"fine range falls in band {lower} or {upper} at {temp:g} C")
+        if not (up_low > f_low and up_high > f_high):
+            raise ValueError(f"band {upper} does not lie above band {lower} at {temp:g} C")
+        share = (f_high - up_low) / (f_high - f_low) * 100
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Frequency against control current
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Curve:
+    """ln f as a polynomial in ln(I / i_ref), fitted at one temperature."""
+    coefficients: tuple
+    i_ref: float
+    residual_ppm: float
+    span: tuple = (0.0, math.inf)
+
+    # a curve is read at most this far past its outermost points
+    REACH = 1.05
+
+    def hz(self, amps: float) -> float:
+        if not amps > 0:
+            raise ValueError(f"control current must be positive: {amps}")
+        if not self.span[0] / self.REACH <= amps <= self.span[1] * self.REACH:
+            raise ValueError(f"{amps:.4g} A lies outside the curve's runs "
+                             f"({self.span[0]:.4g} to {self.span[1]:.4g} A)")
+        return math.exp(np.polyval(self.coefficients, math.log(amps / self.i_ref)))
+
+    def amps(self, f_hz: float) -> float:
+        """Current that gives F_HZ, by bisection over the fitted, rising curve."""
+        low, high = math.log(0.5), math.log(2.0)
+        target = math.log(f_hz)
+        value = lambda x: np.polyval(self.coefficients, x) - target
+        if value(low) > 0 or value(high) < 0:
+            raise ValueError(f"{f_hz:.6g} Hz lies outside the fitted curve")
+        for _ in range(80):
+            mid = (low + high) / 2
+            low, high = (mid, high) if value(mid) < 0 else (low, mid)
+        return self.i_ref * math.exp((low + high) / 2)
+
+    def exponent(self, amps: float) -> float:
+        """d ln f / d ln I at AMPS."""
+        slope = np.polyder(np.asarray(self.coefficients))
+        return float(np.polyval(slope, math.log(amps / self.i_ref)))
+
+
+def fit_curve(pairs) -> Curve:
+    """Curve through (amps, hz) pairs: a line for two points, a parabola for three or more.
+    Frequency must rise with current over the points."""
+    pairs = sorted(pairs)
+    if len(pairs) < 2:
+        raise ValueError("a curve needs two points or more")
+    amps = np.array([a for a, _ in pairs], dtype=float)
+    hz = np.array([f for _, f in pairs], dtype=float)
+    if not (np.all(np.isfinite(amps)) and np.all(np.isfinite(hz)) and np.all(amps > 0)
+            and np.all(hz > 0)):
+        raise ValueError("currents and frequencies must be finite and positive")
+    if np.any(np.diff(amps) <= 0) or np.any(np.diff(hz) <= 0):
+        raise ValueError("frequency does not rise with control current")
+    i_ref = float(np.exp(np.mean(np.log(amps))))
+    x, y = np.log(amps / i_ref), np.log(hz)
+    coefficients = np.polyfit(x, y, 1 if len(pairs) == 2 else 2)
+    residual = float(np.max(np.abs(np.polyval(coefficients, x) - y))) * 1e6
+    curve = Curve(tuple(float(c) for c in coefficients), i_ref, residual,
+                  (float(amps[0]), float(amps[-1])))
+    grid = np.linspace(x[0], x[-1], 50)
+    if np.any(np.polyval(np.polyder(coefficients), grid) <= 0):
+        raise ValueError("fitted frequency does not rise over the measured currents")
+    return curve
+
+
+def code_for(table: dict, amps: float) -> float:
+    """Fine code at AMPS by interpolation in {fine: amps} of one band; may lie
+    outside 0..1023 by extrapolation from the nearest two codes."""
+    codes = sorted(table)
+    if len(codes) < 2:
+        raise ValueError("a band needs two fine codes or more")
+    values = [table[code] for code in codes]
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise ValueError("control current does not rise with the fine code")
+    for k in range(len(codes) - 1):
+        if amps <= values[k + 1] or k == len(codes) - 2:
+            low, high = codes[k], codes[k + 1]
+            return low + (high - low) * (amps - table[low]) / (table[high] - table[low])
+    raise AssertionError("unreachable")
+
+
+def accepted_bands(tables: dict, amps: float, middle=MIDDLE) -> list:
+    """Bands whose settled code for AMPS lies in the middle half: {band: {fine: amps}}."""
+    return sorted(band for band, table in tables.items()
+                  if middle[0] <= code_for(table, amps) <= middle[1])
+
+
+# ------------------------------------------------------------------------------
+# Preset for the loop bench
+# ------------------------------------------------------------------------------
 
 @dataclass
 class Tuning:
@@ -194,78 +389,62 @@ class Tuning:
     cpu_s: float
 
 
-def fine_ends(corner: Corner, bands, temps, name: str, f_low_hz: float = 20e6) -> tuple:
-    """Frequency at both ends of the fine range: {(band, temp): (f_low, f_high)}."""
-    points = [Point(band, fine, temp) for temp in temps for band in bands
-              for fine in (0, FINE_CODES - 1)]
-    sweep = measure(corner, points, name, f_low_hz)
-    found = {(result.point.band, result.point.temp, result.point.fine): result.f_hz
-             for result in sweep.results}
-    ends = {(band, temp): (found[band, temp, 0], found[band, temp, FINE_CODES - 1])
-            for temp in temps for band in bands}
-    return ends, sweep
-
-
-def margin_pct(f_low: float, f_high: float, target_hz: float = TARGET_HZ) -> float:
-    """How far TARGET_HZ lies inside [f_low, f_high], in % of the target; negative outside."""
-    return min(f_high - target_hz, target_hz - f_low) / target_hz * 100
-
-
-def best_band(ends: dict, temp: float, target_hz: float = TARGET_HZ) -> int:
-    bands = sorted(band for band, at in ends if at == temp)
-    if not bands:
-        raise ValueError(f"no band measured at {temp:g} C")
-    return max(bands, key=lambda band: margin_pct(*ends[band, temp], target_hz))
-
-
 def nearest_band(corner: Corner, temp: float, target_hz: float, name: str) -> tuple:
-    """Band whose mid-scale frequency is nearest the target, from a sparse band
-    sweep and a check of its neighbours; the frequency rises with the band code."""
-    sparse = [0, 6, 12, 18, 24, BANDS - 1]
-    sweep = measure(corner, [Point(band, FINE_CODES // 2, temp) for band in sparse],
-                    name + "_sparse", f_low_hz=12e6, cycles=4)
-    freqs = [result.f_hz for result in sweep.results]
-    guess = sparse[0]
-    for low, high, f_low, f_high in zip(sparse, sparse[1:], freqs, freqs[1:]):
-        if f_low <= target_hz <= f_high:
-            guess = int(round(low + (high - low) * (target_hz - f_low) / (f_high - f_low)))
-            break
-        if target_hz > f_high:
-            guess = high
-    return guess, sweep.cpu_s
+    """Band whose fine range best centres TARGET_HZ at TEMP, its fine table and
+    the current that the target needs.
+
+    One ring run at mid-scale of band 16 gives the frequency at a known
+    current, the power law gives the target current, and operating points
+    of every band's fine range (no ring runs) place it."""
+    probe = Point(BANDS // 2, FINE_CODES // 2, temp)
+    sweep = measure(corner, [probe], name + "_probe", f_low_hz=PROBE_LOW_HZ, cycles=2, settle=3)
+    points = [Point(band, fine, temp) for band in range(BANDS) for fine in (0, 512, 1023)]
+    found, cpu = currents(corner, [probe] + points, name + "_current")
+    target = found[probe] * (target_hz / sweep.results[0].f_hz) ** (1 / CURRENT_EXPONENT)
+    tables = {band: {fine: found[Point(band, fine, temp)] for fine in (0, 512, 1023)}
+              for band in range(BANDS)}
+    centre = (FINE_CODES - 1) / 2
+    band = min(tables, key=lambda b: (abs(code_for(tables[b], target) - centre), b))
+    return band, tables[band], target, sweep.cpu_s + cpu
 
 
 def preset(corner: Corner, target_hz: float = TARGET_HZ, name: str = "dco_preset") -> Tuning:
-    """Band and fine code that give TARGET_HZ at the corner's own temperature.
-
-    The band is the one whose fine range best centres the target; the fine
-    code is interpolated from the range ends and refined at the estimate."""
+    """Band and fine code that give TARGET_HZ at the corner's own temperature."""
     temp = corner.temp
-    guess, cpu = nearest_band(corner, temp, target_hz, name)
-    bands = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < BANDS]
-    ends, sweep = fine_ends(corner, bands, [temp], name + "_ends")
+    band, table, target, cpu = nearest_band(corner, temp, target_hz, name)
+    guess = int(round(code_for(table, target)))
+    if not 0 <= guess < FINE_CODES:
+        raise SpiceError(f"{target_hz / 1e6:g} MHz lies in no band at {temp:g} C "
+                         f"(band {band} needs fine code {guess})")
+    low = min(max(guess - 32, 0), FINE_CODES - 65)
+    sweep = measure(corner, [Point(band, low, temp), Point(band, low + 64, temp)],
+                    name + "_bracket")
     cpu += sweep.cpu_s
-    band = best_band(ends, temp, target_hz)
-    f_low, f_high = ends[band, temp]
-    if margin_pct(f_low, f_high, target_hz) < 0:
-        raise SpiceError(f"{target_hz / 1e6:g} MHz lies in no band near band {guess} at {temp:g} C")
-    estimate = int(round(fine_for(f_low, f_high, target_hz)))
-
-    check = measure(corner, [Point(band, estimate, temp)], name + "_check")
-    cpu += check.cpu_s
-    f_check = check.results[0].f_hz
-    if target_hz < f_check:
-        fine = fine_for(f_low, f_check, target_hz, 0, estimate) if estimate > 0 else 0.0
-    else:
-        fine = (fine_for(f_check, f_high, target_hz, estimate, FINE_CODES - 1)
-                if estimate < FINE_CODES - 1 else float(FINE_CODES - 1))
-    slope = (f_high - f_low) / (FINE_CODES - 1)
-    return Tuning(band, fine, f_check + slope * (fine - estimate), slope, cpu)
+    f_low, f_high = (result.f_hz for result in sweep.results)
+    fine = fine_for(f_low, f_high, target_hz, low, low + 64)
+    fine = min(max(fine, 0.0), FINE_CODES - 1.0)
+    slope = (f_high - f_low) / 64
+    f_hz = f_low + slope * (fine - low)
+    return Tuning(band, fine, f_hz, slope, cpu)
 
 
 # ------------------------------------------------------------------------------
 # Phase spacing
 # ------------------------------------------------------------------------------
+
+def spacing_error(edges, period: float) -> float:
+    """Worst error of the eight spacings against PERIOD/8: EDGES are the rising
+    edges of ph1 to ph7 after the ph0 edge at time 0."""
+    edges = list(edges)
+    if len(edges) != 7 or not (isinstance(period, (int, float)) and period > 0):
+        raise ValueError("spacing needs seven phase edges and a positive period")
+    times = [0.0] + edges + [period]
+    if any(not isinstance(t, (int, float)) or not math.isfinite(t) for t in times):
+        raise ValueError("phase edges must be finite numbers")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("phase edges are out of order")
+    return max(abs(later - earlier - period / 8) for earlier, later in zip(times, times[1:]))
+
 
 def phase_spacing(corner: Corner, band: int, fine: int, temp: float,
                   name: str = "dco_phases", f_low_hz: float = 20e6) -> tuple:
@@ -290,8 +469,7 @@ def phase_spacing(corner: Corner, band: int, fine: int, temp: float,
                       *control, ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))
     period = run.figures.get("period")
-    edges = [0.0] + [run.figures.get(f"edge_{k}") for k in range(1, 8)] + [period]
+    edges = [run.figures.get(f"edge_{k}") for k in range(1, 8)]
     if period is None or any(edge is None for edge in edges):
         raise SpiceError(f"{name}: phases not timed (see {run.deck.with_suffix('.log')})")
-    worst = max(abs(later - earlier - period / 8) for earlier, later in zip(edges, edges[1:]))
-    return worst, run.cpu_s
+    return spacing_error(edges, period), run.cpu_s
