@@ -1,0 +1,117 @@
+# ==============================================================================
+# ring.py     ring start-up and phase spacing measurements
+# ==============================================================================
+
+import numpy as np
+
+from .measure import _edges, _scalar, _waveform, edge_times
+
+PHASES = 8
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def full_swing_cycles(t, v, low, high, t_from, t_to) -> int:
+    """Rising swings from below LOW to above HIGH that end inside [t_from, t_to].
+
+    A swing counts only if the signal was below LOW after the previous swing,
+    so ripple around one threshold is never counted as a cycle."""
+    t, v = _waveform(t, v)
+    low, high = _scalar(low, "low"), _scalar(high, "high")
+    t_from, t_to = _scalar(t_from, "t_from"), _scalar(t_to, "t_to")
+    if not low < high:
+        raise ValueError(f"low {low} must lie below high {high}")
+    if not t_from < t_to:
+        raise ValueError(f"window [{t_from}, {t_to}] is empty")
+    if t_to > t[-1] or t_from < t[0]:
+        raise ValueError(f"window [{t_from}, {t_to}] leaves the record [{t[0]}, {t[-1]}]")
+
+    count, armed = 0, False
+    for when, value in zip(t, v):
+        if value < low:
+            armed = True
+        elif value > high and armed:
+            armed = False
+            if t_from <= when <= t_to:
+                count += 1
+    return count
+
+
+def fewest_cycles(waves: dict, low, high, t_from, t_to) -> int:
+    """The smallest full-swing count over every phase ph0..ph7 in WAVES."""
+    if "time" not in waves:
+        raise ValueError("record has no time vector")
+    counts = []
+    for k in range(PHASES):
+        name = f"ph{k}"
+        if name not in waves:
+            raise ValueError(f"record has no {name}")
+        counts.append(full_swing_cycles(waves["time"], waves[name], low, high, t_from, t_to))
+    return min(counts)
+
+
+# ------------------------------------------------------------------------------
+# Phase spacing
+# ------------------------------------------------------------------------------
+
+def spacing_error(edges) -> tuple:
+    """Worst error of the mean spacing between successive phases against T/8.
+
+    EDGES holds the rising-edge times of ph0..ph7 in order. Each cycle starts
+    at a ph0 edge and takes the first edge of each later phase after the one
+    before it, closing on the next ph0 edge. The spacings are averaged over
+    the cycles, so the figure is the systematic error. Returns (worst, period)
+    in seconds."""
+    if len(edges) != PHASES:
+        raise ValueError(f"{len(edges)} phases given, needs {PHASES}")
+    phases = [_edges(times, 1) for times in edges]
+    starts = _edges(phases[0], 2)
+
+    spacings = []
+    for start, stop in zip(starts, starts[1:]):
+        cycle, last = [start], start
+        for times in phases[1:]:
+            later = times[times > last]
+            if later.size == 0 or later[0] >= stop:
+                raise ValueError(f"no edge of a phase between ph0 edges at {start:.4g} s "
+                                 f"and {stop:.4g} s")
+            last = later[0]
+            cycle.append(last)
+        cycle.append(stop)
+        spacings.append(np.diff(cycle))
+    if not spacings:
+        raise ValueError("no whole cycle of ph0 in the record")
+
+    mean = np.mean(spacings, axis=0)
+    period = float(mean.sum())
+    return float(np.max(np.abs(mean - period / PHASES))), period
+
+
+def phase_edges(waves: dict, level, t_from, t_to) -> list:
+    """Rising crossings of LEVEL by ph0..ph7 inside [t_from, t_to]."""
+    if "time" not in waves:
+        raise ValueError("record has no time vector")
+    edges = []
+    for k in range(PHASES):
+        name = f"ph{k}"
+        if name not in waves:
+            raise ValueError(f"record has no {name}")
+        times = edge_times(waves["time"], waves[name], level, rising=True)
+        edges.append(times[(times >= t_from) & (times <= t_to)])
+    return edges
+
+
+def step_share(coarse, fine, limit) -> float:
+    """How much of the margin to LIMIT halving the step used up.
+
+    COARSE and FINE are a figure at the full and the half step, LIMIT its
+    upper limit. A figure already at or over its limit has no margin, so the
+    share is infinite."""
+    coarse, fine, limit = (_scalar(coarse, "coarse"), _scalar(fine, "fine"),
+                           _scalar(limit, "limit"))
+    margin = limit - coarse
+    if margin <= 0:
+        return float("inf")
+    return abs(fine - coarse) / margin
