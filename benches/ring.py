@@ -23,6 +23,8 @@ PHASE_STEP = 0.05e-9
 
 RUN_S = 0.55e-6
 WINDOW = (0.3e-6, 0.55e-6)
+PHASE_RUN_S = 0.45e-6
+PHASE_WINDOW = (0.2e-6, 0.45e-6)
 RAMP_S = 1.0e-6
 RAMP_RUN_S = 1.3e-6
 RAMP_WINDOW = (1.0e-6, 1.3e-6)
@@ -31,6 +33,12 @@ RAMP_WINDOW = (1.0e-6, 1.3e-6)
 # inverting common-mode stages allow
 LATCH = {"op0": 1.5, "on0": 1.5, "op1": 0.2, "on1": 0.2,
          "op2": 1.5, "on2": 1.5, "op3": 0.2, "on3": 0.2}
+
+# A differential pattern starts the phase runs at once and the same way at
+# both steps. Released from the symmetric operating point instead, the ring
+# starts on numerical noise, so the two steps settle at different times.
+KICK = {"op0": 1.5, "on0": 0.2, "op1": 1.5, "on1": 0.2,
+        "op2": 0.2, "on2": 1.5, "op3": 0.2, "on3": 1.5}
 
 PROBES = [f"v(ph{k})" for k in range(8)] + ["i(vdco)"]
 
@@ -63,7 +71,7 @@ def supplies(ramp: bool) -> str:
     return "Vdco vdco 0 {vdd}\nVload vload 0 {vdd}"
 
 
-def bench_text(ramp: bool = False, latch: bool = False) -> str:
+def bench_text(ramp: bool = False, start=None) -> str:
     codes = " ".join(dco.BITS)
     phases = " ".join(f"ph{k}" for k in range(8))
     lines = [".option method=trap klu", supplies(ramp), "",
@@ -74,9 +82,9 @@ def bench_text(ramp: bool = False, latch: bool = False) -> str:
              f"Xdco {codes} {phases} idtc ibias_cmpa ibias_cmpb vref vdco 0 luzrc_dco",
              dco.port_load(),
              loads()]
-    if latch:
+    if start:
         lines.append(".ic " + " ".join(f"v(xdco.xring.{node})={value:g}"
-                                       for node, value in LATCH.items()))
+                                       for node, value in start.items()))
     return "\n".join(lines)
 
 
@@ -91,8 +99,8 @@ def code_text() -> str:
     return "\n".join(lines)
 
 
-def deck(step: float, stop: float, ramp: bool = False, latch: bool = False) -> str:
-    return "\n".join([bench_text(ramp, latch), "", ".control", "set num_threads=1",
+def deck(step: float, stop: float, ramp: bool = False, start=None) -> str:
+    return "\n".join([bench_text(ramp, start), "", ".control", "set num_threads=1",
                       "set wr_singlescale", "set wr_vecnames",
                       f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                       "wrdata waves.txt " + " ".join(PROBES),
@@ -104,9 +112,9 @@ def deck(step: float, stop: float, ramp: bool = False, latch: bool = False) -> s
 # ------------------------------------------------------------------------------
 
 def simulate(corner, name: str, step: float, stop: float, ramp: bool = False,
-             latch: bool = False):
+             start=None):
     """One transient; the phases and the DCO supply current as a record."""
-    run = run_deck(corner, name, deck(step, stop, ramp, latch), levels=(dco.LEVEL,))
+    run = run_deck(corner, name, deck(step, stop, ramp, start), levels=(dco.LEVEL,))
     path = corner.workdir / f"{name}.txt"
     (corner.workdir / "waves.txt").replace(path)
     data = read_wrdata(path)
@@ -123,8 +131,8 @@ def simulate(corner, name: str, step: float, stop: float, ramp: bool = False,
 
 
 def spacing(waves, vdd: float) -> tuple:
-    edges = ring.phase_edges(waves, vdd / 2, *WINDOW)
-    worst, period = ring.spacing_error(edges)
+    edges = ring.phase_edges(waves, vdd / 2, *PHASE_WINDOW)
+    worst, period = ring.spacing_error(edges, pairs=True)
     return worst * 1e12, period
 
 
@@ -134,17 +142,17 @@ def main():
     low, high = 0.2 * vdd, 0.8 * vdd
     cpu = {}
 
-    # start from the operating point, full step and half step
-    waves, cpu["op"] = simulate(corner, "ring_op", PHASE_STEP, RUN_S)
-    start_op = ring.fewest_cycles(waves, low, high, *WINDOW)
+    # phase spacing, full step and half step
+    waves, cpu["phase"] = simulate(corner, "ring_phase", PHASE_STEP, PHASE_RUN_S, start=KICK)
     error_ps, period = spacing(waves, vdd)
-    power = average_power(waves["time"], waves["i(vdco)"], vdd, *WINDOW)
-
-    half, cpu["half"] = simulate(corner, "ring_half", PHASE_STEP / 2, RUN_S)
+    power = average_power(waves["time"], waves["i(vdco)"], vdd, *PHASE_WINDOW)
+    half, cpu["half"] = simulate(corner, "ring_half", PHASE_STEP / 2, PHASE_RUN_S, start=KICK)
     error_half_ps, period_half = spacing(half, vdd)
 
-    # start from the latched pattern, and from a supply ramp
-    latched, cpu["latch"] = simulate(corner, "ring_latch", STEP, RUN_S, latch=True)
+    # start from the operating point, the latched pattern and a supply ramp
+    released, cpu["op"] = simulate(corner, "ring_op", STEP, RUN_S)
+    start_op = ring.fewest_cycles(released, low, high, *WINDOW)
+    latched, cpu["latch"] = simulate(corner, "ring_latch", STEP, RUN_S, start=LATCH)
     start_latch = ring.fewest_cycles(latched, low, high, *WINDOW)
     ramped, cpu["ramp"] = simulate(corner, "ring_ramp", STEP, RAMP_RUN_S, ramp=True)
     start_ramp = ring.fewest_cycles(ramped, low, high, *RAMP_WINDOW)

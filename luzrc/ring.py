@@ -56,14 +56,15 @@ def fewest_cycles(waves: dict, low, high, t_from, t_to) -> int:
 # Phase spacing
 # ------------------------------------------------------------------------------
 
-def spacing_error(edges) -> tuple:
+def spacing_error(edges, pairs: bool = False) -> tuple:
     """Worst error of the mean spacing between successive phases against T/8.
 
     EDGES holds the rising-edge times of ph0..ph7 in order. Each cycle starts
     at a ph0 edge and takes the first edge of each later phase after the one
     before it, closing on the next ph0 edge. The spacings are averaged over
-    the cycles, so the figure is the systematic error. Returns (worst, period)
-    in seconds."""
+    the cycles, so the figure is the systematic error. With PAIRS, an odd last
+    cycle is dropped, because the divider's first stage loads ph0 differently
+    on alternate cycles. Returns (worst, period) in seconds."""
     if len(edges) != PHASES:
         raise ValueError(f"{len(edges)} phases given, needs {PHASES}")
     phases = [_edges(times, 1) for times in edges]
@@ -81,6 +82,8 @@ def spacing_error(edges) -> tuple:
             cycle.append(last)
         cycle.append(stop)
         spacings.append(np.diff(cycle))
+    if pairs:
+        spacings = spacings[:len(spacings) // 2 * 2]
     if not spacings:
         raise ValueError("no whole cycle of ph0 in the record")
 

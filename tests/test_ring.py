@@ -134,6 +134,23 @@ def test_spacing_picks_worst_in_either_order():
         assert worst == pytest.approx(9e-12, abs=0.1e-12)
 
 
+def test_spacing_pairs_cancel_alternate_cycle_offset():
+    waves = phase_record([0.0] * 8, cycles=6)
+    t = waves["time"]
+    # ph0 3 ps late on every other cycle, as a divider's alternate load would make it
+    cycle = np.floor(t * F_RING).astype(int)
+    shift = np.where(cycle % 2 == 1, 3e-12, 0.0)
+    late = phase_record([3e-12] + [0.0] * 7, cycles=6)["ph0"]
+    waves["ph0"] = np.where(shift > 0, late, waves["ph0"])
+    edges = ring.phase_edges(waves, VDD / 2, 0, t[-1])
+    paired, _ = ring.spacing_error(edges, pairs=True)
+    single, _ = ring.spacing_error(edges)
+    # five cycles: the odd one out biases the plain mean to 1.8 ps
+    assert len(edges[0]) == 6
+    assert paired == pytest.approx(1.5e-12, abs=0.1e-12)
+    assert single == pytest.approx(1.8e-12, abs=0.1e-12)
+
+
 def test_spacing_swapped_phases_fail_or_read_large():
     waves = phase_record([0.0] * 8)
     waves["ph2"], waves["ph3"] = waves["ph3"], waves["ph2"]
