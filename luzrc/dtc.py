@@ -1,0 +1,137 @@
+# ==============================================================================
+# dtc.py     DTC transfer, trim and tracking figures
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+CODES     = 64
+GAINS     = 128
+TRIM_TEMP = 27.0
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _values(values, name: str, count: int = 0) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"{name} needs at least two values, got shape {array.shape}")
+    if count and array.size != count:
+        raise ValueError(f"{name} has {array.size} values, needs {count}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def _number(value, name: str) -> float:
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    return number
+
+
+# ------------------------------------------------------------------------------
+# Code transfer
+# ------------------------------------------------------------------------------
+
+def transfer(delays) -> dict:
+    """Mean step, INL and DNL (in steps) of a delay per code, code 0 first.
+
+    The step is the end-point slope, and INL is taken against the end-point
+    line, so a bowed transfer is not hidden by a fit."""
+    delays = _values(delays, "delays", CODES)
+    steps = np.diff(delays)
+    if np.any(steps <= 0):
+        worst = int(np.argmin(steps))
+        raise ValueError(f"delay is not monotonic: code {worst + 1} is not later than code {worst}")
+    step = (delays[-1] - delays[0]) / (CODES - 1)
+    line = delays[0] + step * np.arange(CODES)
+    return {"step": step,
+            "fullscale": CODES * step,
+            "inl": float(np.max(np.abs(delays - line)) / step),
+            "dnl": float(np.max(np.abs(steps / step - 1)))}
+
+
+# ------------------------------------------------------------------------------
+# Gain trim
+# ------------------------------------------------------------------------------
+
+def trim_needed(gains, fullscales, target: float) -> float:
+    """Gain code, interpolated, whose full scale equals TARGET.
+
+    The full scale must rise with the gain code; a target outside the
+    measured range is an error, since the trim cannot reach it."""
+    gains = _values(gains, "gains")
+    fullscales = _values(fullscales, "fullscales", gains.size)
+    target = _number(target, "target")
+    if np.any(np.diff(gains) <= 0):
+        raise ValueError("gains are not in increasing order")
+    if np.any(np.diff(fullscales) <= 0):
+        raise ValueError("full scale does not rise with the gain code")
+    if not fullscales[0] <= target <= fullscales[-1]:
+        raise ValueError(f"full scale {target:.4g} lies outside the trim "
+                         f"({fullscales[0]:.4g} to {fullscales[-1]:.4g})")
+    return float(np.interp(target, fullscales, gains))
+
+
+def trim_room_pct(needed: float, gains: int = GAINS) -> float:
+    """Distance of the needed gain code from the nearer end, in % of the range."""
+    needed = _number(needed, "needed")
+    span = gains - 1
+    if not 0 <= needed <= span:
+        raise ValueError(f"gain code {needed:g} lies outside 0 to {span}")
+    return min(needed, span - needed) / span * 100
+
+
+def largest_step(fullscales) -> float:
+    """Largest change of full scale between adjacent gain codes."""
+    fullscales = _values(fullscales, "fullscales")
+    return float(np.max(np.abs(np.diff(fullscales))))
+
+
+# ------------------------------------------------------------------------------
+# Tracking of the ring
+# ------------------------------------------------------------------------------
+
+def tracking_pct(ratios: dict, reference: float = TRIM_TEMP) -> float:
+    """Largest change of full scale over T_DCO/8 from the reference temperature, in %.
+
+    RATIOS maps temperature to full scale over T_DCO/8 at one frozen trim."""
+    if reference not in ratios or len(ratios) < 2:
+        raise ValueError(f"ratios need {reference:g} C and at least one other temperature")
+    base = _number(ratios[reference], "reference ratio")
+    if base <= 0:
+        raise ValueError("reference ratio must be positive")
+    others = [_number(value, f"ratio at {temp:g} C") for temp, value in ratios.items()
+              if temp != reference]
+    return max(abs(value / base - 1) for value in others) * 100
+
+
+# ------------------------------------------------------------------------------
+# Time step
+# ------------------------------------------------------------------------------
+
+def halving_ok(figure: float, halved: float, low=None, high=None) -> bool:
+    """True when halving the step moved FIGURE by at most a tenth of its margin.
+
+    A figure that fails its limit fails here too, since it has no margin."""
+    figure = _number(figure, "figure")
+    halved = _number(halved, "halved")
+    if low is None and high is None:
+        raise ValueError("a limit is needed")
+    margins = []
+    if low is not None:
+        margins.append(figure - _number(low, "low"))
+    if high is not None:
+        margins.append(_number(high, "high") - figure)
+    margin = min(margins)
+    return margin > 0 and abs(halved - figure) <= margin / 10
