@@ -12,15 +12,16 @@ from luzrc import dco, dtc  # noqa: E402
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck  # noqa: E402
 
 TEMPS      = (-40.0, 27.0, 85.0)
-STEP       = 0.1e-9
+STEP       = 0.18e-9
 RING_STEP  = 0.1e-9
-PERIOD     = 100e-9
+PERIOD     = 60e-9
 HIGH       = 17.857e-9
-START      = 200e-9
+START      = 5e-9
+F_DRIVE    = 875e3
 EDGE_RISE  = 100e-12
-WARM       = 2
 LOAD       = "40f"
-SEARCH_BANDS = (0, 8, 16, 24, 31)
+RELTOL     = 1e-5
+SEARCH_BANDS = (0, 16, 31)
 
 # project limits the bench's own figures are judged against, for the halving check
 LIMITS = {"inl_step": (None, 0.15), "tracking_pct": (None, 0.3), "trim_room_pct": (4.0, None),
@@ -70,7 +71,7 @@ def loop_codes(corner):
     """Band and fine code nearest 28 MHz at the trim temperature."""
     temp = dtc.TRIM_TEMP
     points = [(band, dco.FINE_CODES // 2, temp) for band in SEARCH_BANDS]
-    periods, cpu = ring_periods(corner, points, "dtc_search", 0.18e-9, 3, f_low=10e6)
+    periods, cpu = ring_periods(corner, points, "dtc_search", 0.18e-9, 2, f_low=10e6)
     freqs = [1 / period for period in periods]
     guess = SEARCH_BANDS[0]
     for (low, f_low), (high, f_high) in zip(zip(SEARCH_BANDS, freqs), zip(SEARCH_BANDS[1:], freqs[1:])):
@@ -80,7 +81,7 @@ def loop_codes(corner):
             guess = high
     for _ in range(3):
         ends, more = ring_periods(corner, [(guess, 0, temp), (guess, dco.FINE_CODES - 1, temp)],
-                                  "dtc_ends", 0.18e-9, 4, f_low=15e6)
+                                  "dtc_ends", 0.18e-9, 3, f_low=15e6)
         cpu += more
         f_low, f_high = 1 / ends[0], 1 / ends[1]
         if dco.TARGET_HZ < f_low and guess > 0:
@@ -98,24 +99,22 @@ def loop_codes(corner):
 # DTC deck
 # ------------------------------------------------------------------------------
 
-def pwl(levels, vdd):
-    """Complement of a bit sequence, one value a cycle, changed between edges."""
-    points = [f"0 {vdd * (1 - levels[0]):.4g}"]
-    for index in range(1, len(levels)):
-        if levels[index] == levels[index - 1]:
-            continue
-        when = START + index * PERIOD - 0.2 * PERIOD
-        points.append(f"{when:.6g} {vdd * (1 - levels[index - 1]):.4g}")
-        points.append(f"{when + EDGE_RISE:.6g} {vdd * (1 - levels[index]):.4g}")
-    return "pwl(" + " ".join(points) + ")"
+def level(bit, vdd):
+    """The DC level in front of a kit inverter, so that its output is BIT."""
+    return 0.0 if bit else vdd
 
 
-def dtc_text(corner, band, fine, cycles):
+def control_bits(code, cal, gain):
+    bits = {f"c{k}": (code >> k) & 1 for k in range(6)}
+    bits["cal"] = cal
+    bits.update({f"g{k}": (gain >> k) & 1 for k in range(7)})
+    return bits
+
+
+def dtc_text(corner, band, fine, first):
     vdd = corner.vdd
-    code = [cycle[0] for cycle in cycles]
-    cal = [cycle[1] for cycle in cycles]
-    gain = [cycle[2] for cycle in cycles]
     lines = [".option method=trap",
+             f".option reltol={RELTOL:g}",
              f"Vdd vdd 0 {vdd}",
              f"Vdtc vdtc 0 {vdd}",
              "",
@@ -127,20 +126,18 @@ def dtc_text(corner, band, fine, cycles):
              "* the ring's ictl diode and the comparator inputs",
              "Xictl ictl ictl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 "
              "pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1",
-             dco.port_load().split("\n")[0], dco.port_load().split("\n")[1],
+             *dco.port_load().split("\n")[:2],
              "",
-             "* edge through a kit inverter",
+             "* edge, code, cal and gain through kit inverters",
              f"Vedge edge_n 0 pulse({vdd} 0 {START:.6g} {EDGE_RISE:.4g} {EDGE_RISE:.4g} "
              f"{HIGH:.6g} {PERIOD:.6g})",
              "Xedge edge_n 0 0 vdd vdd edge sky130_fd_sc_hd__inv_2"]
-    for k in range(6):
-        lines.append(f"Vc{k} code{k}_n 0 {pwl([(c >> k) & 1 for c in code], vdd)}")
-        lines.append(f"Xc{k} code{k}_n 0 0 vdd vdd code{k} sky130_fd_sc_hd__inv_2")
-    lines.append(f"Vcal cal_n 0 {pwl(cal, vdd)}")
-    lines.append("Xcal cal_n 0 0 vdd vdd cal sky130_fd_sc_hd__inv_2")
-    for k in range(7):
-        lines.append(f"Vg{k} gain{k}_n 0 {pwl([(g >> k) & 1 for g in gain], vdd)}")
-        lines.append(f"Xg{k} gain{k}_n 0 0 vdd vdd gain{k} sky130_fd_sc_hd__inv_2")
+    pins = {f"c{k}": f"code{k}" for k in range(6)}
+    pins["cal"] = "cal"
+    pins.update({f"g{k}": f"gain{k}" for k in range(7)})
+    for name, bit in control_bits(*first).items():
+        lines.append(f"V{name} {name}_n 0 {level(bit, vdd):.4g}")
+        lines.append(f"X{name} {name}_n 0 0 vdd vdd {pins[name]} sky130_fd_sc_hd__inv_2")
     lines += ["",
               "Xdtc edge code5 code4 code3 code2 code1 code0 cal gain6 gain5 gain4 gain3 gain2 "
               "gain1 gain0 idtc target vdtc 0 luzrc_dtc",
@@ -149,111 +146,143 @@ def dtc_text(corner, band, fine, cycles):
     return "\n".join(lines)
 
 
-def dtc_delays(corner, band, fine, runs, name, step):
-    """Edge-to-target delay of every cycle; RUNS is a list of (temp, cycles)."""
-    half = corner.vdd / 2
-    control = []
-    first = runs[0][1]
-    for index, (temp, cycles) in enumerate(runs):
-        if cycles != first:
-            raise ValueError("every run of one deck uses the same cycles")
-        tstop = START + (len(cycles) + 0.6) * PERIOD
-        control += [f"option temp={temp:g}",
-                    f"tran 10p {tstop:.6g} 0 {step:.4g}",
-                    f"meas tran i_avg avg i(vdtc) from={START:.6g} to={tstop - PERIOD:.6g}"]
-        control.append(f"echo idd_{index} = $&i_avg")
-        for n in range(WARM, len(cycles)):
-            control.append(f"meas tran d{n} trig v(edge) val={half:.4g} rise={n + 1} "
-                           f"targ v(target) val={half:.4g} rise={n + 1}")
-            control.append(f"echo d_{index}_{n} = $&d{n}")
+def dtc_delays(corner, band, fine, points, name, step, power_at=None):
+    """Delay from edge to target for each (temp, code, cal, gain).
+
+    Every point is its own transient from the operating point, so each edge
+    finds the bias settled, as it is after a whole drive cycle in the loop."""
+    vdd, half = corner.vdd, corner.vdd / 2
+    control, previous = [], control_bits(*points[0][1:])
+    for index, (temp, code, cal, gain) in enumerate(points):
+        control.append(f"option temp={temp:g}")
+        bits = control_bits(code, cal, gain)
+        for bit, value in bits.items():
+            if previous[bit] != value:
+                control.append(f"alter v{bit} dc={level(value, vdd):.4g}")
+        previous = bits
+        powered = index == power_at
+        tstop = START + (PERIOD if powered else HIGH)
+        control += [f"tran 10p {tstop:.6g} 0 {step:.4g}",
+                    f"meas tran d trig v(edge) val={half:.4g} rise=1 "
+                    f"targ v(target) val={half:.4g} rise=1",
+                    f"echo delay_{index} = $&d"]
+        if powered:
+            control += [f"meas tran q_cycle integ i(vdtc) from=0 to={tstop:.6g}",
+                        "meas tran i_rest find i(vdtc) at=1n",
+                        f"let p_dtc = -{vdd} * (i_rest + (q_cycle - i_rest * {tstop:.6g}) * {F_DRIVE:.6g})",
+                        "echo power = $&p_dtc"]
         control.append("destroy all")
-    body = "\n".join([dtc_text(corner, band, fine, first), "", ".control",
+    body = "\n".join([dtc_text(corner, band, fine, points[0][1:]), "", ".control",
                       "set num_threads=1", *control, ".endc"])
     run = run_deck(corner, name, body)
-    results = []
-    for index, (temp, cycles) in enumerate(runs):
-        delays = []
-        for n in range(WARM, len(cycles)):
-            value = run.figures.get(f"d_{index}_{n}")
-            if value is None or isinstance(value, list) or not value > 0:
-                raise SpiceError(f"{name}: no delay in cycle {n} at {temp:g} C "
-                                 f"(see {run.deck.with_suffix('.log')})")
-            delays.append(value)
-        supply = run.figures.get(f"idd_{index}")
-        if supply is None:
-            raise SpiceError(f"{name}: no supply current at {temp:g} C")
-        results.append((delays, -supply))
-    return results, run.cpu_s
+    delays = []
+    for index, point in enumerate(points):
+        value = run.figures.get(f"delay_{index}")
+        if value is None or isinstance(value, list) or not value > 0:
+            raise SpiceError(f"{name}: no delay at {point} (see {run.deck.with_suffix('.log')})")
+        delays.append(value)
+    power = run.figures.get("power") if power_at is not None else None
+    if power_at is not None and (power is None or not power > 0):
+        raise SpiceError(f"{name}: no supply power (see {run.deck.with_suffix('.log')})")
+    return delays, power, run.cpu_s
 
 
 # ------------------------------------------------------------------------------
-# Figures
+# Figures at one time step
 # ------------------------------------------------------------------------------
 
-def sweep_cycles(gain):
-    warm = [(0, 0, gain)] * WARM
-    codes = [(code, 0, gain) for code in range(dtc.CODES)]
-    return warm + codes + [(dtc.CODES - 1, 1, gain), (0, 0, 0), (dtc.CODES - 1, 0, 0),
-                           (0, 0, dtc.GAINS - 1), (dtc.CODES - 1, 0, dtc.GAINS - 1)]
+TOP = dtc.CODES - 1
+SAMPLED = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
 
 
 def fullscale(first, last):
-    return (last - first) * dtc.CODES / (dtc.CODES - 1)
+    return (last - first) * dtc.CODES / TOP
 
 
-def measure(corner, band, fine, step, tag):
-    """Every figure at one time step."""
+def measure(corner, band, fine, step, tag, gain=None):
+    """Every figure at one time step. With GAIN given, the code sweep is
+    thinned to SAMPLED and the trim is not searched again."""
     cpu = 0.0
     periods, more = ring_periods(corner, [(band, fine, temp) for temp in TEMPS],
                                  f"dtc_ring{tag}", step, 4)
     cpu += more
-    eighth = {temp: period / 8 for temp, period in zip(TEMPS, periods)}
+    eighth = dict(zip(TEMPS, [period / 8 for period in periods]))
 
-    # code sweep and trim ends at the trim temperature
-    results, more = dtc_delays(corner, band, fine, [(dtc.TRIM_TEMP, sweep_cycles(64))],
-                               f"dtc_sweep{tag}", step)
+    # trim ends at every temperature
+    ends_points = [(dtc.TRIM_TEMP, code, 0, g) for g in (0, dtc.GAINS - 1) for code in (0, TOP)]
+    ends, _, more = dtc_delays(corner, band, fine, ends_points, f"dtc_ends{tag}", step)
     cpu += more
-    delays, _ = results[0]
-    line = dtc.transfer(delays[:dtc.CODES])
-    rest = delays[dtc.CODES:]
-    cal_step = (rest[0] - delays[dtc.CODES - 1]) / line["step"]
-    ends = [fullscale(rest[1], rest[2]), fullscale(rest[3], rest[4])]
-    # the full scale follows the diode's unit count, so it is straight in the gain code
-    needed = dtc.trim_needed([0, dtc.GAINS - 1], ends, eighth[dtc.TRIM_TEMP])
-    gain = int(round(needed))
+    ends = [fullscale(ends[0], ends[1]), fullscale(ends[2], ends[3])]
+    if gain is None:
+        gain = int(round(dtc.trim_needed([0, dtc.GAINS - 1], ends, eighth[dtc.TRIM_TEMP])))
+    gain = min(max(gain, 0), dtc.GAINS - 2)
 
-    # frozen trim at every temperature
-    frozen = [(0, 0, gain)] * WARM + [(0, 0, gain), (dtc.CODES - 1, 0, gain)] * 2 + \
-             [(0, 0, gain + 1), (dtc.CODES - 1, 0, gain + 1)]
-    results, more = dtc_delays(corner, band, fine, [(temp, frozen) for temp in TEMPS],
-                               f"dtc_temps{tag}", step)
+    # code sweep, calibration unit and frozen trim at every temperature
+    codes = range(dtc.CODES) if tag == "" else SAMPLED
+    points = [(dtc.TRIM_TEMP, code, 0, gain) for code in codes] + [(dtc.TRIM_TEMP, TOP, 1, gain)]
+    frozen = [(temp, code, 0, g) for temp in TEMPS for g in (gain, gain + 1) for code in (0, TOP)]
+    delays, power, more = dtc_delays(corner, band, fine, points + frozen, f"dtc_codes{tag}", step,
+                                     power_at=len(points) - 1)
     cpu += more
-    ratios, trims, rooms = {}, {}, []
-    for temp, (delays, supply) in zip(TEMPS, results):
-        scale = fullscale(delays[2], delays[3])
+    sweep = dict(zip(codes, delays[:len(codes)]))
+    rest = delays[len(points):]
+    step_s = (sweep[TOP] - sweep[0]) / TOP
+    bow = {code: (sweep[code] - sweep[0]) / step_s - code for code in codes}
+
+    ratios, rooms, trims = {}, [], []
+    for index, temp in enumerate(TEMPS):
+        at = rest[4 * index:4 * index + 4]
+        scale = fullscale(at[0], at[1])
+        trim = fullscale(at[2], at[3]) - scale
+        if not trim > 0:
+            raise SpiceError(f"gain code {gain + 1} does not lengthen the full scale at {temp:g} C")
         ratios[temp] = scale / eighth[temp]
-        trims[temp] = fullscale(delays[4], delays[5]) - scale
-        rooms.append(dtc.trim_room_pct(gain + (eighth[temp] - scale) / trims[temp]))
-    return {"step_ps": line["step"] * 1e12,
-            "fullscale_ns": line["fullscale"] * 1e9,
-            "inl_step": line["inl"],
-            "dnl_step": line["dnl"],
-            "cal_step": cal_step,
-            "trim_min_pct": ends[0] / eighth[dtc.TRIM_TEMP] * 100,
-            "trim_max_pct": ends[1] / eighth[dtc.TRIM_TEMP] * 100,
-            "trim_gain": needed,
-            "trim_room_pct": min(rooms),
-            "trim_step_ps": max(trims.values()) * 1e12,
-            "tracking_pct": dtc.tracking_pct(ratios),
-            "t_dco_ns": periods[1] * 1e9,
-            "t_d0_ns": delays[0] * 1e9}, cpu
+        trims.append(trim)
+        # the trim that the part would need at this temperature, from the local trim step
+        rooms.append(dtc.trim_room_pct(gain + (eighth[temp] - scale) / trim))
+
+    figures = {"step_ps": step_s * 1e12,
+               "fullscale_ns": fullscale(sweep[0], sweep[TOP]) * 1e9,
+               "cal_step": (delays[len(codes)] - sweep[TOP]) / step_s,
+               "trim_gain": gain,
+               "trim_room_pct": min(rooms),
+               "trim_step_ps": max(trims) * 1e12,
+               "trim_min_pct": ends[0] / eighth[dtc.TRIM_TEMP] * 100,
+               "trim_max_pct": ends[1] / eighth[dtc.TRIM_TEMP] * 100,
+               "tracking_pct": dtc.tracking_pct(ratios),
+               "ratio_cold": ratios[TEMPS[0]] / ratios[dtc.TRIM_TEMP],
+               "ratio_hot": ratios[TEMPS[-1]] / ratios[dtc.TRIM_TEMP],
+               "t_dco_ns": periods[1] * 1e9,
+               "t_d0_ns": sweep[0] * 1e9,
+               "latest_ns": delays[len(codes)] * 1e9,
+               "power_uw": power * 1e6}
+    if tag == "":
+        line = dtc.transfer([sweep[code] for code in range(dtc.CODES)])
+        figures["inl_step"] = line["inl"]
+        figures["dnl_step"] = line["dnl"]
+    return figures, bow, cpu
 
 
 def main():
     corner = corner_from_env()
     band, fine, cpu = loop_codes(corner)
-    figures, more = measure(corner, band, fine, STEP, "")
+    figures, bow, more = measure(corner, band, fine, STEP, "")
     cpu += more
+    halved, halved_bow, more = measure(corner, band, fine, STEP / 2, "_half", figures["trim_gain"])
+    cpu += more
+
+    # the INL at the sampled codes bounds how far halving moved it
+    figures["inl_halving_step"] = max(abs(halved_bow[code] - bow[code]) for code in SAMPLED)
+    moved = {"inl_step": figures["inl_step"] + figures["inl_halving_step"]}
+    for name in ("tracking_pct", "trim_room_pct", "trim_step_ps"):
+        moved[name] = halved[name]
+    sound = True
+    for name, (low, high) in LIMITS.items():
+        ok = dtc.halving_ok(figures[name], moved[name], low, high)
+        print(f"* halving {name}: {figures[name]:.5g} against {moved[name]:.5g}: "
+              f"{'within' if ok else 'beyond'} a tenth of the margin")
+        sound = sound and ok
+    figures["halving_ok"] = 1 if sound else 0
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"dco_band = {band}")

@@ -123,7 +123,8 @@ def tracking_pct(ratios: dict, reference: float = TRIM_TEMP) -> float:
 def halving_ok(figure: float, halved: float, low=None, high=None) -> bool:
     """True when halving the step moved FIGURE by at most a tenth of its margin.
 
-    A figure that fails its limit fails here too, since it has no margin."""
+    For a figure beyond its limit the margin is its distance to the limit, so
+    the check says whether the failure itself is numerically sound."""
     figure = _number(figure, "figure")
     halved = _number(halved, "halved")
     if low is None and high is None:
@@ -133,5 +134,5 @@ def halving_ok(figure: float, halved: float, low=None, high=None) -> bool:
         margins.append(figure - _number(low, "low"))
     if high is not None:
         margins.append(_number(high, "high") - figure)
-    margin = min(margins)
+    margin = abs(min(margins))
     return margin > 0 and abs(halved - figure) <= margin / 10

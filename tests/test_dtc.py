@@ -1,0 +1,148 @@
+# ==============================================================================
+# test_dtc.py     known-answer tests of the DTC figures
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from luzrc import dtc
+
+STEP = 70e-12
+D0   = 6e-9
+
+
+def straight(step=STEP):
+    return D0 + step * np.arange(dtc.CODES)
+
+
+# ------------------------------------------------------------------------------
+# Code transfer
+# ------------------------------------------------------------------------------
+
+def test_transfer_of_a_straight_line():
+    line = dtc.transfer(straight())
+    assert line["step"] == pytest.approx(STEP, rel=1e-9)
+    assert line["fullscale"] == pytest.approx(64 * STEP, rel=1e-9)
+    assert line["inl"] == pytest.approx(0, abs=1e-9)
+    assert line["dnl"] == pytest.approx(0, abs=1e-9)
+
+
+def test_transfer_finds_a_bow():
+    codes = np.arange(dtc.CODES)
+    bow = 0.2 * STEP * np.sin(np.pi * codes / 63)
+    line = dtc.transfer(straight() + bow)
+    assert line["inl"] == pytest.approx(0.2, rel=1e-3)
+    assert line["step"] == pytest.approx(STEP, rel=1e-9)
+
+
+def test_transfer_finds_a_wide_code():
+    delays = straight()
+    delays[32:] += 0.5 * STEP
+    line = dtc.transfer(delays)
+    assert line["dnl"] > 0.45
+    assert line["inl"] > 0.2
+
+
+def test_transfer_rejects_a_swapped_code():
+    delays = straight()
+    delays[[10, 11]] = delays[[11, 10]]
+    with pytest.raises(ValueError, match="monotonic"):
+        dtc.transfer(delays)
+
+
+@pytest.mark.parametrize("delays", [straight()[:63], list(straight()[:-1]) + [math.nan], "late", None])
+def test_transfer_rejects_garbled_input(delays):
+    with pytest.raises(ValueError):
+        dtc.transfer(delays)
+
+
+# ------------------------------------------------------------------------------
+# Gain trim
+# ------------------------------------------------------------------------------
+
+def test_trim_needed_interpolates():
+    assert dtc.trim_needed([0, 127], [4.0e-9, 5.0e-9], 4.5e-9) == pytest.approx(63.5)
+    assert dtc.trim_needed([0, 64, 127], [4.0e-9, 4.2e-9, 5.0e-9], 4.1e-9) == pytest.approx(32)
+
+
+def test_trim_needed_out_of_reach_fails():
+    with pytest.raises(ValueError, match="outside"):
+        dtc.trim_needed([0, 127], [4.0e-9, 5.0e-9], 5.2e-9)
+    with pytest.raises(ValueError, match="outside"):
+        dtc.trim_needed([0, 127], [4.0e-9, 5.0e-9], 3.9e-9)
+
+
+def test_trim_needed_rejects_a_falling_trim():
+    with pytest.raises(ValueError, match="rise"):
+        dtc.trim_needed([0, 127], [5.0e-9, 4.0e-9], 4.5e-9)
+
+
+def test_trim_room_from_either_end():
+    assert dtc.trim_room_pct(63.5) == pytest.approx(50)
+    assert dtc.trim_room_pct(5) == pytest.approx(5 / 127 * 100)
+    assert dtc.trim_room_pct(122) == pytest.approx(5 / 127 * 100)
+    assert dtc.trim_room_pct(4) < 4
+
+
+def test_trim_room_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        dtc.trim_room_pct(-1)
+    with pytest.raises(ValueError):
+        dtc.trim_room_pct(128)
+
+
+def test_largest_step_in_both_orders():
+    rising = [4.0, 4.012, 4.026, 4.037]
+    assert dtc.largest_step(rising) == pytest.approx(0.014)
+    assert dtc.largest_step(rising[::-1]) == pytest.approx(0.014)
+
+
+# ------------------------------------------------------------------------------
+# Tracking
+# ------------------------------------------------------------------------------
+
+def test_tracking_takes_the_worst_end_in_both_orders():
+    assert dtc.tracking_pct({-40.0: 1.002, 27.0: 1.0, 85.0: 0.995}) == pytest.approx(0.5)
+    assert dtc.tracking_pct({-40.0: 0.995, 27.0: 1.0, 85.0: 1.002}) == pytest.approx(0.5)
+
+
+def test_tracking_is_relative_to_the_trim_temperature():
+    assert dtc.tracking_pct({-40.0: 1.1, 27.0: 1.1, 85.0: 1.1}) == pytest.approx(0)
+    assert dtc.tracking_pct({-40.0: 0.9, 27.0: 0.9, 85.0: 0.9045}) == pytest.approx(0.5)
+
+
+def test_tracking_without_the_trim_temperature_fails():
+    with pytest.raises(ValueError):
+        dtc.tracking_pct({-40.0: 1.0, 85.0: 1.0})
+    with pytest.raises(ValueError):
+        dtc.tracking_pct({27.0: 1.0})
+    with pytest.raises(ValueError):
+        dtc.tracking_pct({27.0: 1.0, 85.0: "x"})
+
+
+# ------------------------------------------------------------------------------
+# Time step
+# ------------------------------------------------------------------------------
+
+def test_halving_within_a_tenth_of_the_margin():
+    assert dtc.halving_ok(0.10, 0.104, high=0.15)
+    assert not dtc.halving_ok(0.10, 0.106, high=0.15)
+    assert not dtc.halving_ok(0.10, 0.094, high=0.15)
+    assert dtc.halving_ok(20.0, 18.5, low=4.0)
+    assert not dtc.halving_ok(20.0, 18.3, low=4.0)
+
+
+def test_halving_of_a_failing_figure_uses_its_distance_to_the_limit():
+    assert dtc.halving_ok(0.2, 0.204, high=0.15)
+    assert not dtc.halving_ok(0.2, 0.21, high=0.15)
+    assert not dtc.halving_ok(3.0, 3.2, low=4.0)
+    assert not dtc.halving_ok(0.15, 0.15, high=0.15)
+
+
+def test_halving_needs_numbers_and_a_limit():
+    with pytest.raises(ValueError):
+        dtc.halving_ok(0.1, 0.1)
+    with pytest.raises(ValueError):
+        dtc.halving_ok(None, 0.1, high=0.15)
