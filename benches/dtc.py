@@ -193,6 +193,9 @@ def dtc_delays(corner, band, fine, points, name, step, power_at=None):
 
 TOP = dtc.CODES - 1
 SAMPLED = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
+# the trim step is read as the mean over this many codes above the trim, since
+# a single code's change is within the simulator's timing noise
+TRIM_SPAN = 8
 
 
 def fullscale(first, last):
@@ -215,12 +218,12 @@ def measure(corner, band, fine, step, tag, gain=None):
     ends = [fullscale(ends[0], ends[1]), fullscale(ends[2], ends[3])]
     if gain is None:
         gain = int(round(dtc.trim_needed([0, dtc.GAINS - 1], ends, eighth[dtc.TRIM_TEMP])))
-    gain = min(max(gain, 0), dtc.GAINS - 2)
+    gain = min(max(gain, 0), dtc.GAINS - 1 - TRIM_SPAN)
 
     # code sweep, calibration unit and frozen trim at every temperature
     codes = range(dtc.CODES) if tag == "" else SAMPLED
     points = [(dtc.TRIM_TEMP, code, 0, gain) for code in codes] + [(dtc.TRIM_TEMP, TOP, 1, gain)]
-    frozen = [(temp, code, 0, g) for temp in TEMPS for g in (gain, gain + 1) for code in (0, TOP)]
+    frozen = [(temp, code, 0, g) for temp in TEMPS for g in (gain, gain + TRIM_SPAN) for code in (0, TOP)]
     delays, power, more = dtc_delays(corner, band, fine, points + frozen, f"dtc_codes{tag}", step,
                                      power_at=len(points) - 1)
     cpu += more
@@ -233,9 +236,9 @@ def measure(corner, band, fine, step, tag, gain=None):
     for index, temp in enumerate(TEMPS):
         at = rest[4 * index:4 * index + 4]
         scale = fullscale(at[0], at[1])
-        trim = fullscale(at[2], at[3]) - scale
+        trim = (fullscale(at[2], at[3]) - scale) / TRIM_SPAN
         if not trim > 0:
-            raise SpiceError(f"gain code {gain + 1} does not lengthen the full scale at {temp:g} C")
+            raise SpiceError(f"gain code {gain + TRIM_SPAN} does not lengthen the full scale at {temp:g} C")
         ratios[temp] = scale / eighth[temp]
         trims.append(trim)
         # the trim that the part would need at this temperature, from the local trim step
