@@ -192,6 +192,7 @@ def dtc_delays(corner, band, fine, points, name, step, power_at=None):
 # ------------------------------------------------------------------------------
 
 TOP = dtc.CODES - 1
+HALF = 31
 SAMPLED = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
 # the trim step is read as the mean over this many codes above the trim, since
 # a single code's change is within the simulator's timing noise
@@ -212,12 +213,14 @@ def measure(corner, band, fine, step, tag, gain=None):
     eighth = dict(zip(TEMPS, [period / 8 for period in periods]))
 
     # trim ends at every temperature
-    ends_points = [(dtc.TRIM_TEMP, code, 0, g) for g in (0, dtc.GAINS - 1) for code in (0, TOP)]
+    # code 31 rather than 63, which at a trim end may come after edge falls
+    ends_points = [(dtc.TRIM_TEMP, code, 0, g) for g in (0, dtc.GAINS - 1) for code in (0, HALF)]
     ends, _, more = dtc_delays(corner, band, fine, ends_points, f"dtc_ends{tag}", step)
     cpu += more
-    ends = [fullscale(ends[0], ends[1]), fullscale(ends[2], ends[3])]
+    ends = [(ends[1] - ends[0]) * dtc.CODES / HALF, (ends[3] - ends[2]) * dtc.CODES / HALF]
+    needed = dtc.trim_line([0, dtc.GAINS - 1], ends, eighth[dtc.TRIM_TEMP])
     if gain is None:
-        gain = int(round(dtc.trim_needed([0, dtc.GAINS - 1], ends, eighth[dtc.TRIM_TEMP])))
+        gain = int(round(needed))
     gain = min(max(gain, 0), dtc.GAINS - 1 - TRIM_SPAN)
 
     # code sweep, calibration unit and frozen trim at every temperature
@@ -243,11 +246,13 @@ def measure(corner, band, fine, step, tag, gain=None):
         trims.append(trim)
         # the trim that the part would need at this temperature, from the local trim step
         rooms.append(dtc.trim_room_pct(gain + (eighth[temp] - scale) / trim))
+    rooms.append(dtc.trim_room_pct(needed))
 
     figures = {"step_ps": step_s * 1e12,
                "fullscale_ns": fullscale(sweep[0], sweep[TOP]) * 1e9,
                "cal_step": (delays[len(codes)] - sweep[TOP]) / step_s,
                "trim_gain": gain,
+               "trim_needed": needed,
                "trim_room_pct": min(rooms),
                "trim_step_ps": max(trims) * 1e12,
                "trim_min_pct": ends[0] / eighth[dtc.TRIM_TEMP] * 100,

@@ -65,37 +65,22 @@ def transfer(delays) -> dict:
 # Gain trim
 # ------------------------------------------------------------------------------
 
-def trim_needed(gains, fullscales, target: float) -> float:
-    """Gain code, interpolated, whose full scale equals TARGET.
-
-    The full scale must rise with the gain code; a target outside the
-    measured range is an error, since the trim cannot reach it."""
-    gains = _values(gains, "gains")
-    fullscales = _values(fullscales, "fullscales", gains.size)
-    target = _number(target, "target")
-    if np.any(np.diff(gains) <= 0):
-        raise ValueError("gains are not in increasing order")
-    if np.any(np.diff(fullscales) <= 0):
-        raise ValueError("full scale does not rise with the gain code")
-    if not fullscales[0] <= target <= fullscales[-1]:
-        raise ValueError(f"full scale {target:.4g} lies outside the trim "
-                         f"({fullscales[0]:.4g} to {fullscales[-1]:.4g})")
-    return float(np.interp(target, fullscales, gains))
-
-
 def trim_room_pct(needed: float, gains: int = GAINS) -> float:
-    """Distance of the needed gain code from the nearer end, in % of the range."""
+    """Distance of the needed gain code from the nearer end, in % of the range;
+    negative when the trim cannot reach it."""
     needed = _number(needed, "needed")
     span = gains - 1
-    if not 0 <= needed <= span:
-        raise ValueError(f"gain code {needed:g} lies outside 0 to {span}")
     return min(needed, span - needed) / span * 100
 
 
-def largest_step(fullscales) -> float:
-    """Largest change of full scale between adjacent gain codes."""
-    fullscales = _values(fullscales, "fullscales")
-    return float(np.max(np.abs(np.diff(fullscales))))
+def trim_line(gains, fullscales, target: float) -> float:
+    """Gain code whose full scale equals TARGET, on the line through two
+    measured codes, also beyond them."""
+    (low, high), (fs_low, fs_high) = _values(gains, "gains", 2), _values(fullscales, "fullscales", 2)
+    target = _number(target, "target")
+    if not high > low or not fs_high > fs_low:
+        raise ValueError("full scale does not rise with the gain code")
+    return float(low + (high - low) * (target - fs_low) / (fs_high - fs_low))
 
 
 # ------------------------------------------------------------------------------

@@ -62,23 +62,6 @@ def test_transfer_rejects_garbled_input(delays):
 # Gain trim
 # ------------------------------------------------------------------------------
 
-def test_trim_needed_interpolates():
-    assert dtc.trim_needed([0, 127], [4.0e-9, 5.0e-9], 4.5e-9) == pytest.approx(63.5)
-    assert dtc.trim_needed([0, 64, 127], [4.0e-9, 4.2e-9, 5.0e-9], 4.1e-9) == pytest.approx(32)
-
-
-def test_trim_needed_out_of_reach_fails():
-    with pytest.raises(ValueError, match="outside"):
-        dtc.trim_needed([0, 127], [4.0e-9, 5.0e-9], 5.2e-9)
-    with pytest.raises(ValueError, match="outside"):
-        dtc.trim_needed([0, 127], [4.0e-9, 5.0e-9], 3.9e-9)
-
-
-def test_trim_needed_rejects_a_falling_trim():
-    with pytest.raises(ValueError, match="rise"):
-        dtc.trim_needed([0, 127], [5.0e-9, 4.0e-9], 4.5e-9)
-
-
 def test_trim_room_from_either_end():
     assert dtc.trim_room_pct(63.5) == pytest.approx(50)
     assert dtc.trim_room_pct(5) == pytest.approx(5 / 127 * 100)
@@ -86,17 +69,21 @@ def test_trim_room_from_either_end():
     assert dtc.trim_room_pct(4) < 4
 
 
-def test_trim_room_outside_the_range_fails():
+def test_trim_room_outside_the_range_is_negative():
+    assert dtc.trim_room_pct(-12.7) == pytest.approx(-10)
+    assert dtc.trim_room_pct(139.7) == pytest.approx(-10)
     with pytest.raises(ValueError):
-        dtc.trim_room_pct(-1)
-    with pytest.raises(ValueError):
-        dtc.trim_room_pct(128)
+        dtc.trim_room_pct("x")
 
 
-def test_largest_step_in_both_orders():
-    rising = [4.0, 4.012, 4.026, 4.037]
-    assert dtc.largest_step(rising) == pytest.approx(0.014)
-    assert dtc.largest_step(rising[::-1]) == pytest.approx(0.014)
+def test_trim_line_extrapolates_both_ways():
+    assert dtc.trim_line([0, 127], [4.0e-9, 5.0e-9], 4.5e-9) == pytest.approx(63.5)
+    assert dtc.trim_line([0, 127], [4.0e-9, 5.0e-9], 3.9e-9) == pytest.approx(-12.7)
+    assert dtc.trim_line([0, 127], [4.0e-9, 5.0e-9], 5.1e-9) == pytest.approx(139.7)
+    with pytest.raises(ValueError):
+        dtc.trim_line([0, 127], [5.0e-9, 4.0e-9], 4.5e-9)
+    with pytest.raises(ValueError):
+        dtc.trim_line([0], [4.0e-9], 4.5e-9)
 
 
 # ------------------------------------------------------------------------------
