@@ -13,7 +13,6 @@ from luzrc.ngspice import SpiceError, corner_from_env, run_deck  # noqa: E402
 
 TEMPS      = (-40.0, 27.0, 85.0)
 STEP       = 0.18e-9
-RING_STEP  = 0.1e-9
 PERIOD     = 60e-9
 HIGH       = 17.857e-9
 START      = 5e-9
@@ -21,7 +20,7 @@ F_DRIVE    = 875e3
 EDGE_RISE  = 100e-12
 LOAD       = "40f"
 RELTOL     = 1e-5
-SEARCH_BANDS = (0, 16, 31)
+SEARCH     = (0, 16, 31)
 
 # project limits the bench's own figures are judged against, for the halving check
 LIMITS = {"inl_step": (None, 0.15), "tracking_pct": (None, 0.3), "trim_room_pct": (4.0, None),
@@ -70,11 +69,11 @@ def ring_periods(corner, points, name, step, cycles, f_low=20e6):
 def loop_codes(corner):
     """Band and fine code nearest 28 MHz at the trim temperature."""
     temp = dtc.TRIM_TEMP
-    points = [(band, dco.FINE_CODES // 2, temp) for band in SEARCH_BANDS]
+    points = [(band, dco.FINE_CODES // 2, temp) for band in SEARCH]
     periods, cpu = ring_periods(corner, points, "dtc_search", 0.18e-9, 2, f_low=10e6)
     freqs = [1 / period for period in periods]
-    guess = SEARCH_BANDS[0]
-    for (low, f_low), (high, f_high) in zip(zip(SEARCH_BANDS, freqs), zip(SEARCH_BANDS[1:], freqs[1:])):
+    guess = SEARCH[0]
+    for (low, f_low), (high, f_high) in zip(zip(SEARCH, freqs), zip(SEARCH[1:], freqs[1:])):
         if f_low <= dco.TARGET_HZ <= f_high:
             guess = int(round(low + (high - low) * (dco.TARGET_HZ - f_low) / (f_high - f_low)))
         if dco.TARGET_HZ > f_high:
