@@ -107,7 +107,8 @@ Cdb3 db3 0 1p
 * ------------------------------------------------------------------------------
 * Eight targets, one every four DCO cycles, in states 4, 8, ... 28 and 0 of the
 * next drive cycle, with every phase once. A code is set 1.8 cycles before its
-* target cycle, when the state lies 2 away from both codes, so the window is shut.
+* target cycle. The state then ends in binary 11 while both codes end in 00, so
+* no mix of their bits can open the window.
 Vcode_sel_st4 code_sel_st4 0 pwl(0 {vdd} {tsync+14.2*tdco} {vdd} {tsync+14.2*tdco+0.1n} 0 {tsync+30.2*tdco} 0 {tsync+30.2*tdco+0.1n} {vdd})
 Vcode_sel_st3 code_sel_st3 0 pwl(0 {vdd} {tsync+6.2*tdco} {vdd} {tsync+6.2*tdco+0.1n} 0 {tsync+14.2*tdco} 0 {tsync+14.2*tdco+0.1n} {vdd} {tsync+22.2*tdco} {vdd} {tsync+22.2*tdco+0.1n} 0 {tsync+30.2*tdco} 0 {tsync+30.2*tdco+0.1n} {vdd})
 Vcode_sel_st2 code_sel_st2 0 pwl(0 0 {tsync+6.2*tdco} 0 {tsync+6.2*tdco+0.1n} {vdd} {tsync+10.2*tdco} {vdd} {tsync+10.2*tdco+0.1n} 0 {tsync+14.2*tdco} 0 {tsync+14.2*tdco+0.1n} {vdd} {tsync+18.2*tdco} {vdd} {tsync+18.2*tdco+0.1n} 0 {tsync+22.2*tdco} 0 {tsync+22.2*tdco+0.1n} {vdd} {tsync+26.2*tdco} {vdd} {tsync+26.2*tdco+0.1n} 0 {tsync+30.2*tdco} 0 {tsync+30.2*tdco+0.1n} {vdd})

@@ -17,7 +17,7 @@ The table gives, for the target edge at position p (in eighths of a DCO cycle) o
 | 0 to 3 | falling edge before the target | p + 4 of cycle s − 1 | window_mid, window |
 | 4 to 7 | rising edge one cycle before the target | p of cycle s − 1 | hold on window_in, window_mid, window |
 
-The window nodes are dynamic and hold for at most half a DCO cycle. They are safe only while no code change makes match true near a change of the tree. The logic sets new codes at 180° of the drive cycle (state 16), while the crossings lie between 30° and 70° (states 2 to 6), so at the moment of a code change match is false for the old code, the new code and every mix of their bits. A glitch of the selected phase during the change then clocks only zeros through the window, and no edge is passed. Codes must therefore change at least two DCO cycles away from the cycle before the target, and never while the state equals the old or the new sel_st.
+The window nodes are dynamic and hold for at most half a DCO cycle. They are safe only while no code change makes match true near a change of the tree. The logic sets new codes at 180° of the drive cycle, sixteen DCO cycles after i rises, while the crossings lie between 30° and 70° (targets in cycles 2 to 6). At the moment of a code change match is then false for the old code, the new code and every mix of their bits, so a glitch of the selected phase during the change clocks only zeros through the window, and no edge is passed. A code may change only after the previous edge has passed and while the state differs from the old code, the new code and every mix of their bits.
 
 ## 3. Ports
 
