@@ -35,26 +35,26 @@ The figures below come from benches/dtc.py (signoff sim, dtc bench, schematic) a
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
 | band, fine code at 28 MHz and 27 °C | 11, 277 | 22, 470 | 1, 628 | |
-| step_ps (mean Δ at the trim) | 70.02 | 76.17 | 62.42 | ps |
-| fullscale_ns | 4.481 | 4.875 | 3.995 | ns |
-| inl_step | 1.03 | 1.13 | 0.63 | step |
-| dnl_step | 0.085 | 0.087 | 0.069 | step |
-| cal_step (at code 63) | 0.94 | 0.95 | 0.99 | step |
-| trim_needed (gain code at 27 °C) | 56 | -35 | 165 | code |
-| trim_room_pct | 43.4 | -27.6 | -44.6 | % |
-| trim_min_pct, trim_max_pct (gain 0 and 127 over T_DCO/8) | 85.1, 118.8 | 112.9, 159.6 | 66.7, 92.3 | % |
-| trim_step_ps | 11.98 | 16.20 | 8.82 | ps |
-| tracking_pct | 0.71 | 0.58 | 1.05 | % |
-| full scale over T_DCO/8 at -40 °C and 85 °C, against 27 °C | -0.71, -0.52 | -0.58, +0.22 | -0.58, -1.05 | % |
-| t_d0_ns | 9.40 | 10.61 | 8.18 | ns |
-| latest_ns (code 63 with cal) | 13.87 | 15.48 | 12.17 | ns |
-| power_uw (at 875 kHz, idtc included) | 44.5 | 41.2 | 50.9 | µW |
-| CPU time of the run | 570 | 438 | 437 | s |
+| step_ps (mean Δ at the trim) | 67.97 | 76.17 | 62.42 | ps |
+| fullscale_ns | 4.350 | 4.875 | 3.995 | ns |
+| inl_step | 1.01 | 1.13 | 0.63 | step |
+| dnl_step | 0.083 | 0.087 | 0.069 | step |
+| cal_step (at code 63) | 0.96 | 0.95 | 0.99 | step |
+| trim_needed (gain code at 27 °C) | 45 | -35 | 165 | code |
+| trim_room_pct | 35.7 | -27.6 | -44.6 | % |
+| trim_min_pct, trim_max_pct (gain 0 and 127 over T_DCO/8) | 87.5, 122.6 | 112.9, 159.6 | 66.7, 92.3 | % |
+| trim_step_ps | 12.18 | 16.20 | 8.82 | ps |
+| tracking_pct | 0.77 | 0.58 | 1.05 | % |
+| full scale over T_DCO/8 at -40 °C and 85 °C, against 27 °C | -0.77, -0.41 | -0.58, +0.22 | -0.58, -1.05 | % |
+| t_d0_ns | 9.17 | 10.61 | 8.18 | ns |
+| latest_ns (code 63 with cal) | 13.52 | 15.48 | 12.17 | ns |
+| power_uw (at 875 kHz, idtc included) | 45.0 | 41.2 | 50.9 | µW |
+| CPU time of the run | 424 | 438 | 437 | s |
 
-The tt column comes from a run before the last two bench changes, in which the trim ends were read at code 63 and the trim step from a single gain code. The ss and ff columns read the trim ends at code 31, so that code 63 at a trim end cannot fall after edge falls, and the trim step as the mean over the 8 codes above the trim, because one code's change lies within the simulator's noise at the halved step. Halving the step moved the tracking figure at ss by 0.03% and the single-code trim step at tt by 0.6 ps, beyond a tenth of their margins, so those two figures carry that uncertainty.
+The trim ends are read at code 31, so that code 63 at a trim end cannot fall after edge falls, and the trim step is the mean over the 8 codes above the trim, because one code's change lies within the simulator's noise at the halved step. Because the code sweep bows, the full scale read from code 31 is about 3% long, so the trim found on that line leaves the full scale at 97% of T_DCO/8 at tt (4.350 ns against 4.471 ns). Halving the step moved the tracking figure at ss by 0.03%, beyond a tenth of its distance to the limit.
 
-Of the 44.5 µW at tt, 18 µW is idtc itself and 20 µW the replica bias. The transitions cost about 6 µW at 875 kHz.
+Of the 45.0 µW at tt, 18 µW is idtc itself and 20 µW the replica bias. The transitions cost about 6 µW at 875 kHz.
 
 ## 4. Open points
 
-The DTC is not yet ratiometric across process: the trim needed lies far outside the range at ss and ff (see the note on process tracking). The code sweep bows, with a step of 76 ps at code 0 falling to 67 ps at code 63 at tt, so the INL is about 1 step against 0.15 (see the note on the bias kick). Full scale over T_DCO/8 moves by up to 0.7% at tt, 0.6% at ss and 1.05% at ff from -40 °C to 85 °C against ±0.3%, so the gain must be calibrated at both trim temperatures and interpolated by the B reading. The figures are from a schematic without mismatch, and at tt the bench takes longer than 8 CPU minutes.
+The DTC is not yet ratiometric across process: the trim needed lies far outside the range at ss and ff (see the note on process tracking). The code sweep bows, with a step of 76 ps at code 0 falling to 67 ps at code 63 at tt, so the INL is about 1 step against 0.15 (see the note on the bias kick). Full scale over T_DCO/8 moves by up to 0.8% at tt, 0.6% at ss and 1.05% at ff from -40 °C to 85 °C against ±0.3%, so the gain must be calibrated at both trim temperatures and interpolated by the B reading. The figures are from a schematic without mismatch.

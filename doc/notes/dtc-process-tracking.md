@@ -6,7 +6,7 @@ At the current that gives 28 MHz at each corner, the full scale over T_DCO/8 spa
 
 ## 2. Cause
 
-Not yet established. The spread follows the capacitor corner more than the transistor corner: ss transistors with low resistors and capacitors gave 66% to 92%, as the ff corner does (dtc bench, temporary configuration, schematic). The cap_mim_m3_1 model adds its width correction to each side, so a 2.29 µm unit moves by about ±8% between the capacitor corners against ±2% for the ring's 10 µm square, which explains part of it. The units should be built from the ring's own 10 µm square, divided by series or common-centroid arrangement, rather than from small squares. The mirror ratios from idtc to the replica's starve current do not depend on the corner, and the code units hold the ring node's kinds. The leading suspect is the kick described in the note on the bias kick: the replica's starve bias rests between edges and is pulled by about 45 mV during its own transition at tt, while the ring's bias sits at the steady offset of kicks 4.5 ns apart. At tt, decoupling the bias with 10 pF lengthened the full scale by 16% (scratch transients, tt, schematic), so the kick is of the size of the spread, and its share follows the starve overdrive and the swing of vp, which both move with the corner.
+Not yet established. The spread follows the capacitor corner more than the transistor corner: ss transistors with low resistors and capacitors gave 66% to 92%, as the ff corner does (dtc bench, temporary configuration, schematic). The cap_mim_m3_1 model adds its width correction to each side, so a 2.29 µm unit moves by about ±8% between the capacitor corners against ±2% for the ring's 10 µm square, which explains part of it. The ring node and the units should be built from the same MIM square, so that the width correction cancels in the ratio. The mirror ratios from idtc to the replica's starve current do not depend on the corner, and the code units hold the ring node's kinds. The leading suspect is the kick described in the note on the bias kick: the replica's starve bias rests between edges and is pulled by about 45 mV during its own transition at tt, while the ring's bias sits at the steady offset of kicks 4.5 ns apart. At tt, decoupling the bias with 10 pF lengthened the full scale by 16% (scratch transients, tt, schematic), so the kick is of the size of the spread, and its share follows the starve overdrive and the swing of vp, which both move with the corner.
 
 ## 3. Next steps
 
