@@ -451,8 +451,8 @@ C {lab_pin.sym} 2300 -30 0 1 {name=l301 lab=vdd}
 C {lab_pin.sym} 2300 30 0 1 {name=l302 lab=i}
 C {lab_pin.sym} 2260 0 0 0 {name=l303 lab=ri_s}
 C {lab_pin.sym} 2300 0 0 1 {name=l304 lab=vdd}
-T {2.4:1: equal rise and fall} 2220 -75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 200 0 0 {name=Mout_in W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2:1: rise and fall centred, -40 to 85 C} 2220 -75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 200 0 0 {name=Mout_in W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 170 0 1 {name=l305 lab=i}
 C {lab_pin.sym} 2300 230 0 1 {name=l306 lab=vss}
 C {lab_pin.sym} 2260 200 0 0 {name=l307 lab=ri_s}
@@ -504,8 +504,8 @@ C {lab_pin.sym} 2300 1970 0 1 {name=l341 lab=vdd}
 C {lab_pin.sym} 2300 2030 0 1 {name=l342 lab=q}
 C {lab_pin.sym} 2260 2000 0 0 {name=l343 lab=rq_s}
 C {lab_pin.sym} 2300 2000 0 1 {name=l344 lab=vdd}
-T {2.4:1: equal rise and fall} 2220 1925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 2200 0 0 {name=Mout_qn W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2:1: rise and fall centred, -40 to 85 C} 2220 1925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 2200 0 0 {name=Mout_qn W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 2170 0 1 {name=l345 lab=q}
 C {lab_pin.sym} 2300 2230 0 1 {name=l346 lab=vss}
 C {lab_pin.sym} 2260 2200 0 0 {name=l347 lab=rq_s}
@@ -557,8 +557,8 @@ C {lab_pin.sym} 2560 1170 0 1 {name=l381 lab=vdd}
 C {lab_pin.sym} 2560 1230 0 1 {name=l382 lab=ib}
 C {lab_pin.sym} 2520 1200 0 0 {name=l383 lab=rib_s}
 C {lab_pin.sym} 2560 1200 0 1 {name=l384 lab=vdd}
-T {2.4:1: equal rise and fall} 2480 1125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 1400 0 0 {name=Mout_ibn W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2:1: rise and fall centred, -40 to 85 C} 2480 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 1400 0 0 {name=Mout_ibn W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 1370 0 1 {name=l385 lab=ib}
 C {lab_pin.sym} 2560 1430 0 1 {name=l386 lab=vss}
 C {lab_pin.sym} 2520 1400 0 0 {name=l387 lab=rib_s}
@@ -610,8 +610,8 @@ C {lab_pin.sym} 2820 370 0 1 {name=l421 lab=vdd}
 C {lab_pin.sym} 2820 430 0 1 {name=l422 lab=qb}
 C {lab_pin.sym} 2780 400 0 0 {name=l423 lab=rqb_s}
 C {lab_pin.sym} 2820 400 0 1 {name=l424 lab=vdd}
-T {2.4:1: equal rise and fall} 2740 325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=Mout_qbn W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2:1: rise and fall centred, -40 to 85 C} 2740 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=Mout_qbn W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 1 {name=l425 lab=qb}
 C {lab_pin.sym} 2820 630 0 1 {name=l426 lab=vss}
 C {lab_pin.sym} 2780 600 0 0 {name=l427 lab=rqb_s}
