@@ -20,6 +20,7 @@ CHOICE_TEMP = 27.0
 TABLE_CODES = (0, 256, 512, 767, 1023)
 CANDIDATE_SPAN = 0.16        # current either side of the 27 C target that can matter
 CURVE_SPAN = 0.12            # ring runs either side of the target current
+HOME_SPAN = 0.015            # a probe this close to 28 MHz serves as the 27 C run
 HALF = dco.MAX_STEP / 2
 
 # Limits of the project rows, for the time-step check
@@ -206,25 +207,27 @@ def main():
         return
     cpu = {}
 
-    # probe at 27 C, and the bands near the current it points to
-    probe = dco.Point(dco.BANDS // 2, dco.FINE_CODES // 2, CHOICE_TEMP)
-    probe_run = dco.measure(corner, [probe], "band_probe", f_low_hz=dco.PROBE_LOW_HZ, cycles=2,
-                            settle=3)
-    cpu["probe"] = probe_run.cpu_s
+    # probe at 27 C on the band nearest the typical current, then the bands near
+    # the current that it points to
     mids = [dco.Point(band, 512, CHOICE_TEMP) for band in range(dco.BANDS)]
     found, cpu["current_mid"] = dco.currents(corner, mids, "band_mid")
-    guess = found[probe] * (dco.TARGET_HZ / probe_run.results[0].f_hz) ** (1 / dco.CURRENT_EXPONENT)
+    probe = min(mids, key=lambda point: abs(math.log(found[point] / dco.PROBE_AMPS)))
+    probe_run = dco.measure(corner, [probe], "band_probe", f_low_hz=dco.PROBE_LOW_HZ)
+    cpu["probe"] = probe_run.cpu_s
+    f_probe = probe_run.results[0].f_hz
+    guess = found[probe] * (dco.TARGET_HZ / f_probe) ** (1 / dco.CURRENT_EXPONENT)
     bands = [band for band in range(dco.BANDS)
              if abs(math.log(found[mids[band]] / guess)) < CANDIDATE_SPAN]
     if len(bands) < 2:
         raise ValueError(f"fewer than two bands lie near {guess * 1e6:.3f} uA at 27 C")
     tables, cpu["current_tables"] = current_tables(corner, bands, TEMPS, "band_tables")
 
-    # ring runs: one near the target at 27 C, three across the bands at either end
-    home = dco.Point(*nearest_code(tables[CHOICE_TEMP], guess), CHOICE_TEMP)
-    if home == probe:
-        home = dco.Point(probe.band, probe.fine + 64, CHOICE_TEMP)
-    points = [home]
+    # ring runs: three across the bands at either end, and one near the target
+    # at 27 C unless the probe already lies within HOME_SPAN of it
+    home = probe
+    if abs(math.log(f_probe / dco.TARGET_HZ)) > HOME_SPAN:
+        home = dco.Point(*nearest_code(tables[CHOICE_TEMP], guess), CHOICE_TEMP)
+    points = [] if home == probe else [home]
     for temp in ENDS:
         for amps in (guess * (1 - CURVE_SPAN), guess, guess * (1 + CURVE_SPAN)):
             points.append(dco.Point(*nearest_code(tables[temp], amps), temp))
@@ -234,23 +237,29 @@ def main():
     sweep = dco.measure(corner, points, "band_ring", f_low_hz=lows)
     cpu["ring"] = sweep.cpu_s
     measured = {result.point: result for result in sweep.results}
+    measured[probe] = probe_run.results[0]
 
-    curves = {CHOICE_TEMP: dco.fit_curve([(amps[probe], probe_run.results[0].f_hz),
-                                          (amps[home], measured[home].f_hz)])}
+    curves = {}
     for temp in ENDS:
         at = [point for point in points if point.temp == temp]
         if len(set(at)) < 3:
             raise ValueError(f"ring runs at {temp:g} C fall on the same code: {at}")
         curves[temp] = dco.fit_curve([(amps[point], measured[point].f_hz) for point in at])
+    # at 27 C the curve is only read at the target, next to the home run, with
+    # the mean exponent of the two ends
+    exponent = sum(curves[temp].exponent(amps[home]) for temp in ENDS) / len(ENDS)
+    curves[CHOICE_TEMP] = dco.Curve((exponent, math.log(measured[home].f_hz)), amps[home], 0.0,
+                                    (amps[home], amps[home]))
     result = plan(tables, curves)
     coarse = figures(result)
-    rows = [(probe, amps[probe], probe_run.results[0].f_hz, dco.MAX_STEP)]
-    rows += [(point, amps[point], measured[point].f_hz, dco.MAX_STEP) for point in points]
+    rows = [(point, amps[point], measured[point].f_hz, dco.MAX_STEP)
+            for point in dict.fromkeys([probe] + points)]
 
     # the target runs at either end again at half the step, each read as a
     # shift of its curve; the 27 C curve takes the mean of the two shifts
-    middles = [points[2], points[5]]
-    half = dco.measure(corner, middles, "band_half", f_low_hz=[lows[2], lows[5]], step=HALF)
+    middles = [point for point in points if point.temp in ENDS][1::3]
+    half = dco.measure(corner, middles, "band_half", f_low_hz=[lows[points.index(point)]
+                                                               for point in middles], step=HALF)
     cpu["half"] = half.cpu_s
     shifts = {}
     for again in half.results:

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .ngspice import Corner, SpiceError, run_deck
+from .ngspice import Corner, SpiceError, parse_figures, run_deck
 
 BANDS = 32
 FINE_CODES = 1024
@@ -25,6 +25,7 @@ ICTL = "@m.xdco.xdac.xmictl.msky130_fd_pr__nfet_01v8[id]"
 # Frequency against control current is close to a power law
 CURRENT_EXPONENT = 0.83
 PROBE_LOW_HZ = 18e6
+PROBE_AMPS = 5.5e-6          # control current for 28 MHz at tt
 
 BITS = [f"band{k}" for k in range(4, -1, -1)] + [f"fine{k}" for k in range(9, -1, -1)]
 SELECT = [f"sel_st{k}" for k in range(4, -1, -1)] + [f"sel_ph{k}" for k in range(2, -1, -1)]
@@ -131,6 +132,35 @@ class Sweep:
     simulated_s: float
 
 
+def result_file(corner: Corner, name: str):
+    """A run's figures go to their own file, because ngspice's notes on the
+    log can land in the middle of a printed line."""
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    path = corner.workdir / f"{name}.results"
+    path.unlink(missing_ok=True)
+    return path
+
+
+def done(results) -> list:
+    return ["let run_done = 1", f"print run_done >> {results}"]
+
+
+def read_results(results, run) -> dict:
+    """Figures of a finished run; a run that stopped early fails."""
+    figures = parse_figures(results.read_text()) if results.is_file() else {}
+    if figures.get("run_done") != 1:
+        raise SpiceError(f"the run did not finish (see {run.deck.with_suffix('.log')})")
+    return figures
+
+
+def start_state(vdd: float) -> str:
+    """Stage 0 held apart for the operating point before each run.
+
+    From the symmetric operating point the ring took 170 ns to start at ss
+    and -40 C; released from this state it runs from the first cycle."""
+    return f".ic v(xdco.xring.op0)=0 v(xdco.xring.on0)={vdd:.4g}"
+
+
 def stop_time(f_low_hz: float, cycles: int, settle: int = SETTLE_CYCLES) -> float:
     return START_S + (settle + cycles + 1) / f_low_hz
 
@@ -144,10 +174,9 @@ def code_control(point: Point, previous: dict, vdd: float) -> list:
 
 
 def point_control(index: int, point: Point, previous: dict, vdd: float, tstop: float,
-                  cycles: int, step: float, settle: int = SETTLE_CYCLES) -> list:
-    # The ring starts from its operating point within 50 ns and its period
-    # then settles by about a factor of 8 a cycle, so counting starts after
-    # SETTLE whole cycles (4 leave about 5 ppm).
+                  cycles: int, step: float, results, settle: int = SETTLE_CYCLES) -> list:
+    # The period settles by about a factor of 8 a cycle once the ring runs,
+    # so counting starts after SETTLE whole cycles (4 leave about 5 ppm).
     first, last = settle + 1, settle + 1 + cycles
     # A failed meas keeps no vector here, because every plot is destroyed
     # after its point, so a ring that stops makes the let fail loudly.
@@ -156,10 +185,9 @@ def point_control(index: int, point: Point, previous: dict, vdd: float, tstop: f
         f"meas tran t_first when {PROBE}={vdd / 2:.4g} rise={first}",
         f"meas tran t_last when {PROBE}={vdd / 2:.4g} rise={last}",
         "meas tran i_avg avg i(vdco) from=t_first to=t_last",
-        f"let f_point = {cycles}/(t_last - t_first)",
-        "let i_point = -i_avg",
-        f"echo freq_{index} = $&f_point",
-        f"echo supply_{index} = $&i_point",
+        f"let freq_{index} = {cycles}/(t_last - t_first)",
+        f"let supply_{index} = -i_avg",
+        f"print freq_{index} supply_{index} >> {results}",
         "destroy all",
     ]
 
@@ -180,28 +208,28 @@ def measure(corner: Corner, points, name: str = "dco", f_low_hz=20e6,
     if len(lows) != len(points) or not all(low > 0 for low in lows):
         raise ValueError("one positive lowest frequency a point is needed")
     stops = [stop_time(low, cycles, settle) for low in lows]
+    results = result_file(corner, name)
     first = points[0]
     control, previous = [], code_bits(first.band, first.fine)
     for index, point in enumerate(points):
         control += point_control(index, point, previous, corner.vdd, stops[index], cycles, step,
-                                 settle)
+                                 results, settle)
         previous = code_bits(point.band, point.fine)
-    body = "\n".join([bench_text(first.band, first.fine, corner.vdd), "",
-                      ".control", "set num_threads=1", *control, "echo run_done = 1",
-                      ".endc"])
+    body = "\n".join([bench_text(first.band, first.fine, corner.vdd), start_state(corner.vdd),
+                      "", ".control", "set num_threads=1", "set numdgt=10", *control,
+                      *done(results), ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))
-    if run.figures.get("run_done") != 1:
-        raise SpiceError(f"{name}: the run did not finish (see {run.deck.with_suffix('.log')})")
+    figures = read_results(results, run)
 
-    results = []
+    found = []
     for index, point in enumerate(points):
-        f_hz = run.figures.get(f"freq_{index}")
-        supply = run.figures.get(f"supply_{index}")
+        f_hz = figures.get(f"freq_{index}")
+        supply = figures.get(f"supply_{index}")
         if not isinstance(f_hz, float) or not isinstance(supply, float) or not f_hz > 0:
             raise SpiceError(f"{name}: no frequency at band {point.band}, fine {point.fine}, "
                              f"{point.temp:g} C (see {run.deck.with_suffix('.log')})")
-        results.append(Result(point, f_hz, supply))
-    return Sweep(results, run.cpu_s, sum(stops))
+        found.append(Result(point, f_hz, supply))
+    return Sweep(found, run.cpu_s, sum(stops))
 
 
 def currents(corner: Corner, points, name: str = "dco_current") -> tuple:
@@ -211,21 +239,21 @@ def currents(corner: Corner, points, name: str = "dco_current") -> tuple:
     if not points:
         raise ValueError("no points to measure")
     first = points[0]
+    results = result_file(corner, name)
     control, previous = [], code_bits(first.band, first.fine)
     for index, point in enumerate(points):
         control += code_control(point, previous, corner.vdd)
-        control += ["op", f"let ictl_{index} = {ICTL}", f"print ictl_{index}", "destroy all"]
+        control += ["op", f"let ictl_{index} = {ICTL}", f"print ictl_{index} >> {results}",
+                    "destroy all"]
         previous = code_bits(point.band, point.fine)
     body = "\n".join([bench_text(first.band, first.fine, corner.vdd, loads=False), "",
                       ".control", "set num_threads=1", "set numdgt=10", *control,
-                      "echo run_done = 1",
-                      ".endc"])
+                      *done(results), ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))
-    if run.figures.get("run_done") != 1:
-        raise SpiceError(f"{name}: the run did not finish (see {run.deck.with_suffix('.log')})")
+    figures = read_results(results, run)
     found = {}
     for index, point in enumerate(points):
-        value = run.figures.get(f"ictl_{index}")
+        value = figures.get(f"ictl_{index}")
         if not isinstance(value, float) or not value > 0:
             raise SpiceError(f"{name}: no control current at band {point.band}, "
                              f"fine {point.fine}, {point.temp:g} C")
@@ -393,13 +421,15 @@ def nearest_band(corner: Corner, temp: float, target_hz: float, name: str) -> tu
     """Band whose fine range best centres TARGET_HZ at TEMP, its fine table and
     the current that the target needs.
 
-    One ring run at mid-scale of band 16 gives the frequency at a known
-    current, the power law gives the target current, and operating points
-    of every band's fine range (no ring runs) place it."""
-    probe = Point(BANDS // 2, FINE_CODES // 2, temp)
-    sweep = measure(corner, [probe], name + "_probe", f_low_hz=PROBE_LOW_HZ, cycles=2, settle=3)
+    Operating points of every band's fine range (no ring runs) are taken
+    first. One ring run at the mid-scale code nearest the typical current
+    gives the frequency at a known current, and the power law gives the
+    target current."""
     points = [Point(band, fine, temp) for band in range(BANDS) for fine in (0, 512, 1023)]
-    found, cpu = currents(corner, [probe] + points, name + "_current")
+    found, cpu = currents(corner, points, name + "_current")
+    probe = min((point for point in points if point.fine == 512),
+                key=lambda point: abs(math.log(found[point] / PROBE_AMPS)))
+    sweep = measure(corner, [probe], name + "_probe", f_low_hz=PROBE_LOW_HZ)
     target = found[probe] * (target_hz / sweep.results[0].f_hz) ** (1 / CURRENT_EXPONENT)
     tables = {band: {fine: found[Point(band, fine, temp)] for fine in (0, 512, 1023)}
               for band in range(BANDS)}
@@ -460,16 +490,19 @@ def phase_spacing(corner: Corner, band: int, fine: int, temp: float,
                f"meas tran t_b when v(ph0)={half:.4g} rise={first + 1} from={START_S:.4g}"]
     for k in range(1, 8):
         control.append(f"meas tran t_{k} when v(ph{k})={half:.4g} rise=1 from=t_a")
+    results = result_file(corner, name)
     control.append("let period = t_b - t_a")
-    control.append("echo period = $&period")
+    control.append(f"print period >> {results}")
     for k in range(1, 8):
         control.append(f"let edge_{k} = t_{k} - t_a")
-        control.append(f"echo edge_{k} = $&edge_{k}")
-    body = "\n".join([bench_text(band, fine, corner.vdd), "", ".control", "set num_threads=1",
-                      *control, ".endc"])
+        control.append(f"print edge_{k} >> {results}")
+    body = "\n".join([bench_text(band, fine, corner.vdd), start_state(corner.vdd), "",
+                      ".control", "set num_threads=1", "set numdgt=10", *control,
+                      *done(results), ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))
-    period = run.figures.get("period")
-    edges = [run.figures.get(f"edge_{k}") for k in range(1, 8)]
+    figures = read_results(results, run)
+    period = figures.get("period")
+    edges = [figures.get(f"edge_{k}") for k in range(1, 8)]
     if period is None or any(edge is None for edge in edges):
         raise SpiceError(f"{name}: phases not timed (see {run.deck.with_suffix('.log')})")
     return spacing_error(edges, period), run.cpu_s

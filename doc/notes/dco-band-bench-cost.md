@@ -1,0 +1,19 @@
+# Band bench on the ring's real loads
+
+## 1. Failure
+
+With the divider, selector and output buffer as the ring's loads, one corner of the band bench ran past 15 minutes, because it timed every band at three temperatures on the transistor ring. The same bench had used a 0.7 ns step, which moves the DCO's frequency by about 950 ppm.
+
+## 2. Cause
+
+A ring run with its real loads costs about 100 CPU seconds a simulated microsecond at tt at a 0.18 ns step, and each transient also pays for an operating point of the loads. The ring's control current, by contrast, is set by the DAC alone and comes from an operating point in well under a second.
+
+## 3. Fix
+
+The bench separates the two. Operating points give the control current at every code that the band plan needs. Ring runs give frequency against control current, three runs at -40 °C and three at 85 °C (the target current and 12% either side), fitted as a parabola in ln f against ln I, and one run near 28 MHz at 27 °C, where only the target current is needed. Each run starts with stage 0 held apart for its operating point (an .ic on op0 and on0), because from the symmetric operating point the ring with its stronger keepers took 170 ns to start at ss and -40 °C. It counts two cycles after four settling cycles, since the period settles by about a factor of 8 a cycle once the ring runs (tt and ss, schematic). The two middle runs are repeated at 0.09 ns and each shifts its curve, and the bench fails if that moves a figure by more than a tenth of its margin.
+
+| Run at tt (schematic, before the ring's latch fix) | CPU |
+|---|---|
+| probe and seven ring runs at 0.18 ns | 583 s |
+| two ring runs at 0.09 ns | 230 s |
+| operating points (tables and carries) | 26 s |
