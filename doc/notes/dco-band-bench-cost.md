@@ -12,8 +12,9 @@ A ring run with its real loads costs about 100 CPU seconds a simulated microseco
 
 The bench separates the two. Operating points give the control current at every code that the band plan needs. Ring runs give frequency against control current, three runs at -40 °C and three at 85 °C (the target current and 12% either side), fitted as a parabola in ln f against ln I, and one run near 28 MHz at 27 °C, where only the target current is needed. Each run starts with stage 0 held apart for its operating point (an .ic on op0 and on0), because from the symmetric operating point the ring with its stronger keepers took 170 ns to start at ss and -40 °C. It counts two cycles after four settling cycles, since the period settles by about a factor of 8 a cycle once the ring runs (tt and ss, schematic). The two middle runs are repeated at 0.09 ns and each shifts its curve, and the bench fails if that moves a figure by more than a tenth of its margin.
 
-| Run at tt (schematic, before the ring's latch fix) | CPU |
-|---|---|
-| probe and seven ring runs at 0.18 ns | 583 s |
-| two ring runs at 0.09 ns | 230 s |
-| operating points (tables and carries) | 26 s |
+The CPU time of each run (band bench, schematic) is given below. The bench's limit of 40 minutes is sized on ff.
+
+| Corner | Ring runs at 0.18 ns (probe and seven) | Two runs at 0.09 ns | Operating points | Whole bench |
+|---|---|---|---|---|
+| ss | 521 s | 180 s | 33 s | 12.3 min |
+| ff | 824 s | 253 s | 55 s | 18.9 min |

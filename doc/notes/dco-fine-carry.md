@@ -10,7 +10,7 @@ In weak inversion a unit's current follows its threshold at about 30 per volt, s
 
 ## 3. Fix
 
-The fine DAC is segmented. The upper five bits switch 31 segments of 32 units through a tree of nMOS switches, and the lower five bits stay binary, so a carry compares at most 63 units. The units are nMOS of 1/16 µm at about 22 nA, in moderate inversion, with about 1.5% of spread each from the kit's models. Their sum is mirrored down 84:2 into the sum node, so the fine current stays about 100 ppm a code of the total and scales with the band.
+The fine DAC is segmented. The upper five bits switch 31 segments of 32 units through a tree of nMOS switches, and the lower five bits stay binary, so a carry compares at most 63 units. The units are nMOS of 2.5/20 µm at about 22 nA, at the weak edge of moderate inversion. A first cut with 1/16 µm units reached -0.49 step at the 479 to 480 carry on the first mismatch sample at tt (band bench, schematic), which pointed to about 2.5% of spread a unit against the 1.7% expected from the threshold term alone, so the unit area was raised threefold. The same sample then gave -0.28 step. L = 20 µm is the longest the kit's nfet_01v8 model accepts. Their sum is mirrored down 84:2 into the sum node, so the fine current stays about 100 ppm a code of the total and scales with the band.
 
 Two details were found on the way, on nominal devices at tt (operating points, schematic).
 
@@ -23,3 +23,7 @@ Two details were found on the way, on nominal devices at tt (operating points, s
 An nMOS switch passing a node near 1 V has little gate drive left after body effect, so a chain of five dropped 70 mV and the deep segments lost current. The cascode Mcas, biased by two stacked diodes, keeps the switch sources low. The shared switches of the tree carry up to 16 segments and are widened in proportion, which brings every segment's drain within a few millivolts of the binary units' drains.
 
 The band bench checks every segment carry and the binary carries at mid-scale on mismatch samples (project row band_carry, DNL above -0.5 step).
+
+## 4. Side effect, not yet handled
+
+The 1048 unit gates on vfn add up to about 0.3 nF in saturation, charged by the 0.55 µA reference at tt, so vfn needs about 0.3 ms to settle at power-up (estimate, not run). The loop benches start from operating points and do not see it. A start-up boost of the reference, or a longer bias wait in the sequencer, is needed before a cold start is simulated.
