@@ -16,5 +16,6 @@ The CPU time of each run (band bench, schematic) is given below. The bench's lim
 
 | Corner | Ring runs at 0.18 ns (probe and seven) | Two runs at 0.09 ns | Operating points | Whole bench |
 |---|---|---|---|---|
+| tt | 651 s | 240 s | 21 s | 15.2 min |
 | ss | 521 s | 180 s | 33 s | 12.3 min |
 | ff | 824 s | 253 s | 55 s | 18.9 min |

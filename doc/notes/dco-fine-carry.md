@@ -27,3 +27,7 @@ The band bench checks every segment carry and the binary carries at mid-scale on
 ## 4. Side effect, not yet handled
 
 The 1048 unit gates on vfn add up to about 0.3 nF in saturation, charged by the 0.55 µA reference at tt, so vfn needs about 0.3 ms to settle at power-up (estimate, not run). The loop benches start from operating points and do not see it. A start-up boost of the reference, or a longer bias wait in the sequencer, is needed before a cold start is simulated.
+
+## 5. Result
+
+On 24 mismatch samples at tt (band bench, schematic, final ring and 2.5/20 µm units) the worst DNL over all 31 segment carries and the binary carries at mid-scale was -0.288 step, and the 511 to 512 step lay between -0.23 and +0.24 step.
