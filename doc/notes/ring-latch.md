@@ -10,4 +10,12 @@ Every stage inverts the common mode, so the common-mode loop has four inversions
 
 ## 3. Fix
 
-The keepers are now three quarters of the stage inverter (pMOS 3 µm, nMOS 1.5 µm, L = 0.3 µm) in every stage. Released from the same latched pattern, the ring runs at full swing within 0.4 µs at tt, ss and ff (same bench). The stronger keepers slow the ring by about 6% at a fixed code, which the ring node capacitors take back.
+The keepers are now three quarters of the stage inverter (pMOS 3 µm, nMOS 1.5 µm, L = 0.3 µm) in every stage. Released from the same latched pattern, the ring runs at full swing within 0.4 µs at tt, ss and ff (same bench). The stronger keepers slowed the ring by about 6% at a fixed code, so the ring node capacitors went from 10 µm to 9.5 µm square. The frequency at band 16, fine 512 is compared in the next table, with the divider, selector and output buffer as loads (schematic). The first column comes from a transient of the earlier ring at a 0.18 ns step, the second from the ring bench's phase run at 0.05 ns.
+
+| Corner | Before (MHz) | After (MHz) |
+|--------|--------------|-------------|
+| tt     | 31.99        | 32.64       |
+| ss     | 25.11        | 25.48       |
+| ff     | 42.17        | 43.28       |
+
+The fine gain and the band plan have not been rerun on the new ring.
