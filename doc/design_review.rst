@@ -150,3 +150,94 @@ stands until then is named; signoff/pending holds every such row.
        and locked.
      - Sequencer in rtl/luzrc_sequencer.sv. The logic-bench case is pending
        (``logic-bench``).
+
+2. Review of the first loop
+===========================
+
+The first closed loop was reviewed after it locked at tt, by reading its
+netlists and traces and by short single-corner runs of the front end, the ring
+and the clock path. Each finding is listed below with the repair and the bench
+row that now judges it. Figures named here come from the schematic benches of
+the sign-off run that the README gives.
+
+.. list-table:: Findings of the first-loop review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sampler's nMOS input pair sat below threshold, so its decision
+       flipped 4 ns before the zero crossing and moved by nanoseconds with
+       temperature and supply.
+     - critical
+     - Low-threshold input pairs in the preamplifier and the StrongARM, the
+       preamplifier's output common mode chosen with them, and its tail sized
+       for 0.2 V of saturation at ss, -40 °C, 1.71 V.
+     - Comparator bench rows preamp_tail_v, decision_time and decision_step,
+       front-end rows effective_offset_a/b and effective_curvature_a/b, at
+       every corner. The fault preamp-pair-standard-vt must fail
+       preamp_tail_v.
+   * - R2
+     - Drive rails and drivers moved each crossing by about 500 ps between
+       1.71 V and 1.89 V against ideal rails.
+     - critical
+     - Buffered follower rails at VDD/2 ± 0.33 V, drivers with pre-drivers
+       sized under 0.1% of the filter resistor.
+     - Front-end rows drive_shift_a/b against identical filters on ideal
+       rails, and swing_shift on mismatch samples. The drive shift is still
+       42 to 76 ps against 20 ps and stands in signoff/pending.
+   * - R3
+     - res_generic_po has no substrate capacitance in its model, which moved
+       B's crossing by 5° to 7°.
+     - serious
+     - Filter B widened to 1 µm with a 2 pF capacitor; its substrate
+       capacitance is a π section in the front-end level, outside what LVS
+       compares.
+     - crossing_b at every corner with the network in place. A single π
+       section is used, and a finer distributed network was not run.
+   * - R4
+     - A filter node reached 1.974 V at ff, over the 1.95 V gate limit.
+     - serious
+     - Swing lowered to 0.66 V.
+     - comparator_gate_bulk_v and the node rows at every corner.
+   * - R5
+     - The fine DAC's unit sat in deep weak inversion, so 16 of 40 samples
+       stepped backwards at the 511 to 512 carry.
+     - serious
+     - Fine DAC segmented: 31 unary segments of 32 units in moderate
+       inversion, cascoded switches, mirrored down.
+     - band_carry on 24 mismatch samples at tt (every carry's DNL above
+       -0.5 step).
+   * - R6
+     - The ring had a stable latched common-mode state.
+     - serious
+     - Cross-coupled keepers at three quarters of the stage inverter.
+     - Ring rows ring_start_op, ring_start_latch and ring_start_ramp at every
+       corner. The ramp start at ss stays pending (the bias starts late).
+   * - R7
+     - Ring phase spacing missed 10 ps at ss and ff, because only ph0 carried
+       its real loads.
+     - serious
+     - Every phase drives its selector input and copies of the divider and
+       buffer inputs.
+     - ring_phase_error and ring_phase_step at every corner.
+   * - R8
+     - The DTC's full scale did not track the ring across process (trim
+       needed +19% at ff against +16.7%).
+     - critical
+     - DTC rebuilt on a replica of a ring stage at the ring's current
+       density.
+     - DTC rows dtc_trim_room, dtc_tracking, dtc_inl, dtc_trim_step and
+       dtc_halving at every corner, at the loop's current. The rows are not
+       met yet and stand in signoff/pending with their figures.
+   * - R9
+     - The band plan was judged on the best-centred band only.
+     - moderate
+     - Hold margin on every band the middle-half rule accepts at 27 °C,
+       overlap on every reachable pair, real divider, selector and buffer as
+       the ring's loads.
+     - band_hold and band_overlap as redefined, in benches/band.py.
