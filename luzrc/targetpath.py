@@ -1,0 +1,137 @@
+# ==============================================================================
+# targetpath.py     target edge after the drive edge, on transistors
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from luzrc import measure
+from luzrc.loopdeck import CONTROL
+from luzrc.ngspice import Corner, SpiceError, run_deck
+
+CODES   = 16384
+QUARTER = CODES // 4
+LEVELS  = ("luzrc_dco.spice", "luzrc_frontend.spice", "luzrc_analog.spice")
+GAIN    = 64
+# the divider's first d0 rise can come a whole drive cycle after start, so
+# the code is timed half a cycle on, after d2 (driven from ib) rises
+DRIVE_PHASE = 2
+PERIODS     = 8
+
+
+@dataclass
+class Path:
+    code: int
+    delay_s: float
+    dtc_s: float
+    f_dco: float
+    t_drive: float
+    t_target: float
+    cpu_s: float
+
+    @property
+    def offset_s(self) -> float:
+        """Target time after the drive edge less the code's share of the
+        drive cycle at the run's own DCO frequency."""
+        return self.delay_s - self.code * 32 / self.f_dco / CODES
+
+    def offset_at(self, f_dco: float) -> float:
+        """offset_s moved to F_DCO. The DTC's delay less its code's share
+        scales with the DCO period (the DTC is ratiometric to the ring);
+        the gate delays of selector, divider and drivers do not."""
+        if not f_dco > 0:
+            raise ValueError(f"frequency {f_dco} is not positive")
+        own = self.dtc_s - (self.code & 63) * 32 / self.f_dco / CODES
+        return self.offset_s + own * (self.f_dco / f_dco - 1)
+
+
+def code_bits(band: int, fine: int, code: int) -> dict:
+    """Every analog control bit for the DCO codes and a target code."""
+    if not (0 <= band < 32 and 0 <= fine < 1024 and 0 <= code < CODES):
+        raise ValueError(f"codes out of range: band {band}, fine {fine}, target {code}")
+    values = {"band": (band, 5), "fine": (fine, 10), "sel_st": (code >> 9, 5),
+              "sel_ph": ((code >> 6) & 7, 3), "dtc_code": (code & 63, 6),
+              "dtc_cal": (0, 1), "dtc_gain": (GAIN, 7)}
+    bits = {}
+    for stem, (value, width) in values.items():
+        if width == 1:
+            bits[stem] = value & 1
+        else:
+            bits.update({f"{stem}{k}": (value >> k) & 1 for k in range(width)})
+    missing = set(CONTROL) - set(bits)
+    if missing:
+        raise ValueError("no value for control bits " + ", ".join(sorted(missing)))
+    return bits
+
+
+def deck(band: int, fine: int, code: int, tstop: float, maxstep: float, data: str) -> str:
+    """Every analog block on transistors at fixed codes, each code bit from a
+    kit inverter, clk_out into 2 pF and the decisions into kit inverters."""
+    shifted = (code + DRIVE_PHASE * QUARTER) % CODES
+    bits = code_bits(band, fine, shifted)
+    lines = ["Vdd vdd 0 {vdd}",
+             "Cload clk_out 0 2p",
+             f"Xana {' '.join(CONTROL)} clk_out clk_drv dec_a dec_b vdd 0 luzrc_analog",
+             "Vone one 0 0",
+             "Vzero zero 0 {vdd}"]
+    lines += [f"Xc_{name} {'one' if bits[name] else 'zero'} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_2"
+              for name in CONTROL]
+    lines += ["Xla dec_a 0 0 vdd vdd la sky130_fd_sc_hd__inv_2",
+              "Xlb dec_b 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2",
+              "Xlc clk_drv 0 0 vdd vdd lc sky130_fd_sc_hd__inv_2",
+              ".option method=trap klu",
+              ".control",
+              "save v(xana.xfe.da2) v(xana.xfe.vdrv_hi) v(xana.xfe.vdrv_lo) v(xana.target)"
+              " v(xana.edge) v(xana.ph0) v(vdd)",
+              f"tran 0.1n {tstop:.6e} 0 {maxstep:.4g}",
+              "let drive = v(xana.xfe.da2) - (v(xana.xfe.vdrv_hi) + v(xana.xfe.vdrv_lo)) / 2",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {data} drive v(xana.target) v(xana.edge) v(xana.ph0) v(vdd)",
+              "echo run_done = 1",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def timing(wave: dict, vdd: float) -> tuple:
+    """The last target rise, the drive-edge and selector-edge rises before
+    it, and the DCO frequency over the PERIODS ph0 periods before that
+    target rise. The drive edge must come after PERIODS / 2 ph0 periods,
+    so that the ring runs at its own frequency by then."""
+    time = wave["time"]
+    drive = measure.edge_times(time, wave["drive"], 0.0)
+    target = measure.edge_times(time, wave["v(xana.target)"], vdd / 2)
+    selected = measure.edge_times(time, wave["v(xana.edge)"], vdd / 2)
+    ph0 = measure.edge_times(time, wave["v(xana.ph0)"], vdd / 2)
+    if not len(target):
+        raise SpiceError("the target never rose")
+    fired = target[-1]
+    drive = drive[drive < fired]
+    if not len(drive):
+        raise SpiceError("no d2 rise came before the target edge")
+    edge = drive[-1]
+    before = ph0[ph0 < fired]
+    if len(before) < PERIODS + 1 or ph0[PERIODS // 2] > edge:
+        raise SpiceError(f"the ring ran {len(before)} periods before the target edge, "
+                         f"or d2 rose within its first {PERIODS // 2}")
+    selected = selected[(selected > edge) & (selected < fired)]
+    if len(selected) != 1:
+        raise SpiceError(f"{len(selected)} selector edges between d2 and the target edge")
+    f_dco = PERIODS / (before[-1] - before[-1 - PERIODS])
+    return float(edge), float(selected[0]), float(fired), float(f_dco)
+
+
+def path(corner: Corner, band: int, fine: int, code: int, maxstep: float, name: str,
+         tstop: float = 0.7e-6) -> Path:
+    data = f"{name}.txt"
+    run = run_deck(corner, name, deck(band, fine, code, tstop, maxstep, data), levels=LEVELS)
+    if run.figures.get("run_done") != 1:
+        raise SpiceError(f"{name} at {corner.name} did not finish")
+    wave = measure.read_wrdata(corner.workdir / data)
+    supply = float(np.median(wave["v(vdd)"]))
+    if abs(supply - corner.vdd) > 1e-3:
+        raise SpiceError(f"{name} ran at {supply:.4f} V, not {corner.vdd:g} V")
+    edge, selected, target, f_dco = timing(wave, supply)
+    return Path(code=code, delay_s=target - edge, dtc_s=target - selected, f_dco=f_dco,
+                t_drive=edge, t_target=target, cpu_s=run.cpu_s)
