@@ -21,14 +21,16 @@ MAXSTEP    = 0.18e-9
 PACKAGE    = ROOT / "rtl" / "luzrc_p5_pkg.sv"
 
 # crossing searches, in seconds of target delay about the filter's crossing
-WIDE       = supply.Window(-6e-9, 2e-9)
-WIDE_STEPS = 13
+WIDE       = supply.Window(-16e-9, 4e-9)
+WIDE_STEPS = 15
 NEAR       = 0.25e-9
 NEAR_STEPS = 9
+RECHECK    = 6e-12
+RECHECK_STEPS = 3
 
 # DCO tuning runs
 SPARSE     = (0, 8, 16, 24, 31)
-SPARSE_LOW = 15e6
+SPARSE_LOW = 12e6
 ENDS_LOW   = 20e6
 COUNT      = 4
 
@@ -85,32 +87,40 @@ def crossings_at(corner, cpu):
             search = supply.Search(supply.Window(off_a - NEAR, off_a + NEAR),
                                    supply.Window(off_b - NEAR, off_b + NEAR),
                                    NEAR_STEPS, MAXSTEP, settle=2, slope_cycles=3)
-        result = supply.measure_crossings(here, search, "crossing")
+        try:
+            result = supply.measure_crossings(here, search, "crossing")
+        except SpiceError as error:
+            if not found or "never flip" not in str(error):
+                raise
+            print(f"note: at {vdd:g} V a crossing left the narrow window ({error}); "
+                  f"searching the wide one")
+            search = supply.Search(WIDE, WIDE, WIDE_STEPS, MAXSTEP, settle=2, slope_cycles=3)
+            result = supply.measure_crossings(here, search, "crossing_wide")
         cpu["crossing"] = cpu.get("crossing", 0.0) + result.cpu_s
         found[vdd] = result
     return found
 
 
 def recheck_crossings(corner, found, cpu):
-    """Each final bracket probed again at half the step. Decisions that still
-    flip inside it bound the crossing's move by the bracket's far end."""
+    """Each crossing searched again at half the step, about its first value;
+    returns how far each moved, widened by half its new bracket."""
     moves = {}
     for vdd, side in zip(SUPPLIES, ("low", "high")):
         here = supply.at_supply(corner, vdd, f"recheck_{vdd:g}")
         near = found[vdd]
-        windows = [supply.Window((2 * low + high) / 3, (low + 2 * high) / 3, absolute=True)
-                   for low, high in (near.asked_a, near.asked_b)]
-        search = supply.Search(windows[0], windows[1], 0, MAXSTEP / 2, settle=2, slope_cycles=0)
+        windows = [supply.Window(sum(asked) / 2 - RECHECK, sum(asked) / 2 + RECHECK, absolute=True)
+                   for asked in (near.asked_a, near.asked_b)]
+        search = supply.Search(windows[0], windows[1], RECHECK_STEPS, MAXSTEP / 2, settle=2,
+                               slope_cycles=0, confirm=False)
         try:
             again = supply.measure_crossings(here, search, "crossing")
         except SpiceError as error:
-            raise SpiceError(f"at half the step a crossing left its bracket at {vdd:g} V: "
-                             f"{error}") from None
+            raise SpiceError(f"at half the step a crossing moved by more than "
+                             f"{RECHECK * 1e12:.0f} ps at {vdd:g} V: {error}") from None
         cpu["recheck"] = cpu.get("recheck", 0.0) + again.cpu_s
         for path in "ab":
-            centre = getattr(near, f"t_{path}")
-            middle, gap = getattr(again, f"t_{path}"), getattr(again, f"gap_{path}")
-            moves[f"{side}_{path}"] = abs(middle - centre) + gap / 2
+            moved = getattr(again, f"t_{path}") - getattr(near, f"t_{path}")
+            moves[f"{side}_{path}"] = abs(moved) + getattr(again, f"gap_{path}") / 2
     return moves
 
 
@@ -176,6 +186,8 @@ def main():
         "a_offset_ns": (found[v_low].t_a - found[v_low].filter_a) * 1e9,
         "b_offset_ns": (found[v_low].t_b - found[v_low].filter_b) * 1e9,
         "a_gap_ps": max(found[v].gap_a for v in SUPPLIES) * 1e12,
+        "edge_scatter_ps": max(max(found[v].scatter_a, found[v].scatter_b)
+                               for v in SUPPLIES) * 1e12,
         "b_gap_ps": max(found[v].gap_b for v in SUPPLIES) * 1e12,
         "k_a_rad": (found[v_low].slope_a + found[v_low].filter_a) * two_pi_f,
         "k_b_rad": (found[v_low].slope_b + found[v_low].filter_b) * two_pi_f,

@@ -24,6 +24,7 @@ WIDTH      = 18e-9
 IDLE_DEG   = 150.0
 READ_SHARE = 0.7
 SLOPE_STEP = 0.02
+FLIP_TOLERANCE = 5e-12
 FE_LEVELS  = ("luzrc_frontend.spice",)
 
 # ngspice reports each stop of a paused run in these words
@@ -127,9 +128,14 @@ class Search:
     maxstep: float
     settle: int = 2
     slope_cycles: int = 2
+    confirm: bool = True
+
+    def probes(self) -> int:
+        """Probes of each path: the bisection, then one below and one above."""
+        return self.steps + (2 if self.confirm else 0)
 
     def cycles(self) -> int:
-        return self.slope_cycles + self.settle + 2 * (self.steps + 2)
+        return self.slope_cycles + self.settle + 2 * self.probes()
 
 
 def _pwl(points) -> str:
@@ -311,25 +317,35 @@ def read_probes(text: str, expected: int) -> list:
     return probes
 
 
-def flip(delays, decisions) -> tuple:
+def flip(delays, decisions, tolerance: float = FLIP_TOLERANCE) -> tuple:
     """Delay where decisions turn from 0 (target before the crossing) to 1,
-    and the width of the gap it lies in. Decisions that no single threshold
-    explains fail, and so does a record without both decisions."""
+    as the threshold with the fewest disagreeing decisions, and the width of
+    the span it is known to. Disagreeing decisions are allowed only within
+    TOLERANCE of the threshold, where the comparator's slow settling moves
+    it by a few ps over a run; others fail, and so does a record without
+    both decisions."""
     delays = np.asarray(delays, dtype=float)
     decisions = np.asarray(decisions)
     if delays.ndim != 1 or delays.shape != decisions.shape or len(delays) < 2:
         raise SpiceError("a flip needs at least two probes with one decision each")
     if not np.all(np.isfinite(delays)) or not np.all(np.isin(decisions, (0, 1))):
         raise SpiceError("probe delays or decisions are not readable")
-    late = delays[decisions == 1]
-    early = delays[decisions == 0]
-    if not len(late) or not len(early):
+    if decisions.all() or not decisions.any():
         raise SpiceError("the decisions never flip: stuck at "
                          f"{int(decisions[0])} over {delays.min():.4e} to {delays.max():.4e} s")
-    if early.max() >= late.min():
-        raise SpiceError(f"decisions disagree with one threshold: 0 at {early.max():.5e} s, "
-                         f"1 at {late.min():.5e} s")
-    return 0.5 * (early.max() + late.min()), late.min() - early.max()
+    order = np.argsort(delays, kind="stable")
+    delays, decisions = delays[order], decisions[order]
+    errors = [np.count_nonzero(decisions[:cut]) + np.count_nonzero(decisions[cut:] == 0)
+              for cut in range(1, len(delays))]
+    cut = 1 + int(np.argmin(errors))
+    middle = 0.5 * (delays[cut - 1] + delays[cut])
+    wrong = np.concatenate((delays[:cut][decisions[:cut] == 1],
+                            delays[cut:][decisions[cut:] == 0]))
+    spread = float(np.max(np.abs(wrong - middle))) if len(wrong) else 0.0
+    if spread > tolerance:
+        raise SpiceError(f"decisions disagree with one threshold: {len(wrong)} probes "
+                         f"up to {spread * 1e12:.1f} ps from {middle:.5e} s")
+    return middle, max(delays[cut] - delays[cut - 1], 2 * spread)
 
 
 def rising_after(times, start, end):
@@ -348,6 +364,8 @@ class Crossings:
     filter_b: float
     asked_a: tuple = ()
     asked_b: tuple = ()
+    scatter_a: float = 0.0
+    scatter_b: float = 0.0
     slope_a: float = float("nan")
     slope_b: float = float("nan")
     cpu_s: float = 0.0
@@ -355,8 +373,8 @@ class Crossings:
 
 
 def crossings(wave: dict, probes: list, starts, slope_cycles: int, vdd: float) -> Crossings:
-    """Effective crossings from the probes, each probe's delay taken from the
-    waveform as its target rise after its own d0 rise; filter crossings at
+    """Effective crossings from the probes, as target delay after d0 rising;
+    filter crossings at
     the drive frequency from the last cycle and, with fast cycles, their
     slope against the logarithm of frequency."""
     time = wave["time"]
@@ -378,24 +396,24 @@ def crossings(wave: dict, probes: list, starts, slope_cycles: int, vdd: float) -
             raise SpiceError(f"a filter difference did not cross zero in drive cycle {cycle}")
         return {path: value - edge for path, value in found.items()}
 
-    result, asked = {}, {}
+    # Single edges read off the waveform scatter by a few ps, more than the
+    # search's last step, so the flip is found in asked delays and moved by
+    # the mean skew of the target edge against d0.
+    result, asked, skews = {}, {}, {}
     for path in "ab":
-        delays, decisions, wanted = [], [], []
+        wanted, decisions, skew = [], [], []
         for probe in (p for p in probes if p.path == path):
             edge, period = cycle_times(probe.cycle)
             fired = rising_after(target, edge - period / 8, edge + period / 2)
             if fired is None:
                 raise SpiceError(f"no target edge in drive cycle {probe.cycle}")
-            delays.append(fired - edge)
-            decisions.append(probe.decision)
             wanted.append(probe.asked)
-        result[path] = flip(delays, decisions)
-        delays, wanted = np.array(delays), np.array(wanted)
-        decisions = np.array(decisions)
-        early = np.flatnonzero(decisions == 0)
-        late = np.flatnonzero(decisions == 1)
-        asked[path] = (float(wanted[early[np.argmax(delays[early])]]),
-                       float(wanted[late[np.argmin(delays[late])]]))
+            decisions.append(probe.decision)
+            skew.append(fired - edge - probe.asked)
+        middle, gap = flip(wanted, decisions)
+        asked[path] = (middle - gap / 2, middle + gap / 2)
+        skews[path] = float(np.std(skew))
+        result[path] = (middle + float(np.mean(skew)), gap)
 
     last = filter_at(len(starts) - 2)
     slopes = {"a": float("nan"), "b": float("nan")}
@@ -407,6 +425,7 @@ def crossings(wave: dict, probes: list, starts, slope_cycles: int, vdd: float) -
                      gap_a=result["a"][1], gap_b=result["b"][1],
                      filter_a=last["a"], filter_b=last["b"],
                      asked_a=asked["a"], asked_b=asked["b"],
+                     scatter_a=skews["a"], scatter_b=skews["b"],
                      slope_a=slopes["a"], slope_b=slopes["b"])
 
 
@@ -414,7 +433,7 @@ def measure_crossings(corner: Corner, search: Search, name: str,
                       f_dco: float = F_DCO) -> Crossings:
     t_drv = DIVIDE / f_dco
     run = run_paused(corner, name, crossing_deck(t_drv, search), levels=FE_LEVELS)
-    probes = read_probes(run.log, 2 * (search.steps + 2))
+    probes = read_probes(run.log, 2 * search.probes())
     wave = measure.read_wrdata(corner.workdir / "crossing.txt")
     supply = float(np.median(wave["v(vdd)"]))
     if abs(supply - corner.vdd) > 1e-3:

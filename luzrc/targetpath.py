@@ -8,7 +8,8 @@ import numpy as np
 
 from luzrc import measure
 from luzrc.loopdeck import CONTROL
-from luzrc.ngspice import Corner, SpiceError, run_deck
+from luzrc.ngspice import Corner, SpiceError
+from luzrc.supply import run_paused
 
 CODES   = 16384
 QUARTER = CODES // 4
@@ -18,6 +19,7 @@ GAIN    = 64
 # the code is timed half a cycle on, after d2 (driven from ib) rises
 DRIVE_PHASE = 2
 PERIODS     = 8
+STOP_SHARE  = 0.95
 
 
 @dataclass
@@ -65,7 +67,8 @@ def code_bits(band: int, fine: int, code: int) -> dict:
     return bits
 
 
-def deck(band: int, fine: int, code: int, tstop: float, maxstep: float, data: str) -> str:
+def deck(band: int, fine: int, code: int, tstop: float, maxstep: float, data: str,
+         vdd: float) -> str:
     """Every analog block on transistors at fixed codes, each code bit from a
     kit inverter, clk_out into 2 pF and the decisions into kit inverters."""
     shifted = (code + DRIVE_PHASE * QUARTER) % CODES
@@ -84,6 +87,8 @@ def deck(band: int, fine: int, code: int, tstop: float, maxstep: float, data: st
               ".control",
               "save v(xana.xfe.da2) v(xana.xfe.vdrv_hi) v(xana.xfe.vdrv_lo) v(xana.target)"
               " v(xana.edge) v(xana.ph0) v(vdd)",
+              # the run ends once the first target edge is complete
+              f"stop when v(xana.target) gt {vdd * STOP_SHARE:.4g}",
               f"tran 0.1n {tstop:.6e} 0 {maxstep:.4g}",
               "let drive = v(xana.xfe.da2) - (v(xana.xfe.vdrv_hi) + v(xana.xfe.vdrv_lo)) / 2",
               "set wr_singlescale",
@@ -123,11 +128,10 @@ def timing(wave: dict, vdd: float) -> tuple:
 
 
 def path(corner: Corner, band: int, fine: int, code: int, maxstep: float, name: str,
-         tstop: float = 0.7e-6) -> Path:
+         tstop: float = 1.6e-6) -> Path:
     data = f"{name}.txt"
-    run = run_deck(corner, name, deck(band, fine, code, tstop, maxstep, data), levels=LEVELS)
-    if run.figures.get("run_done") != 1:
-        raise SpiceError(f"{name} at {corner.name} did not finish")
+    run = run_paused(corner, name, deck(band, fine, code, tstop, maxstep, data, corner.vdd),
+                     levels=LEVELS)
     wave = measure.read_wrdata(corner.workdir / data)
     supply = float(np.median(wave["v(vdd)"]))
     if abs(supply - corner.vdd) > 1e-3:

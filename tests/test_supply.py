@@ -92,7 +92,20 @@ def test_swapped_or_random_decisions_fail():
     with pytest.raises(SpiceError):
         supply.flip([1e-9, 2e-9, 3e-9, 4e-9], [1, 1, 0, 0])
     with pytest.raises(SpiceError):
-        supply.flip([1e-9, 2e-9, 3e-9, 4e-9], [0, 1, 0, 1])
+        supply.flip([1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9], [0, 1, 0, 1, 0, 1])
+    rng = np.random.default_rng(7)
+    delays = 145e-9 + rng.uniform(-1e-9, 1e-9, 30)
+    with pytest.raises(SpiceError):
+        supply.flip(delays, rng.integers(0, 2, 30))
+
+
+def test_a_disagreement_close_to_the_flip_is_allowed():
+    delays = [145.000e-9, 145.664e-9, 145.666e-9, 145.667e-9, 146.000e-9]
+    decisions = [0, 0, 1, 0, 1]
+    middle, gap = supply.flip(delays, decisions)
+    assert abs(middle - 145.6665e-9) < 1.5e-12
+    assert 1e-12 < gap < 5e-12
+    assert supply.flip(delays[::-1], decisions[::-1])[0] == pytest.approx(middle, abs=1e-15)
 
 
 def test_garbled_decisions_fail():
@@ -128,7 +141,8 @@ def synthetic_run(t_flip_a, t_flip_b, filter_a, filter_b, slope, delays, swap=Fa
         diff_a[(time >= d0 + filter_a + lift) & (time < d0 + period / 2)] = 1.0
         diff_b[(time >= d0 + filter_b + lift) & (time < d0 + period / 2)] = 1.0
         delay = delays[cycle - first] if cycle >= first else 0.4 * period
-        target[(time >= d0 + delay) & (time < d0 + delay + 18e-9)] = 1.0
+        fired = d0 + delay + 0.3e-9
+        target[(time >= fired) & (time < fired + 18e-9)] = 1.0
         if cycle >= first:
             path = "a" if (cycle - first) % 2 == 0 else "b"
             flip_at = t_flip_a if path == "a" else t_flip_b
@@ -143,8 +157,10 @@ def test_crossings_known_answer():
     delays = [147e-9, 143e-9, 149e-9, 144e-9, 148e-9, 142e-9, 150e-9, 145e-9]
     wave, probes, starts = synthetic_run(148.3e-9, 143.6e-9, 152e-9, 147e-9, 28e-9, delays)
     found = supply.crossings(wave, probes, starts, 2, 1.8)
-    assert found.t_a == pytest.approx(148.5e-9, abs=0.1e-9)
-    assert found.t_b == pytest.approx(143.5e-9, abs=0.1e-9)
+    assert found.t_a == pytest.approx(148.8e-9, abs=0.05e-9)
+    assert found.t_b == pytest.approx(143.8e-9, abs=0.05e-9)
+    assert found.asked_a == pytest.approx((148e-9, 149e-9))
+    assert found.scatter_a < 0.02e-9
     assert found.filter_a == pytest.approx(152e-9, abs=0.1e-9)
     assert found.slope_a == pytest.approx(28e-9, rel=0.02)
     assert found.slope_b == pytest.approx(28e-9, rel=0.02)
@@ -171,6 +187,9 @@ def test_search_deck_stops_once_a_cycle():
     text = supply.crossing_deck(T_DRV, search)
     assert text.count("stop when time") == search.cycles() - 1
     assert text.count("echo probe") == 2 * (3 + 2)
+    quiet = supply.Search(supply.Window(-1e-9, 1e-9), supply.Window(-2e-9, 2e-9), 3, 0.18e-9,
+                          confirm=False)
+    assert supply.crossing_deck(T_DRV, quiet).count("echo probe") == 2 * 3
     assert "0.18n" not in text and "1.8e-10" in text
     with pytest.raises(ValueError):
         supply.crossing_deck(T_DRV, supply.Search(supply.Window(1e-9, -1e-9),
