@@ -23,8 +23,8 @@ PACKAGE    = ROOT / "rtl" / "luzrc_p5_pkg.sv"
 # crossing searches, in seconds of target delay about the filter's crossing
 WIDE       = supply.Window(-16e-9, 4e-9)
 WIDE_STEPS = 15
-NEAR       = 0.25e-9
-NEAR_STEPS = 9
+NEAR       = 2e-9
+NEAR_STEPS = 12
 RECHECK    = 6e-12
 RECHECK_STEPS = 3
 
@@ -80,13 +80,13 @@ def crossings_at(corner, cpu):
     for vdd in SUPPLIES:
         here = supply.at_supply(corner, vdd, f"crossing_{vdd:g}")
         if not found:
-            search = supply.Search(WIDE, WIDE, WIDE_STEPS, MAXSTEP, settle=2, slope_cycles=3)
+            search = supply.Search(WIDE, WIDE, WIDE_STEPS, MAXSTEP, settle=3, slope_cycles=3)
         else:
             near = found[SUPPLIES[0]]
             off_a, off_b = near.t_a - near.filter_a, near.t_b - near.filter_b
             search = supply.Search(supply.Window(off_a - NEAR, off_a + NEAR),
                                    supply.Window(off_b - NEAR, off_b + NEAR),
-                                   NEAR_STEPS, MAXSTEP, settle=2, slope_cycles=3)
+                                   NEAR_STEPS, MAXSTEP, settle=3, slope_cycles=0)
         try:
             result = supply.measure_crossings(here, search, "crossing")
         except SpiceError as error:
@@ -94,8 +94,12 @@ def crossings_at(corner, cpu):
                 raise
             print(f"note: at {vdd:g} V a crossing left the narrow window ({error}); "
                   f"searching the wide one")
-            search = supply.Search(WIDE, WIDE, WIDE_STEPS, MAXSTEP, settle=2, slope_cycles=3)
+            search = supply.Search(WIDE, WIDE, WIDE_STEPS, MAXSTEP, settle=3, slope_cycles=0)
             result = supply.measure_crossings(here, search, "crossing_wide")
+        if found:
+            # the filters' slope against ln f is taken at the first supply
+            first = found[SUPPLIES[0]]
+            result.slope_a, result.slope_b = first.slope_a, first.slope_b
         cpu["crossing"] = cpu.get("crossing", 0.0) + result.cpu_s
         found[vdd] = result
     return found

@@ -25,6 +25,7 @@ IDLE_DEG   = 150.0
 READ_SHARE = 0.7
 SLOPE_STEP = 0.02
 FLIP_TOLERANCE = 5e-12
+CONFIRM    = 3 * FLIP_TOLERANCE
 FE_LEVELS  = ("luzrc_frontend.spice",)
 
 # ngspice reports each stop of a paused run in these words
@@ -131,7 +132,9 @@ class Search:
     confirm: bool = True
 
     def probes(self) -> int:
-        """Probes of each path: the bisection, then one below and one above."""
+        """Probes of each path: the bisection, then one CONFIRM below and one
+        CONFIRM above its last bracket, late enough in the run to catch a
+        bracket that an early, unsettled decision misled."""
         return self.steps + (2 if self.confirm else 0)
 
     def cycles(self) -> int:
@@ -235,9 +238,9 @@ def crossing_deck(t_drv: float, search: Search) -> str:
             if step < search.steps:
                 script.append(f"let at_{path} = (lo_{path} + hi_{path}) / 2")
             elif step == search.steps:
-                script.append(f"let at_{path} = 2 * lo_{path} - hi_{path}")
+                script.append(f"let at_{path} = lo_{path} - {CONFIRM:.4g}")
             else:
-                script.append(f"let at_{path} = 2 * hi_{path} - lo_{path}")
+                script.append(f"let at_{path} = hi_{path} + {CONFIRM:.4g}")
             asked = f"$&at_{path}"
         script += [f"let td = {lag[following] + EDGE:.12e} + {asked}",
                    f"alter @vst[pulse] = [ $&v_high 0 $&td {RISE:.4g} {RISE:.4g} {WIDTH:.4g} {t_drv:.12e} ]",

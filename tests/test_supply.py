@@ -360,3 +360,39 @@ def test_path_timing_without_edges_fails():
     wave["v(xana.edge)"] = np.zeros_like(wave["time"])
     with pytest.raises(SpiceError):
         targetpath.timing(wave, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Paused runs
+# ------------------------------------------------------------------------------
+
+PAUSED = """v1 a 0 pulse(0 1 10n 1n 1n 20n 100n)
+r1 a b 1k
+c1 b 0 1p
+.control
+stop when time = 50n
+tran 0.1n 200n
+resume
+{finish}
+.endc"""
+
+
+def tiny_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* nokit header\n.param vdd=1.8\n")
+    netlist.write_text("* no cells\n")
+    return Corner("tt", header, netlist, tmp_path / "run", 1.8, 27, "tt")
+
+
+def test_paused_run_that_finishes_passes(tmp_path):
+    run = supply.run_paused(tiny_corner(tmp_path), "paused", PAUSED.format(finish="echo run_done = 1"))
+    assert run.figures["run_done"] == 1
+
+
+def test_paused_run_that_does_not_finish_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        supply.run_paused(tiny_corner(tmp_path), "paused", PAUSED.format(finish="echo nothing"))
+    with pytest.raises(SpiceError):
+        supply.run_paused(tiny_corner(tmp_path), "broken",
+                          PAUSED.format(finish="echo run_done = 1").replace("r1 a b", "x1 a b nokit"))
