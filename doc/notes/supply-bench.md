@@ -12,7 +12,9 @@ The lock point at each supply comes from three measurements:
 | Effective crossings | luzrc_frontend with luzrc_bias, quadrature drive through kit inverters at 875 kHz | target delay after d0 rising where each sampler's decision flips, and each filter crossing's slope against ln f |
 | Target path | luzrc_analog at fixed codes through kit inverters | target edge after the drive edge for A's code, less the code's share of the drive cycle |
 
-The crossings are found in one run per supply. The run pauses after every drive cycle, reads the decision and moves the next target pulse, so that A's window is bisected in even cycles and B's in odd cycles, as the loop alternates them. A's and B's filters are first driven for three cycles 2% faster, which gives the slope of each crossing against ln f (k ≈ 0.98 rad at x = 1 in phase). Each search ends with one probe below and one above its final bracket, and decisions that no single threshold explains fail the run. Single edges read off the waveform scatter by a few ps, so the flip is found in asked delay and moved by the mean skew of the target edge against d0 over all probes.
+The crossings are found in one run per supply. The run pauses after every drive cycle, reads the decision and moves the next target pulse, so that A's window is bisected in even cycles and B's in odd cycles, as the loop alternates them. At 1.71 V the search spans -16 ns to +4 ns about each filter crossing, and at 1.89 V ±2 ns about the offset found at 1.71 V, with a fall-back to the wide span. At 1.71 V the filters are first driven for three cycles 2% faster, which gives the slope of each crossing against ln f (k ≈ 0.98 rad at x = 1 in phase), and that slope is used at both supplies.
+
+Each search ends with one probe 15 ps below and one 15 ps above its last bracket. The flip is the threshold with the fewest disagreeing decisions, and a disagreeing decision more than 5 ps from it fails the run, which catches a bracket that an early decision misled while the comparators were still settling. Single edges read off the waveform scatter by a few ps, so the flip is found in asked delay and moved by the mean skew of the target edge against d0 over all probes.
 
 The divider's first d0 rise can come a whole drive cycle after start, which would double the cost of the target path run. The run therefore selects the code half a drive cycle on (selector state plus 16) and times it from d2, the driver output fed from ib, and it stops at the first target edge. The DTC's own delay less its code's share is scaled to 28 MHz from the run's DCO frequency, because the DTC is ratiometric to the ring.
 
@@ -26,7 +28,7 @@ Until the model fits p5 and the trim, s is the slope of the logic's present coef
 
 ## 3. Time step
 
-The target path runs are repeated at 0.09 ns. Each crossing's final bracket is probed again at 0.09 ns, and the decisions must still flip inside it. The bracket's far end bounds each crossing's move, and that bound, carried through the lock point's slope against each crossing, is added to the move of shift_ppm. The bench fails if the result exceeds a tenth of the margin to 2000 ppm.
+The target path runs are repeated at 0.09 ns. Each crossing is searched again at 0.09 ns within ±6 ps of its first value, and its move, widened by half its new bracket and carried through the lock point's slope against each crossing, is added to the move of shift_ppm. A crossing that moved by more than 6 ps fails the bench, and so does a total move above a tenth of the margin to 2000 ppm.
 
 ## 4. Figures
 
