@@ -41,7 +41,8 @@ COUNT      = 4
 
 def tune(corner, cpu):
     """Band nearest 28 MHz at mid-scale at the corner's own supply, then the
-    fine code for 28 MHz at each test supply from the ends of that band."""
+    fine code for 28 MHz at each test supply from the ends of that band or,
+    where the supply has moved 28 MHz out of it, of its neighbour."""
     dco.MAX_STEP = f"{MAXSTEP * 1e9:g}n"
     sparse = dco.measure(corner, [dco.Point(band, dco.FINE_CODES // 2, corner.temp)
                                   for band in SPARSE], "dco_sparse", SPARSE_LOW, 2)
@@ -54,19 +55,27 @@ def tune(corner, cpu):
                          f"({freqs[0] / 1e6:.3f} to {freqs[-1] / 1e6:.3f} MHz)")
     band = int(round(float(np.interp(dco.TARGET_HZ, freqs, SPARSE))))
 
-    fines = {}
+    bands, fines = {}, {}
     for vdd in SUPPLIES:
         here = supply.at_supply(corner, vdd, f"dco_{vdd:g}")
-        ends = dco.measure(here, [dco.Point(band, fine, corner.temp)
-                                  for fine in (0, dco.FINE_CODES - 1)], "dco_ends", ENDS_LOW, COUNT)
-        cpu["tuning"] += ends.cpu_s
-        f_low, f_high = (result.f_hz for result in ends.results)
-        fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ)
-        if not 0 <= fine <= dco.FINE_CODES - 1:
-            raise SpiceError(f"28 MHz lies outside band {band} at {vdd:g} V "
-                             f"({f_low / 1e6:.4f} to {f_high / 1e6:.4f} MHz)")
-        fines[vdd] = int(round(fine))
-    return band, fines
+        chosen = band
+        # one band up or down when the supply moved 28 MHz off this one
+        for attempt in range(2):
+            ends = dco.measure(here, [dco.Point(chosen, fine, corner.temp)
+                                      for fine in (0, dco.FINE_CODES - 1)],
+                               f"dco_ends_{chosen}", ENDS_LOW, COUNT)
+            cpu["tuning"] += ends.cpu_s
+            f_low, f_high = (result.f_hz for result in ends.results)
+            fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ)
+            if 0 <= fine <= dco.FINE_CODES - 1:
+                break
+            step = 1 if fine > dco.FINE_CODES - 1 else -1
+            if attempt or not 0 <= chosen + step < dco.BANDS:
+                raise SpiceError(f"28 MHz lies outside band {chosen} at {vdd:g} V "
+                                 f"({f_low / 1e6:.4f} to {f_high / 1e6:.4f} MHz)")
+            chosen += step
+        bands[vdd], fines[vdd] = chosen, int(round(fine))
+    return bands, fines
 
 
 # ------------------------------------------------------------------------------
@@ -128,11 +137,11 @@ def recheck_crossings(corner, found, cpu):
     return moves
 
 
-def paths_at(corner, band, fines, code, maxstep, tag, cpu):
+def paths_at(corner, bands, fines, code, maxstep, tag, cpu):
     found = {}
     for vdd in SUPPLIES:
         here = supply.at_supply(corner, vdd, f"path_{tag}_{vdd:g}")
-        result = targetpath.path(here, band, fines[vdd], code, maxstep, "path")
+        result = targetpath.path(here, bands[vdd], fines[vdd], code, maxstep, "path")
         cpu[f"path_{tag}"] = cpu.get(f"path_{tag}", 0.0) + result.cpu_s
         found[vdd] = result
     return found
@@ -157,16 +166,16 @@ def main():
           f"until p5 and the trim are fitted")
 
     # lock point at the bench step
-    band, fines = tune(corner, cpu)
+    bands, fines = tune(corner, cpu)
     found = crossings_at(corner, cpu)
     code = int(round(supply.CODES * found[SUPPLIES[0]].t_a * dco.TARGET_HZ / supply.DIVIDE))
-    paths = paths_at(corner, band, fines, code, MAXSTEP, "step", cpu)
+    paths = paths_at(corner, bands, fines, code, MAXSTEP, "step", cpu)
     low, high = points_of(found, paths)
     shift = supply.supply_shift(low, high, slope)
 
     # the same at half the step
     moves = recheck_crossings(corner, found, cpu)
-    halved_paths = paths_at(corner, band, fines, code, MAXSTEP / 2, "half", cpu)
+    halved_paths = paths_at(corner, bands, fines, code, MAXSTEP / 2, "half", cpu)
     half_low, half_high = points_of(found, halved_paths)
     halved = supply.supply_shift(half_low, half_high, slope)
     bound = supply.crossing_bound(low, high, slope, moves)
@@ -195,7 +204,8 @@ def main():
         "b_gap_ps": max(found[v].gap_b for v in SUPPLIES) * 1e12,
         "k_a_rad": (found[v_low].slope_a + found[v_low].filter_a) * two_pi_f,
         "k_b_rad": (found[v_low].slope_b + found[v_low].filter_b) * two_pi_f,
-        "band": band,
+        "band_low": bands[v_low],
+        "band_high": bands[v_high],
         "fine_low": fines[v_low],
         "fine_high": fines[v_high],
         "f_path_low_mhz": paths[v_low].f_dco / 1e6,
