@@ -191,6 +191,7 @@ def test_search_deck_stops_once_a_cycle():
                           confirm=False)
     assert supply.crossing_deck(T_DRV, quiet).count("echo probe") == 2 * 3
     assert "0.18n" not in text and "1.8e-10" in text
+    assert "trtol=1" in text
     with pytest.raises(ValueError):
         supply.crossing_deck(T_DRV, supply.Search(supply.Window(1e-9, -1e-9),
                                                   supply.Window(-1e-9, 1e-9), 3, 0.18e-9))
