@@ -326,8 +326,7 @@ def flip(delays, decisions, tolerance: float = FLIP_TOLERANCE) -> tuple:
     """Delay where decisions turn from 0 (target before the crossing) to 1,
     as the threshold with the fewest disagreeing decisions, and the width of
     the span it is known to. Disagreeing decisions are allowed only within
-    TOLERANCE of the threshold, where the comparator's slow settling moves
-    it by a few ps over a run; others fail, and so does a record without
+    TOLERANCE of the threshold; others fail, and so does a record without
     both decisions."""
     delays = np.asarray(delays, dtype=float)
     decisions = np.asarray(decisions)

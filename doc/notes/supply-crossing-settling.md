@@ -1,4 +1,4 @@
-# Effective crossing not settled in the first drive cycles
+# Sampler decisions that no single threshold explained
 
 ## 1. Failure
 
@@ -8,8 +8,8 @@ At 1.71 V and tt, A's effective crossing lay about 6 ns and B's about 10 ns befo
 
 ## 2. Cause
 
-The comparator's decision threshold drifts by up to about 0.5 ns over the first 10 to 15 µs after start, while the filters have already settled. This agrees with the sampler input pair sitting below threshold and deciding late in its evaluation phase, so that its decision follows slow changes of its bias and common mode. A bisection that takes one early decision near the flip then closes on a wrong bracket.
+These runs used ngspice's default trtol of 7. At that setting the StrongARM's regeneration of about 50 ps gets two or three time points, and its decision can follow the integration error rather than its input, which the front-end work found on its own decks. A decision then depends on which other events share its time steps, so one early decision near the flip closed the bisection on a wrong bracket.
 
 ## 3. Fix
 
-The search now ends with one probe 15 ps below and one 15 ps above its last bracket, at the end of the run, and a disagreeing decision more than 5 ps from the fewest-disagreement threshold fails the run, so a misled bracket is never reported as a crossing. The lasting fix belongs to the front end, whose revision moves both pairs to low-threshold devices. If early drift remains there, the search needs more settling cycles before its first probe.
+The crossing deck runs at trtol = 1. The search also ends with one probe 15 ps below and one 15 ps above its last bracket, at the end of the run, and a disagreeing decision more than 5 ps from the fewest-disagreement threshold fails the run, so a misled bracket is never reported as a crossing. The first front end was not run again at trtol = 1.
