@@ -43,9 +43,8 @@ def tune(corner, cpu):
     """Band nearest 28 MHz at mid-scale at the corner's own supply, then the
     fine code for 28 MHz at each test supply from the ends of that band or,
     where the supply has moved 28 MHz out of it, of its neighbour."""
-    dco.MAX_STEP = f"{MAXSTEP * 1e9:g}n"
     sparse = dco.measure(corner, [dco.Point(band, dco.FINE_CODES // 2, corner.temp)
-                                  for band in SPARSE], "dco_sparse", SPARSE_LOW, 2)
+                                  for band in SPARSE], "dco_sparse", SPARSE_LOW, 2, step=MAXSTEP)
     cpu["tuning"] = sparse.cpu_s
     freqs = [result.f_hz for result in sparse.results]
     if any(b >= a for a, b in zip(freqs[1:], freqs)):
@@ -63,7 +62,7 @@ def tune(corner, cpu):
         for attempt in range(2):
             ends = dco.measure(here, [dco.Point(chosen, fine, corner.temp)
                                       for fine in (0, dco.FINE_CODES - 1)],
-                               f"dco_ends_{chosen}", ENDS_LOW, COUNT)
+                               f"dco_ends_{chosen}", ENDS_LOW, COUNT, step=MAXSTEP)
             cpu["tuning"] += ends.cpu_s
             f_low, f_high = (result.f_hz for result in ends.results)
             fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ)
