@@ -12,7 +12,7 @@ The lock point at each supply comes from three measurements:
 | Effective crossings | luzrc_frontend with luzrc_bias, quadrature drive through kit inverters at 875 kHz | target delay after d0 rising where each sampler's decision flips, and each filter crossing's slope against ln f |
 | Target path | luzrc_analog at fixed codes through kit inverters | target edge after the drive edge for A's code, less the code's share of the drive cycle |
 
-The crossings are found in one run per supply. The run pauses after every drive cycle, reads the decision and moves the next target pulse, so that A's window is bisected in even cycles and B's in odd cycles, as the loop alternates them. At 1.71 V the search spans -16 ns to +4 ns about each filter crossing, and at 1.89 V ±2 ns about the offset found at 1.71 V, with a fall-back to the wide span. At 1.71 V the filters are first driven for three cycles 2% faster, which gives the slope of each crossing against ln f (k ≈ 0.98 rad at x = 1 in phase), and that slope is used at both supplies.
+The crossings are found in one run per supply, at trtol = 1 so that the StrongARM's regeneration gets enough time points. The run pauses after every drive cycle, reads the decision and moves the next target pulse, so that A's window is bisected in even cycles and B's in odd cycles, as the loop alternates them. At 1.71 V the search spans -16 ns to +4 ns about each filter crossing, and at 1.89 V ±2 ns about the offset found at 1.71 V, with a fall-back to the wide span. At 1.71 V the filters are first driven for three cycles 2% faster, which gives the slope of each crossing against ln f (k ≈ 0.98 rad at x = 1 in phase), and that slope is used at both supplies.
 
 Each search ends with one probe 15 ps below and one 15 ps above its last bracket. The flip is the threshold with the fewest disagreeing decisions, and a disagreeing decision more than 5 ps from it fails the run, which catches a bracket that an early decision misled while the comparators were still settling. Single edges read off the waveform scatter by a few ps, so the flip is found in asked delay and moved by the mean skew of the target edge against d0 over all probes.
 
