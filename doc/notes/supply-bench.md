@@ -45,3 +45,7 @@ The bench prints the parts beside shift_ppm.
 | k_a_rad, k_b_rad | phase slope of each filter crossing against ln f |
 | half_step_move_ppm, half_step_allowed_ppm | the time-step check |
 | cpu_s | CPU seconds of the bench |
+
+## 5. Cost
+
+At tt the bench took 2518 CPU seconds (supply bench, tt, schematic): 809 s for the DCO runs on the ring's real loads, 803 s for the crossing searches, 203 s and 343 s for the target path at 0.18 ns and 0.09 ns, and 360 s for the crossings at 0.09 ns. That is over the 15 minutes a run that the plan allows.
