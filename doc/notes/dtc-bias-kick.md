@@ -11,3 +11,7 @@ Between edges every node of a starved stage sits at a rail, so vp and vn rest at
 ## 3. Fix and open point
 
 The bench now starts every measured edge from its own operating point, which is the state the DTC finds after a whole drive cycle of 1.14 µs in the loop. A 10 pF MOS decoupling capacitor on each bias node removed most of the kick but left the low codes in the input-slope regime of the ring-shaped edge (steps of 90 ps at the low codes against 78 ps above code 16) and moved the full scale over T_DCO/8 by -3.8% at -40 °C (scratch transients, tt, schematic), so it was not kept. The bow of the code sweep remains and sets the INL.
+
+## 4. Quiet bias on the code stage alone
+
+With the code stage's starve gates held through 100 kΩ by about 8 pF each and the other two stages left on the shared bias, the INL rose from 1.01 to 1.84 step and the full scale lengthened by about 16% (dtc bench, tt, schematic). The kick is therefore not the cause of the bow, and its removal costs a trim offset of the same size as the spread between corners. The attempts are listed in the note on the recorded DTC attempts.

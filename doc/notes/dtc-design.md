@@ -58,3 +58,5 @@ Of the 45.0 µW at tt, 18 µW is idtc itself and 20 µW the replica bias. The tr
 ## 4. Open points
 
 The DTC is not yet ratiometric across process: the trim needed lies far outside the range at ss and ff (see the note on process tracking). The code sweep bows, with a step of 76 ps at code 0 falling to 67 ps at code 63 at tt, so the INL is about 1 step against 0.15 (see the note on the bias kick). Full scale over T_DCO/8 moves by up to 0.8% at tt, 0.6% at ss and 1.05% at ff from -40 °C to 85 °C against ±0.3%, so the gain must be calibrated at both trim temperatures and interpolated by the B reading. The figures are from a schematic without mismatch.
+
+The ring node is now a 9.5 µm MIM square, while the shaping stage's loads and the code stage's fixed half node are still 10 µm squares, so the figures above, taken with the 10 µm ring node, must be measured again on the present ring. A quiet starve bias for the code stage was tried and not kept, because it worsened the INL (see the note on the recorded DTC attempts).
