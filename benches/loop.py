@@ -1,27 +1,20 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py     closed loop of luzrc on transistors at one corner
+# loop.py     closed loop of luzrc at one corner
 # ==============================================================================
 """Closed loop of luzrc at one corner by the specification's two-run method.
 
-The whole lock run on transistors would take about 75 CPU seconds a
-simulated microsecond, over two hours for the 100 us it needs, so two runs
-stand in its place, each with the logic co-simulated:
-  settling run   ring, divider and selector as luzrc_clock_beh, fitted at the
-                 corner to the DCO tuning and to a transistor run of the
-                 target path; DTC, front end and samplers in transistors.
-                 It starts LOCK_ERROR fine codes above the lock point in gear 8
-                 and runs until lock has been held for HOLD_UPDATES updates.
-  reference run  every analog block in transistors, REFERENCE_CYCLES drive
-                 cycles after the preset loads, started in gear 1 at the
-                 settled state with the fine code REFERENCE_ERROR above it.
-                 It must make one A update every other cycle, each a step
-                 of the right sign until the lock code is reached.
-locked is 1 only when both hold. Power and period deviation come from the
-reference run; spurs need 32 drive cycles on transistors and are not run."""
+Block runs first: DCO tuning, the effective crossings of the front end, and
+the target path on transistors at two time steps. They predict the fine code
+of lock. Two settling runs with the ring, divider and selector fitted to the
+transistor runs start 8 codes either side of it and must settle on it. Two
+in-lock runs on transistors then start at the settled code and 6 codes above
+it. Independent runs go two at a time."""
 
 import csv
+import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,152 +22,180 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from luzrc import dco, frontend, measure, trace  # noqa: E402
-from luzrc.loopdeck import (CODES, F_DCO, LEVELS, SETTLING_LEVELS, T_DRIVE,  # noqa: E402
-                           Preset, deck)
-from luzrc.ngspice import SpiceError, corner_from_env, run_deck  # noqa: E402
+from luzrc.loopdeck import (CODES, F_DCO, LEVELS, SETTLING_LEVELS, STEP, T_DRIVE,  # noqa: E402
+                           Preset, deck, path_deck)
+from luzrc.ngspice import SpiceError, corner_from_env, run_deck, stop_runs  # noqa: E402
 
-LOCK_ERROR = 8
-START_GEAR = 8
-ACQUIRE_UPDATES = 32
-LOCK_UPDATES = 16
-HOLD_UPDATES = 16
-PATH_CYCLES = 4
-PRESET_CYCLES = 4
-REFERENCE_CYCLES = 10
-REFERENCE_ERROR = 8
+PARALLEL_RUNS = 2
+POOL = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
+CODE_TIME = T_DRIVE / CODES
+K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x = 1
+
+PATH_CYCLES = 1.8
+PATH_OFFSET = 5.8e-9      # target path delay beyond its code at tt
+FIT_ROUNDS = 3
+FIT_RESIDUAL = 5e-12
+
+SETTLING_ERROR = 8
+SETTLING_GEAR = 8
+SETTLING_CYCLES = 58
+SETTLING_HOLD = 8
 SETTLING_STEP = 2e-9
 SETTLING_TRTOL = 1
-RAMP_HIGH = 0.1
-RAMP_LOW = 0.3
-SAMPLE_AFTER = 20e-9
-TRACKING = 8
-CODE_TIME = T_DRIVE / CODES
+AGREEMENT = 2
+
+LOCK_CYCLES = 10
+LOCK_A_UPDATES = LOCK_CYCLES // 2
+APPROACH_ERROR = 6
+APPROACH_STEPS = 4
+WINDOW_CYCLES = 8
+EDGES_PER_CYCLE = 32
+END_MARGIN = 0.15e-6
+SUBMULTIPLES = (1, 2, 4, 8)
+
+PROBES = ("xana.target", "xana.xfe.da0", "xana.xfe.vdrv_hi", "xana.xfe.vdrv_lo",
+          "xana.xfe.fa_p", "xana.xfe.fa_n")
 
 
 # ------------------------------------------------------------------------------
-# Trace of the logic
+# Waveforms
 # ------------------------------------------------------------------------------
 
-def updates(signals):
-    """One row per clk_drv edge, sampled just after the logic has acted."""
-    edges = trace.rising_edges(signals["d_clk_drv"])
-    if len(edges) < 3:
-        raise SpiceError(f"clk_drv rose {len(edges)} times: the divider or DCO did not run")
-    after = edges[:-1] + SAMPLE_AFTER
-    rows = {"time": edges[:-1],
-            "fine": trace.bus_at(signals, "d_fine", 10, after),
-            "band": trace.bus_at(signals, "d_band", 5, after),
-            "gear": 32 >> trace.bus_at(signals, "d_gear", 3, after),
-            "parity": trace.bit_at(signals, "d_parity", after),
-            "locked": trace.bit_at(signals, "d_locked", after),
-            "state": trace.bus_at(signals, "d_state", 4, after),
-            "theta_a": trace.bus_at(signals, "d_theta_a", 14, after),
-            "phase_b": trace.bus_at(signals, "d_phase_b", 14, after),
-            "code": (trace.bus_at(signals, "d_sel_st", 5, after) << 9)
-            | (trace.bus_at(signals, "d_sel_ph", 3, after) << 6)
-            | trace.bus_at(signals, "d_dtc_code", 6, after)}
-    return rows
+def rising(wave, name, level):
+    return measure.edge_times(wave["time"], wave[name], level)
 
 
-def a_updates(rows):
-    """The edges that ended an even cycle: the logic then applies B's code."""
-    keep = rows["parity"] == 1
-    return {name: values[keep] for name, values in rows.items()}
+def waveform_events(wave, vdd):
+    """Rising edges of the drive, output, target and drive edge d0, and filter
+    A's rising zero crossings."""
+    rails = (wave["v(xana.xfe.vdrv_hi)"] + wave["v(xana.xfe.vdrv_lo)"]) / 2
+    return {"drive": rising(wave, "v(clk_drv)", vdd / 2),
+            "out": rising(wave, "v(clk_out)", vdd / 2),
+            "target": rising(wave, "v(xana.target)", vdd / 2),
+            "d0": measure.edge_times(wave["time"], wave["v(xana.xfe.da0)"] - rails, 0.0),
+            "cross": measure.edge_times(wave["time"],
+                                        wave["v(xana.xfe.fa_p)"] - wave["v(xana.xfe.fa_n)"], 0.0)}
+
+
+def path_cycles(events):
+    """Per whole drive cycle: d0, A's zero crossing and the target edge."""
+    drive = events["drive"]
+    if len(drive) < 2:
+        raise SpiceError(f"clk_drv rose {len(drive)} times in the path run, "
+                         "so it holds no whole drive cycle")
+    rows = []
+    for first, last in zip(drive[:-1], drive[1:]):
+        rows.append([measure.event_in_cycle(events[name], first, last)
+                     for name in ("d0", "cross", "target")])
+    rows = np.array(rows)
+    return {"d0": rows[:, 0], "cross": rows[:, 1], "target": rows[:, 2]}
+
+
+def dco_frequency(events, first, last):
+    out = events["out"][(events["out"] >= first) & (events["out"] <= last)]
+    if len(out) < EDGES_PER_CYCLE:
+        raise SpiceError(f"{len(out)} output edges in a drive cycle")
+    return (len(out) - 1) / (out[-1] - out[0])
 
 
 # ------------------------------------------------------------------------------
 # Target path
 # ------------------------------------------------------------------------------
 
-def edges(wave, name, vdd):
-    return measure.edge_times(wave["time"], wave[f"v({name})"], vdd / 2)
-
-
-def path_timing(corner, preset, name, behavioural=None):
-    """The DTC ramp against filter A's drive edge d0, with the preset codes
-    held on the outputs before the logic loads them.
-
-    The ramp is slow, so its crossing interpolates well between the time
-    points of either run, and d0 does not wait for the filter to settle from
-    its operating point. Returns the median delay from d0 rising to the ramp's
-    RAMP_HIGH crossing, the ramp's slope, the median delay from d0 rising to
-    the target edge (a sharp edge, good to about a time step) and the DCO
-    frequency over the last drive cycle (transistor runs only)."""
-    probes = ("xana.xdtc.ramp", "xana.target", "xana.xfe.da0")
-    body = deck(preset, PATH_CYCLES, f"{name}.vcd", wave=f"{name}.txt",
-                behavioural=behavioural, probes=probes,
-                maxstep=SETTLING_STEP if behavioural else 0.7e-9,
-                trtol=SETTLING_TRTOL if behavioural else 7)
+def path_run(corner, name, band, fine, theta, step, behavioural=None):
+    """Fixed codes, every block in transistors (or the fitted stand-in)."""
+    body = path_deck(band, fine, theta, PATH_CYCLES, f"{name}.txt", probes=PROBES,
+                     maxstep=step, behavioural=behavioural,
+                     trtol=SETTLING_TRTOL if behavioural else 7)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
-    time = wave["time"]
-    starts = edges(wave, "xana.xfe.da0", corner.vdd)
-    starts = starts[starts > T_DRIVE / 2]
-    ramp = wave["v(xana.xdtc.ramp)"]
-    high = measure.edge_times(time, ramp, corner.vdd - RAMP_HIGH, rising=False)
-    low = measure.edge_times(time, ramp, corner.vdd - RAMP_LOW, rising=False)
-    targets = edges(wave, "xana.target", corner.vdd)
+    events = waveform_events(wave, corner.vdd)
+    cycles = path_cycles(events)
+    drive = events["drive"]
+    result = {"cycles": cycles, "first_edge": float(drive[0]), "cpu_s": run.cpu_s,
+              "target_delay": float(cycles["target"][-1] - cycles["d0"][-1]),
+              "cross_to_target": cycles["target"] - cycles["cross"]}
+    if not behavioural:
+        result["f_dco"] = dco_frequency(events, drive[-2], drive[-1])
+    return result
 
-    delays, slopes, offsets = [], [], []
-    for start in starts:
-        near = (high > start) & (high < start + T_DRIVE / 2)
-        if np.count_nonzero(near) != 1:
-            continue
-        t_high = high[near][0]
-        after = low[low > t_high]
-        hits = targets[(targets > start) & (targets < start + T_DRIVE / 2)]
-        if len(after) and len(hits) == 1:
-            delays.append(t_high - start)
-            slopes.append((RAMP_LOW - RAMP_HIGH) / (after[0] - t_high))
-            offsets.append(hits[0] - start)
-    if not delays:
-        raise SpiceError(f"{name}: no DTC ramp and target edge were found after d0")
 
-    clock = edges(wave, "clk_out", corner.vdd) if not behavioural else np.array([])
-    clock = clock[clock > time[-1] - T_DRIVE]
-    f_dco = (len(clock) - 1) / (clock[-1] - clock[0]) if len(clock) > 8 else float("nan")
-    return (float(np.median(delays)), float(np.median(slopes)), float(np.median(offsets)),
-            f_dco, run.cpu_s)
+def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
+    """luzrc_clock_beh fitted to the transistor DCO and target path: the DCO
+    frequency at the path run's code, the tuning's slope, and the selector
+    offset that puts the target edge where the transistor path puts it."""
+    fitted = {"dco_f0": transistor["f_dco"], "dco_fine0": fine,
+              "dco_kfine": tuning.hz_per_code / tuning.f_hz,
+              "dco_band0": band, "dco_kband": 0.0, "sel_offset": 0.0}
+    residual = math.inf
+    for round_index in range(FIT_ROUNDS):
+        result = path_run(corner, f"path_fit{round_index}", band, fine, theta, SETTLING_STEP,
+                          behavioural=fitted)
+        cpu[f"path_fit{round_index}"] = result["cpu_s"]
+        residual = result["target_delay"] - transistor["target_delay"]
+        if abs(residual) <= FIT_RESIDUAL:
+            break
+        fitted["sel_offset"] -= residual / T_DRIVE
+    return fitted, residual
 
 
 # ------------------------------------------------------------------------------
-# Runs
+# Closed-loop runs
 # ------------------------------------------------------------------------------
 
-def closed_run(corner, preset, cycles, name, behavioural=None):
-    body = deck(preset, cycles, f"{name}.vcd", wave=f"{name}.txt", behavioural=behavioural,
-                maxstep=SETTLING_STEP if behavioural else 0.7e-9,
+def closed_run(corner, name, preset, tstop_cycles, behavioural=None):
+    body = deck(preset, tstop_cycles, f"{name}.vcd", f"{name}.txt",
+                behavioural=behavioural, probes=PROBES,
+                maxstep=SETTLING_STEP if behavioural else STEP,
                 trtol=SETTLING_TRTOL if behavioural else 7)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
-    rows = updates(trace.read_vcd(corner.workdir / f"{name}.vcd"))
+    stop = tstop_cycles * T_DRIVE
+    rows = trace.drive_rows(trace.read_vcd(corner.workdir / f"{name}.vcd"), stop=stop)
     write_trace(corner.workdir / f"{name}_trace.csv", rows)
-    return rows, measure.read_wrdata(corner.workdir / f"{name}.txt"), run.cpu_s
+    wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
+    return rows, wave, run.cpu_s
 
 
-def held_lock(rows):
-    """First A update with locked set, and whether it stays set for HOLD_UPDATES
-    updates, the declaring one included."""
-    a_rows = a_updates(rows)
-    declared = np.flatnonzero(a_rows["locked"] == 1)
-    if not len(declared):
-        return False, None
-    first = int(declared[0])
-    window = a_rows["locked"][first:first + HOLD_UPDATES]
-    return len(window) == HOLD_UPDATES and bool(np.all(window == 1)), first
+def settling(corner, name, preset, fitted):
+    rows, _, cpu = closed_run(corner, name, preset, SETTLING_CYCLES, fitted)
+    a_rows = trace.a_updates(trace.after_load(rows))
+    held, first = trace.held_lock(a_rows, SETTLING_HOLD)
+    code = trace.settled_code(a_rows, SETTLING_HOLD) if held else math.nan
+    return {"held": held, "first": first, "code": code,
+            "phase_b": int(a_rows["phase_b"][-1]), "updates": len(a_rows["fine"]), "cpu_s": cpu}
 
 
-def reference_check(rows, lock_code):
-    """Count and sign of the A corrections once the preset has loaded."""
-    tracking = np.flatnonzero(rows["state"] == TRACKING)
-    if not len(tracking):
-        raise SpiceError("reference run: the logic never entered tracking")
-    live = {name: values[tracking[0]:] for name, values in rows.items()}
-    a_rows = a_updates(live)
-    steps = np.diff(np.concatenate(([lock_code + REFERENCE_ERROR], a_rows["fine"])))
-    count_ok = len(a_rows["fine"]) >= REFERENCE_CYCLES // 2 and bool(np.all(np.abs(steps) == 1))
-    toward = steps[:min(len(steps), REFERENCE_ERROR - 2)]
-    sign_ok = len(toward) > 0 and bool(np.all(toward == -1))
-    return count_ok, sign_ok, a_rows
+def in_lock(corner, name, preset, tstop_cycles, offset, uncertainty):
+    """Checks of one in-lock run on transistors: the cycles, the A updates and
+    their signs, and each decision against the waveform."""
+    rows, wave, cpu = closed_run(corner, name, preset, tstop_cycles)
+    live = trace.after_load(rows)
+    if len(live["time"]) < LOCK_CYCLES:
+        raise SpiceError(f"{name}: {len(live['time'])} drive edges after the preset load, "
+                         f"needs {LOCK_CYCLES}")
+    live = {key: values[:LOCK_CYCLES] for key, values in live.items()}
+    load = rows["time"][np.flatnonzero(rows["state"] == trace.TRACK)[0]]
+    bounds = np.concatenate(([load], live["time"]))
+    events = waveform_events(wave, corner.vdd)
+    dco_counts = measure.counts_per_cycle(events["out"], bounds)
+    target_counts = measure.counts_per_cycle(events["target"], bounds)
+    checks = trace.cycle_checks(live, dco_counts, target_counts, LOCK_CYCLES, LOCK_A_UPDATES,
+                                EDGES_PER_CYCLE)
+
+    # decisions against filter A's crossing moved by the effective offset
+    a_rows = trace.a_updates(live)
+    index = np.flatnonzero(live["parity"] == 1)
+    starts, ends = bounds[index], bounds[index + 1]
+    crossings = [measure.event_in_cycle(events["cross"], a, b) for a, b in zip(starts, ends)]
+    targets = [measure.event_in_cycle(events["target"], a, b) for a, b in zip(starts, ends)]
+    agree, judged = trace.judge_decisions(a_rows["dec_a"], crossings, targets, offset,
+                                          uncertainty)
+    margins = np.array(targets) - np.array(crossings) - offset
+    write_trace(corner.workdir / f"{name}_decisions.csv",
+                {"time": a_rows["time"], "fine": a_rows["fine"], "dec_a": a_rows["dec_a"],
+                 "margin_s": margins, "judged": judged.astype(int), "agree": agree.astype(int)})
+    return {"checks": checks, "a_rows": a_rows, "agree": agree, "judged": judged,
+            "margins": margins, "bounds": bounds, "wave": wave, "events": events, "cpu_s": cpu}
 
 
 def write_trace(path, rows):
@@ -183,97 +204,149 @@ def write_trace(path, rows):
         names = list(rows)
         writer.writerow(names)
         for values in zip(*(rows[name] for name in names)):
-            writer.writerow([f"{value:.9e}" if isinstance(value, float) else int(value)
-                             for value in values])
+            writer.writerow([f"{value:.9e}" if isinstance(value, (float, np.floating))
+                             else int(value) for value in values])
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
+def show(**figures):
+    """Print figures as soon as a stage has them, so a later failure keeps them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
     corner = corner_from_env()
-    figures = {}
+    pool = POOL
+
+    # DCO tuning and effective crossings
+    tuning_job = pool.submit(dco.preset, corner, F_DCO)
+    crossings_job = pool.submit(frontend.effective_crossings, corner, F_DCO)
+    tuning, crossings = tuning_job.result(), crossings_job.result()
+    band, fine = tuning.band, int(round(tuning.fine))
+    fine_step_s = K_FILTER * T_DRIVE / (2 * math.pi) * tuning.hz_per_code / tuning.f_hz
+    offset = crossings.t_a - crossings.filter_a_deg / 360 * crossings.t_drv
+    show(cpu_tuning_s=tuning.cpu_s, cpu_crossings_s=crossings.cpu_s, preset_band=band,
+         fine_28mhz=tuning.fine, fine_step_ps=fine_step_s * 1e12,
+         crossing_a_ns=crossings.t_a * 1e9, effective_offset_ns=offset * 1e9)
+
+    # target path at two steps, then at the code that meets A's crossing
+    probe = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
+    half_job = pool.submit(path_run, corner, "path_half", band, fine, probe, STEP / 2)
+    first = pool.submit(path_run, corner, "path", band, fine, probe, STEP).result()
+    theta_a = probe + int(round((crossings.t_a - first["target_delay"]) / CODE_TIME))
+    phase_b = probe + int(round((crossings.t_b - first["target_delay"]) / CODE_TIME))
+    lock_job = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP)
+    path, half = lock_job.result(), half_job.result()
+    show(cpu_path_s=first["cpu_s"], cpu_path_half_s=half["cpu_s"], cpu_path_lock_s=path["cpu_s"])
+
+    common = min(len(first["cross_to_target"]), len(half["cross_to_target"]))
+    timing_move = float(np.max(np.abs(first["cross_to_target"][:common]
+                                      - half["cross_to_target"][:common])))
+    timing_ok = common >= 1 and timing_move <= fine_step_s / 4
+    predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"], crossings.t_a,
+                                       F_DCO, tuning.hz_per_code, K_FILTER)
+    show(timing_ok=int(timing_ok), timing_move_ps=timing_move * 1e12,
+         timing_limit_ps=fine_step_s / 4 * 1e12,
+         frequency_move_ppm=abs(half["f_dco"] / first["f_dco"] - 1) * 1e6,
+         f_path_mhz=path["f_dco"] / 1e6, theta_a_code=theta_a, phase_b_code=phase_b,
+         target_delay_ns=path["target_delay"] * 1e9, predicted_code=predicted)
+
+    # settling runs on the fitted stand-in, from either side
     cpu = {}
+    fitted, fit_residual = fit_stand_in(corner, band, fine, theta_a, path, tuning, cpu)
+    show(fit_residual_ps=fit_residual * 1e12, sel_offset_cycles=fitted["sel_offset"],
+         **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+    starts = {"up": int(round(predicted)) + SETTLING_ERROR,
+              "down": int(round(predicted)) - SETTLING_ERROR}
+    jobs = {side: pool.submit(settling, corner, f"settling_{side}",
+                              Preset(band=band, fine=code, theta_a=theta_a, phase_b=phase_b,
+                                     gear=SETTLING_GEAR), fitted)
+            for side, code in starts.items()}
+    settled = {side: job.result() for side, job in jobs.items()}
+    for side, result in settled.items():
+        show(**{f"cpu_settling_{side}_s": result["cpu_s"],
+                f"settled_code_{side}": result["code"] if result["held"] else -1,
+                f"settled_lock_update_{side}": result["first"] if result["held"] else -1})
+    held = all(result["held"] for result in settled.values())
+    agreement = (trace.settling_agreement(settled["up"]["code"], settled["down"]["code"],
+                                          predicted, AGREEMENT)
+                 if held else {"starts_agree": False})
+    settled_ok = held and all(agreement.values())
+    lock_code = (int(round((settled["up"]["code"] + settled["down"]["code"]) / 2)) if held
+                 else int(round(predicted)))
+    show(settling_ok=int(settled_ok), lock_code=lock_code)
 
-    # DCO tuning and effective crossings, on transistors
-    tuning = dco.preset(corner, F_DCO)
-    cpu["tuning"] = tuning.cpu_s
-    crossings = frontend.effective_crossings(corner, F_DCO)
-    cpu["crossings"] = crossings.cpu_s
-    fine_28 = int(round(tuning.fine))
+    # in-lock runs on transistors
+    uncertainty = crossings.steps["fine_s"] + timing_move + fine_step_s
+    tstop = (path["first_edge"] + LOCK_CYCLES * T_DRIVE + END_MARGIN) / T_DRIVE
+    phase_b_lock = settled["up"]["phase_b"]
+    runs = {"lock": lock_code, "approach": lock_code + APPROACH_ERROR}
+    jobs = {name: pool.submit(in_lock, corner, name,
+                              Preset(band=band, fine=code, theta_a=theta_a, phase_b=phase_b_lock,
+                                     gear=1), tstop, offset, uncertainty)
+            for name, code in runs.items()}
+    lock, approach = jobs["lock"].result(), jobs["approach"].result()
+    pool.shutdown()
+    show(cpu_lock_s=lock["cpu_s"], cpu_approach_s=approach["cpu_s"],
+         cpu_per_us_s=lock["cpu_s"] / (tstop * T_DRIVE * 1e6), uncertainty_ps=uncertainty * 1e12)
 
-    # target path on transistors, and the stand-in fitted to it
-    guess = int(round(crossings.t_a / CODE_TIME))
-    probe = Preset(band=tuning.band, fine=fine_28, theta_a=guess, phase_b=guess, gear=1,
-                   gear_hold=True)
-    delay, slope, offset, f_path, cpu["path"] = path_timing(corner, probe, "path")
-    if not np.isfinite(f_path):
-        raise SpiceError("path run: the output clock did not run over its last drive cycle")
-    fitted = {"dco_f0": f_path, "dco_fine0": fine_28,
-              "dco_kfine": tuning.hz_per_code / tuning.f_hz,
-              "dco_band0": tuning.band, "dco_kband": 0.0, "sel_offset": 0.0}
-    delay_fit, slope_fit, _, _, cpu["path_fit"] = path_timing(corner, probe, "path_fit", fitted)
-    fitted["sel_offset"] = (delay - delay_fit) / T_DRIVE
+    limit_cycle = trace.limit_cycle_check(lock["a_rows"])
+    toward = trace.approach_check(approach["a_rows"], approach["agree"], approach["judged"],
+                                  sense=-1, steps=APPROACH_STEPS)
+    lock_ok = all(lock["checks"].values()) and limit_cycle
+    approach_ok = all(approach["checks"].values()) and all(toward.values())
+    show(**{f"lock_{name}": int(check)
+            for name, check in list(lock["checks"].items()) + [("limit_cycle", limit_cycle)]})
+    show(**{f"approach_{name}": int(check)
+            for name, check in list(approach["checks"].items()) + list(toward.items())})
+    for index, (margin, judged, agree) in enumerate(zip(approach["margins"], approach["judged"],
+                                                        approach["agree"])):
+        show(**{f"approach_margin{index}_ps": margin * 1e12,
+                f"approach_agree{index}": int(agree) if judged else -1})
 
-    # codes whose target edges fall on the effective crossings
-    theta_a = guess + int(round((crossings.t_a - offset) / CODE_TIME))
-    phase_b = guess + int(round((crossings.t_b - offset) / CODE_TIME))
-    # settling run
-    cycles = 2 * (ACQUIRE_UPDATES + LOCK_UPDATES + HOLD_UPDATES) + PRESET_CYCLES
-    start = Preset(band=tuning.band, fine=fine_28 + LOCK_ERROR, theta_a=theta_a,
-                   phase_b=phase_b, gear=START_GEAR)
-    rows, _, cpu["settling"] = closed_run(corner, start, cycles, "settling", fitted)
-    settled_lock, first = held_lock(rows)
-    a_rows = a_updates(rows)
-    tail = a_rows["fine"][-HOLD_UPDATES:]
-    lock_code = int(round(float(np.mean(tail))))
-    trace_locked, trace_index = measure.lock_from_trace(a_rows["fine"], a_rows["gear"])
+    # figures from the last cycles of the run at the settled code
+    print("note: eight drive cycles resolve sidebands at 875 kHz and its sub-multiples "
+          "down to 875/8 kHz; the lower sub-multiples are left to the model")
+    if lock_ok:
+        show(**window_figures(lock, corner.vdd))
+    show(lock_run_ok=int(lock_ok), approach_run_ok=int(approach_ok),
+         locked=int(settled_ok and lock_ok and approach_ok and timing_ok))
 
-    # reference run on transistors, started at the settled state
-    reference = Preset(band=tuning.band, fine=lock_code + REFERENCE_ERROR, theta_a=theta_a,
-                       phase_b=int(a_rows["phase_b"][-1]), gear=1)
-    rows_ref, wave, cpu["reference"] = closed_run(corner, reference,
-                                                  PRESET_CYCLES + REFERENCE_CYCLES, "reference")
-    count_ok, sign_ok, ref_a = reference_check(rows_ref, lock_code)
 
-    clock = edges(wave, "clk_out", corner.vdd)
-    in_lock = clock[clock > wave["time"][-1] - REFERENCE_CYCLES / 2 * T_DRIVE]
-    f_out = 1.0 / np.mean(np.diff(in_lock))
-    figures.update({
-        "locked": 1 if (settled_lock and count_ok and sign_ok) else 0,
-        "settling_locked": int(settled_lock),
-        "settling_lock_update": first if first is not None else -1,
-        "settling_trace_lock_update": trace_index if trace_locked else -1,
-        "reference_count_ok": int(count_ok),
-        "reference_sign_ok": int(sign_ok),
-        "reference_a_updates": len(ref_a["fine"]),
-        "preset_band": tuning.band,
-        "fine_28mhz": tuning.fine,
-        "f_path_mhz": f_path / 1e6,
-        "lock_code": lock_code,
-        "start_error_codes": start.fine - lock_code,
-        "theta_a_code": theta_a,
-        "phase_b_code": phase_b,
-        "sel_offset_cycles": fitted["sel_offset"],
-        "fit_slope_ratio": slope_fit / slope,
-        "f_out_mhz": f_out / 1e6,
-        "f_error_ppm": (f_out / F_DCO - 1) * 1e6,
-        "power_mw": measure.average_power(wave["time"], wave["i(vdd)"], corner.vdd,
-                                          in_lock[0], in_lock[-1]) * 1e3,
-        "period_pp_ps": measure.period_pp(in_lock) * 1e12,
-    })
-    for name, seconds in cpu.items():
-        figures[f"cpu_{name}_s"] = seconds
-    figures["cpu_s"] = sum(cpu.values())
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+def window_figures(lock, vdd):
+    """Power, spur rejection and period deviation over the last WINDOW_CYCLES
+    drive cycles, which the limit-cycle check has shown to be in lock."""
+    bounds = lock["bounds"]
+    first, last = bounds[-1 - WINDOW_CYCLES], bounds[-1]
+    wave = lock["wave"]
+    out = lock["events"]["out"]
+    start = out[out >= first][0]
+    edges = out[out >= start][:WINDOW_CYCLES * EDGES_PER_CYCLE + 1]
+    if len(edges) != WINDOW_CYCLES * EDGES_PER_CYCLE + 1:
+        raise SpiceError("the output clock ended before the window's last period")
+    levels = measure.sideband_levels_dbc(wave["time"], wave["v(clk_out)"], edges[0], edges[-1],
+                                         WINDOW_CYCLES * EDGES_PER_CYCLE,
+                                         [WINDOW_CYCLES // n for n in SUBMULTIPLES])
+    figures = {"power_mw": measure.average_power(wave["time"], wave["i(vdd)"], vdd,
+                                                 first, last) * 1e3,
+               "spur_rejection_db": -max(levels.values()),
+               "period_pp_ps": measure.period_pp(edges) * 1e12,
+               "f_out_mhz": (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6}
+    for bins, level in levels.items():
+        figures[f"sideband_{WINDOW_CYCLES // bins}_dbc"] = level
+    return figures
 
 
 if __name__ == "__main__":
     try:
         main()
     except (SpiceError, ValueError, FileNotFoundError) as err:
+        # runs still going in the other thread are stopped, not waited for
+        POOL.shutdown(wait=False, cancel_futures=True)
+        stop_runs()
         print(f"loop bench failed: {err}", file=sys.stderr)
         sys.exit(1)

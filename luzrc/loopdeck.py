@@ -1,14 +1,16 @@
 # ==============================================================================
-# loopdeck.py     closed-loop deck: analog blocks and co-simulated logic
+# loopdeck.py     closed-loop and target-path decks of luzrc
 # ==============================================================================
 
 from dataclasses import dataclass
+
 from luzrc.ngspice import ROOT
 
 COSIM = ROOT / "build" / "rtl" / "luzrc_cosim.so"
 F_DCO = 28e6
 T_DRIVE = 32 / F_DCO
 CODES = 16384
+STEP = 0.18e-9
 
 # analog control bits in luzrc_analog's port order
 CONTROL = ([f"band{b}" for b in range(4, -1, -1)]
@@ -29,6 +31,16 @@ OUTPUTS = (CONTROL[:37]
            + [f"phase_b_average{b}" for b in range(13, -1, -1)])
 
 GEARS = {32: 0, 16: 1, 8: 2, 4: 3, 2: 4, 1: 5}
+
+LEVELS = ("luzrc_dco.spice", "luzrc_frontend.spice", "luzrc_analog.spice")
+SETTLING_LEVELS = ("behavioural/luzrc_clock_beh.spice", "behavioural/luzrc_analog_beh.spice",
+                   "luzrc_frontend.spice")
+
+# Boot pulses clock the logic through reset and its synchroniser before the
+# first drive edge, so that edge loads the preset (see rtl/luzrc_cosim.sv).
+BOOT_PULSES = (5e-9, 10e-9, 15e-9)
+BOOT_WIDTH = 1e-9
+RESET_RELEASE = 8e-9
 
 
 @dataclass
@@ -59,7 +71,7 @@ def _bits(value, width):
 def logic_inputs(preset: Preset):
     """The d_cosim input list: live signals, a quiet register port, the preset."""
     preset.check()
-    return (["d_clk_drv", "d_rst_n", "d_dec_a", "d_dec_b", "d_lo", "d_lo"]
+    return (["d_clk_drv", "d_boot", "d_rst_n", "d_dec_a", "d_dec_b", "d_lo", "d_lo"]
             + ["d_lo"] * 6 + ["d_lo"] * 16
             + ["d_hi", "d_hi" if preset.gear_hold else "d_lo"]
             + _bits(GEARS[preset.gear], 3) + _bits(preset.band, 5)
@@ -67,44 +79,96 @@ def logic_inputs(preset: Preset):
             + _bits(preset.theta_a, 14) + _bits(preset.phase_b, 14))
 
 
-LEVELS = ("luzrc_dco.spice", "luzrc_frontend.spice", "luzrc_analog.spice")
-SETTLING_LEVELS = ("behavioural/luzrc_clock_beh.spice", "behavioural/luzrc_analog_beh.spice",
-                   "luzrc_frontend.spice")
+def code_values(band: int, fine: int, theta: int, gain: int = 64) -> dict:
+    """Each analog control bit for fixed codes; the calibration unit off."""
+    Preset(band, fine, theta, theta, gain).check()
+    values = {f"band{b}": (band >> b) & 1 for b in range(5)}
+    values.update({f"fine{b}": (fine >> b) & 1 for b in range(10)})
+    values.update({f"sel_st{b}": (theta >> (9 + b)) & 1 for b in range(5)})
+    values.update({f"sel_ph{b}": (theta >> (6 + b)) & 1 for b in range(3)})
+    values.update({f"dtc_code{b}": (theta >> b) & 1 for b in range(6)})
+    values.update({f"dtc_gain{b}": (gain >> b) & 1 for b in range(7)})
+    values["dtc_cal"] = 0
+    return values
 
 
-def deck(preset: Preset, cycles: int, vcd: str, wave: str = None, behavioural=None,
-         probes=(), maxstep: float = 0.7e-9, trtol: float = 7) -> str:
+def _vector(name):
+    return "i(vdd)" if name == "vdd#branch" else f"v({name})"
+
+
+def _analysis(tstop, maxstep, trtol, saves, wave, klu=True):
+    # KLU stalls on the stand-in's behavioural sources, so only the transistor
+    # decks use it.
+    control = [".option method=trap" + (" klu" if klu else ""),
+               f".option xtrtol={trtol:g}",
+               ".control",
+               f"save {' '.join(saves)}",
+               f"tran 0.2n {tstop:.6e} 0 {maxstep:.4g}"]
+    return control, ["set wr_singlescale", "set wr_vecnames",
+                     f"wrdata {wave} {' '.join(_vector(s) for s in saves)}"]
+
+
+def _instance(behavioural):
+    if not behavioural:
+        return "luzrc_analog"
+    return "luzrc_analog_beh " + " ".join(f"{key}={value:.12g}"
+                                          for key, value in behavioural.items())
+
+
+def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes=(),
+              maxstep: float = STEP, trtol: float = 7, behavioural=None, gain: int = 64) -> str:
+    """Every analog block at fixed codes, each bit from a DC level through a
+    kit inverter, for CYCLES drive cycles; no logic in the deck."""
+    values = code_values(band, fine, theta, gain)
+    lines = ["* supply and load",
+             "Vdd vdd 0 {vdd}",
+             "Cload clk_out 0 2p",
+             "",
+             "* analog blocks",
+             f"Xana {' '.join(CONTROL)} clk_out clk_drv dec_a dec_b vdd 0 {_instance(behavioural)}",
+             "",
+             "* fixed codes through kit inverters"]
+    for name in CONTROL:
+        level = "0" if values[name] else "{vdd}"
+        lines.append(f"Vc_{name} c_{name} 0 {level}")
+        lines.append(f"Xc_{name} c_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_2")
+    saves = ["clk_out", "clk_drv", "dec_a", "vdd#branch"] + list(probes)
+    control, write = _analysis(cycles * T_DRIVE, maxstep, trtol, saves, wave,
+                               klu=not behavioural)
+    return "\n".join(lines + [""] + control + write + [".endc"])
+
+
+def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
+         probes=(), maxstep: float = STEP, trtol: float = 7) -> str:
     """Closed loop for CYCLES drive cycles from a preset start.
 
     With BEHAVIOURAL (the fitted parameters of luzrc_clock_beh), the ring,
-    divider and selector are the fitted stand-in, for the settling run.
+    divider and selector are the fitted stand-in, for the settling runs.
     The logic's outputs reach the analog blocks through a kit inverter each;
     the digital side inverts first, so each bit arrives in its true sense."""
     if not COSIM.is_file():
         raise FileNotFoundError(f"{COSIM} is missing: run make rtl")
     if cycles < 2:
         raise ValueError("a closed-loop run needs at least 2 drive cycles")
-    top = "luzrc_analog"
-    if behavioural:
-        top = "luzrc_analog_beh " + " ".join(f"{key}={value:.12g}"
-                                             for key, value in behavioural.items())
-    tstop = cycles * T_DRIVE
+    boot = ["0 0"]
+    for start in BOOT_PULSES:
+        boot += [f"{start:.4g} 0", f"{start + 0.1e-9:.4g} {{vdd}}",
+                 f"{start + BOOT_WIDTH:.4g} {{vdd}}", f"{start + BOOT_WIDTH + 0.1e-9:.4g} 0"]
+    release = f"0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 0.1e-9:.4g} {{vdd}}"
     lines = ["* supply and load",
              "Vdd vdd 0 {vdd}",
              "Cload clk_out 0 2p",
              "",
              "* analog blocks",
-             f"Xana {' '.join(CONTROL)} clk_out clk_drv dec_a dec_b vdd 0 {top}",
+             f"Xana {' '.join(CONTROL)} clk_out clk_drv dec_a dec_b vdd 0 {_instance(behavioural)}",
              "",
-             "* constants, and a reset held over the first clk_drv edge",
+             "* constants, reset and boot pulses of the logic",
              "Vhi hi 0 {vdd}",
              "Vlo lo 0 0",
-             "Ain [clk_drv dec_a dec_b hi lo] [d_clk_drv d_dec_a d_dec_b d_hi d_lo] to_logic",
+             f"Vrst rst 0 pwl({release})",
+             f"Vboot boot 0 pwl({' '.join(boot)})",
+             "Ain [clk_drv boot rst dec_a dec_b hi lo] [d_clk_drv d_boot d_rst_n d_dec_a d_dec_b d_hi d_lo] to_logic",
              ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
-             "Aclk_n d_clk_drv d_clk_drv_n invert",
-             "Arst1 d_hi d_clk_drv NULL NULL d_first d_first_n first_edge",
-             "Arst2 d_first d_clk_drv_n NULL NULL d_rst_n d_rst first_edge",
-             ".model first_edge d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0)",
              "",
              "* logic",
              f"Alogic [{' '.join(logic_inputs(preset))}] [{' '.join('d_' + n for n in OUTPUTS)}] logic",
@@ -122,17 +186,7 @@ def deck(preset: Preset, cycles: int, vcd: str, wave: str = None, behavioural=No
                                                    if not n.startswith("reg_")]
     # XSPICE would cut trtol to 1 for its A devices, which triples the steps
     # of the transistor blocks; the logic's events are breakpoints anyway.
-    control = [f".option xtrtol={trtol:g}",
-               ".control",
-               f"save {' '.join(saves)}",
-               f"tran 0.2n {tstop:.6e} 0 {maxstep:.3g}",
-               f"eprvcd {' '.join(digital)} > {vcd}"]
-    if wave:
-        control += ["set wr_singlescale", "set wr_vecnames",
-                    f"wrdata {wave} {' '.join(_vector(s) for s in saves)}"]
-    control += ["echo run_done = 1", ".endc"]
-    return "\n".join(lines + [""] + [c for c in control if c])
-
-
-def _vector(name):
-    return "i(vdd)" if name == "vdd#branch" else f"v({name})"
+    control, write = _analysis(cycles * T_DRIVE, maxstep, trtol, saves, wave,
+                               klu=not behavioural)
+    control += [f"eprvcd {' '.join(digital)} > {vcd}"]
+    return "\n".join(lines + [""] + control + write + [".endc"])

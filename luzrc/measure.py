@@ -301,3 +301,119 @@ def held_lock(codes, gears, start, count, tolerance=6) -> bool:
     after = slice(start + 1, start + count + 1)
     in_gear = np.all(gears[after] == GEAR_FINE)
     return bool(in_gear and np.all(np.abs(codes[after] - codes[start]) <= tolerance))
+
+
+# ------------------------------------------------------------------------------
+# Output spectrum around the carrier
+# ------------------------------------------------------------------------------
+
+def fourier(t, v, frequencies) -> np.ndarray:
+    """Fourier integral of the piecewise-linear waveform over its whole record,
+    at each frequency, computed exactly segment by segment, so that no
+    resampling folds the clock's harmonics onto the carrier."""
+    t, v = _waveform(t, v)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not strictly increasing")
+    frequencies = _vector(frequencies, "frequencies", 1)
+    if np.any(frequencies <= 0):
+        raise ValueError("frequencies must be positive")
+
+    start, width = t[:-1], np.diff(t)
+    level, slope = v[:-1], np.diff(v) / width
+    result = np.empty(frequencies.size, complex)
+    for index, f in enumerate(frequencies):
+        c = -2j * np.pi * f
+        grow = np.exp(c * width)
+        # integral of (level + slope * s) exp(c (start + s)) over s in [0, width]
+        part = (level * (grow - 1) / c
+                + slope * (grow * (width / c - 1 / c ** 2) + 1 / c ** 2))
+        result[index] = np.sum(np.exp(c * (start - t[0])) * part)
+    return result
+
+
+def sideband_levels_dbc(t, v, start, stop, carrier_cycles, offsets) -> dict:
+    """Sidebands of the output clock, in dBc, OFFSETS bins either side of the
+    carrier, over a record [start, stop] of exactly CARRIER_CYCLES carrier
+    periods (from one rising edge to another), so the carrier and every tone
+    that repeats within the record fall on bins of 1/(stop - start).
+
+    Each level is the stronger of the two sidebands against the carrier line;
+    the carrier must be the strongest line of those measured."""
+    t, v = _waveform(t, v)
+    start, stop = _scalar(start, "start"), _scalar(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"record [{start}, {stop}] leaves the waveform [{t[0]}, {t[-1]}]")
+    cycles = _count(carrier_cycles, "carrier_cycles", 2)
+    bins = sorted({_count(m, "offset", 1) for m in offsets})
+    if not bins:
+        raise ValueError("no offsets given")
+    if bins[-1] >= cycles:
+        raise ValueError(f"offset {bins[-1]} bins reaches past the carrier bin {cycles}")
+
+    # record cut at its ends by interpolation
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+
+    spacing = 1 / (stop - start)
+    wanted = [cycles] + [cycles + s * m for m in bins for s in (-1, 1)]
+    lines = np.abs(fourier(times, values - np.mean(values), np.array(wanted) * spacing))
+    carrier = lines[0]
+    if not carrier > 0 or carrier <= np.max(lines[1:]):
+        raise ValueError("the carrier is not the strongest line: no clock in the record")
+    levels = {}
+    for position, m in enumerate(bins):
+        worst = max(lines[1 + 2 * position], lines[2 + 2 * position])
+        levels[m] = 20 * math.log10(worst / carrier) if worst > 0 else -math.inf
+    return levels
+
+
+# ------------------------------------------------------------------------------
+# Events within drive cycles
+# ------------------------------------------------------------------------------
+
+def counts_per_cycle(events, boundaries) -> np.ndarray:
+    """Number of events in each interval [boundaries[k], boundaries[k + 1])."""
+    events = np.asarray(events, float)
+    boundaries = _edges(boundaries, 2)
+    if events.ndim != 1 or not np.all(np.isfinite(events)):
+        raise ValueError("events must be a one-dimensional list of finite times")
+    positions = np.searchsorted(np.sort(events), boundaries, side="left")
+    return np.diff(positions)
+
+
+def event_in_cycle(events, first, last) -> float:
+    """The one event in [first, last); none or several fail."""
+    events = np.asarray(events, float)
+    inside = events[(events >= first) & (events < last)]
+    if len(inside) != 1:
+        raise ValueError(f"{len(inside)} events between {first:.6e} and {last:.6e} s, "
+                         "needs exactly one")
+    return float(inside[0])
+
+
+# ------------------------------------------------------------------------------
+# Lock point from the block measurements
+# ------------------------------------------------------------------------------
+
+def predicted_fine(fine_path, f_path, target_delay, crossing_delay, f_crossing,
+                   hz_per_code, k_rad) -> float:
+    """Fine code at which A's target edge falls on A's effective crossing.
+
+    The target path run at FINE_PATH gives the DCO at F_PATH and the target edge
+    TARGET_DELAY after filter A's drive edge; the front-end run gives the
+    effective crossing CROSSING_DELAY after that edge with the drive at
+    F_CROSSING / 32. The target edge keeps its phase of the drive cycle as the
+    DCO is tuned (selector and DTC are ratiometric), while the crossing's
+    phase grows by K_RAD / 2 pi a unit of ln f (k = d phi / d ln RC)."""
+    values = [_scalar(x, name) for x, name in (
+        (fine_path, "fine_path"), (f_path, "f_path"), (target_delay, "target_delay"),
+        (crossing_delay, "crossing_delay"), (f_crossing, "f_crossing"),
+        (hz_per_code, "hz_per_code"), (k_rad, "k_rad"))]
+    fine_path, f_path, target_delay, crossing_delay, f_crossing, hz_per_code, k_rad = values
+    if f_path <= 0 or f_crossing <= 0 or hz_per_code <= 0 or k_rad <= 0:
+        raise ValueError("frequencies, the DCO gain and k must be positive")
+    target_phase = target_delay * f_path / 32
+    crossing_phase = crossing_delay * f_crossing / 32
+    f_lock = f_crossing * math.exp(2 * math.pi * (target_phase - crossing_phase) / k_rad)
+    return fine_path + (f_lock - f_path) / hz_per_code

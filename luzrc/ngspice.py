@@ -4,8 +4,8 @@
 
 import os
 import re
-import resource
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -81,34 +81,80 @@ def parse_figures(text: str) -> dict:
     return figures
 
 
+DONE = "run_done"
+
+
+def finished(text: str) -> bool:
+    """Whether a log reached the marker that run_deck puts after every deck."""
+    return any(_FIGURE.match(line) and line.split("=")[0].strip() == DONE
+               for line in text.splitlines())
+
+
+_RUNNING = set()
+_LOCK = threading.Lock()
+
+
+def _run(command, cwd, log, timeout_s):
+    """Run COMMAND with its output in LOG; its own CPU seconds from wait4, so
+    that runs in parallel threads do not count each other's time."""
+    with open(log, "w") as out:
+        proc = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+        with _LOCK:
+            _RUNNING.add(proc)
+        timer = threading.Timer(timeout_s, proc.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+            with _LOCK:
+                _RUNNING.discard(proc)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
+
+
+def stop_runs():
+    """Kill the ngspice runs that this process started and that still run."""
+    with _LOCK:
+        running = list(_RUNNING)
+    for proc in running:
+        proc.kill()
+
+
 def run_deck(corner: Corner, name: str, body: str, levels=(), title=None,
              timeout_s: float = 3600.0) -> Run:
     """Write NAME.sp in the corner's folder with the header, leaf netlist and
-    hand-written levels ahead of BODY, run ngspice on one thread, and parse it."""
+    hand-written levels ahead of BODY, run ngspice on one thread, and parse it.
+
+    A deck with a .control section gets a last one that echoes run_done, and
+    the run fails without it, so a crash or a cut-off log is never read as a
+    result."""
     corner.workdir.mkdir(parents=True, exist_ok=True)
     deck = corner.workdir / f"{name}.sp"
+    marked = ".control" in body.lower()
     lines = [title or f"* luzrc {name} at {corner.name}",
              f".include {corner.header}",
              f".include {corner.netlist}"]
     lines += [f".include {LEVELS / level}" for level in levels]
-    lines += [".option num_threads=1", body, ".end", ""]
+    lines += [".option num_threads=1", body]
+    if marked:
+        lines += [".control", f"echo {DONE} = 1", ".endc"]
+    lines += [".end", ""]
     deck.write_text("\n".join(lines))
 
     log = corner.workdir / f"{name}.log"
     start_wall = time.monotonic()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.workdir,
-                              stdout=out, stderr=subprocess.STDOUT, timeout=timeout_s)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    code, cpu = _run(["ngspice", "-b", str(deck)], corner.workdir, log, timeout_s)
     text = log.read_text(errors="replace")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     bad = [line for line in text.splitlines() if _FATAL.search(line)
            and "warning" not in line.lower()]
-    if proc.returncode != 0 or bad:
-        detail = "; ".join(bad[:5]) or f"exit {proc.returncode}"
+    if code != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit {code}"
         raise SpiceError(f"ngspice {name} at {corner.name} failed: {detail} (see {log})")
+    if marked and not finished(text):
+        raise SpiceError(f"ngspice {name} at {corner.name} did not finish: no {DONE} line "
+                         f"(see {log})")
     return Run(parse_figures(text), text, cpu, time.monotonic() - start_wall, deck)
 
 

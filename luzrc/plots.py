@@ -29,22 +29,24 @@ def _read(path):
     return rows
 
 
-def lock_transient(loop_dir, out):
-    """Fine code at each A update of the settling and reference runs."""
+RUNS = (("settling_up", "-", "settling run from above (fitted ring, divider and selector)"),
+        ("settling_down", "-", "settling run from below (fitted ring, divider and selector)"),
+        ("lock", "o-", "in-lock run at the settled code (transistors)"),
+        ("approach", "s-", "in-lock run 6 codes above (transistors)"))
+
+
+def lock_transient(loop_dir, out, corner="tt"):
+    """Fine code at each A update of the settling and in-lock runs."""
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
-    for name, style in (("settling", "-"), ("reference", "o-")):
+    for name, style, label in RUNS:
         rows = [row for row in _read(Path(loop_dir) / f"{name}_trace.csv")
-                if row["parity"] == "1"]
+                if row["parity"] == "1" and row["state"] == "8"]
         time = [float(row["time"]) * 1e6 for row in rows]
         fine = [int(row["fine"]) for row in rows]
-        axes.step(time, fine, style, where="post", markersize=3,
-                  label=f"{name} run ({'fitted ring, divider and selector' if name == 'settling' else 'all transistors'})")
-        locked = [t for t, row in zip(time, rows) if row["locked"] == "1"]
-        if locked and name == "settling":
-            axes.axvline(locked[0], color="grey", linestyle=":", label="locked asserted")
+        axes.step(time, fine, style, where="post", markersize=3, label=label)
     axes.set_xlabel("time (µs)")
     axes.set_ylabel("fine code")
-    axes.set_title("luzrc lock transient at tt (schematic)")
+    axes.set_title(f"luzrc lock transient at {corner} (schematic)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -96,3 +96,173 @@ def bit_at(signals, name, when) -> np.ndarray:
     if np.any(values < 0):
         raise ValueError(f"{name} is unknown at a sampled time")
     return values.astype(np.int64)
+
+
+# ------------------------------------------------------------------------------
+# Drive-cycle rows of the loop
+# ------------------------------------------------------------------------------
+
+TRACK = 8
+SAMPLE_AFTER = 20e-9
+
+
+def drive_rows(signals, stop, sample_after=SAMPLE_AFTER) -> dict:
+    """One row per rising edge of clk_drv that the run (ending at STOP) outlasts
+    by SAMPLE_AFTER: the codes and flags just after the logic has acted, with
+    the fine code and decisions that the edge found."""
+    if "d_clk_drv" not in signals:
+        raise ValueError("trace has no signal d_clk_drv")
+    edges = rising_edges(signals["d_clk_drv"])
+    edges = edges[edges + sample_after < stop]
+    if len(edges) < 3:
+        raise ValueError(f"clk_drv rose {len(edges)} times: the divider or DCO did not run")
+    after = edges + sample_after
+    return {"time": edges,
+            "fine_before": bus_at(signals, "d_fine", 10, edges),
+            "dec_a": bit_at(signals, "d_dec_a", edges),
+            "dec_b": bit_at(signals, "d_dec_b", edges),
+            "fine": bus_at(signals, "d_fine", 10, after),
+            "band": bus_at(signals, "d_band", 5, after),
+            "gear": 32 >> bus_at(signals, "d_gear", 3, after),
+            "parity": bit_at(signals, "d_parity", after),
+            "locked": bit_at(signals, "d_locked", after),
+            "state": bus_at(signals, "d_state", 4, after),
+            "theta_a": bus_at(signals, "d_theta_a", 14, after),
+            "phase_b": bus_at(signals, "d_phase_b", 14, after),
+            "code": (bus_at(signals, "d_sel_st", 5, after) << 9)
+            | (bus_at(signals, "d_sel_ph", 3, after) << 6)
+            | bus_at(signals, "d_dtc_code", 6, after)}
+
+
+def _rows(rows, keep) -> dict:
+    return {name: np.asarray(values)[keep] for name, values in rows.items()}
+
+
+def after_load(rows) -> dict:
+    """The rows after the edge that loaded the preset (the first in TRACK)."""
+    state = np.asarray(rows["state"])
+    loaded = np.flatnonzero(state == TRACK)
+    if not len(loaded):
+        raise ValueError("the logic never loaded its preset (no edge in TRACK)")
+    keep = np.zeros(len(state), bool)
+    keep[loaded[0] + 1:] = True
+    return _rows(rows, keep)
+
+
+def a_updates(rows) -> dict:
+    """The A updates among live rows: the edges that ended an even cycle, after
+    which B's code is applied (parity 1)."""
+    return _rows(rows, np.asarray(rows["parity"]) == 1)
+
+
+# ------------------------------------------------------------------------------
+# Checks on the decisions
+# ------------------------------------------------------------------------------
+
+def step_signs(a_rows) -> np.ndarray:
+    """Per A update, whether the fine code moved by its gear in the sense of
+    its decision: up for 1, down for 0."""
+    step = np.asarray(a_rows["fine"], int) - np.asarray(a_rows["fine_before"], int)
+    sense = np.where(np.asarray(a_rows["dec_a"]) == 1, 1, -1)
+    return step == sense * np.asarray(a_rows["gear"], int)
+
+
+def alternating(decisions, start=0) -> bool:
+    """Whether every decision from index START on differs from the one before it."""
+    decisions = np.asarray(decisions, int)
+    tail = decisions[max(start - 1, 0):]
+    return len(tail) >= 2 and bool(np.all(np.diff(tail) != 0))
+
+
+def held_lock(a_rows, hold) -> tuple:
+    """(held, first): locked asserted at an A update and held to the end of the
+    run over at least HOLD updates, the asserting one included."""
+    locked = np.asarray(a_rows["locked"], int)
+    if np.any((locked != 0) & (locked != 1)):
+        raise ValueError("locked is neither 0 nor 1")
+    clear = np.flatnonzero(locked == 0)
+    first = 0 if not len(clear) else int(clear[-1]) + 1
+    if first >= len(locked):
+        return False, None
+    return len(locked) - first >= hold, first
+
+
+def settled_code(a_rows, hold) -> float:
+    """Mean fine code over the last HOLD A updates."""
+    fine = np.asarray(a_rows["fine"], float)
+    if len(fine) < hold:
+        raise ValueError(f"{len(fine)} A updates, needs {hold} to read a settled code")
+    return float(np.mean(fine[-hold:]))
+
+
+def settling_agreement(code_up, code_down, predicted, tolerance=2.0) -> dict:
+    """The two settling starts against each other and against the code that
+    the block measurements predict."""
+    for name, value in (("code_up", code_up), ("code_down", code_down),
+                        ("predicted", predicted)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not a finite code: {value}")
+    return {"starts_agree": abs(code_up - code_down) <= tolerance,
+            "up_on_prediction": abs(code_up - predicted) <= tolerance,
+            "down_on_prediction": abs(code_down - predicted) <= tolerance}
+
+
+def judge_decisions(decisions, crossings, targets, offset, uncertainty) -> tuple:
+    """Each decision against the waveform: 1 where filter A's crossing, moved by
+    the effective offset, comes before the target edge. Returns (agree,
+    judged); only decisions whose margin exceeds UNCERTAINTY are judged."""
+    decisions = np.asarray(decisions, int)
+    crossings = np.asarray(crossings, float)
+    targets = np.asarray(targets, float)
+    if not (len(decisions) == len(crossings) == len(targets)):
+        raise ValueError("decisions, crossings and targets differ in length")
+    if not np.all(np.isfinite(crossings)) or not np.all(np.isfinite(targets)):
+        raise ValueError("a crossing or target edge is missing")
+    if uncertainty < 0:
+        raise ValueError(f"uncertainty must not be negative, got {uncertainty}")
+    margin = targets - (crossings + offset)
+    expected = (margin > 0).astype(int)
+    return decisions == expected, np.abs(margin) > uncertainty
+
+
+# ------------------------------------------------------------------------------
+# In-lock runs
+# ------------------------------------------------------------------------------
+
+def cycle_checks(live, dco_counts, target_counts, cycles, a_count, edges_per_cycle=32) -> dict:
+    """Checks common to both in-lock runs, on the rows after the preset load:
+    CYCLES drive cycles of EDGES_PER_CYCLE DCO edges and one target edge,
+    parity alternating on every edge, the fine code moving only at the
+    A_COUNT A updates, each by its gear in its decision's sense."""
+    dco_counts = np.asarray(dco_counts, int)
+    target_counts = np.asarray(target_counts, int)
+    parity = np.asarray(live["parity"], int)
+    moved = np.asarray(live["fine"]) != np.asarray(live["fine_before"])
+    a_rows = a_updates(live)
+    return {"cycles": (len(dco_counts) >= cycles and len(target_counts) >= cycles
+                       and bool(np.all(dco_counts == edges_per_cycle))
+                       and bool(np.all(target_counts == 1))),
+            "a_updates": (len(a_rows["fine"]) == a_count and len(parity) >= 2
+                          and bool(np.all(np.diff(parity) != 0))
+                          and not bool(np.any(moved & (parity == 0)))),
+            "signs": len(a_rows["fine"]) > 0 and bool(np.all(step_signs(a_rows)))}
+
+
+def limit_cycle_check(a_rows, approach=2) -> bool:
+    """In lock at the settled code: every A decision after the first APPROACH
+    reverses the one before it, so at most APPROACH steps in one sense
+    precede the alternating limit cycle."""
+    decisions = np.asarray(a_rows["dec_a"], int)
+    return len(decisions) > approach and alternating(decisions, approach)
+
+
+def approach_check(a_rows, agree, judged, sense=-1, steps=4, least_judged=3) -> dict:
+    """Started above the settled code (SENSE -1): its first STEPS A updates each
+    step toward it, and every judged decision among them agrees with the
+    waveform, with at least LEAST_JUDGED of them judged."""
+    fine = np.asarray(a_rows["fine"], int) - np.asarray(a_rows["fine_before"], int)
+    agree = np.asarray(agree, bool)[:steps]
+    judged = np.asarray(judged, bool)[:steps]
+    return {"toward": len(fine) >= steps and bool(np.all(np.sign(fine[:steps]) == sense)),
+            "waveform": (len(agree) == steps and int(np.count_nonzero(judged)) >= least_judged
+                         and bool(np.all(agree[judged])))}

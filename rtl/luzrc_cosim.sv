@@ -10,21 +10,22 @@
 //
 //   d_in   bits    signal
 //   0      1       clk_drv
-//   1      1       rst_n
-//   2      1       dec_a
-//   3      1       dec_b
-//   4      1       reg_req
-//   5      1       reg_we
-//   6      6       reg_addr[5:0]
-//   12     16      reg_wdata[15:0]
-//   28     1       preset_en
-//   29     1       preset_gear_hold
-//   30     3       preset_gear[2:0]        gear index, 0 for 32 steps to 5 for 1
-//   33     5       preset_band[4:0]
-//   38     10      preset_fine[9:0]
-//   48     7       preset_gain[6:0]
-//   55     14      preset_theta[13:0]
-//   69     14      preset_phase_b[13:0]
+//   1      1       boot                    logic clock pulses before clk_drv runs
+//   2      1       rst_n
+//   3      1       dec_a
+//   4      1       dec_b
+//   5      1       reg_req
+//   6      1       reg_we
+//   7      6       reg_addr[5:0]
+//   13     16      reg_wdata[15:0]
+//   29     1       preset_en
+//   30     1       preset_gear_hold
+//   31     3       preset_gear[2:0]        gear index, 0 for 32 steps to 5 for 1
+//   34     5       preset_band[4:0]
+//   39     10      preset_fine[9:0]
+//   49     7       preset_gain[6:0]
+//   56     14      preset_theta[13:0]
+//   70     14      preset_phase_b[13:0]
 //
 //   d_out  bits    signal
 //   0      5       band[4:0]
@@ -44,13 +45,16 @@
 //   77     14      phase_b[13:0]
 //   91     14      phase_b_average[13:0]
 //
-// The model starts with every flop at zero, so rst_n must be low over the first
-// rising edge of clk_drv. The preset is loaded at the third rising edge after
-// rst_n rises, and until then the codes to the analog blocks show the preset
-// values, so a transistor bench starts on its preset codes at once.
+// The logic is clocked by clk_drv XOR boot, so each boot pulse gives one
+// rising edge whatever level clk_drv holds. The model starts with every flop
+// at zero, so rst_n must be low over the first boot pulse; two more pulses
+// after rst_n rises pass the reset synchroniser, and the first rising edge of
+// clk_drv then loads the preset as the logic's starting state, with no drive
+// cycle spent on reset. Until that load the codes to the analog blocks show
+// the preset values, so a transistor bench starts on its preset codes at once.
 
 module luzrc_cosim (
-  input  logic [27:0] control_in,
+  input  logic [28:0] control_in,
   input  logic [26:0] preset_in,
   input  logic [27:0] preset_codes_in,
   output logic [28:0] codes_out,
@@ -64,6 +68,8 @@ module luzrc_cosim (
   // ---------------------------------------------------------------------------
 
   logic        clk_drv;
+  logic        boot;
+  logic        clock;
   logic        rst_n;
   logic        dec_a;
   logic        dec_b;
@@ -80,7 +86,8 @@ module luzrc_cosim (
   logic [13:0] preset_theta;
   logic [13:0] preset_phase_b;
 
-  assign {clk_drv, rst_n, dec_a, dec_b, reg_req, reg_we, reg_addr, reg_wdata} = control_in;
+  assign {clk_drv, boot, rst_n, dec_a, dec_b, reg_req, reg_we, reg_addr, reg_wdata} = control_in;
+  assign clock = clk_drv ^ boot;
   assign {preset_en, preset_gear_hold, preset_gear, preset_band, preset_fine, preset_gain} = preset_in;
   assign {preset_theta, preset_phase_b} = preset_codes_in;
 
@@ -106,7 +113,7 @@ module luzrc_cosim (
   logic [13:0] phase_b_average;
 
   luzrc_logic logic_core (
-    .clk_drv          (clk_drv),
+    .clk_drv          (clock),
     .rst_n            (rst_n),
     .dec_a            (dec_a),
     .dec_b            (dec_b),
@@ -147,7 +154,7 @@ module luzrc_cosim (
   logic left_idle;
   logic show_preset;
 
-  always_ff @(posedge clk_drv or negedge rst_n) begin
+  always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n)
       left_idle <= 1'b0;
     else if (state != 4'd0)

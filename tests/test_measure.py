@@ -324,3 +324,127 @@ def test_lock_bad_input(codes, gears, window):
 def test_held_lock_bad_input(start, count):
     with pytest.raises(ValueError):
         measure.held_lock(np.full(40, 500), np.ones(40), start, count)
+
+
+# ------------------------------------------------------------------------------
+# Output spectrum around the carrier
+# ------------------------------------------------------------------------------
+
+RECORD_CYCLES = 256               # eight drive cycles of the output clock
+BIN = F_DCO / RECORD_CYCLES       # 109.375 kHz
+
+
+def pm_clock(tones, rise=100e-12, high=1.8, margin=3):
+    """Piecewise-linear clock whose phase carries beta*sin(2*pi*f*t) for each
+    (f, beta) in tones, with linear edges RISE wide, over RECORD_CYCLES
+    periods from its rising edge at t = 0 plus MARGIN periods either side."""
+    halves = np.arange(-2 * margin, 2 * (RECORD_CYCLES + margin) + 1, dtype=float)
+    times = halves / (2 * F_DCO)
+    for _ in range(8):
+        phase = sum(beta * np.sin(2 * np.pi * f * times) for f, beta in tones)
+        times = (halves / 2 - phase / (2 * np.pi)) / F_DCO
+    rising = (halves.astype(int) % 2) == 0
+    t = np.ravel(np.column_stack((times - rise / 2, times + rise / 2)))
+    v = np.ravel(np.column_stack((np.where(rising, 0, high), np.where(rising, high, 0))))
+    return t, v
+
+
+def expected_dbc(beta):
+    from scipy.special import jv
+    return 20 * math.log10(jv(1, beta) / jv(0, beta))
+
+
+def test_fourier_of_a_sine():
+    t = np.linspace(0, 10 / F_DCO, 20001)
+    v = 0.7 * np.cos(2 * np.pi * F_DCO * t)
+    line = measure.fourier(t, v, [F_DCO, 2 * F_DCO])
+    assert abs(line[0]) == pytest.approx(0.7 / 2 * t[-1], rel=1e-6)
+    assert abs(line[1]) < 1e-6 * abs(line[0])
+
+
+@pytest.mark.parametrize("beta", [0.003, 0.02])
+def test_sideband_pm_tone_at_drive_rate(beta):
+    t, v = pm_clock([(8 * BIN, beta)])
+    levels = measure.sideband_levels_dbc(t, v, 0.0, RECORD_CYCLES / F_DCO, RECORD_CYCLES,
+                                         [1, 2, 4, 8])
+    assert levels[8] == pytest.approx(expected_dbc(beta), abs=0.2)
+    assert max(levels[1], levels[2], levels[4]) < expected_dbc(beta) - 30
+
+
+def test_sideband_fm_tone_at_limit_cycle():
+    # 3 kHz peak deviation at 218.75 kHz: beta = deviation / rate
+    deviation, rate = 3e3, 2 * BIN
+    t, v = pm_clock([(rate, deviation / rate)])
+    levels = measure.sideband_levels_dbc(t, v, 0.0, RECORD_CYCLES / F_DCO, RECORD_CYCLES,
+                                         [1, 2, 4, 8])
+    assert levels[2] == pytest.approx(expected_dbc(deviation / rate), abs=0.2)
+
+
+@pytest.mark.parametrize("strong, weak", [(1, 4), (4, 1)])
+def test_sideband_two_tones_both_orders(strong, weak):
+    t, v = pm_clock([(strong * BIN, 0.02), (weak * BIN, 0.002)])
+    levels = measure.sideband_levels_dbc(t, v, 0.0, RECORD_CYCLES / F_DCO, RECORD_CYCLES,
+                                         [1, 2, 4, 8])
+    assert max(levels, key=levels.get) == strong
+    assert levels[strong] == pytest.approx(expected_dbc(0.02), abs=0.3)
+    assert levels[weak] == pytest.approx(expected_dbc(0.002), abs=0.5)
+
+
+def test_sideband_clean_carrier():
+    t, v = pm_clock([])
+    levels = measure.sideband_levels_dbc(t, v, 0.0, RECORD_CYCLES / F_DCO, RECORD_CYCLES,
+                                         [1, 2, 4, 8])
+    assert max(levels.values()) < -100
+
+
+def test_sideband_wrong_cycle_count_fails():
+    # the record holds 257 periods, not the 256 it is said to hold
+    t, v = pm_clock([])
+    with pytest.raises(ValueError):
+        measure.sideband_levels_dbc(t * 256 / 257, v, 0.0, RECORD_CYCLES / F_DCO,
+                                    RECORD_CYCLES, [1, 2, 4, 8])
+
+
+@pytest.mark.parametrize("damage", ["nan", "order", "window", "flat", "offset", "short"])
+def test_sideband_garbled(damage):
+    t, v = pm_clock([])
+    start, stop, cycles, offsets = 0.0, RECORD_CYCLES / F_DCO, RECORD_CYCLES, [1, 2, 4, 8]
+    if damage == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif damage == "order":
+        t = t[::-1]
+    elif damage == "window":
+        stop = t[-1] + 1e-9
+    elif damage == "flat":
+        v = np.full_like(v, 0.9)
+    elif damage == "offset":
+        offsets = [256]
+    elif damage == "short":
+        t, v = t[:1], v[:1]
+    with pytest.raises(ValueError):
+        measure.sideband_levels_dbc(t, v, start, stop, cycles, offsets)
+
+
+# ------------------------------------------------------------------------------
+# Events within drive cycles
+# ------------------------------------------------------------------------------
+
+def test_counts_per_cycle():
+    counts = measure.counts_per_cycle([0.5, 1.5, 1.7, 2.0, 3.5], [0.0, 1.0, 2.0, 3.0])
+    assert list(counts) == [1, 2, 1]
+
+
+@pytest.mark.parametrize("events, bounds", [([0.5, np.nan], [0.0, 1.0]),
+                                            ([0.5], [1.0, 0.0]), ([0.5], [0.0])])
+def test_counts_per_cycle_garbled(events, bounds):
+    with pytest.raises(ValueError):
+        measure.counts_per_cycle(events, bounds)
+
+
+def test_event_in_cycle():
+    assert measure.event_in_cycle([0.2, 1.4, 2.6], 1.0, 2.0) == 1.4
+    with pytest.raises(ValueError):
+        measure.event_in_cycle([0.2, 2.6], 1.0, 2.0)
+    with pytest.raises(ValueError):
+        measure.event_in_cycle([1.2, 1.6], 1.0, 2.0)

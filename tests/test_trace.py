@@ -75,3 +75,58 @@ def test_garbled_file_fails(tmp_path, damage):
     path.write_text(damage(VCD))
     with pytest.raises(ValueError):
         trace.read_vcd(path)
+
+
+# ------------------------------------------------------------------------------
+# Drive-cycle rows
+# ------------------------------------------------------------------------------
+
+BUSES = {"d_fine": 10, "d_band": 5, "d_gear": 3, "d_state": 4, "d_theta_a": 14,
+         "d_phase_b": 14, "d_sel_st": 5, "d_sel_ph": 3, "d_dtc_code": 6}
+BITS = ("d_clk_drv", "d_dec_a", "d_dec_b", "d_parity", "d_locked")
+
+
+def loop_vcd(path, steps):
+    """A VCD of the loop's logic: STEPS is a list of (time in ps, {name: value})."""
+    names = [f"{bus}{bit}" for bus, width in BUSES.items() for bit in range(width)] + list(BITS)
+    codes = {name: f"s{index}" for index, name in enumerate(names)}
+    lines = ["$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in names]
+    lines.append("$enddefinitions $end")
+    for when, values in steps:
+        lines.append(f"#{when}")
+        for name, value in values.items():
+            if name in BUSES:
+                for bit in range(BUSES[name]):
+                    lines.append(f"{(value >> bit) & 1}{codes[name + str(bit)]}")
+            else:
+                lines.append(f"{value}{codes[name]}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_drive_rows_known_answer(tmp_path):
+    start = {"d_fine": 600, "d_band": 12, "d_gear": 5, "d_state": 8, "d_theta_a": 2000,
+             "d_phase_b": 2100, "d_sel_st": 3, "d_sel_ph": 7, "d_dtc_code": 16,
+             "d_clk_drv": 0, "d_dec_a": 1, "d_dec_b": 0, "d_parity": 0, "d_locked": 0}
+    steps = [(0, start)]
+    for edge in range(1, 5):
+        when = edge * 1_000_000
+        steps.append((when, {"d_clk_drv": 1}))
+        steps.append((when + 100, {"d_parity": edge % 2, "d_fine": 600 + edge % 2}))
+        steps.append((when + 500_000, {"d_clk_drv": 0}))
+    loop_vcd(tmp_path / "loop.vcd", steps)
+    rows = trace.drive_rows(trace.read_vcd(tmp_path / "loop.vcd"), stop=4.01e-6)
+    # the fourth edge lies within SAMPLE_AFTER of the end and is dropped
+    assert np.allclose(rows["time"], [1e-6, 2e-6, 3e-6])
+    assert list(rows["fine_before"]) == [600, 601, 600]
+    assert list(rows["fine"]) == [601, 600, 601]
+    assert list(rows["parity"]) == [1, 0, 1]
+    assert list(rows["gear"]) == [1, 1, 1]
+    assert list(rows["code"]) == [(3 << 9) | (7 << 6) | 16] * 3
+    assert list(rows["dec_a"]) == [1, 1, 1]
+
+
+def test_drive_rows_no_clock(tmp_path):
+    loop_vcd(tmp_path / "loop.vcd", [(0, {"d_clk_drv": 0, "d_fine": 3})])
+    with pytest.raises(ValueError):
+        trace.drive_rows(trace.read_vcd(tmp_path / "loop.vcd"), stop=1e-6)

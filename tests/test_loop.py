@@ -1,0 +1,404 @@
+# ==============================================================================
+# test_loop.py     checks of the closed-loop bench on made-up traces
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from luzrc import measure, ngspice, trace
+
+T = 1.142857e-6
+PS = 1e-12
+OFFSET = -4e-9           # effective crossing minus filter crossing
+STEP_PS = 14.0           # crossing-to-target time of one fine step
+UNCERTAINTY = 30 * PS
+
+
+# ------------------------------------------------------------------------------
+# Made-up runs
+# ------------------------------------------------------------------------------
+
+def live_rows(decisions, start=600, gear=1, skip_b=False):
+    """Rows after the preset load: an A update, then a B update, and so on,
+    each A update stepping the fine code by GEAR in its decision's sense."""
+    rows = {key: [] for key in ("time", "fine_before", "fine", "dec_a", "dec_b", "parity",
+                                "gear", "locked", "state", "band", "theta_a", "phase_b", "code")}
+    fine = start
+    for index, decision in enumerate(decisions):
+        for parity in (1, 0):
+            if parity == 0 and skip_b:
+                continue
+            after = fine + (gear if decision else -gear) if parity == 1 else fine
+            rows["time"].append((len(rows["time"]) + 1) * T)
+            rows["fine_before"].append(fine)
+            rows["fine"].append(after)
+            rows["dec_a"].append(decision if parity == 1 else 0)
+            rows["dec_b"].append(0)
+            rows["parity"].append(parity)
+            rows["gear"].append(gear)
+            rows["locked"].append(0)
+            rows["state"].append(trace.TRACK)
+            rows["band"].append(12)
+            rows["theta_a"].append(2000)
+            rows["phase_b"].append(2100)
+            rows["code"].append(2000)
+            fine = after
+    return {key: np.array(values) for key, values in rows.items()}
+
+
+def waveform_for(start_error, decisions, shift=0.0):
+    """Crossings and target edges of a loop whose lock point sits at fine code
+    error 0; the error starts at START_ERROR and follows the decisions. A
+    crossing later than the target by the error's time gives decision 0."""
+    error, crossings, targets = start_error, [], []
+    for index, decision in enumerate(decisions):
+        cycle = (2 * index + 1) * T
+        target = cycle + 0.2 * T
+        # margin = target - (crossing + offset) = -error * step
+        crossing = target + error * STEP_PS * PS - OFFSET + shift
+        crossings.append(crossing)
+        targets.append(target)
+        error += 1 if decision else -1
+    return np.array(crossings), np.array(targets)
+
+
+def honest_decisions(start_error, count):
+    """What a working sampler decides from START_ERROR codes above lock, the
+    lock point lying half a code above code 0."""
+    error, decisions = start_error, []
+    for _ in range(count):
+        decision = 1 if error - 0.5 < 0 else 0
+        decisions.append(decision)
+        error += 1 if decision else -1
+    return decisions
+
+
+STUCK_0 = [0, 0, 0, 0, 0]
+STUCK_1 = [1, 1, 1, 1, 1]
+RANDOM = [list(np.random.default_rng(seed).integers(0, 2, 5)) for seed in range(20)]
+
+
+def run_checks(lock_decisions, approach_decisions, shift=0.0):
+    """Both in-lock checks as the bench applies them; True when both pass."""
+    lock = trace.a_updates(live_rows(lock_decisions))
+    approach = trace.a_updates(live_rows(approach_decisions, start=606))
+    crossings, targets = waveform_for(6, approach_decisions, shift)
+    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
+                                          UNCERTAINTY)
+    toward = trace.approach_check(approach, agree, judged)
+    return trace.limit_cycle_check(lock) and all(toward.values())
+
+
+# ------------------------------------------------------------------------------
+# A updates and step signs
+# ------------------------------------------------------------------------------
+
+def test_a_updates_pick_parity_one():
+    rows = live_rows([1, 0, 1])
+    a_rows = trace.a_updates(rows)
+    assert list(a_rows["dec_a"]) == [1, 0, 1]
+    assert list(a_rows["fine"]) == [601, 600, 601]
+    assert np.all(a_rows["parity"] == 1)
+
+
+def test_after_load_drops_edges_before_track():
+    rows = live_rows([1, 0])
+    rows["state"][:2] = [0, trace.TRACK]
+    live = trace.after_load(rows)
+    assert len(live["time"]) == len(rows["time"]) - 2
+    assert live["time"][0] == rows["time"][2]
+
+
+def test_after_load_never_loaded():
+    rows = live_rows([1, 0])
+    rows["state"][:] = 3
+    with pytest.raises(ValueError):
+        trace.after_load(rows)
+
+
+def test_step_signs():
+    a_rows = trace.a_updates(live_rows([1, 0, 0, 1]))
+    assert np.all(trace.step_signs(a_rows))
+    swapped = dict(a_rows, dec_a=1 - a_rows["dec_a"])
+    assert not np.any(trace.step_signs(swapped))
+
+
+def test_step_signs_gear():
+    a_rows = trace.a_updates(live_rows([1, 1, 0], gear=8))
+    assert np.all(trace.step_signs(a_rows))
+    assert not np.any(trace.step_signs(dict(a_rows, gear=np.ones(3, int))))
+
+
+def test_step_signs_no_move_fails():
+    a_rows = trace.a_updates(live_rows([1, 0]))
+    a_rows["fine"] = a_rows["fine_before"].copy()
+    assert not np.any(trace.step_signs(a_rows))
+
+
+# ------------------------------------------------------------------------------
+# Lock held and settled code
+# ------------------------------------------------------------------------------
+
+def test_held_lock_to_the_end():
+    a_rows = {"locked": np.array([0, 0, 1, 1, 1, 1])}
+    assert trace.held_lock(a_rows, 4) == (True, 2)
+    assert trace.held_lock(a_rows, 5) == (False, 2)
+
+
+def test_held_lock_lost_again():
+    a_rows = {"locked": np.array([1, 1, 1, 0, 1, 1])}
+    assert trace.held_lock(a_rows, 3) == (False, 4)
+
+
+def test_held_lock_never():
+    assert trace.held_lock({"locked": np.zeros(8, int)}, 1) == (False, None)
+
+
+def test_held_lock_garbled():
+    with pytest.raises(ValueError):
+        trace.held_lock({"locked": np.array([0, 2, 1])}, 1)
+
+
+def test_settled_code_mean_of_tail():
+    a_rows = {"fine": np.array([640, 620, 612, 611, 612, 611])}
+    assert trace.settled_code(a_rows, 4) == pytest.approx(611.5)
+    with pytest.raises(ValueError):
+        trace.settled_code(a_rows, 7)
+
+
+# ------------------------------------------------------------------------------
+# Settling agreement
+# ------------------------------------------------------------------------------
+
+def test_settling_agreement_pass():
+    assert all(trace.settling_agreement(611.5, 610.0, 611.2).values())
+
+
+@pytest.mark.parametrize("up, down", [(611.0, 614.5), (614.5, 611.0)])
+def test_settling_starts_disagree(up, down):
+    result = trace.settling_agreement(up, down, 612.0)
+    assert not result["starts_agree"]
+
+
+@pytest.mark.parametrize("up, down, side, other", [
+    (614.5, 613.0, "up_on_prediction", "down_on_prediction"),
+    (611.0, 609.5, "down_on_prediction", "up_on_prediction")])
+def test_settling_off_prediction(up, down, side, other):
+    result = trace.settling_agreement(up, down, 612.0)
+    assert result["starts_agree"] and result[other]
+    assert not result[side]
+
+
+def test_settling_agreement_missing_code():
+    with pytest.raises(ValueError):
+        trace.settling_agreement(float("nan"), 610.0, 612.0)
+
+
+# ------------------------------------------------------------------------------
+# Decisions against the waveform
+# ------------------------------------------------------------------------------
+
+def test_judge_decisions_known_answer():
+    crossings = np.array([0.0, 0.0, 0.0])
+    targets = np.array([-3.95e-9, -4.05e-9, -4.001e-9])
+    agree, judged = trace.judge_decisions([1, 0, 1], crossings, targets, OFFSET, 10 * PS)
+    assert list(agree) == [True, True, False]
+    assert list(judged) == [True, True, False]
+
+
+def test_judge_decisions_uses_offset():
+    # right against the effective crossing, wrong against the filter's own
+    crossings, targets = np.zeros(2), np.array([-3.9e-9, -4.1e-9])
+    agree, _ = trace.judge_decisions([1, 0], crossings, targets, OFFSET, 0)
+    assert np.all(agree)
+    agree, _ = trace.judge_decisions([1, 0], crossings, targets, 0.0, 0)
+    assert not np.all(agree)
+
+
+def test_judge_decisions_garbled():
+    with pytest.raises(ValueError):
+        trace.judge_decisions([1, 0], [0.0], [1.0, 2.0], 0, 0)
+    with pytest.raises(ValueError):
+        trace.judge_decisions([1], [float("nan")], [1.0], 0, 0)
+    with pytest.raises(ValueError):
+        trace.judge_decisions([1], [0.0], [1.0], 0, -1)
+
+
+# ------------------------------------------------------------------------------
+# In-lock checks
+# ------------------------------------------------------------------------------
+
+def test_healthy_runs_pass():
+    assert run_checks([1, 0, 1, 0, 1], honest_decisions(6, 5))
+
+
+def test_healthy_lock_with_approach_passes():
+    # settled code one step off the transistor lock point
+    assert trace.limit_cycle_check(trace.a_updates(live_rows([0, 0, 1, 0, 1])))
+
+
+def test_honest_approach_decisions():
+    assert honest_decisions(6, 5) == [0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("decisions", [STUCK_0, STUCK_1], ids=["stuck0", "stuck1"])
+def test_stuck_decisions_fail(decisions):
+    assert not run_checks(decisions, decisions)
+
+
+def test_stuck_0_fails_lock_run():
+    assert not trace.limit_cycle_check(trace.a_updates(live_rows(STUCK_0)))
+
+
+def test_stuck_1_fails_approach_run():
+    approach = trace.a_updates(live_rows(STUCK_1, start=606))
+    crossings, targets = waveform_for(6, STUCK_1)
+    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
+                                          UNCERTAINTY)
+    result = trace.approach_check(approach, agree, judged)
+    assert not result["toward"] and not result["waveform"]
+
+
+@pytest.mark.parametrize("index", range(len(RANDOM)))
+def test_random_decisions_fail(index):
+    assert not run_checks(RANDOM[index], RANDOM[index])
+
+
+def test_offset_decisions_fail():
+    # a sampler deciding 70 ps late: its decisions flip before the lock point
+    decisions = [0, 0, 1, 0, 1]
+    approach = trace.a_updates(live_rows(decisions, start=606))
+    crossings, targets = waveform_for(6, decisions)
+    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
+                                          UNCERTAINTY)
+    result = trace.approach_check(approach, agree, judged)
+    assert not result["toward"] and not result["waveform"]
+
+
+def test_offset_waveform_fails_honest_decisions():
+    # honest decisions read against a crossing 100 ps early disagree
+    assert not run_checks([1, 0, 1, 0, 1], honest_decisions(6, 5), shift=-100 * PS)
+
+
+def test_approach_needs_judged_decisions():
+    decisions = honest_decisions(6, 5)
+    approach = trace.a_updates(live_rows(decisions, start=606))
+    crossings, targets = waveform_for(6, decisions)
+    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
+                                          200 * PS)
+    assert not trace.approach_check(approach, agree, judged)["waveform"]
+
+
+def test_cycle_checks_healthy():
+    live = live_rows([1, 0, 1, 0, 1])
+    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
+    assert all(checks.values())
+
+
+@pytest.mark.parametrize("dco, target", [([32] * 9 + [31], [1] * 10), ([32] * 10, [1] * 9 + [2]),
+                                         ([32] * 9, [1] * 9)])
+def test_cycle_checks_counts_fail(dco, target):
+    checks = trace.cycle_checks(live_rows([1, 0, 1, 0, 1]), dco, target, 10, 5)
+    assert not checks["cycles"]
+
+
+def test_cycle_checks_a_update_every_cycle_fails():
+    live = live_rows([1, 0, 1, 0, 1, 0, 1, 0, 1, 0], skip_b=True)
+    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
+    assert not checks["a_updates"]
+
+
+def test_cycle_checks_move_on_b_update_fails():
+    live = live_rows([1, 0, 1, 0, 1])
+    live["fine"][1] += 1
+    live["fine_before"][2:] += 1
+    live["fine"][2:] += 1
+    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
+    assert not checks["a_updates"]
+
+
+def test_cycle_checks_wrong_sign_fails():
+    live = live_rows([1, 0, 1, 0, 1])
+    live["dec_a"][2] = 1
+    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
+    assert not checks["signs"]
+
+
+# ------------------------------------------------------------------------------
+# Predicted lock code
+# ------------------------------------------------------------------------------
+
+def test_predicted_fine_on_crossing():
+    assert measure.predicted_fine(600, 28e6, 200e-9, 200e-9, 28e6, 2240, 0.98) == \
+        pytest.approx(600)
+
+
+def test_predicted_fine_one_step():
+    # a target 14.3 ps after the crossing needs one code up (80 ppm at k = 0.98)
+    step = 0.98 * (32 / 28e6) / (2 * np.pi) * 80e-6
+    code = measure.predicted_fine(600, 28e6, 200e-9 + step, 200e-9, 28e6, 28e6 * 80e-6, 0.98)
+    assert code == pytest.approx(601, abs=1e-3)
+    code = measure.predicted_fine(600, 28e6, 200e-9 - 3 * step, 200e-9, 28e6, 28e6 * 80e-6, 0.98)
+    assert code == pytest.approx(597, abs=3e-3)
+
+
+def test_predicted_fine_dco_off_target():
+    # DCO 160 ppm high at the path run's code, target on the crossing's phase:
+    # two codes lower
+    code = measure.predicted_fine(600, 28e6 * (1 + 160e-6), 200e-9 / (1 + 160e-6), 200e-9,
+                                  28e6, 28e6 * 80e-6, 0.98)
+    assert code == pytest.approx(598, abs=0.01)
+
+
+def test_predicted_fine_garbled():
+    with pytest.raises(ValueError):
+        measure.predicted_fine(600, 28e6, float("nan"), 200e-9, 28e6, 2240, 0.98)
+    with pytest.raises(ValueError):
+        measure.predicted_fine(600, 28e6, 200e-9, 200e-9, 28e6, -2240, 0.98)
+
+
+# ------------------------------------------------------------------------------
+# run_deck must see the run finish
+# ------------------------------------------------------------------------------
+
+def fake_corner(tmp_path):
+    return ngspice.Corner(name="tt", header=tmp_path / "header.spice",
+                          netlist=tmp_path / "cells.spice", workdir=tmp_path / "run",
+                          vdd=1.8, temp=27, process="tt")
+
+
+def fake_ngspice(monkeypatch, text, code=0):
+    def run(command, cwd, log, timeout_s):
+        log.write_text(text)
+        return code, 1.5
+    monkeypatch.setattr(ngspice, "_run", run)
+
+
+BODY = "V1 a 0 1\nR1 a 0 1k\n.control\nop\necho gain = 2\n.endc"
+
+
+def test_run_deck_finished(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "gain = 2\nrun_done = 1\n")
+    run = ngspice.run_deck(fake_corner(tmp_path), "ok", BODY)
+    assert run.figures["gain"] == 2 and run.cpu_s == 1.5
+    deck = (tmp_path / "run" / "ok.sp").read_text().splitlines()
+    assert deck.index("echo run_done = 1") > deck.index("echo gain = 2")
+
+
+@pytest.mark.parametrize("text", ["gain = 2\n", "gain = 2\nrun_do", "", "run_done\n"])
+def test_run_deck_unfinished(tmp_path, monkeypatch, text):
+    fake_ngspice(monkeypatch, text)
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run_deck(fake_corner(tmp_path), "cut", BODY)
+
+
+def test_run_deck_exit_code(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "gain = 2\nrun_done = 1\n", code=1)
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run_deck(fake_corner(tmp_path), "bad", BODY)
+
+
+def test_run_deck_error_line(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Error: unknown subckt xdut\nrun_done = 1\n")
+    with pytest.raises(ngspice.SpiceError):
+        ngspice.run_deck(fake_corner(tmp_path), "bad", BODY)
