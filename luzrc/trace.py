@@ -187,6 +187,21 @@ def held_lock(a_rows, hold) -> tuple:
     return len(locked) - first >= hold, first
 
 
+def settled_window(a_rows, hold, span) -> tuple:
+    """(settled, first): the last HOLD A updates all in gear 1 with their fine
+    codes within SPAN of each other; FIRST is the index of the earliest update
+    from which that holds to the end."""
+    fine = np.asarray(a_rows["fine"], int)
+    gear = np.asarray(a_rows["gear"], int)
+    first = len(fine)
+    while first > 0 and gear[first - 1] == 1 and \
+            fine[first - 1:].max() - fine[first - 1:].min() <= span:
+        first -= 1
+    if len(fine) - first < hold:
+        return False, None
+    return True, first
+
+
 def settled_code(a_rows, hold) -> float:
     """Mean fine code over the last HOLD A updates."""
     fine = np.asarray(a_rows["fine"], float)

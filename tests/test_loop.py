@@ -159,6 +159,25 @@ def test_held_lock_garbled():
         trace.held_lock({"locked": np.array([0, 2, 1])}, 1)
 
 
+def test_settled_window():
+    a_rows = {"fine": np.array([640, 620, 612, 611, 612, 611, 612, 613, 612]),
+              "gear": np.array([8, 4, 1, 1, 1, 1, 1, 1, 1])}
+    assert trace.settled_window(a_rows, 7, 2) == (True, 2)
+    assert trace.settled_window(a_rows, 8, 2) == (False, None)
+    assert trace.settled_window(a_rows, 4, 1) == (False, None)
+
+
+def test_settled_window_drifting_code():
+    a_rows = {"fine": np.arange(600, 620), "gear": np.ones(20, int)}
+    assert trace.settled_window(a_rows, 8, 4) == (False, None)
+
+
+def test_settled_window_not_in_gear_one():
+    a_rows = {"fine": np.array([612, 611, 612, 611]), "gear": np.array([1, 2, 1, 1])}
+    assert trace.settled_window(a_rows, 3, 2) == (False, None)
+    assert trace.settled_window(a_rows, 2, 2) == (True, 2)
+
+
 def test_settled_code_mean_of_tail():
     a_rows = {"fine": np.array([640, 620, 612, 611, 612, 611])}
     assert trace.settled_code(a_rows, 4) == pytest.approx(611.5)

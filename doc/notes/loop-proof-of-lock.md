@@ -20,10 +20,15 @@ against it. The table lists the runs.
 
 | Run | Blocks | Passes when |
 |---|---|---|
-| path, path_half | transistors, fixed codes, 0.18 ns and 0.09 ns | no crossing-to-target time moves by more than a quarter of a fine step's equivalent |
+| path, path_half | transistors, fixed codes, 0.18 ns and 0.09 ns | the crossing-to-target time of the last (settled) drive cycle moves by no more than a quarter of a fine step's equivalent (row loop_timing) |
+| path_lock | transistors, fixed codes at A's code | gives the target delay for the prediction |
 | settling_up, settling_down | fitted ring, divider and selector | both hold lock and settle within ±2 codes of each other and of the prediction |
 | lock | transistors, at the settled code | 32 DCO edges and one target edge a drive cycle, an A update every other cycle, each code change in its decision's sense, decisions alternating from the third A update on |
 | approach | transistors, 6 codes above | the same cycle checks, a step down on each of the first 4 A updates, each decision with margin agreeing with the waveform |
+
+loop.locked is 1 when the settling runs and both in-lock runs pass. The
+timing check is its own row, so a step too coarse for the loop's resolution
+shows as a failed row beside the lock result.
 
 A decision is judged against the waveform as the order of the target edge
 and filter A's zero crossing moved by the effective offset of the front-end

@@ -3,21 +3,29 @@
 ## What failed
 The first settling run at tt (fitted ring, divider and selector, 2 ns maximum
 step, xtrtol 7) declared lock, but its fine code wandered by 14 codes over
-80 µs with θ_A held, and a reference run on transistors started 4 codes above
-the settled code moved up, not down. With the codes held, the drive edge
-after the kit inverters jittered by up to 1.7 ns from one drive cycle to the
-next, and filter A's crossing by 400 ps.
+80 µs with θ_A held. Slowing the stand-in's edges to about 3 ns (sharp = 60)
+and setting trtol = 1 steadied the drive edge, but a later pair of settling
+runs at tt from 8 codes either side of the predicted code still drifted by
+8 to 19 codes over 29 A updates and never settled. With every code held
+(a behavioural target-path run of eight drive cycles), the target edge moved
+against filter A's drive edge d0 as listed below, while filter A's crossing
+held within 10 ps of d0.
+
+| Maximum step | Target edge after d0, cycles 2 to 7 | CPU a simulated µs |
+|---|---|---|
+| 2 ns | 148.17 to 148.34 ns | 8.2 s |
+| 2 ns, 1 ns RC after each behavioural source | 148.14 to 148.29 ns | 9.0 s |
+| 0.5 ns | 148.25 to 148.29 ns | 16 s |
 
 ## Cause
-The stand-in's edges come from smooth functions of the DCO phase. ngspice
-stepped across them at the 2 ns maximum step, because trtol = 7 let the local
-truncation error pass, so each edge landed on whichever time point followed it.
-The path fit was measured on the same sharp edges, and was off by about
-0.7 ns.
+At a 2 ns step the target path (behavioural edge, kit inverters, transistor
+DTC) is timed to about ±90 ps, six fine codes, so the decisions near lock
+are set by the step rather than by the circuit. An RC after each behavioural
+source, which lets the step control see the edges, did not help, so the
+error lies in the transistor part of the path.
 
 ## Fix
-The stand-in's edges were slowed to about 3 ns (sharp = 60) before the kit
-inverters, and the settling runs use trtol = 1. The drive edge then repeats to
-within 5 ps each cycle at 3 CPU seconds a simulated microsecond. The fit of the
-stand-in now compares slow waveforms only: the DTC's ramp against filter A's
-zero crossing, and the ramp's slope for the DTC current.
+The settling runs and the stand-in's fit use a 0.5 ns maximum step with
+trtol = 1. A settling run counts as settled when its last 8 A updates are in
+gear 1 with their fine codes within 4 of each other, and its settled code is
+their mean.
