@@ -119,16 +119,20 @@ def path_run(corner, name, band, fine, theta, step, behavioural=None):
     # late at tt, so the figures come from the last cycle.
     result = {"cycles": cycles, "first_edge": float(drive[0]), "cpu_s": run.cpu_s,
               "target_delay": float(cycles["target"][-1] - cycles["d0"][-1]),
-              "cross_to_target": float(cycles["target"][-1] - cycles["cross"][-1])}
+              "cross_to_target": float(cycles["target"][-1] - cycles["cross"][-1]),
+              "cross_delay": float(cycles["cross"][-1] - cycles["d0"][-1])}
     if not behavioural:
         result["f_dco"] = dco_frequency(events, drive[0], drive[1])
     return result
 
 
 def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
-    """luzrc_clock_beh fitted to the transistor DCO and target path: the DCO
-    frequency at the path run's code, the tuning's slope, and the selector
-    offset that puts the target edge where the transistor path puts it."""
+    """luzrc_clock_beh fitted to the transistor DCO, divider and target path:
+    the DCO frequency at the path run's code, the tuning's slope, and the
+    selector offset that gives the settled drive cycle the transistor run's
+    time from filter A's crossing to the target edge. That time, not the
+    target's delay after d0, sets the lock point, and it holds the divider's
+    quadrature timing as well as the selector's."""
     fitted = {"dco_f0": transistor["f_dco"], "dco_fine0": fine,
               "dco_kfine": tuning.hz_per_code / tuning.f_hz,
               "dco_band0": band, "dco_kband": 0.0, "sel_offset": 0.0}
@@ -137,7 +141,7 @@ def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
         result = path_run(corner, f"path_fit{round_index}", band, fine, theta, SETTLING_STEP,
                           behavioural=fitted)
         cpu[f"path_fit{round_index}"] = result["cpu_s"]
-        residual = result["target_delay"] - transistor["target_delay"]
+        residual = result["cross_to_target"] - transistor["cross_to_target"]
         if abs(residual) <= FIT_RESIDUAL:
             break
         fitted["sel_offset"] -= residual / T_DRIVE
@@ -247,21 +251,25 @@ def main():
     probe = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
     half_job = pool.submit(path_run, corner, "path_half", band, fine, probe, STEP / 2)
     first = pool.submit(path_run, corner, "path", band, fine, probe, STEP).result()
-    theta_a = probe + int(round((crossings.t_a - first["target_delay"]) / CODE_TIME))
-    phase_b = probe + int(round((crossings.t_b - first["target_delay"]) / CODE_TIME))
+    theta_a = probe + int(round((offset - first["cross_to_target"]) / CODE_TIME))
+    phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
     lock_job = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP)
     path, half = lock_job.result(), half_job.result()
     show(cpu_path_s=first["cpu_s"], cpu_path_half_s=half["cpu_s"], cpu_path_lock_s=path["cpu_s"])
 
     timing_move = abs(first["cross_to_target"] - half["cross_to_target"])
     timing_ok = timing_move <= fine_step_s / 4
-    predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"], crossings.t_a,
-                                       F_DCO, tuning.hz_per_code, K_FILTER)
+    # A's effective crossing in the deck: its own filter crossing, which holds
+    # the divider's quadrature timing, moved by the front-end run's offset
+    predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"],
+                                       path["cross_delay"] + offset, path["f_dco"],
+                                       tuning.hz_per_code, K_FILTER)
     show(timing_ok=int(timing_ok), timing_move_ps=timing_move * 1e12,
          timing_limit_ps=fine_step_s / 4 * 1e12,
          frequency_move_ppm=abs(half["f_dco"] / first["f_dco"] - 1) * 1e6,
          f_path_mhz=path["f_dco"] / 1e6, theta_a_code=theta_a, phase_b_code=phase_b,
-         target_delay_ns=path["target_delay"] * 1e9, predicted_code=predicted)
+         target_delay_ns=path["target_delay"] * 1e9, cross_delay_ns=path["cross_delay"] * 1e9,
+         cross_to_target_ps=path["cross_to_target"] * 1e12, predicted_code=predicted)
 
     # settling runs on the fitted stand-in, from either side
     cpu = {}
