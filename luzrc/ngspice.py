@@ -137,7 +137,8 @@ def run_deck(corner: Corner, name: str, body: str, levels=(), title=None,
              f".include {corner.netlist}"]
     lines += [f".include {LEVELS / level}" for level in levels]
     lines += [".option num_threads=1", body]
-    if marked:
+    # A deck that echoes the marker itself keeps its own, so it reads one value.
+    if marked and f"echo {DONE}" not in body:
         lines += [".control", f"echo {DONE} = 1", ".endc"]
     lines += [".end", ""]
     deck.write_text("\n".join(lines))

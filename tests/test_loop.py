@@ -404,6 +404,15 @@ def test_run_deck_finished(tmp_path, monkeypatch):
     assert deck.index("echo run_done = 1") > deck.index("echo gain = 2")
 
 
+def test_run_deck_keeps_own_marker(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "gain = 2\nrun_done = 1\n")
+    body = BODY.replace("echo gain = 2", "echo gain = 2\necho run_done = 1")
+    run = ngspice.run_deck(fake_corner(tmp_path), "own", body)
+    assert run.figures["run_done"] == 1
+    deck = (tmp_path / "run" / "own.sp").read_text()
+    assert deck.count("echo run_done = 1") == 1
+
+
 @pytest.mark.parametrize("text", ["gain = 2\n", "gain = 2\nrun_do", "", "run_done\n"])
 def test_run_deck_unfinished(tmp_path, monkeypatch, text):
     fake_ngspice(monkeypatch, text)
