@@ -85,12 +85,17 @@ def path_cycles(events, stop):
     drive = events["drive"]
     bounds = list(zip(drive[:-1], drive[1:]))
     if len(drive) and all(np.count_nonzero((events[name] >= drive[-1]) & (events[name] < stop))
-                          == 1 for name in ("d0", "cross", "target")):
+                          == 1 for name in ("d0", "target")) and \
+            np.any(events["cross"] > events["d0"][-1]):
         bounds.append((drive[-1], stop))
     if len(bounds) < 2:
         raise SpiceError(f"the path run holds {len(bounds)} drive cycles, needs 2")
-    rows = np.array([[measure.event_in_cycle(events[name], first, last)
-                      for name in ("d0", "cross", "target")] for first, last in bounds])
+    rows = []
+    for first, last in bounds:
+        d0 = measure.event_in_cycle(events["d0"], first, last)
+        rows.append([d0, measure.first_after(events["cross"], d0, last),
+                     measure.event_in_cycle(events["target"], first, last)])
+    rows = np.array(rows)
     return {"d0": rows[:, 0], "cross": rows[:, 1], "target": rows[:, 2]}
 
 
@@ -195,7 +200,10 @@ def in_lock(corner, name, preset, tstop_cycles, offset, uncertainty):
     a_rows = trace.a_updates(live)
     index = np.flatnonzero(live["parity"] == 1)
     starts, ends = bounds[index], bounds[index + 1]
-    crossings = [measure.event_in_cycle(events["cross"], a, b) for a, b in zip(starts, ends)]
+    # filter A's difference can pass zero more than once a cycle near the
+    # drive edges, so A's crossing is the first rising one after d0
+    crossings = [measure.first_after(events["cross"], measure.event_in_cycle(events["d0"], a, b), b)
+                 for a, b in zip(starts, ends)]
     targets = [measure.event_in_cycle(events["target"], a, b) for a, b in zip(starts, ends)]
     agree, judged = trace.judge_decisions(a_rows["dec_a"], crossings, targets, offset,
                                           uncertainty)

@@ -392,6 +392,15 @@ def event_in_cycle(events, first, last) -> float:
     return float(inside[0])
 
 
+def first_after(events, start, stop) -> float:
+    """The first event in [start, stop); none fails."""
+    events = np.sort(np.asarray(events, float))
+    inside = events[(events >= start) & (events < stop)]
+    if not len(inside):
+        raise ValueError(f"no event between {start:.6e} and {stop:.6e} s")
+    return float(inside[0])
+
+
 # ------------------------------------------------------------------------------
 # Lock point from the block measurements
 # ------------------------------------------------------------------------------

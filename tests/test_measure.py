@@ -448,3 +448,9 @@ def test_event_in_cycle():
         measure.event_in_cycle([0.2, 2.6], 1.0, 2.0)
     with pytest.raises(ValueError):
         measure.event_in_cycle([1.2, 1.6], 1.0, 2.0)
+
+
+def test_first_after():
+    assert measure.first_after([2.6, 1.4, 1.7, 0.2], 1.0, 2.0) == 1.4
+    with pytest.raises(ValueError):
+        measure.first_after([0.2, 2.6], 1.0, 2.0)
