@@ -52,11 +52,12 @@ $(PYTHON): requirements.txt
 
 # signoff sim exits 1 when any row misses (spur, relock and the stretch row
 # among them), so the target judges the lock rows from the values it wrote.
-LOOP_VALUES := $(SIMDIR).loop/spec/values.csv
+INLOCK      := $(BUILD)/signoff/inlock
+LOOP_VALUES := $(INLOCK)/spec/values.csv
 
 loop: netlist rtl $(PYTHON)
-	$(RUN) signoff sim signoff/luzrc.toml loop --corner tt || true
-	$(PYTHON) -m luzrc.plots $(SIMDIR).loop/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots --only lock
+	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt --out $(INLOCK) || true
+	$(PYTHON) -m luzrc.plots $(INLOCK)/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots --only lock
 	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(LOOP_VALUES)')) if r['row'] == 'lock_typical']; \
 	  value = rows[0]['value'] if rows else ''; print('loop.locked at tt:', value or 'not measured'); \
 	  sys.exit(0 if value and float(value) >= 1 else 1)"

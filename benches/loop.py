@@ -13,6 +13,7 @@ it. Independent runs go two at a time."""
 
 import csv
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
@@ -28,6 +29,7 @@ from luzrc.loopdeck import (CODES, F_DCO, LEVELS, SETTLING_LEVELS, STEP, T_DRIVE
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck, stop_runs  # noqa: E402
 
 PARALLEL_RUNS = 2
+IN_LOCK = os.environ.get("LUZRC_IN_LOCK") == "1"
 POOL = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
 CODE_TIME = T_DRIVE / CODES
 K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x = 1
@@ -303,6 +305,14 @@ def main():
     lock_code = (int(round((settled["up"]["code"] + settled["down"]["code"]) / 2)) if held
                  else int(round(predicted)))
     show(settling_ok=int(settled_ok), lock_code=lock_code)
+
+    # The two in-lock runs take about 30 CPU minutes each at tt at the
+    # 0.18 ns step and twice that at ff, so they run only from make loop,
+    # and locked, power, spurs and period deviation are not printed here.
+    if not IN_LOCK:
+        print("note: in-lock runs not run; set LUZRC_IN_LOCK=1 (make loop) to run them")
+        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
+        return
 
     # in-lock runs on transistors
     uncertainty = crossings.steps["fine_s"] + timing_move + fine_step_s
