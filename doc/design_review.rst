@@ -241,3 +241,105 @@ the sign-off run that the README gives.
        overlap on every reachable pair, real divider, selector and buffer as
        the ring's loads.
      - band_hold and band_overlap as redefined, in benches/band.py.
+   * - R10
+     - The loop bench's proof of lock could not fail: its reference run
+       stepped by one code every update in gear 1, and a decision stuck at 0
+       gave the right sign.
+     - critical
+     - Two settling starts 8 codes either side of the code that the block
+       measurements predict, which must agree within ±2 codes with each
+       other and with the prediction; two in-lock runs on transistors whose
+       decisions are judged against the waveform; a half-step repeat of the
+       target path.
+     - benches/loop.py, with tests/test_loop.py: stuck, random and offset
+       decision traces fail the in-lock checks and a healthy trace passes.
+       The in-lock runs take about 30 CPU minutes each at tt, so they run
+       from ``make loop`` and lock_typical, lock_corners, power, spur and
+       period_deviation stand in signoff/pending.
+   * - R11
+     - The logic could hang on a stuck decision, accepted gear indices that
+       stop it, and let a FINE write override the sequencer's load.
+     - serious
+     - A pass is bounded in drive cycles and a timed-out pass fails with a
+       status bit; gear indices above 5 are refused; a load discards a
+       pending write.
+     - Icarus testbenches in tests/logic/ (tb_pass_timeout, tb_gear_index,
+       tb_fine_write), run by tests/test_logic.py; each fails on the logic
+       before the repair. The same run of benches covers five further
+       repairs (tb_loss_at_end, tb_b_range, tb_settled_loss,
+       tb_trim_restart, tb_gain_bound).
+   * - R12
+     - Measurement code without tests, and run_deck did not check that a run
+       finished.
+     - moderate
+     - Known-answer, both-order and garbled-input tests for each function
+       named; run_deck fails on a run without its completion marker.
+     - tests/test_dco.py, tests/test_frontend.py, tests/test_frontbench.py,
+       tests/test_trace.py, tests/test_measure.py and tests/test_loop.py.
+       The selector bench's measures are ngspice statements with no such
+       test (``selector-deck-tests`` in signoff/pending).
+   * - R13
+     - Every transistor run used a 0.7 ns step, so decisions near lock and
+       the period figures were set by the integration error.
+     - critical
+     - At most 0.18 ns a step in every transistor run that measures a time or
+       a frequency, with a halving check in each bench.
+     - Halving rows in the band, ring, front-end, DTC, selector and supply
+       benches, and loop_timing. At tt the target path still moved 77.8 ps
+       on halving against 3.7 ps (``luzrc:spec:loop_timing``).
+
+3. Review of the revision
+=========================
+
+The revised plan was read again with small calculations. Its findings are
+listed below.
+
+.. list-table:: Findings of the revision review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A 25 ps timing tolerance passed a step that flips every decision, and
+       judging decisions against the zero crossing flagged half of a healthy
+       limit cycle.
+     - serious
+     - Tolerance of a quarter of a fine step's equivalent; decisions judged
+       against the crossing plus the front-end run's effective offset, only
+       where the margin exceeds its uncertainty.
+     - benches/loop.py and tests/test_loop.py (offset decision trace, honest
+       decisions against an offset waveform).
+   * - V2
+     - The loop bench's runs did not fit their time.
+     - serious
+     - In-lock runs of 10 cycles after one preset cycle, run two at a time;
+       the selector shares one tree; the deck prints its CPU seconds a
+       simulated microsecond.
+     - Not met: the in-lock runs take about 30 CPU minutes each at tt and
+       run from ``make loop`` only.
+   * - V3
+     - A ratiometric DTC with MIM units drifts about 2% over temperature
+       against a ring node of gate and junction capacitance.
+     - serious
+     - Unit loads of the ring node's device kinds.
+     - dtc_tracking at every corner. The present ring node is mostly MIM and
+       the units mix MIM and gate capacitance; 0.58% to 1.05% remains
+       (``luzrc:spec:dtc_tracking``, ``dtc-two-point-gain``).
+   * - V4
+     - A 0.75 V swing took the filter nodes to 1.97 V at ff.
+     - serious
+     - Rails at VDD/2 ± 0.33 V.
+     - filter_node_high and comparator_gate_bulk_v at every corner.
+   * - V5
+     - The front-end supply rows did not add up to the supply row.
+     - serious
+     - Supply allocation rebuilt; swing within 0.2% and gain within 1% over
+       supply; effective crossing judged without mismatch for its delay and
+       on mismatch samples for its supply shift.
+     - swing_shift, preamp_gain_shift, effective_supply_a/b and
+       effective_supply_difference on 4 mismatch samples at tt, and the
+       supply bench. The effective supply rows stand in signoff/pending.
