@@ -285,8 +285,8 @@ the sign-off run that the README gives.
      - At most 0.18 ns a step in every transistor run that measures a time or
        a frequency, with a halving check in each bench.
      - Halving rows in the band, ring, front-end, DTC, selector and supply
-       benches, and loop_timing. At tt the target path still moved 77.8 ps
-       on halving against 3.7 ps (``luzrc:spec:loop_timing``).
+       benches, and loop_timing. In the CI run the target path still moved 66 ps at tt and 147 ps at ss
+       on halving against 3.7 and 3.5 ps (``luzrc:spec:loop_timing``).
 
 3. Review of the revision
 =========================
@@ -327,7 +327,7 @@ listed below.
      - serious
      - Unit loads of the ring node's device kinds.
      - dtc_tracking at every corner. The present ring node is mostly MIM and
-       the units mix MIM and gate capacitance; 0.58% to 1.05% remains
+       the units mix MIM and gate capacitance; 1.45% to 2.25% remains
        (``luzrc:spec:dtc_tracking``, ``dtc-two-point-gain``).
    * - V4
      - A 0.75 V swing took the filter nodes to 1.97 V at ff.

@@ -22,7 +22,7 @@ target path.
     |              ring (4 differential stages) --ph0--> outbuf --> clk_out (2 pF)
     |                            | ph[7:0]
     v                            +---------------------------+
-  drvref (VDD/2 ± 0.375 V)       v                           v
+  drvref (VDD/2 ± 0.33 V)        v                           v
     |  div32 (TSPC /8, Johnson /4) --st[4:0]-------> selector (256 steps)
     |     | i q ib qb, 875 kHz                               | sel_st[4:0] sel_ph[2:0]
     +---> drv --> ppf_a --> zcd --> sampler --dec_a--+       v
@@ -36,80 +36,134 @@ target path.
 Every analog block is a transistor circuit of kit devices, drawn as one xschem
 schematic a block in cells/; the levels above them (luzrc_dco, luzrc_frontend,
 luzrc_analog) are hand-written SPICE in spice/. The logic is synthesisable
-SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Verilator.
+SystemVerilog in rtl/, co-simulated in ngspice through d_cosim and Verilator,
+and its repairs are tested by directed Icarus testbenches in tests/logic/.
 
 ## 2. Results
 
-The figures below come from the sign-off run of .ci/run on a clean clone
-(the CI run), with every block as its schematic; none comes from an extracted
-layout, and none from the model, which is not built yet. Limits marked
-"project" are the project's own rows, from the design review; the rest are the
-specification's.
+The figures below come from one sign-off run of .ci/run on a clean clone of
+commit 4ec2e2c, with every block as its schematic; none comes from an
+extracted layout or from the model, which is not built yet. The commits after
+it change only signoff/pending (its two ring rows, the DTC reasons and the
+removal of dtc_halving, which that run met), the design review and this
+README. The run ended SIGNOFF FAIL only because ring_phase_step and
+ring_power were missed and not yet listed; every other failing row was on the
+pending list, and the fault preamp-pair-standard-vt was caught. Its wall time
+was 85 minutes on 8 cores, over the 60 minutes aimed at: the loop bench is
+stopped at every corner by its 60-minute limit and the supply bench by its
+50-minute limit, and the block benches wait for their cores.
 
-| Row | Figure (bench) | tt | ss | ff | Limit |
+Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
+specification's; the others are the project's own rows from the design review
+and the architecture's block budgets. Ranges are over the mismatch samples or
+the temperatures that a row covers.
+
+| Row | tt | ss | ff | Unit | Result at this run |
 |---|---|---|---|---|---|
-| band_inside | inside_pct (band) | 3.27 | 3.34 | 3.00 | ≥ 1 % |
-| band_overlap | overlap_pct (band) | 70.7 | 75.0 | 59.8 | ≥ 20 % |
-| band_hold | hold_margin_pct (band) | 3.27 | 2.47 | 2.94 | ≥ 0 % |
-| fine_step | fine_step_ppm at -40, 27, 85 °C (band) | 87.2, 84.0, 88.7 | 75.5, 76.6, 81.5 | 89.7, 92.2, 89.8 | 60 to 100 ppm |
-| filter_node_low | node_min_v (frontend) | -0.057 | 0.017 | -0.113 | ≥ -0.2 V (project) |
-| filter_node_high | node_margin_v (frontend) | 0.171 | 0.237 | 0.116 | ≥ 0 V under VDD + 0.2 V (project) |
-| comparator_device_v | max_device_v (frontend) | 1.73 | 1.58 | 1.87 | ≤ 1.95 V (project) |
-| comparator_gate_bulk_v | max_gate_bulk_v (frontend) | 1.83 | 1.67 | 1.97, unmet | ≤ 1.95 V (project) |
-| crossing_a | crossing_a_deg (frontend) | 47.9 | 64.3 | 33.8 | 30 to 70° (project) |
-| crossing_b | crossing_b_deg (frontend) | 46.5 | 69.8 | 30.1 | 30 to 70° (project) |
-| dtc_inl | inl_step (dtc) | 0.082 | 0.069 | 0.092 | ≤ 0.15 step (project) |
-| lock_typical | locked (loop: settling and reference runs) | 1 | | | = 1 |
-| power | power_mw (loop, reference run) | 0.836 | | | ≤ 2.5 mW |
+| band_inside | 3.63 | 3.77 | 3.37 | % | met |
+| band_overlap | 68.8 | 75.6 | 58.8 | % | met |
+| band_hold | 1.08 | 2.01 | 1.74 | % | met |
+| fine_step | 82.5 to 83.7 | 74.4 to 78.7 | 84.5 to 86.1 | ppm | met |
+| band_carry | -0.288 to -0.02 |  |  | step | met |
+| ring_start_op | 8 | 6 | 10 | cycles | met |
+| ring_start_latch | 8 | 6 | 10 | cycles | met |
+| ring_start_ramp | 6 | 2 | 10 | cycles | missed, pending |
+| ring_phase_error | 4.68 | 4.24 | 4.69 | ps | met |
+| ring_phase_step | 0.191 | 0.0916 | 0.155 | share | missed, pending |
+| ring_power | 0.41 |  |  | mW | missed, pending |
+| filter_node_low | 0.117 | 0.143 | 0.0884 | V | met |
+| filter_node_high | 0.315 | 0.343 | 0.287 | V | met |
+| comparator_device_v | 1.01 | 0.976 | 1.06 | V | met |
+| comparator_gate_bulk_v | 1.68 | 1.57 | 1.8 | V | met |
+| crossing_a | 50 | 66.5 | 35.6 | deg | met |
+| crossing_b | 46 | 65.8 | 31.4 | deg | met |
+| effective_offset_a | 0.257 | 0.399 | 0.129 | ns | met |
+| effective_offset_b | 0.258 | 0.398 | 0.129 | ns | met |
+| effective_curvature_a | 9.99 | 7.64 | 8.07 | ps | met |
+| effective_curvature_b | 7.66 | 8.2 | 7.79 | ps | met |
+| drive_shift_a | 76.4 | 71.1 | 55.4 | ps | missed, pending |
+| drive_shift_b | 61 | 58.3 | 42 | ps | missed, pending |
+| frontend_step | 1.33e+03 | 7.23 | 4.78 | 1 | missed, pending |
+| effective_supply_a | 7.69 to 149 |  |  | ps | missed, pending |
+| effective_supply_b | 39.8 to 314 |  |  | ps | missed, pending |
+| effective_supply_difference | 111 to 307 |  |  | ps | missed, pending |
+| swing_shift | 0.000336 to 0.119 |  |  | % | met |
+| preamp_tail_v | 0.318 to 0.421 | 0.221 to 0.324 | 0.439 to 0.542 | V | met |
+| decision_time | 0.451 to 0.461 | 0.587 to 0.653 | 0.358 to 0.361 | ns | met |
+| decision_step | 0.0133 to 0.0217 | 0.00156 to 0.00318 | 0.00616 to 0.0463 | 1 | met |
+| preamp_gain_shift | 0.947 to 0.969 |  |  | % | met |
+| comparator_power | 0.287 |  |  | mW | met |
+| dtc_inl | 1.01 | 1.13 | 0.631 | step | missed, pending |
+| dtc_trim_room | 35.7 | -27.7 | -49.9 | % | missed, pending |
+| dtc_trim_step | 12.2 | 16.2 | 8.83 | ps | missed, pending |
+| dtc_tracking | 1.84 | 1.45 | 2.25 | % | missed, pending |
+| dtc_halving | 1 | 1 | 1 |  | met |
+| selector_mismatch | 1.3 | 1.8 | 1.2 | ps | met |
+| selector_code_spread | 1.41 | 1.61 | 1.29 | ps | met |
+| selector_edges_min | 1 | 1 | 1 |  | met |
+| selector_edges_max | 1 | 1 | 1 |  | met |
+| divider_quadrature | 6.97 | 4.41 | 10.4 | ps | met |
+| selector_mismatch_step | 0 | 0 | 0 |  | met |
+| selector_code_spread_step | 0 | 0 | 0 |  | met |
+| divider_quadrature_step | 0.0603 | 0.0449 | 0.0104 |  | met |
 
-The closed loop at tt is run by the specification's two-run method, because
-the whole deck simulates at 70 to 100 CPU seconds a microsecond (see
-doc/notes/loop-transistor-speed.md). In the CI run the settling run locked at
-A update 22 around fine code 620 and held lock to its end; the bench's
-45-minute limit then stopped the reference run, so the loop rows have no CI
-figure, and the limit is now 75 minutes. The reference run's deck from that CI
-run was rerun outside CI: started at code 628, 8 above the settled code, it
-stepped 627, 626, 625, 624, 623 on its 5 A updates, the right count and the
-right sign, and drew 0.836 mW with the output at 28.057 MHz. The lock
-transient plot and the CPU times below are from the previous complete loop
-run at tt (the fit against filter A's crossing), whose reference run
-disagreed with its settling run; doc/notes/loop-reference-mismatch.md gives
-the three attempts.
-
-| Run (loop bench, tt) | Blocks in transistors | Length | CPU time (s) |
-|---|---|---|---|
-| DCO tuning | bias, DAC, ring, stand-in loads | 7 points of about 0.6 µs | 86 |
-| effective crossings | front end | 3 runs | 266 |
-| target path | all | 3 drive cycles | 226 |
-| path fit | all but ring, divider and selector | 2 runs of 3 drive cycles | 43 |
-| settling | all but ring, divider and selector | 117 drive cycles (134 µs) | 472 |
-| reference | all | 15 drive cycles (17 µs) | 1081 |
-
-The rerun of the CI run's reference deck took about 30 CPU minutes for the
-same 15 drive cycles, on a machine shared with the rest of the CI run for half
-of that time.
-
-The loop at ss and ff, the spur row, the model rows, the supply and jitter
-benches, the logic bench and the flow are not done yet; signoff/pending gives
+The model rows (trim_error, lock_time, relock_agreement), the jitter row, the
+logic bench, the reset test and the flow rows have no bench yet. The closed
+loop's rows (lock_typical, lock_corners, power, spur, period_deviation,
+loop_timing) and supply_shift have no figure from this run, because the loop
+and supply benches were stopped by their time limits; signoff/pending gives
 each with its reason.
 
-Rows that are not met yet, and parts of the specification not yet built, are
-listed with their reasons in signoff/pending, which CI prints.
+### 2.1 Closed loop
+
+The loop bench proves lock with runs that can fail: two settling starts, 8
+codes either side of the code that its own block runs predict, on a fitted
+stand-in of the ring, divider and selector; two in-lock runs of ten drive
+cycles on transistors, whose decisions are judged against the waveform; and a
+repeat of the transistor target path at half the step. At the 0.18 ns step
+the in-lock runs take about 30 CPU minutes each at tt, so the sign-off run
+stops after the settling runs and `make loop` runs the whole bench. Before its
+60-minute limit stopped it, the loop bench of the CI run printed the figures
+below (schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band | 9 | 21 | 0 |
+| fine code for 28 MHz | 635.9 | 496.9 | 646.7 |
+| fine step at the crossing (ps) | 14.96 | 13.90 | 15.30 |
+| A's effective offset (ns) | 0.224 | 0.351 | 0.086 |
+| target-path move on halving the step (ps) | 66.2 | 147.0 | not reached |
+| limit of that move (ps) | 3.74 | 3.48 | not reached |
+| predicted lock code | 643.6 | 449.5 | not reached |
+| CPU: DCO tuning, crossings (s) | 247, 953 | 196, 967 | 645, 873 |
+| CPU: target path at 0.18 and 0.09 ns (s) | 452, 765 | 434, 764 | not reached |
+
+The DCO preset now finds the band at ss and ff. The target path's move on
+halving the step shows that 0.18 ns does not resolve the loop's quarter-step
+timing on the whole deck (doc/notes/loop-timing-step.md), so decisions near
+lock in a 0.18 ns in-lock run are partly set by the integration error. No
+complete in-lock run on the present blocks has been made yet, and no lock
+transient plot is committed.
 
 ## 3. Quick start
 
 On a fresh machine with the tools of section 4, from the repository root:
 
-    make loop        # closed loop at tt; writes doc/plots/lock_transient.png
+    make loop        # closed loop at tt with its in-lock runs; writes doc/plots/lock_transient.png
     bash .ci/run     # the test command: builds, runs pytest and `signoff run`
 
 `make loop` netlists the schematics, builds the logic for d_cosim and runs the
-loop bench at the typical corner (about 35 CPU minutes). `.ci/run` installs
-the Python packages it needs in build/venv, builds everything from source,
-runs the tests, then runs `signoff run signoff/luzrc.toml` whole and prints
-signoff/pending.
+loop bench at the typical corner with its two in-lock runs on transistors, from
+the configuration benches/loop-inlock.toml. It prints the lock rows and exits
+non-zero only when the loop did not lock. At the 0.18 ns step the whole bench
+takes about 90 CPU minutes at tt (two runs at a time), so it is not part of
+the sign-off run. `.ci/run` installs the Python packages it needs in
+build/venv, builds everything from source, runs the tests, then runs
+`signoff run signoff/luzrc.toml` whole and prints signoff/pending.
 
 ## 4. Tools
+
+The tools below are needed.
 
 | Tool | Use |
 |---|---|
@@ -117,22 +171,25 @@ signoff/pending.
 | ngspice 45 | simulation, with XSPICE d_cosim for the logic |
 | xschem | netlists the leaf schematics |
 | Verilator, Yosys | builds the logic for d_cosim, lint and a synthesis check |
+| Icarus Verilog | directed testbenches of the logic |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | bench scripts, measurements, plots, tests |
 
 The kit is sky130A under $PDK_ROOT.
 
 ## 5. Layout of the repository
 
+The repository is laid out as follows.
+
 | Path | Contents |
 |---|---|
 | cells/ | leaf schematics (xschem) |
-| spice/ | hand-written SPICE levels; spice/behavioural/ holds the fitted clock stand-in of the settling run |
+| spice/ | hand-written SPICE levels; spice/behavioural/ holds the fitted clock stand-in of the settling runs |
 | rtl/ | logic and its d_cosim wrapper |
-| benches/ | ngspice decks and command benches |
+| benches/ | ngspice decks and command benches, and the in-lock configuration of `make loop` |
 | luzrc/ | Python: ngspice runs, measurements, deck generation, plots |
-| tests/ | pytest tests of the measurements and traces |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | review table, register map, design notes, plots |
+| tests/ | pytest tests of the measurements, the lock checks and the logic (tests/logic/), test cases and fault patches |
+| signoff/ | sign-off configuration (one file a bench), the locked limits, the pending list |
+| doc/ | review table, register map, design notes, crossing runs, plots |
 
 The PNG plots in doc/plots are generated by luzrc/plots.py (`make plots`)
 from the bench output of the runs named in their titles.
