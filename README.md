@@ -158,7 +158,7 @@ loop bench at the typical corner with its two in-lock runs on transistors, from
 the configuration benches/loop-inlock.toml. It prints the lock rows and exits
 non-zero only when the loop did not lock. At the 0.18 ns step the whole bench
 takes about 90 CPU minutes at tt (two runs at a time), so it is not part of
-the sign-off run. `.ci/run` installs the Python packages it needs in
+the sign-off run. It has not yet been run to its end on the present blocks. `.ci/run` installs the Python packages it needs in
 build/venv, builds everything from source, runs the tests, then runs
 `signoff run signoff/luzrc.toml` whole and prints signoff/pending.
 
