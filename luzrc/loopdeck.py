@@ -108,11 +108,19 @@ def _analysis(tstop, maxstep, trtol, saves, wave, klu=True):
                      f"wrdata {wave} {' '.join(_vector(s) for s in saves)}"]
 
 
-def _instance(behavioural):
-    if not behavioural:
-        return "luzrc_analog"
-    return "luzrc_analog_beh " + " ".join(f"{key}={value:.12g}"
-                                          for key, value in behavioural.items())
+def _analog(behavioural):
+    """Supply, output load and the analog level, transistor or stand-in."""
+    top = "luzrc_analog"
+    if behavioural:
+        top = "luzrc_analog_beh " + " ".join(f"{key}={value:.12g}"
+                                             for key, value in behavioural.items())
+    return ["* supply and load",
+            "Vdd vdd 0 {vdd}",
+            "Cload clk_out 0 2p",
+            "",
+            "* analog blocks",
+            f"Xana {' '.join(CONTROL)} clk_out clk_drv dec_a dec_b vdd 0 {top}",
+            ""]
 
 
 def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes=(),
@@ -120,14 +128,7 @@ def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes
     """Every analog block at fixed codes, each bit from a DC level through a
     kit inverter, for CYCLES drive cycles; no logic in the deck."""
     values = code_values(band, fine, theta, gain)
-    lines = ["* supply and load",
-             "Vdd vdd 0 {vdd}",
-             "Cload clk_out 0 2p",
-             "",
-             "* analog blocks",
-             f"Xana {' '.join(CONTROL)} clk_out clk_drv dec_a dec_b vdd 0 {_instance(behavioural)}",
-             "",
-             "* fixed codes through kit inverters"]
+    lines = _analog(behavioural) + ["* fixed codes through kit inverters"]
     for name in CONTROL:
         level = "0" if values[name] else "{vdd}"
         lines.append(f"Vc_{name} c_{name} 0 {level}")
@@ -155,13 +156,7 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
         boot += [f"{start:.4g} 0", f"{start + 0.1e-9:.4g} {{vdd}}",
                  f"{start + BOOT_WIDTH:.4g} {{vdd}}", f"{start + BOOT_WIDTH + 0.1e-9:.4g} 0"]
     release = f"0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 0.1e-9:.4g} {{vdd}}"
-    lines = ["* supply and load",
-             "Vdd vdd 0 {vdd}",
-             "Cload clk_out 0 2p",
-             "",
-             "* analog blocks",
-             f"Xana {' '.join(CONTROL)} clk_out clk_drv dec_a dec_b vdd 0 {_instance(behavioural)}",
-             "",
+    lines = _analog(behavioural) + [
              "* constants, reset and boot pulses of the logic",
              "Vhi hi 0 {vdd}",
              "Vlo lo 0 0",
