@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from luzrc.frontend import DIVIDE, EDGE, RISE, _pwl, _rising, flip
+from luzrc.frontend import DIVIDE, EDGE, RISE, _pwl, _rising, _target, flip, stimulus
 from luzrc.ngspice import SpiceError, need, run_deck
 
 LEVELS = ("luzrc_frontend.spice",)
@@ -104,37 +104,15 @@ def _square(start, rises, high, low, t_drv):
                  (start + t_drv / 2, second), (start + t_drv / 2 + RISE, first), (t_drv, first)])
 
 
-def _targets(delays, t_drv, width=18e-9):
-    points = [(0.0, "{vdd}")]
-    for cycle, delay in enumerate(delays):
-        start = cycle * t_drv + EDGE + delay
-        points += [(start, "{vdd}"), (start + RISE, "0"),
-                   (start + width, "0"), (start + width + RISE, "{vdd}")]
-    return f"vst st 0 pwl({_pwl(points)})"
-
-
 def _circuit(t_drv, target_delays):
     high, low = f"{{vdd/2+{SWING}}}", f"{{vdd/2-{SWING}}}"
     vdd, zero = "{vdd}", "0"
-    return f"""
-vfe   vfe   0 {{vdd}}
-vstim vstim 0 {{vdd}}
-xbias ibias_dco ibias_a ibias_b vref vfe 0 luzrc_bias
-xdco  ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
-vsi  si  0 pwl({_square(EDGE, False, vdd, zero, t_drv)}) r=0
-vsib sib 0 pwl({_square(EDGE, True, vdd, zero, t_drv)}) r=0
-vsq  sq  0 pwl({_square(EDGE + t_drv / 4, False, vdd, zero, t_drv)}) r=0
-vsqb sqb 0 pwl({_square(EDGE + t_drv / 4, True, vdd, zero, t_drv)}) r=0
-{_targets(target_delays, t_drv)}
-xdi  si  0 0 vstim vstim i      sky130_fd_sc_hd__inv_2
-xdib sib 0 0 vstim vstim ib     sky130_fd_sc_hd__inv_2
-xdq  sq  0 0 vstim vstim q      sky130_fd_sc_hd__inv_2
-xdqb sqb 0 0 vstim vstim qb     sky130_fd_sc_hd__inv_2
-xdt  st  0 0 vstim vstim target sky130_fd_sc_hd__inv_2
-xfe i q ib qb target ibias_a ibias_b vref dec_a dec_b vfe 0 luzrc_frontend
-xla dec_a 0 0 vstim vstim la sky130_fd_sc_hd__inv_2
-xlb dec_b 0 0 vstim vstim lb sky130_fd_sc_hd__inv_2
-* reference: identical filters on ideal rails, loaded by identical preamplifiers
+    drive = "\n".join([
+        f"vsi  si  0 pwl({_square(EDGE, False, vdd, zero, t_drv)}) r=0",
+        f"vsib sib 0 pwl({_square(EDGE, True, vdd, zero, t_drv)}) r=0",
+        f"vsq  sq  0 pwl({_square(EDGE + t_drv / 4, False, vdd, zero, t_drv)}) r=0",
+        f"vsqb sqb 0 pwl({_square(EDGE + t_drv / 4, True, vdd, zero, t_drv)}) r=0"])
+    return stimulus(drive, _target(t_drv, target_delays)) + f"""* reference: identical filters on ideal rails, loaded by identical preamplifiers
 vrd0 rd0 0 pwl({_square(EDGE, True, high, low, t_drv)}) r=0
 vrd1 rd1 0 pwl({_square(EDGE + t_drv / 4, True, high, low, t_drv)}) r=0
 vrd2 rd2 0 pwl({_square(EDGE, False, high, low, t_drv)}) r=0

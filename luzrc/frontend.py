@@ -64,15 +64,16 @@ def _target(t_drv, delays):
     return f"vst st 0 pwl({_pwl(points)})"
 
 
-def _deck(t_drv, delays, data):
-    cycles = len(delays)
+def stimulus(drive, target):
+    """Front end on the bias cell, with its drive and target sources through
+    kit inverters and its decisions loaded by kit inverters."""
     return f"""
 vfe   vfe   0 {{vdd}}
 vstim vstim 0 {{vdd}}
 xbias ibias_dco ibias_a ibias_b vref vfe 0 luzrc_bias
 xdco  ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
-{_drive(t_drv)}
-{_target(t_drv, delays)}
+{drive}
+{target}
 xdi  si  0 0 vstim vstim i      sky130_fd_sc_hd__inv_2
 xdib sib 0 0 vstim vstim ib     sky130_fd_sc_hd__inv_2
 xdq  sq  0 0 vstim vstim q      sky130_fd_sc_hd__inv_2
@@ -81,7 +82,12 @@ xdt  st  0 0 vstim vstim target sky130_fd_sc_hd__inv_2
 xfe i q ib qb target ibias_a ibias_b vref dec_a dec_b vfe 0 luzrc_frontend
 xla dec_a 0 0 vstim vstim la sky130_fd_sc_hd__inv_2
 xlb dec_b 0 0 vstim vstim lb sky130_fd_sc_hd__inv_2
-.option method=trap trtol=1
+"""
+
+
+def _deck(t_drv, delays, data):
+    cycles = len(delays)
+    return stimulus(_drive(t_drv), _target(t_drv, delays)) + f""".option method=trap trtol=1
 .tran 0.1n {cycles * t_drv:.6e} 0 0.7n
 .control
 run
