@@ -46,8 +46,10 @@ commit 4ec2e2c, with every block as its schematic; none comes from an
 extracted layout or from the model, which is not built yet. The commits after
 it change only signoff/pending (its two ring rows, the DTC reasons and the
 removal of dtc_halving, which that run met), the DTC bench's time limit (30 to
-45 minutes, since it took 24 minutes at ff in that run), the design review and
-this README. The run ended SIGNOFF FAIL only because ring_phase_step and
+45 minutes, since it took 24 minutes at ff in that run), the design review,
+this README, and two refactors of the deck writers (luzrc/loopdeck.py,
+luzrc/frontend.py and luzrc/frontbench.py) whose generated decks were compared
+before and after and are identical to the byte. The run ended SIGNOFF FAIL only because ring_phase_step and
 ring_power were missed and not yet listed; every other failing row was on the
 pending list, and the fault preamp-pair-standard-vt was caught. Its wall time
 was 85 minutes on 8 cores, over the 60 minutes aimed at: the loop bench is
