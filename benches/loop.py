@@ -9,7 +9,9 @@ the target path on transistors at two time steps. They predict the fine code
 of lock. Two settling runs with the ring, divider and selector fitted to the
 transistor runs start 8 codes either side of it and must settle on it. Two
 in-lock runs on transistors then start at the settled code and 6 codes above
-it. Independent runs go two at a time."""
+it. Independent runs go three at a time, and every transistor run is
+integrated at trtol 1, because at ngspice's default the sampler's kickback
+into filter A moves A's crossing by about 2 ns."""
 
 import csv
 import math
@@ -23,12 +25,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from luzrc import dco, frontend, measure, trace  # noqa: E402
+from luzrc import dco, measure, supply, trace  # noqa: E402
 from luzrc.loopdeck import (CODES, F_DCO, LEVELS, SETTLING_LEVELS, STEP, T_DRIVE,  # noqa: E402
                            Preset, deck, path_deck)
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck, stop_runs  # noqa: E402
 
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 3
 IN_LOCK = os.environ.get("LUZRC_IN_LOCK") == "1"
 POOL = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
 CODE_TIME = T_DRIVE / CODES
@@ -36,16 +38,20 @@ K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x =
 
 PATH_CYCLES = 2.3
 PATH_OFFSET = 5.8e-9      # target path delay beyond its code at tt
+TRTOL = 1
+
+# effective crossings, about each filter crossing
+CROSSING_WINDOW = supply.Window(-16e-9, 4e-9)
+CROSSING_STEPS = 15
 FIT_ROUNDS = 3
 FIT_RESIDUAL = 5e-12
 
 SETTLING_ERROR = 8
 SETTLING_GEAR = 8
-SETTLING_CYCLES = 44
+SETTLING_CYCLES = 36
 SETTLING_HOLD = 8
 SETTLING_SPAN = 4
 SETTLING_STEP = 0.5e-9
-SETTLING_TRTOL = 1
 AGREEMENT = 2
 
 LOCK_CYCLES = 10
@@ -115,8 +121,7 @@ def dco_frequency(events, first, last):
 def path_run(corner, name, band, fine, theta, step, behavioural=None):
     """Fixed codes, every block in transistors (or the fitted stand-in)."""
     body = path_deck(band, fine, theta, PATH_CYCLES, f"{name}.txt", probes=PROBES,
-                     maxstep=step, behavioural=behavioural,
-                     trtol=SETTLING_TRTOL if behavioural else 7)
+                     maxstep=step, behavioural=behavioural, trtol=TRTOL)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
     events = waveform_events(wave, corner.vdd)
@@ -134,9 +139,9 @@ def path_run(corner, name, band, fine, theta, step, behavioural=None):
 
 
 def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
-    """luzrc_clock_beh fitted to the transistor DCO, divider and target path:
-    the DCO frequency at the path run's code, the tuning's slope, and the
-    selector offset that gives the settled drive cycle the transistor run's
+    """luzrc_clock_beh fitted to the transistor DCO, divider and target path
+    at the same codes: the DCO frequency at the path run's code, the tuning's
+    slope, and the selector offset that gives the settled drive cycle the transistor run's
     time from filter A's crossing to the target edge. That time, not the
     target's delay after d0, sets the lock point, and it holds the divider's
     quadrature timing as well as the selector's."""
@@ -162,8 +167,7 @@ def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
 def closed_run(corner, name, preset, tstop_cycles, behavioural=None):
     body = deck(preset, tstop_cycles, f"{name}.vcd", f"{name}.txt",
                 behavioural=behavioural, probes=PROBES,
-                maxstep=SETTLING_STEP if behavioural else STEP,
-                trtol=SETTLING_TRTOL if behavioural else 7)
+                maxstep=SETTLING_STEP if behavioural else STEP, trtol=TRTOL)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     stop = tstop_cycles * T_DRIVE
     rows = trace.drive_rows(trace.read_vcd(corner.workdir / f"{name}.vcd"), stop=stop)
@@ -242,28 +246,40 @@ def show(**figures):
             CPU_SPENT.append(value)
 
 
+def effective_crossings(corner):
+    """Each sampler's effective crossing on the front end alone, at the
+    corner's supply, by the supply bench's paused search."""
+    search = supply.Search(CROSSING_WINDOW, CROSSING_WINDOW, CROSSING_STEPS, STEP,
+                           settle=3, slope_cycles=0)
+    return supply.measure_crossings(corner, search, "crossing")
+
+
 def main():
     corner = corner_from_env()
     pool = POOL
 
     # DCO tuning and effective crossings
     tuning_job = pool.submit(dco.preset, corner, F_DCO)
-    crossings_job = pool.submit(frontend.effective_crossings, corner, F_DCO)
+    crossings_job = pool.submit(effective_crossings, corner)
     tuning, crossings = tuning_job.result(), crossings_job.result()
     band, fine = tuning.band, int(round(tuning.fine))
     fine_step_s = K_FILTER * T_DRIVE / (2 * math.pi) * tuning.hz_per_code / tuning.f_hz
-    offset = crossings.t_a - crossings.filter_a_deg / 360 * crossings.t_drv
+    offset = crossings.t_a - crossings.filter_a
     show(cpu_tuning_s=tuning.cpu_s, cpu_crossings_s=crossings.cpu_s, preset_band=band,
          fine_28mhz=tuning.fine, fine_step_ps=fine_step_s * 1e12,
-         crossing_a_ns=crossings.t_a * 1e9, effective_offset_ns=offset * 1e9)
+         crossing_a_ns=crossings.t_a * 1e9, crossing_b_ns=crossings.t_b * 1e9,
+         effective_offset_ns=offset * 1e9, crossing_gap_ps=crossings.gap_a * 1e12)
 
-    # target path at two steps, then at the code that meets A's crossing
+    # Target path at two steps. The run at the code that meets A's crossing
+    # and the stand-in's fit both start from the first run.
     probe = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
     half_job = pool.submit(path_run, corner, "path_half", band, fine, probe, STEP / 2)
     first = pool.submit(path_run, corner, "path", band, fine, probe, STEP).result()
     theta_a = probe + int(round((offset - first["cross_to_target"]) / CODE_TIME))
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
     lock_job = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP)
+    cpu = {}
+    fit_job = pool.submit(fit_stand_in, corner, band, fine, probe, first, tuning, cpu)
     path, half = lock_job.result(), half_job.result()
     show(cpu_path_s=first["cpu_s"], cpu_path_half_s=half["cpu_s"], cpu_path_lock_s=path["cpu_s"])
 
@@ -282,8 +298,7 @@ def main():
          cross_to_target_ps=path["cross_to_target"] * 1e12, predicted_code=predicted)
 
     # settling runs on the fitted stand-in, from either side
-    cpu = {}
-    fitted, fit_residual = fit_stand_in(corner, band, fine, theta_a, path, tuning, cpu)
+    fitted, fit_residual = fit_job.result()
     show(fit_residual_ps=fit_residual * 1e12, sel_offset_cycles=fitted["sel_offset"],
          **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     starts = {"up": int(round(predicted)) + SETTLING_ERROR,
@@ -306,16 +321,16 @@ def main():
                  else int(round(predicted)))
     show(settling_ok=int(settled_ok), lock_code=lock_code)
 
-    # The two in-lock runs take about 30 CPU minutes each at tt at the
-    # 0.18 ns step and twice that at ff, so they run only from make loop,
-    # and locked, power, spurs and period deviation are not printed here.
+    # The two in-lock runs take about 50 CPU minutes each at tt at the
+    # 0.18 ns step and trtol 1, so they run only from make loop, and locked,
+    # power, spurs and period deviation are not printed here.
     if not IN_LOCK:
         print("note: in-lock runs not run; set LUZRC_IN_LOCK=1 (make loop) to run them")
         print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
         return
 
     # in-lock runs on transistors
-    uncertainty = crossings.steps["fine_s"] + timing_move + fine_step_s
+    uncertainty = crossings.gap_a + timing_move + fine_step_s
     tstop = (path["first_edge"] + LOCK_CYCLES * T_DRIVE + END_MARGIN) / T_DRIVE
     preset = Preset(band=band, fine=lock_code, theta_a=theta_a,
                     phase_b=settled["up"]["phase_b"], gear=1)

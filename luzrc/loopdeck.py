@@ -100,7 +100,7 @@ def _analysis(tstop, maxstep, trtol, saves, wave, klu=True):
     # KLU stalls on the stand-in's behavioural sources, so only the transistor
     # decks use it.
     control = [".option method=trap" + (" klu" if klu else ""),
-               f".option xtrtol={trtol:g}",
+               f".option trtol={trtol:g} xtrtol={trtol:g}",
                ".control",
                f"save {' '.join(saves)}",
                f"tran 0.2n {tstop:.6e} 0 {maxstep:.4g}"]
@@ -124,7 +124,7 @@ def _analog(behavioural):
 
 
 def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes=(),
-              maxstep: float = STEP, trtol: float = 7, behavioural=None, gain: int = 64) -> str:
+              maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = 64) -> str:
     """Every analog block at fixed codes, each bit from a DC level through a
     kit inverter, for CYCLES drive cycles; no logic in the deck."""
     values = code_values(band, fine, theta, gain)
@@ -140,7 +140,7 @@ def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes
 
 
 def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
-         probes=(), maxstep: float = STEP, trtol: float = 7) -> str:
+         probes=(), maxstep: float = STEP, trtol: float = 1) -> str:
     """Closed loop for CYCLES drive cycles from a preset start.
 
     With BEHAVIOURAL (the fitted parameters of luzrc_clock_beh), the ring,
@@ -179,8 +179,6 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
     saves = ["clk_out", "clk_drv", "dec_a", "dec_b", "vdd#branch"] + list(probes)
     digital = ["d_clk_drv", "d_dec_a", "d_dec_b"] + ["d_" + n for n in OUTPUTS
                                                    if not n.startswith("reg_")]
-    # XSPICE would cut trtol to 1 for its A devices, which triples the steps
-    # of the transistor blocks; the logic's events are breakpoints anyway.
     control, write = _analysis(cycles * T_DRIVE, maxstep, trtol, saves, wave,
                                klu=not behavioural)
     control += [f"eprvcd {' '.join(digital)} > {vcd}"]
