@@ -183,6 +183,15 @@ def write_tuning(path: Path, rows):
                              f"{f_hz:.6e}", f"{step:.3g}"])
 
 
+def write_ends(path: Path, ends: dict):
+    """Frequency at both fine ends of each reachable band, for the tuning plot."""
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["band", "temp_c", "f_low_hz", "f_high_hz"])
+        for (band, temp), (f_low, f_high) in sorted(ends.items()):
+            writer.writerow([band, f"{temp:g}", f"{f_low:.6e}", f"{f_high:.6e}"])
+
+
 def sample_run(corner):
     """Mismatch sample: carries of the fine DAC at mid band, from operating
     points only. The fine units scale with the band current, so the carries'
@@ -279,6 +288,7 @@ def main():
     # carries at the band that holds 28 MHz at 27 C, nominal devices
     dnl, cpu["carries"] = carries(corner, home.band)
     write_tuning(corner.workdir / "tuning.csv", rows)
+    write_ends(corner.workdir / "band_ends.csv", result.ends)
 
     print(f"inside_pct = {coarse['inside_pct']:.4f}")
     print(f"overlap_pct = {coarse['overlap_pct']:.3f}")

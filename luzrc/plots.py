@@ -55,21 +55,22 @@ def lock_transient(loop_dir, out, corner="tt"):
 
 
 def tuning_curves(band_dir, out):
-    """DCO frequency against band, at both fine-code ends, for each temperature."""
-    rows = _read(Path(band_dir) / "tuning.csv")
+    """Frequency at both fine ends of each reachable band, at each temperature,
+    as the band bench computes it from its current tables and ring curves."""
+    rows = _read(Path(band_dir) / "band_ends.csv")
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
-    temps = sorted({float(row["temp_c"]) for row in rows})
-    for temp in temps:
-        for fine in sorted({int(row["fine"]) for row in rows}):
-            points = sorted((int(row["band"]), float(row["f_hz"]) / 1e6) for row in rows
-                            if float(row["temp_c"]) == temp and int(row["fine"]) == fine)
-            if len(points) < 2:
-                continue
-            axes.plot(*zip(*points), marker=".", label=f"{temp:g} °C, fine {fine}")
+    for temp in sorted({float(row["temp_c"]) for row in rows}):
+        points = sorted((int(row["band"]), float(row["f_low_hz"]) / 1e6,
+                         float(row["f_high_hz"]) / 1e6)
+                        for row in rows if float(row["temp_c"]) == temp)
+        bands, lows, highs = zip(*points)
+        line, = axes.plot(bands, lows, marker=".", label=f"{temp:g} °C, fine 0")
+        axes.plot(bands, highs, marker=".", linestyle="--", color=line.get_color(),
+                  label=f"{temp:g} °C, fine 1023")
     axes.axhline(F_TARGET / 1e6, color="grey", linestyle=":")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("luzrc DCO tuning at tt (schematic)")
+    axes.set_title("luzrc DCO tuning at tt (band bench, schematic)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
