@@ -74,7 +74,8 @@ def supplies(ramp: bool) -> str:
 def bench_text(ramp: bool = False, start=None) -> str:
     codes = " ".join(dco.BITS)
     phases = " ".join(f"ph{k}" for k in range(8))
-    lines = [".option method=trap klu", supplies(ramp), "",
+    # At the default trtol the phase error moved 1 ps on halving the step.
+    lines = [".option method=trap klu trtol=1", supplies(ramp), "",
              "* codes through kit inverters",
              code_text(),
              "",

@@ -1,0 +1,17 @@
+# Ring phase error not resolved at the default trtol
+
+## What failed
+The ring bench's phase-spacing run at a 0.05 ns step and its repeat at
+0.025 ns gave a worst phase error of 4.68 ps and 3.67 ps at tt (sign-off run
+of 4ec2e2c, schematic), a move of about 1 ps against a tenth of the 5.3 ps
+margin to the 10 ps row. The row ring_phase_step failed at tt and ff.
+
+## Cause
+Both runs used ngspice's default trtol of 7, so the time points around each
+phase edge were set by the truncation-error control, not by the step cap,
+and halving the cap moved them only in part.
+
+## Fix
+The ring bench integrates at trtol 1. The same two decks at trtol 1 gave
+3.82 ps and 3.49 ps at tt, a move of 0.33 ps (a share of 0.053 of the
+margin), for about 11% more time points.
