@@ -9,8 +9,6 @@
 .param tstart = 10n
 .param tsync = {tstart+tdco}
 .param tstop = {tsync+33.3*tdco}
-.csparam tdco  = {tdco}
-.csparam tsync = {tsync}
 .csparam tstop = {tstop}
 
 * At the default tolerances a 0.18 ns step moves the path delay by about 15 ps
@@ -129,132 +127,19 @@ Xcode_sel_ph0 code_sel_ph0 vss vss vdd vdd sel_ph0 sky130_fd_sc_hd__inv_2
 
 .control
 * ------------------------------------------------------------------------------
-* Codes, at the 0.18 ns step and again at half of it
+* Waveforms at the 0.18 ns step and again at half of it
 * ------------------------------------------------------------------------------
-compose codes  values 35 70 97 132 167 194 229 0
-compose states values 4 8 12 16 20 24 28 32
-compose phases values 3 6 1 4 7 2 5 0
-compose steps  values 0.18n 0.09n
-let cycles = length(codes)
+* benches/selector.py makes the figures from these files. Fifteen digits keep
+* every time to well under a femtosecond.
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+compose steps values 0.18n 0.09n
 foreach r 0 1
   let step = steps[$r]
   tran 0.05n $&tstop 0 $&step
-  let half = mean(v(vdd))/2
-
-  meas tran t_i  when v(i)=$&half rise=1
-  meas tran t_i2 when v(i)=$&half rise=2
-  let period_ps = (t_i2 - t_i - 32*tdco)*1e12
-
-  * rising edges of the selector output as a 0/1 vector
-  let high = v(edge) gt half
-  let last = length(high) - 1
-  let before = last - 1
-  let rising = (high[1,$&last] - high[0,$&before]) gt 0
-  let stamp = time[1,$&last]
-
-  let delay = vector(cycles)
-  let offset = vector(cycles)
-  let edges = vector(cycles)
-  let m = 0
-  while m < cycles
-    let t_open = tsync + (states[m] - 1.8)*tdco
-    let t_shut = t_open + 4*tdco
-    let window = (stamp ge t_open) and (stamp lt t_shut)
-    let edges[m] = mean(rising*window)*length(window)
-    let t_e = 0
-    meas tran t_e when v(edge)=$&half rise=1 td=$&t_open
-    let pm = phases[m]
-    set pn = "$&pm"
-    let t_look = t_e - tdco/4
-    let t_p = 0
-    meas tran t_p when v(ph$pn)=$&half rise=1 td=$&t_look
-    let delay[m] = t_e - t_p
-    let offset[m] = t_e - t_i - (8*states[m] + phases[m])*tdco/8
-    let m = m + 1
-  end
-  let t0_ps = mean(offset)*1e12
-  let mismatch_ps = (vecmax(delay) - vecmin(delay))*1e12
-  let spread_ps = (vecmax(offset) - vecmin(offset))*1e12
-  let edges_min = vecmin(edges)
-  let edges_max = vecmax(edges)
-
-  * quadrature over one drive cycle, each edge against its place from i
-  let t_q = t_i + 4*tdco
-  meas tran q_r  when v(q)=$&half  rise=1 td=$&t_q
-  meas tran qb_f when v(qb)=$&half fall=1 td=$&t_q
-  let t_q = t_i + 12*tdco
-  meas tran i_f  when v(i)=$&half  fall=1 td=$&t_q
-  meas tran ib_r when v(ib)=$&half rise=1 td=$&t_q
-  let t_q = t_i + 20*tdco
-  meas tran q_f  when v(q)=$&half  fall=1 td=$&t_q
-  meas tran qb_r when v(qb)=$&half rise=1 td=$&t_q
-  let t_q = t_i - 4*tdco
-  meas tran ib_f when v(ib)=$&half fall=1 td=$&t_q
-  let quad = vector(7)
-  let quad[0] = ib_f - t_i
-  let quad[1] = q_r  - t_i - 8*tdco
-  let quad[2] = qb_f - t_i - 8*tdco
-  let quad[3] = i_f  - t_i - 16*tdco
-  let quad[4] = ib_r - t_i - 16*tdco
-  let quad[5] = q_f  - t_i - 24*tdco
-  let quad[6] = qb_r - t_i - 24*tdco
-  let quad_ps = vecmax(abs(quad))*1e12
-
-  let m = 0
-  while m < cycles
-    let code = codes[m]
-    let delay_ps = delay[m]*1e12
-    let offset_ps = offset[m]*1e12
-    let count = edges[m]
-    echo "step $&step code $&code: path delay $&delay_ps ps, offset $&offset_ps ps, $&count edges"
-    let m = m + 1
-  end
-  echo "step $&step: t0 $&t0_ps ps, mismatch $&mismatch_ps ps, spread $&spread_ps ps, quadrature $&quad_ps ps, period error $&period_ps ps"
-  set mismatch_$r = "$&mismatch_ps"
-  set spread_$r = "$&spread_ps"
-  set quad_$r = "$&quad_ps"
-  set t0_$r = "$&t0_ps"
-  set edges_min_$r = "$&edges_min"
-  set edges_max_$r = "$&edges_max"
+  wrdata selector_{$r}.txt v(vdd) v(i) v(q) v(ib) v(qb) v(edge) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 end
-
-* ------------------------------------------------------------------------------
-* Figures at 0.18 ns, and the step check against each limit
-* ------------------------------------------------------------------------------
-* A ratio above 1 means that halving the step moved the figure by more than a
-* tenth of its margin to the limit.
-let mismatch = $mismatch_0
-let quad = $quad_0
-let spread = $spread_0
-let mismatch_step = 1000
-if mismatch < 5
-  let mismatch_step = abs($mismatch_1 - $mismatch_0)/(0.1*(5 - mismatch))
-end
-let quad_step = 1000
-if quad < 20
-  let quad_step = abs($quad_1 - $quad_0)/(0.1*(20 - quad))
-end
-let spread_step = 1000
-if spread < 5
-  let spread_step = abs($spread_1 - $spread_0)/(0.1*(5 - spread))
-end
-let edges_min = $edges_min_0
-if $edges_min_1 < edges_min
-  let edges_min = $edges_min_1
-end
-let edges_max = $edges_max_0
-if $edges_max_1 > edges_max
-  let edges_max = $edges_max_1
-end
-echo "phase_mismatch_ps = $&mismatch"
-echo "code_spread_ps = $&spread"
-echo "quadrature_error_ps = $&quad"
-echo "mismatch_step_ratio = $&mismatch_step"
-echo "spread_step_ratio = $&spread_step"
-echo "quadrature_step_ratio = $&quad_step"
-echo "edges_min = $&edges_min"
-echo "edges_max = $&edges_max"
-echo "t0_ps = $t0_0"
 .endc
 
 .end
