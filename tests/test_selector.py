@@ -177,8 +177,12 @@ def test_swapped_phases():
     assert run["mismatch_ps"] > 4000
 
 
-def test_random_decision():
-    chosen = np.random.default_rng(7).integers(0, 8, size=8)
+@pytest.mark.parametrize("decision", ["random", "stuck"])
+def test_wrong_phase_decision(decision):
+    if decision == "random":
+        chosen = np.random.default_rng(7).integers(0, 8, size=8)
+    else:
+        chosen = np.zeros(8, dtype=int)
     edges = [edge + (pick - phase) * T_DCO / 8
              for edge, pick, phase in zip(targets(), chosen, selector.PHASES)]
     run = selector.run_figures(waveforms(edges))
