@@ -10,14 +10,14 @@ ngspice's interactive meas command stores its result through a "%e" format, whic
 
 ## 3. Fix
 
-The deck now writes its waveforms with wrdata at 15 digits, and benches/selector.py makes every figure from them in double precision. The crossings are interpolated linearly between the two samples around the level, as meas does. A missing crossing, a missing vector, a run that ends early or a step wider than the one asked for stops the script with an error, so the rows get no figure. The figures from the selector bench at tt (schematic) are given in the table below.
+The deck now writes its waveforms with wrdata at 15 digits, and benches/selector.py makes every figure from them in double precision. The crossings are interpolated linearly between the two samples around the level, as meas does. A missing crossing, a missing vector, a run that ends early or a step wider than the one asked for stops the script with an error, so the rows get no figure. The selector bench was run by signoff sim at each sign-off corner (schematic) with the former deck at tt and with the present one at all three. The figures are given in the table below, and every row holds at each corner.
 
-| Figure                     | Former deck | Now     |
-|----------------------------|-------------|---------|
-| phase_mismatch_ps          | 1.3         | 1.2577  |
-| code_spread_ps             | 1.41429     | 1.2682  |
-| quadrature_error_ps        | 6.97        | 6.9681  |
-| mismatch_step_ratio        | 0           | 0.17357 |
-| spread_step_ratio          | 0           | 0.14772 |
-| quadrature_step_ratio      | 0.0602993   | 0.02793 |
-| edges_min, edges_max       | 1, 1        | 1, 1    |
+| Figure                 | tt, former | tt      | ss      | ff       |
+|------------------------|------------|---------|---------|----------|
+| phase_mismatch_ps      | 1.3        | 1.2577  | 1.6271  | 1.0713   |
+| code_spread_ps         | 1.41429    | 1.2682  | 1.6057  | 1.0668   |
+| quadrature_error_ps    | 6.97       | 6.9681  | 4.4038  | 10.352   |
+| mismatch_step_ratio    | 0          | 0.17357 | 0.2057  | 0.061983 |
+| spread_step_ratio      | 0          | 0.14772 | 0.12169 | 0.00078  |
+| quadrature_step_ratio  | 0.0602993  | 0.02793 | 0.05026 | 0.013823 |
+| edges_min, edges_max   | 1, 1       | 1, 1    | 1, 1    | 1, 1     |
