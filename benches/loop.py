@@ -9,7 +9,8 @@ the target path on transistors at two time steps. They predict the fine code
 of lock. Two settling runs with the ring, divider and selector fitted to the
 transistor runs start 8 codes either side of it and must settle on it. Two
 in-lock runs on transistors then start at the settled code and 6 codes above
-it. Independent runs go three at a time, and every transistor run is
+it. Without LUZRC_IN_LOCK=1 the bench stops before the settling runs.
+Independent runs go three at a time, and every transistor run is
 integrated at trtol 1, because at ngspice's default the sampler's kickback
 into filter A moves A's crossing by about 2 ns."""
 
@@ -304,10 +305,19 @@ def main():
          cross_kick_ps=(path["cross_delay"] - first["cross_delay"]) * 1e12,
          cross_to_target_ps=path["cross_to_target"] * 1e12, predicted_code=predicted)
 
-    # settling runs on the fitted stand-in, from either side
     fitted, fit_residual = fit_job.result()
     show(fit_residual_ps=fit_residual * 1e12, sel_offset_cycles=fitted["sel_offset"],
          **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+
+    # The settling runs take about 25 CPU minutes each and the in-lock runs
+    # about 50 at tt, so both run only from make loop, and the settled code,
+    # locked, power, spurs and period deviation are not printed here.
+    if not IN_LOCK:
+        print("note: settling and in-lock runs not run; set LUZRC_IN_LOCK=1 (make loop) to run them")
+        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
+        return
+
+    # settling runs on the fitted stand-in, from either side
     starts = {"up": int(round(predicted)) + SETTLING_ERROR,
               "down": int(round(predicted)) - SETTLING_ERROR}
     jobs = {side: pool.submit(settling, corner, f"settling_{side}",
@@ -327,14 +337,6 @@ def main():
     lock_code = (int(round((settled["up"]["code"] + settled["down"]["code"]) / 2)) if held
                  else int(round(predicted)))
     show(settling_ok=int(settled_ok), lock_code=lock_code)
-
-    # The two in-lock runs take about 50 CPU minutes each at tt at the
-    # 0.18 ns step and trtol 1, so they run only from make loop, and locked,
-    # power, spurs and period deviation are not printed here.
-    if not IN_LOCK:
-        print("note: in-lock runs not run; set LUZRC_IN_LOCK=1 (make loop) to run them")
-        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
-        return
 
     # in-lock runs on transistors
     uncertainty = crossings.gap_a + timing_move + fine_step_s
