@@ -16,7 +16,7 @@ LEAVES := luzrc_bias luzrc_dac luzrc_ring luzrc_div32 luzrc_drvref luzrc_drv \
 
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist rtl test loop band plots signoff clean
+.PHONY: all netlist rtl test loop supply band plots signoff clean
 
 all: netlist rtl
 
@@ -61,6 +61,23 @@ loop: netlist rtl $(PYTHON)
 	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(LOOP_VALUES)')) if r['row'] == 'lock_typical']; \
 	  value = rows[0]['value'] if rows else ''; print('loop.locked at tt:', value or 'not measured'); \
 	  sys.exit(0 if value and float(value) >= 1 else 1)"
+
+# Every corner runs whatever the one before it gave, and the target fails only
+# when a corner left no supply_shift value.
+SUPPLY_CORNERS := tt ss ff
+
+supply: netlist rtl $(PYTHON)
+	@for corner in $(SUPPLY_CORNERS); do \
+	  $(RUN) signoff sim benches/supply.toml supply --corner $$corner \
+	    --out $(BUILD)/signoff/supply-$$corner || true; \
+	done
+	@missing=0; for corner in $(SUPPLY_CORNERS); do \
+	  value=$$($(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open(sys.argv[1])) \
+	    if r['row'] == 'supply_shift' and r['value']]; print(rows[0]['value'] if rows else '')" \
+	    $(BUILD)/signoff/supply-$$corner/spec/values.csv 2>/dev/null); \
+	  if [ -n "$$value" ]; then echo "supply.shift_ppm at $$corner: $$value"; \
+	  else echo "supply.shift_ppm at $$corner: none"; missing=1; fi; \
+	done; exit $$missing
 
 band: netlist $(PYTHON)
 	$(RUN) signoff sim signoff/luzrc.toml band --corner tt

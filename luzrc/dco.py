@@ -89,11 +89,11 @@ def port_load() -> str:
     ])
 
 
-def bench_text(band: int, fine: int, vdd: float, loads: bool = True) -> str:
+def bench_text(band: int, fine: int, vdd: float, loads: bool = True, trtol=None) -> str:
     codes = " ".join(BITS)
     phases = " ".join(f"ph{k}" for k in range(8))
     return "\n".join([
-        ".option method=trap",
+        ".option method=trap" + (f" trtol={trtol:g}" if trtol is not None else ""),
         "Vdco vdco 0 {vdd}",
         "Vload vload 0 {vdd}",
         "",
@@ -194,11 +194,11 @@ def point_control(index: int, point: Point, previous: dict, vdd: float, tstop: f
 
 def measure(corner: Corner, points, name: str = "dco", f_low_hz=20e6,
             cycles: int = COUNT_CYCLES, step: float = MAX_STEP,
-            settle: int = SETTLE_CYCLES) -> Sweep:
+            settle: int = SETTLE_CYCLES, trtol=None) -> Sweep:
     """One ngspice run through every point, in the order given, on the
     ring's real loads. F_LOW_HZ (one value, or one a point) sets each run's
     length, so a point below it fails rather than returning a frequency
-    counted over too few cycles."""
+    counted over too few cycles. TRTOL, when given, replaces ngspice's own."""
     points = list(points)
     if not points:
         raise ValueError("no points to measure")
@@ -215,9 +215,9 @@ def measure(corner: Corner, points, name: str = "dco", f_low_hz=20e6,
         control += point_control(index, point, previous, corner.vdd, stops[index], cycles, step,
                                  results, settle)
         previous = code_bits(point.band, point.fine)
-    body = "\n".join([bench_text(first.band, first.fine, corner.vdd), start_state(corner.vdd),
-                      "", ".control", "set num_threads=1", "set numdgt=10", *control,
-                      *done(results), ".endc"])
+    body = "\n".join([bench_text(first.band, first.fine, corner.vdd, trtol=trtol),
+                      start_state(corner.vdd), "", ".control", "set num_threads=1",
+                      "set numdgt=10", *control, *done(results), ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))
     figures = read_results(results, run)
 

@@ -92,14 +92,18 @@ def finished(text: str) -> bool:
 
 _RUNNING = set()
 _LOCK = threading.Lock()
+_STOPPED = threading.Event()
 
 
 def _run(command, cwd, log, timeout_s):
     """Run COMMAND with its output in LOG; its own CPU seconds from wait4, so
     that runs in parallel threads do not count each other's time."""
     with open(log, "w") as out:
-        proc = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+        # checked under the lock, so that no run starts after stop_runs
         with _LOCK:
+            if _STOPPED.is_set():
+                raise SpiceError(f"not started, runs were stopped: {' '.join(map(str, command))}")
+            proc = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
             _RUNNING.add(proc)
         timer = threading.Timer(timeout_s, proc.kill)
         timer.start()
@@ -114,8 +118,10 @@ def _run(command, cwd, log, timeout_s):
 
 
 def stop_runs():
-    """Kill the ngspice runs that this process started and that still run."""
+    """Kill the ngspice runs that this process started and that still run,
+    and refuse every later one."""
     with _LOCK:
+        _STOPPED.set()
         running = list(_RUNNING)
     for proc in running:
         proc.kill()

@@ -4,15 +4,13 @@
 
 import math
 import re
-import resource
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from luzrc import measure
+from luzrc import measure, ngspice
 from luzrc.ngspice import LEVELS, Corner, Run, SpiceError, parse_figures
 
 CODES      = 16384
@@ -39,19 +37,19 @@ _PROBE = re.compile(r"^probe\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 # Runs at a chosen supply
 # ------------------------------------------------------------------------------
 
-def at_supply(corner: Corner, vdd: float, name: str) -> Corner:
-    """The corner with its header's vdd overridden, in a folder of its own."""
+def at_supply(corner: Corner, vdd: float) -> Corner:
+    """The corner with its header's vdd overridden, in the same folder; the
+    runs at this supply must carry the supply in their names."""
     if not 1.0 < vdd < 2.0:
         raise ValueError(f"supply {vdd} V is outside 1 to 2 V")
-    folder = corner.workdir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    header = corner.workdir / f"header_{vdd:g}.spice"
     header.write_text(f"* {corner.name} header at {vdd:g} V\n"
                       f".include {corner.header}\n"
                       f".param vdd={vdd:.6g}\n")
-    return Corner(name=corner.name, header=header, netlist=corner.netlist, workdir=folder,
-                  vdd=vdd, temp=corner.temp, process=corner.process, seed=corner.seed,
-                  env=dict(corner.env))
+    return Corner(name=corner.name, header=header, netlist=corner.netlist,
+                  workdir=corner.workdir, vdd=vdd, temp=corner.temp, process=corner.process,
+                  seed=corner.seed, env=dict(corner.env))
 
 
 def fatal_lines(text: str) -> list:
@@ -72,7 +70,8 @@ def fatal_lines(text: str) -> list:
     return bad
 
 
-def run_paused(corner: Corner, name: str, body: str, levels=(), done="run_done") -> Run:
+def run_paused(corner: Corner, name: str, body: str, levels=(), done="run_done",
+               timeout_s: float = 3600.0) -> Run:
     """run_deck for decks that stop and resume: the stops are expected, and
     the run counts as finished only when it prints DONE."""
     corner.workdir.mkdir(parents=True, exist_ok=True)
@@ -86,17 +85,12 @@ def run_paused(corner: Corner, name: str, body: str, levels=(), done="run_done")
 
     log = corner.workdir / f"{name}.log"
     start = time.monotonic()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.workdir,
-                              stdout=out, stderr=subprocess.STDOUT, timeout=3600)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    code, cpu = ngspice._run(["ngspice", "-b", str(deck)], corner.workdir, log, timeout_s)
     text = log.read_text(errors="replace")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     bad = fatal_lines(text)
-    if proc.returncode != 0 or bad:
-        detail = "; ".join(bad[:5]) or f"exit {proc.returncode}"
+    if code != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit {code}"
         raise SpiceError(f"ngspice {name} at {corner.name} failed: {detail} (see {log})")
     figures = parse_figures(text)
     if figures.get(done) != 1:
@@ -170,7 +164,7 @@ def _drive(starts) -> str:
     ])
 
 
-def crossing_deck(t_drv: float, search: Search) -> str:
+def crossing_deck(t_drv: float, search: Search, data: str = "crossing.txt") -> str:
     """Front end with luzrc_bias, driven through kit inverters; the target
     pulse is moved cycle by cycle while the run is paused, bisecting A's
     window in even cycles and B's in odd ones after the settling cycles.
@@ -252,7 +246,7 @@ def crossing_deck(t_drv: float, search: Search) -> str:
         "let dmid = v(xfe.da0) - (v(xfe.vdrv_hi) + v(xfe.vdrv_lo)) / 2",
         "let diff_a = v(xfe.fa_p) - v(xfe.fa_n)",
         "let diff_b = v(xfe.fb_p) - v(xfe.fb_n)",
-        "wrdata crossing.txt dmid diff_a diff_b v(target) v(dec_a) v(dec_b) v(vdd)",
+        f"wrdata {data} dmid diff_a diff_b v(target) v(dec_a) v(dec_b) v(vdd)",
         "echo run_done = 1",
     ]
 
@@ -436,14 +430,20 @@ def crossings(wave: dict, probes: list, starts, slope_cycles: int, vdd: float) -
 def measure_crossings(corner: Corner, search: Search, name: str,
                       f_dco: float = F_DCO) -> Crossings:
     t_drv = DIVIDE / f_dco
-    run = run_paused(corner, name, crossing_deck(t_drv, search), levels=FE_LEVELS)
+    data = f"{name}.txt"
+    run = run_paused(corner, name, crossing_deck(t_drv, search, data), levels=FE_LEVELS)
     probes = read_probes(run.log, 2 * search.probes())
-    wave = measure.read_wrdata(corner.workdir / "crossing.txt")
+    wave = measure.read_wrdata(corner.workdir / data)
     supply = float(np.median(wave["v(vdd)"]))
     if abs(supply - corner.vdd) > 1e-3:
         raise SpiceError(f"{name} ran at {supply:.4f} V, not {corner.vdd:g} V")
     starts = cycle_starts(t_drv, search.slope_cycles, search.cycles())
-    result = crossings(wave, probes, starts, search.slope_cycles, supply)
+    try:
+        result = crossings(wave, probes, starts, search.slope_cycles, supply)
+    except SpiceError as error:
+        # a caller that searches again counts this run too
+        error.cpu_s = run.cpu_s
+        raise
     result.cpu_s = run.cpu_s
     return result
 

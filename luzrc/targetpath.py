@@ -83,7 +83,8 @@ def deck(band: int, fine: int, code: int, tstop: float, maxstep: float, data: st
     lines += ["Xla dec_a 0 0 vdd vdd la sky130_fd_sc_hd__inv_2",
               "Xlb dec_b 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2",
               "Xlc clk_drv 0 0 vdd vdd lc sky130_fd_sc_hd__inv_2",
-              ".option method=trap klu",
+              # the samplers' kickback into the filters needs trtol=1
+              ".option method=trap klu trtol=1",
               ".control",
               "save v(xana.xfe.da2) v(xana.xfe.vdrv_hi) v(xana.xfe.vdrv_lo) v(xana.target)"
               " v(xana.edge) v(xana.ph0) v(vdd)",

@@ -23,17 +23,19 @@ SCALE   = supply.CODES / T_DRV          # codes per second at 28 MHz
 
 def test_header_overrides_vdd_after_the_include(tmp_path):
     corner = Corner("tt", tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 1.8, 27, "tt")
-    low = supply.at_supply(corner, 1.71, "low")
+    low = supply.at_supply(corner, 1.71)
+    high = supply.at_supply(corner, 1.89)
     lines = low.header.read_text().splitlines()
     assert lines[1] == f".include {tmp_path / 'h.spice'}"
     assert lines[2] == ".param vdd=1.71"
-    assert low.vdd == 1.71 and low.workdir == tmp_path / "low"
+    assert low.vdd == 1.71 and low.workdir == tmp_path
+    assert high.header != low.header and high.header.read_text().splitlines()[2] == ".param vdd=1.89"
 
 
 def test_header_refuses_a_supply_in_millivolts(tmp_path):
     corner = Corner("tt", tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 1.8, 27, "tt")
     with pytest.raises(ValueError):
-        supply.at_supply(corner, 1710, "low")
+        supply.at_supply(corner, 1710)
 
 
 def test_planned_stops_are_not_failures():
