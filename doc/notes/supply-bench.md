@@ -98,7 +98,9 @@ The half-step figures are given in the following table. The path offsets at 0.09
 | half_step_move_ppm | 203 | 126 | 211 |
 | half_step_allowed_ppm | 71 | 48 | 178 |
 
-shift_ppm is over the 2000 ppm limit at every corner. The target path offset falls by 440 ps to 517 ps from 1.71 V to 1.89 V, which alone moves the lock point by 2300 ppm to 2960 ppm, and the rounding of θ_A adds 740 ppm to 1110 ppm. The time-step check fails at every corner because the figure lies beyond its limit, so a tenth of its margin is small, while the half step moves the path offset by up to 33 ps and the crossings by up to 4 ps. The check and the limit are left as they are.
+shift_ppm is over the 2000 ppm limit at every corner. The target path offset falls by 440 ps to 517 ps from 1.71 V to 1.89 V, which alone moves the lock point by 2300 ppm to 2960 ppm, and the rounding of θ_A adds 740 ppm to 1110 ppm. With its target path and DCO runs at trtol 7, the bench had given 2949 ppm at tt, with a path move of 491 ps.
+
+The time-step check fails at every corner. The allowed move is a tenth of the distance between the figure and its limit (48 ppm to 178 ppm), while the half step moves the path offset by up to 33 ps and the crossings by up to 4 ps, which moves the figure by 126 ppm to 211 ppm. The check and the limit are left as they are.
 
 ## 7. Cost
 
