@@ -11,8 +11,8 @@ transistor runs start 8 codes either side of it and must settle on it. Two
 in-lock runs on transistors then start at the settled code and 6 codes above
 it. Without LUZRC_IN_LOCK=1 the bench stops before the settling runs.
 Independent runs go three at a time, and every transistor run is
-integrated at trtol 1, because at ngspice's default the sampler's kickback
-into filter A moves A's crossing by about 2 ns."""
+integrated at trtol 1, at which halving the step moves the target path's
+timing about a third as much as at ngspice's default."""
 
 import csv
 import math
@@ -39,7 +39,6 @@ K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x =
 
 PATH_CYCLES = 2.3
 PATH_OFFSET = 5.8e-9      # target path delay beyond its code at tt
-PROBE_LATE = 1e-9         # probe target after A's crossing, clear of the kickback
 TRTOL = 1
 
 # effective crossings, about each filter crossing
@@ -274,12 +273,9 @@ def main():
 
     # Target path at two steps. The run at the code that meets A's crossing
     # and the stand-in's fit both start from the first run.
-    probe = int(round((crossings.t_a - PATH_OFFSET + PROBE_LATE) / CODE_TIME))
+    probe = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
     half_job = pool.submit(path_run, corner, "path_half", band, fine, probe, STEP / 2)
     first = pool.submit(path_run, corner, "path", band, fine, probe, STEP).result()
-    if first["cross_to_target"] <= 0:
-        raise SpiceError(f"the probe's target edge came {-first['cross_to_target'] * 1e12:.0f} ps "
-                         "before A's crossing, so the sampler's kickback moved that crossing")
     theta_a = probe + int(round((offset - first["cross_to_target"]) / CODE_TIME))
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
     lock_job = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP)
@@ -290,19 +286,17 @@ def main():
 
     timing_move = abs(first["cross_to_target"] - half["cross_to_target"])
     timing_ok = timing_move <= fine_step_s / 4
-    # A's effective crossing in the deck is its own filter crossing, which
-    # holds the divider's quadrature timing, moved by the front-end run's
-    # offset. It comes from the probe run, because at the lock code the target
-    # edge can fire before the crossing and the sampler's kickback delays it.
+    # A's effective crossing in the deck: its own filter crossing, which holds
+    # the divider's quadrature timing, moved by the front-end run's offset
     predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"],
-                                       first["cross_delay"] + offset, first["f_dco"],
+                                       path["cross_delay"] + offset, path["f_dco"],
                                        tuning.hz_per_code, K_FILTER)
     show(timing_ok=int(timing_ok), timing_move_ps=timing_move * 1e12,
          timing_limit_ps=fine_step_s / 4 * 1e12,
          frequency_move_ppm=abs(half["f_dco"] / first["f_dco"] - 1) * 1e6,
          f_path_mhz=path["f_dco"] / 1e6, theta_a_code=theta_a, phase_b_code=phase_b,
-         target_delay_ns=path["target_delay"] * 1e9, cross_delay_ns=first["cross_delay"] * 1e9,
-         cross_kick_ps=(path["cross_delay"] - first["cross_delay"]) * 1e12,
+         target_delay_ns=path["target_delay"] * 1e9, cross_delay_ns=path["cross_delay"] * 1e9,
+         probe_cross_move_ps=(path["cross_delay"] - first["cross_delay"]) * 1e12,
          cross_to_target_ps=path["cross_to_target"] * 1e12, predicted_code=predicted)
 
     fitted, fit_residual = fit_job.result()

@@ -132,7 +132,10 @@ stands until then is named; signoff/pending holds every such row.
      - The supply bench measures A's and B's crossings against the target path
        at both supplies, solves for the locked frequency with θ_A following B,
        and adds the worst integer rounding.
-     - Pending with the supply bench (``luzrc:spec:supply_shift``).
+     - benches/supply.py, run from ``make supply`` (benches/supply.toml)
+       because its 70 to 75 CPU minutes a corner do not fit the sign-off run.
+       It gave 2713, 2481 and 3781 ppm at tt, ss and ff and fails its
+       half-step check (``luzrc:spec:supply_shift``).
    * - S4
      - The band step is never measured when start-up settles in the middle
        half, so a later handover can jump by a whole band.
@@ -253,9 +256,10 @@ the sign-off run that the README gives.
        target path.
      - benches/loop.py, with tests/test_loop.py: stuck, random and offset
        decision traces fail the in-lock checks and a healthy trace passes.
-       The in-lock runs take about 30 CPU minutes each at tt, so they run
-       from ``make loop`` and lock_typical, lock_corners, power, spur and
-       period_deviation stand in signoff/pending.
+       The settling runs take about 27 CPU minutes and the in-lock runs
+       about 50 each at tt, so both run from ``make loop`` and lock_typical,
+       lock_corners, power, spur and period_deviation stand in
+       signoff/pending.
    * - R11
      - The logic could hang on a stuck decision, accepted gear indices that
        stop it, and let a FINE write override the sequencer's load.
@@ -285,8 +289,10 @@ the sign-off run that the README gives.
      - At most 0.18 ns a step in every transistor run that measures a time or
        a frequency, with a halving check in each bench.
      - Halving rows in the band, ring, front-end, DTC, selector and supply
-       benches, and loop_timing. In the CI run the target path still moved 66 ps at tt and 147 ps at ss
-       on halving against 3.7 and 3.5 ps (``luzrc:spec:loop_timing``).
+       benches, and loop_timing. The loop, supply and ring benches integrate
+       at trtol 1 (doc/notes/loop-timing-step.md). The target path still
+       moves 20 ps at tt and 14 ps at ff on halving against 3.7 and 3.8 ps
+       (``luzrc:spec:loop_timing``).
 
 3. Review of the revision
 =========================
@@ -319,8 +325,8 @@ listed below.
      - In-lock runs of 10 cycles after one preset cycle, run two at a time;
        the selector shares one tree; the deck prints its CPU seconds a
        simulated microsecond.
-     - Not met: the in-lock runs take about 30 CPU minutes each at tt and
-       run from ``make loop`` only.
+     - Not met: the settling and in-lock runs take about 27 and 50 CPU
+       minutes each at tt and run from ``make loop`` only.
    * - V3
      - A ratiometric DTC with MIM units drifts about 2% over temperature
        against a ring node of gate and junction capacitance.
