@@ -279,9 +279,9 @@ the sign-off run that the README gives.
      - Known-answer, both-order and garbled-input tests for each function
        named; run_deck fails on a run without its completion marker.
      - tests/test_dco.py, tests/test_frontend.py, tests/test_frontbench.py,
-       tests/test_trace.py, tests/test_measure.py and tests/test_loop.py.
-       The selector bench's measures are ngspice statements with no such
-       test (``selector-deck-tests`` in signoff/pending).
+       tests/test_trace.py, tests/test_measure.py, tests/test_loop.py and
+       tests/test_selector.py, which drives the selector bench's
+       post-processing with stand-in sources.
    * - R13
      - Every transistor run used a 0.7 ns step, so decisions near lock and
        the period figures were set by the integration error.
