@@ -62,15 +62,15 @@ def corner_bench(corner):
     show("drive_shift_a_ps", shifts["a"])
     show("drive_shift_b_ps", shifts["b"])
 
-    ratios = []
+    checks = []
     for side in "ab":
         half_deg = getattr(halved, f"crossing_{side}") / fb.T_DRV * 360
-        ratios.append(fb.step_ratio(degrees[side], half_deg, *CROSSING_DEG))
+        checks.append((f"crossing_{side}_deg", degrees[side], half_deg, *CROSSING_DEG))
         # the drive error at nominal, halved, against the drive row's margin
         error = getattr(base, f"crossing_{side}") - getattr(base, f"reference_{side}")
         error_half = getattr(halved, f"crossing_{side}") - getattr(halved, f"reference_{side}")
-        ratios.append(fb.step_ratio(shifts[side], shifts[side] + abs(error_half - error) * 1e12,
-                                    None, DRIVE_PS))
+        checks.append((f"drive_shift_{side}_ps", shifts[side],
+                       shifts[side] + abs(error_half - error) * 1e12, None, DRIVE_PS))
 
     # comparator delay on filter stand-ins over temperature, step and half step
     temps = sorted(set(TEMPS) | {corner.temp})
@@ -86,7 +86,8 @@ def corner_bench(corner):
         values_half = [delays[count + k][index] for k in range(count)]
         curvature[side] = fb.curvature(temps, values) * 1e12
         curvature_half[side] = fb.curvature(temps, values_half) * 1e12
-        ratios.append(fb.step_ratio(curvature[side], curvature_half[side], None, CURVATURE_PS))
+        checks.append((f"eff_curvature_{side}_ps", curvature[side], curvature_half[side],
+                       None, CURVATURE_PS))
     show("eff_curvature_a_ps", curvature["a"])
     show("eff_curvature_b_ps", curvature["b"])
     nominal_delay = delays[temps.index(corner.temp)]
@@ -102,10 +103,16 @@ def corner_bench(corner):
         found = abs(flips[k] - getattr(base, f"crossing_{side}")) * 1e9
         show(f"eff_offset_{side}_ns", found)
         half_delay = delays[count + temps.index(corner.temp)][k]
-        ratios.append(fb.step_ratio(found, found + abs(half_delay - nominal_delay[k]) * 1e9,
-                                    None, OFFSET_NS))
+        checks.append((f"eff_offset_{side}_ns", found,
+                       found + abs(half_delay - nominal_delay[k]) * 1e9, None, OFFSET_NS))
 
     # A figure past its own limit fails its own row and has no margin to halve against
+    ratios = []
+    for name, figure, halved_figure, low_limit, high_limit in checks:
+        ratio = fb.step_ratio(figure, halved_figure, low_limit, high_limit)
+        ratios.append(ratio)
+        print(f"step check {name}: {figure:.6g} at the step, {halved_figure:.6g} halved, "
+              f"ratio {ratio:.4g}")
     finite = [ratio for ratio in ratios if np.isfinite(ratio)]
     if not finite:
         raise SpiceError("no timing figure inside its limits for the step check")
@@ -124,7 +131,7 @@ def supply_bench(corner):
     # mismatch moves the flip by up to a few ns, so the window is wider
     delays, run = fb.delay_runs(corner, "supply_delay", slopes,
                                 [(vdd, corner.temp, DELAY_STEP) for vdd in fb.SUPPLY_ENDS],
-                                span=SUPPLY_SPAN, steps=15)
+                                span=SUPPLY_SPAN, steps=17)
     cpu += run.cpu_s
 
     moves = {}

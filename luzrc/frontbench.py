@@ -20,14 +20,19 @@ SUPPLY_ENDS = (1.71, 1.89)
 
 # At the default trtol of 7 the StrongARM's 50 ps regeneration got two or
 # three time points inside the 0.18 ns cap and resolved against its input.
-OPTIONS = ".option method=trap trtol=1"
+# At the default reltol of 1e-3 the delay search's flips wandered by about
+# 1 ps with the time grid (22 uV at the preamplifier output, against mV of
+# tolerance on nodes near 1.3 V), and so did the sampler's kickback into
+# the filters, by 3 ps at filter A's crossing.
+OPTIONS = ".option method=trap trtol=1 reltol=1e-5"
 
 # Filter stand-ins of the delay run: resistor and capacitor of each filter
 STAND_IN = {"a": (180e3, 1.0e-12), "b": (80e3, 2.0e-12)}
 RAMP_ZERO = 20e-9
 RESET_AT = 5e-9
 SEARCH_SPAN = (-0.3e-9, 0.9e-9)
-SEARCH_STEPS = 11
+SEARCH_STEPS = 14
+SEARCH_WIDTH = 0.1e-12
 
 
 # ------------------------------------------------------------------------------
@@ -333,23 +338,26 @@ def _trial(stop, step):
     the decisions in the vectors da and db."""
     lines = []
     for side in "ab":
-        lines += [f"let t = $mid_{side} + {RAMP_ZERO}", f"set t{side} = \"$&t\"",
-                  f"let t = $t{side} + {RISE}", f"set r{side} = \"$&t\"",
-                  f"let t = $t{side} + 10e-9", f"set e{side} = \"$&t\"",
-                  f"alter @vt{side}[pwl] = [ 0 $v1 {RESET_AT:.6e} $v1 {RESET_AT + RISE:.6e} 0 "
-                  f"{RESET_AT + 8e-9:.6e} 0 {RESET_AT + 8e-9 + RISE:.6e} $v1 "
-                  f"$t{side} $v1 $r{side} 0 $e{side} 0 ]"]
+        # Edge times go in as vector elements because $& prints six digits,
+        # which would put the edge on a 0.1 ps grid.
+        edge = f"$mid_{side} + {RAMP_ZERO}"
+        points = [0, "$v1", RESET_AT, "$v1", RESET_AT + RISE, 0, RESET_AT + 8e-9, 0,
+                  RESET_AT + 8e-9 + RISE, "$v1", edge, "$v1", f"{edge} + {RISE}", 0,
+                  f"{edge} + 10e-9", 0]
+        lines.append(f"let pwl_{side} = vector({len(points)})")
+        lines += [f"let pwl_{side}[{index}] = {value}" for index, value in enumerate(points)]
+        lines.append(f"alter @vt{side}[pwl] = pwl_{side}")
     lines.append(f"tran 2p {stop:.6e} 0 {step:.4e}")
     for side in "ab":
-        lines += [f"let t = $t{side} + 8e-9",
+        lines += [f"let t = $mid_{side} + {RAMP_ZERO} + 8e-9",
                   f"meas tran d{side} find v(dec{side}) at=$&t",
                   f"let d{side} = d{side}/$v1"]
     return lines
 
 
-def delay_runs(corner, name, slopes, conditions, span=SEARCH_SPAN, steps=SEARCH_STEPS):
-    """Target delay after the stand-in's zero crossing at which each sampler
-    flips, for each (vdd, temp, step) in CONDITIONS, both filters at once."""
+def search_script(conditions, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """Control lines that bisect the target delay after each stand-in's zero
+    crossing at which its sampler flips, for each (vdd, temp, step)."""
     low, high = span
     stop = RAMP_ZERO + high + 14e-9
     lines = []
@@ -382,18 +390,39 @@ def delay_runs(corner, name, slopes, conditions, span=SEARCH_SPAN, steps=SEARCH_
                   "let half = $v1/2",
                   "meas tran ca when v(clka)=$&half rise=2",
                   "meas tran cb when v(clkb)=$&half rise=2",
-                  f"let flip_a = ($low_a + $high_a)/2 + {RAMP_ZERO} + (ca - $ta) - za",
-                  f"let flip_b = ($low_b + $high_b)/2 + {RAMP_ZERO} + (cb - $tb) - zb",
+                  f"let flip_a = ($low_a + $high_a)/2 + {RAMP_ZERO} + (ca - $mid_a - {RAMP_ZERO}) - za",
+                  f"let flip_b = ($low_b + $high_b)/2 + {RAMP_ZERO} + (cb - $mid_b - {RAMP_ZERO}) - zb",
+                  "let width_a = $high_a - $low_a",
+                  "let width_b = $high_b - $low_b",
                   f"echo delay_case = {index}",
-                  "print flip_a flip_b"]
-    body = _delay_circuit(slopes) + ".control\n" + "\n".join(lines) + "\n.endc\n"
-    run = run_deck(corner, name, body)
-    if "bad_edge" in run.figures:
+                  "print flip_a flip_b width_a width_b"]
+    return "\n".join(lines)
+
+
+def read_delays(figures, count, name="delay"):
+    """(flip_a, flip_b) of each of COUNT searches; a wrong window end, a lost
+    case or a bracket wider than SEARCH_WIDTH fails."""
+    if "bad_edge" in figures:
         raise SpiceError(f"{name}: a decision at an end of the search window is wrong")
-    found = []
-    for key in ("delay_case", "flip_a", "flip_b"):
-        value = run.figures.get(key)
-        found.append([] if value is None else value if isinstance(value, list) else [value])
-    if any(len(values) != len(conditions) for values in found):
-        raise SpiceError(f"{name}: {len(found[0])} of {len(conditions)} delay searches finished")
-    return list(zip(found[1], found[2])), run
+    found = {}
+    for key in ("delay_case", "flip_a", "flip_b", "width_a", "width_b"):
+        value = figures.get(key)
+        found[key] = [] if value is None else value if isinstance(value, list) else [value]
+    if any(len(values) != count for values in found.values()):
+        raise SpiceError(f"{name}: {len(found['delay_case'])} of {count} delay searches finished")
+    if found["delay_case"] != list(range(count)):
+        raise SpiceError(f"{name}: delay searches out of order: {found['delay_case']}")
+    widths = np.array(found["width_a"] + found["width_b"])
+    flips = np.array(found["flip_a"] + found["flip_b"])
+    if not np.all(np.isfinite(flips)) or not np.all((widths > 0) & (widths <= SEARCH_WIDTH)):
+        raise SpiceError(f"{name}: a search did not close to {SEARCH_WIDTH * 1e12:.2f} ps")
+    return list(zip(found["flip_a"], found["flip_b"]))
+
+
+def delay_runs(corner, name, slopes, conditions, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """Target delay after the stand-in's zero crossing at which each sampler
+    flips, for each (vdd, temp, step) in CONDITIONS, both filters at once."""
+    body = (_delay_circuit(slopes) + ".control\n" + search_script(conditions, span, steps)
+            + "\n.endc\n")
+    run = run_deck(corner, name, body)
+    return read_delays(run.figures, len(conditions), name), run

@@ -2,11 +2,13 @@
 # test_frontbench.py     crossings, curvature and step checks of the front end
 # ==============================================================================
 
+import subprocess
+
 import numpy as np
 import pytest
 
 from luzrc import frontbench as fb
-from luzrc.ngspice import SpiceError
+from luzrc.ngspice import SpiceError, parse_figures
 
 T_DRV = fb.T_DRV
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -150,3 +152,68 @@ def test_load_table_refuses_garbled_files(tmp_path):
     short.write_text("\n".join(f"{k} {k}" for k in range(10)))
     with pytest.raises(SpiceError):
         fb.load_table(short, ["time", "a"])
+
+
+# ------------------------------------------------------------------------------
+# Delay search on stand-ins with known sampler delays
+# ------------------------------------------------------------------------------
+
+def search_toy(tmp_path, conditions, swap=None):
+    """Run the search on tests/cases/search_toy.sp: A's sampler decides 250 ps
+    and B's 400 ps after the zero crossing, and the clock's 50% point comes
+    50 ps after its input's fall, so A flips at 300 ps and B at 450 ps."""
+    deck = (CASES / "search_toy.sp").read_text()
+    if swap:
+        deck = deck.replace(*swap)
+    deck += ".control\n" + fb.search_script(conditions) + "\n.endc\n.end\n"
+    (tmp_path / "toy.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    return parse_figures(done.stdout)
+
+
+def test_delay_search_known_answer(tmp_path):
+    conditions = [(1.8, 27.0, 0.05e-9), (1.8, 27.0, 0.025e-9)]
+    flips = fb.read_delays(search_toy(tmp_path, conditions), len(conditions))
+    for flip_a, flip_b in flips:
+        assert flip_a == pytest.approx(300e-12, abs=0.3e-12)
+        assert flip_b == pytest.approx(450e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("swap", [
+    ("v(hold_a) > 0 ? 1.8 : 0", "v(hold_a) > 0 ? 0 : 1.8"),    # inverted decision
+    ("v(hold_b) > 0 ? 1.8 : 0", "1.8"),                        # stuck at 1
+])
+def test_delay_search_with_wrong_decisions_fails(tmp_path, swap):
+    figures = search_toy(tmp_path, [(1.8, 27.0, 0.05e-9)], swap)
+    with pytest.raises(SpiceError):
+        fb.read_delays(figures, 1)
+
+
+def search_figures(flips, widths):
+    figures = {"delay_case": list(range(len(flips))),
+               "flip_a": [flip[0] for flip in flips], "flip_b": [flip[1] for flip in flips],
+               "width_a": [width[0] for width in widths], "width_b": [width[1] for width in widths]}
+    return {key: value[0] if len(value) == 1 else value for key, value in figures.items()}
+
+
+def test_read_delays_keeps_the_order_of_cases():
+    flips = [(200e-12, 210e-12), (300e-12, 290e-12)]
+    figures = search_figures(flips, [(0.1e-12, 0.1e-12)] * 2)
+    assert fb.read_delays(figures, 2) == flips
+    assert fb.read_delays(search_figures(flips[::-1], [(0.1e-12, 0.1e-12)] * 2), 2) == flips[::-1]
+
+
+@pytest.mark.parametrize("change", [
+    lambda figures: figures.pop("flip_b"),                            # lost figure
+    lambda figures: figures.update(delay_case=[1, 0]),                # out of order
+    lambda figures: figures.update(width_a=[0.1e-12, 0.6e-12]),       # search left open
+    lambda figures: figures.update(width_b=[0.1e-12, 0.0]),           # collapsed bracket
+    lambda figures: figures.update(flip_a=[200e-12, np.nan]),         # no value
+    lambda figures: figures.update(bad_edge=1.0),                     # window end wrong
+])
+def test_read_delays_garbled_fails(change):
+    figures = search_figures([(200e-12, 210e-12), (300e-12, 290e-12)], [(0.1e-12, 0.1e-12)] * 2)
+    change(figures)
+    with pytest.raises(SpiceError):
+        fb.read_delays(figures, 2)
