@@ -131,7 +131,7 @@ def supply_bench(corner):
     # mismatch moves the flip by up to a few ns, so the window is wider
     delays, run = fb.delay_runs(corner, "supply_delay", slopes,
                                 [(vdd, corner.temp, DELAY_STEP) for vdd in fb.SUPPLY_ENDS],
-                                span=SUPPLY_SPAN, steps=17)
+                                span=SUPPLY_SPAN, steps=19)
     cpu += run.cpu_s
 
     moves = {}

@@ -31,8 +31,8 @@ STAND_IN = {"a": (180e3, 1.0e-12), "b": (80e3, 2.0e-12)}
 RAMP_ZERO = 20e-9
 RESET_AT = 5e-9
 SEARCH_SPAN = (-0.3e-9, 0.9e-9)
-SEARCH_STEPS = 14
-SEARCH_WIDTH = 0.1e-12
+SEARCH_STEPS = 16
+SEARCH_WIDTH = 0.03e-12
 
 
 # ------------------------------------------------------------------------------

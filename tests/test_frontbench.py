@@ -176,8 +176,8 @@ def test_delay_search_known_answer(tmp_path):
     conditions = [(1.8, 27.0, 0.05e-9), (1.8, 27.0, 0.025e-9)]
     flips = fb.read_delays(search_toy(tmp_path, conditions), len(conditions))
     for flip_a, flip_b in flips:
-        assert flip_a == pytest.approx(300e-12, abs=0.3e-12)
-        assert flip_b == pytest.approx(450e-12, abs=0.3e-12)
+        assert flip_a == pytest.approx(300e-12, abs=0.03e-12)
+        assert flip_b == pytest.approx(450e-12, abs=0.03e-12)
 
 
 @pytest.mark.parametrize("swap", [
@@ -199,21 +199,21 @@ def search_figures(flips, widths):
 
 def test_read_delays_keeps_the_order_of_cases():
     flips = [(200e-12, 210e-12), (300e-12, 290e-12)]
-    figures = search_figures(flips, [(0.1e-12, 0.1e-12)] * 2)
+    figures = search_figures(flips, [(0.02e-12, 0.02e-12)] * 2)
     assert fb.read_delays(figures, 2) == flips
-    assert fb.read_delays(search_figures(flips[::-1], [(0.1e-12, 0.1e-12)] * 2), 2) == flips[::-1]
+    assert fb.read_delays(search_figures(flips[::-1], [(0.02e-12, 0.02e-12)] * 2), 2) == flips[::-1]
 
 
 @pytest.mark.parametrize("change", [
     lambda figures: figures.pop("flip_b"),                            # lost figure
     lambda figures: figures.update(delay_case=[1, 0]),                # out of order
-    lambda figures: figures.update(width_a=[0.1e-12, 0.6e-12]),       # search left open
-    lambda figures: figures.update(width_b=[0.1e-12, 0.0]),           # collapsed bracket
+    lambda figures: figures.update(width_a=[0.02e-12, 0.1e-12]),       # search left open
+    lambda figures: figures.update(width_b=[0.02e-12, 0.0]),           # collapsed bracket
     lambda figures: figures.update(flip_a=[200e-12, np.nan]),         # no value
     lambda figures: figures.update(bad_edge=1.0),                     # window end wrong
 ])
 def test_read_delays_garbled_fails(change):
-    figures = search_figures([(200e-12, 210e-12), (300e-12, 290e-12)], [(0.1e-12, 0.1e-12)] * 2)
+    figures = search_figures([(200e-12, 210e-12), (300e-12, 290e-12)], [(0.02e-12, 0.02e-12)] * 2)
     change(figures)
     with pytest.raises(SpiceError):
         fb.read_delays(figures, 2)
