@@ -8,6 +8,6 @@ The comparator delay (target edge at the sampler against the filter's zero cross
 
 Most of the delay is the preamplifier's output time constant, whose CMFB resistors and load capacitances change with temperature, and the sampler's aperture. Each delay point moves by about 1 ps between the two steps, while the curvature is a difference of such points.
 
-## 3. Still open
+## 3. Fix
 
-A smaller preamplifier time constant would shrink the delay and its curvature together, and a finer base step (0.025 ns) would show whether the figure converges. Neither has been run.
+The move on halving came from the simulator's relative tolerance and the search's read-out, not from the step, and is treated in the note "Front-end step check". At reltol 1e-5 the curvature reads 7.55 ps for both filters at tt, and halving the step moves it by 0.04 ps at most (front-end bench, tt, schematic). The 10.0 ps above carried about 2.5 ps of that error.
