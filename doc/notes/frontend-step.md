@@ -39,14 +39,14 @@ The whole front end had the same fault. Halving its 0.18 ns step at reltol 1e-3 
 
 Every front-end deck now runs at trtol 1 and reltol 1e-5. The delay search writes the edge times as vector elements at full precision, runs 16 bisection steps over its 1.2 ns window, and fails when a bracket is wider than 0.03 ps. The supply bench's 10.5 ns window takes 19 steps for the same width. The bench prints every step check by name.
 
-At 14 steps (0.073 ps bracket) ff still read 0.48, because the bracket's rounding moved the curvature by 0.1 ps (front-end bench, ff, schematic). The following table gives the figures with 16 steps (front-end bench, schematic).
+With 14 steps (a 0.073 ps bracket) ff read 0.48, and B's curvature moved by 0.10 ps on halving. With 16 steps it moves by 0.02 ps (front-end bench, ff, schematic). The following table gives the figures with 16 steps (front-end bench, schematic).
 
 | Corner | eff_curvature_a_ps | eff_curvature_b_ps | step_ratio | Set by             | CPU   |
 |--------|--------------------|--------------------|------------|--------------------|-------|
 | tt     | 7.55               | 7.55               | 0.16       | eff_curvature_a_ps | 795 s |
-| ss     | SS_A               | SS_B               | SS_R       | SS_W               | SS_C  |
+| ss     | 8.34               | 8.34               | 0.18       | eff_curvature_a_ps | 760 s |
 | ff     | 7.77               | 7.78               | 0.089      | eff_curvature_b_ps | 656 s |
 
-Before the fix the bench took 516 s at tt, 467 s at ss and 438 s at ff, and step_ratio read 1332, 7.2 and 4.8. The tt corner, with five temperatures in its delay run, stays the slowest, well inside the bench's 30 minutes.
+Before the fix the bench took 516 s at tt, 467 s at ss and 438 s at ff, and step_ratio read 1332, 7.2 and 4.8. The slowest corner, tt with five temperatures in its delay run, took 13 CPU minutes, well inside the bench's 30 minutes.
 
 The drive shift rows are still missed by the circuit (77.8 ps and 62.4 ps against 20 ps at tt), so their step checks have no margin and do not count toward step_ratio. Their error now moves by 0.03 ps at most on halving, against 3.1 ps before.
