@@ -95,9 +95,11 @@ _LOCK = threading.Lock()
 _STOPPED = threading.Event()
 
 
-def _run(command, cwd, log, timeout_s):
+def _run(command, cwd, log):
     """Run COMMAND with its output in LOG; its own CPU seconds from wait4, so
-    that runs in parallel threads do not count each other's time."""
+    that runs in parallel threads do not count each other's time. A run has
+    no time limit of its own: the bench's limit in its sign-off configuration
+    stops a run that hangs."""
     with open(log, "w") as out:
         # checked under the lock, so that no run starts after stop_runs
         with _LOCK:
@@ -105,12 +107,9 @@ def _run(command, cwd, log, timeout_s):
                 raise SpiceError(f"not started, runs were stopped: {' '.join(map(str, command))}")
             proc = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
             _RUNNING.add(proc)
-        timer = threading.Timer(timeout_s, proc.kill)
-        timer.start()
         try:
             _, status, usage = os.wait4(proc.pid, 0)
         finally:
-            timer.cancel()
             with _LOCK:
                 _RUNNING.discard(proc)
     proc.returncode = os.waitstatus_to_exitcode(status)
@@ -127,8 +126,7 @@ def stop_runs():
         proc.kill()
 
 
-def run_deck(corner: Corner, name: str, body: str, levels=(), title=None,
-             timeout_s: float = 3600.0) -> Run:
+def run_deck(corner: Corner, name: str, body: str, levels=(), title=None) -> Run:
     """Write NAME.sp in the corner's folder with the header, leaf netlist and
     hand-written levels ahead of BODY, run ngspice on one thread, and parse it.
 
@@ -151,7 +149,7 @@ def run_deck(corner: Corner, name: str, body: str, levels=(), title=None,
 
     log = corner.workdir / f"{name}.log"
     start_wall = time.monotonic()
-    code, cpu = _run(["ngspice", "-b", str(deck)], corner.workdir, log, timeout_s)
+    code, cpu = _run(["ngspice", "-b", str(deck)], corner.workdir, log)
     text = log.read_text(errors="replace")
 
     bad = [line for line in text.splitlines() if _FATAL.search(line)

@@ -70,8 +70,7 @@ def fatal_lines(text: str) -> list:
     return bad
 
 
-def run_paused(corner: Corner, name: str, body: str, levels=(), done="run_done",
-               timeout_s: float = 3600.0) -> Run:
+def run_paused(corner: Corner, name: str, body: str, levels=(), done="run_done") -> Run:
     """run_deck for decks that stop and resume: the stops are expected, and
     the run counts as finished only when it prints DONE."""
     corner.workdir.mkdir(parents=True, exist_ok=True)
@@ -85,7 +84,7 @@ def run_paused(corner: Corner, name: str, body: str, levels=(), done="run_done",
 
     log = corner.workdir / f"{name}.log"
     start = time.monotonic()
-    code, cpu = ngspice._run(["ngspice", "-b", str(deck)], corner.workdir, log, timeout_s)
+    code, cpu = ngspice._run(["ngspice", "-b", str(deck)], corner.workdir, log)
     text = log.read_text(errors="replace")
 
     bad = fatal_lines(text)

@@ -387,7 +387,7 @@ def fake_corner(tmp_path):
 
 
 def fake_ngspice(monkeypatch, text, code=0):
-    def run(command, cwd, log, timeout_s):
+    def run(command, cwd, log):
         log.write_text(text)
         return code, 1.5
     monkeypatch.setattr(ngspice, "_run", run)

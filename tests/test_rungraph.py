@@ -121,18 +121,18 @@ def test_graphs_that_cannot_run_are_refused():
 
 def test_no_run_starts_after_stop_runs(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "_STOPPED", threading.Event())
-    code, _ = ngspice._run(["true"], tmp_path, tmp_path / "first.log", 10)
+    code, _ = ngspice._run(["true"], tmp_path, tmp_path / "first.log")
     assert code == 0
     ngspice.stop_runs()
     with pytest.raises(SpiceError, match="stopped"):
-        ngspice._run(["true"], tmp_path, tmp_path / "second.log", 10)
+        ngspice._run(["true"], tmp_path, tmp_path / "second.log")
 
 
 def test_stop_runs_kills_a_running_run(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "_STOPPED", threading.Event())
     result = {}
     thread = threading.Thread(target=lambda: result.update(
-        code=ngspice._run(["sleep", "30"], tmp_path, tmp_path / "sleep.log", 60)[0]))
+        code=ngspice._run(["sleep", "30"], tmp_path, tmp_path / "sleep.log")[0]))
     thread.start()
     for _ in range(200):
         if ngspice._RUNNING:
