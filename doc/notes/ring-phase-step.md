@@ -12,6 +12,10 @@ phase edge were set by the truncation-error control, not by the step cap,
 and halving the cap moved them only in part.
 
 ## Fix
-The ring bench integrates at trtol 1. The same two decks at trtol 1 gave
-3.82 ps and 3.49 ps at tt, a move of 0.33 ps (a share of 0.053 of the
-margin), for about 11% more time points.
+The ring bench integrates at trtol 1. The same two decks at trtol 1 outside
+the bench gave 3.82 ps and 3.49 ps at tt, a move of 0.33 ps, for about 11%
+more time points. In the sign-off run of the bench (commit 61877de) the moves
+were 0.68 ps at tt (4.17 to 3.49 ps, share 0.117), 1.06 ps at ss (4.63 to
+3.57 ps, share 0.197) and 0.06 ps at ff (share 0.009), so the row is still
+missed at tt and ss and stands in signoff/pending. A finer step for the
+phase runs is the next trial.
