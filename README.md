@@ -42,19 +42,16 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one sign-off run of .ci/run on a clean clone of
-commit 4ec2e2c, with every block as its schematic; none comes from an
-extracted layout or from the model, which is not built yet. The commits after
-it change only signoff/pending (its two ring rows, the DTC reasons and the
-removal of dtc_halving, which that run met), the DTC bench's time limit (30 to
-45 minutes, since it took 24 minutes at ff in that run), the design review,
-this README, and two refactors of the deck writers (luzrc/loopdeck.py,
-luzrc/frontend.py and luzrc/frontbench.py) whose generated decks were compared
-before and after and are identical to the byte. The run ended SIGNOFF FAIL only because ring_phase_step and
-ring_power were missed and not yet listed; every other failing row was on the
-pending list, and the fault preamp-pair-standard-vt was caught. Its wall time
-was 85 minutes on 8 cores, over the 60 minutes aimed at: the loop bench is
-stopped at every corner by its 60-minute limit and the supply bench by its
-50-minute limit, and the block benches wait for their cores.
+commit 61877de, with every block as its schematic; none comes from an
+extracted layout or from the model, which is not built yet. The run took 82
+minutes on 8 cores, while two in-lock runs of `make loop` shared the machine;
+the loop bench, limited to 75 minutes, holds it over the 60 minutes aimed at.
+It ended SIGNOFF FAIL, because ring_phase_step missed at tt and ss and was not
+listed, and because three pending rows had nothing failing under them (the
+stretch rows trim_error_stretch and period_deviation, and frontend_step,
+which this run met). The next commit, 0fbbf74, changes only signoff/pending
+accordingly, the notes and the tuning plot; with it every failing row of this
+run stands in signoff/pending. The fault preamp-pair-standard-vt was caught.
 
 Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
 specification's; the others are the project's own rows from the design review
@@ -67,30 +64,31 @@ the temperatures that a row covers.
 | band_overlap | 68.8 | 75.6 | 58.8 | % | met |
 | band_hold | 1.08 | 2.01 | 1.74 | % | met |
 | fine_step | 82.5 to 83.7 | 74.4 to 78.7 | 84.5 to 86.1 | ppm | met |
+| loop_timing | 0 | 1 | 0 |  | missed, pending |
 | band_carry | -0.288 to -0.02 |  |  | step | met |
 | ring_start_op | 8 | 6 | 10 | cycles | met |
 | ring_start_latch | 8 | 6 | 10 | cycles | met |
 | ring_start_ramp | 6 | 2 | 10 | cycles | missed, pending |
-| ring_phase_error | 4.68 | 4.24 | 4.69 | ps | met |
-| ring_phase_step | 0.191 | 0.0916 | 0.155 | share | missed, pending |
+| ring_phase_error | 4.17 | 4.62 | 3.7 | ps | met |
+| ring_phase_step | 0.117 | 0.197 | 0.009 | share | missed, pending |
 | ring_power | 0.41 |  |  | mW | missed, pending |
-| filter_node_low | 0.117 | 0.143 | 0.0884 | V | met |
+| filter_node_low | 0.118 | 0.143 | 0.0885 | V | met |
 | filter_node_high | 0.315 | 0.343 | 0.287 | V | met |
 | comparator_device_v | 1.01 | 0.976 | 1.06 | V | met |
 | comparator_gate_bulk_v | 1.68 | 1.57 | 1.8 | V | met |
 | crossing_a | 50 | 66.5 | 35.6 | deg | met |
 | crossing_b | 46 | 65.8 | 31.4 | deg | met |
-| effective_offset_a | 0.257 | 0.399 | 0.129 | ns | met |
-| effective_offset_b | 0.258 | 0.398 | 0.129 | ns | met |
-| effective_curvature_a | 9.99 | 7.64 | 8.07 | ps | met |
-| effective_curvature_b | 7.66 | 8.2 | 7.79 | ps | met |
-| drive_shift_a | 76.4 | 71.1 | 55.4 | ps | missed, pending |
-| drive_shift_b | 61 | 58.3 | 42 | ps | missed, pending |
-| frontend_step | 1.33e+03 | 7.23 | 4.78 | 1 | missed, pending |
-| effective_supply_a | 7.69 to 149 |  |  | ps | missed, pending |
-| effective_supply_b | 39.8 to 314 |  |  | ps | missed, pending |
-| effective_supply_difference | 111 to 307 |  |  | ps | missed, pending |
-| swing_shift | 0.000336 to 0.119 |  |  | % | met |
+| effective_offset_a | 0.258 | 0.398 | 0.128 | ns | met |
+| effective_offset_b | 0.258 | 0.398 | 0.128 | ns | met |
+| effective_curvature_a | 7.55 | 8.34 | 7.77 | ps | met |
+| effective_curvature_b | 7.55 | 8.34 | 7.78 | ps | met |
+| drive_shift_a | 77.8 | 72.9 | 52.3 | ps | missed, pending |
+| drive_shift_b | 62.4 | 59.9 | 39.6 | ps | missed, pending |
+| frontend_step | 0.16 | 0.178 | 0.0888 | 1 | met |
+| effective_supply_a | 8.41 to 125 |  |  | ps | missed, pending |
+| effective_supply_b | 32.8 to 259 |  |  | ps | missed, pending |
+| effective_supply_difference | 97.5 to 251 |  |  | ps | missed, pending |
+| swing_shift | 0.00246 to 0.123 |  |  | % | met |
 | preamp_tail_v | 0.318 to 0.421 | 0.221 to 0.324 | 0.439 to 0.542 | V | met |
 | decision_time | 0.451 to 0.461 | 0.587 to 0.653 | 0.358 to 0.361 | ns | met |
 | decision_step | 0.0133 to 0.0217 | 0.00156 to 0.00318 | 0.00616 to 0.0463 | 1 | met |
@@ -101,21 +99,21 @@ the temperatures that a row covers.
 | dtc_trim_step | 12.2 | 16.2 | 8.83 | ps | missed, pending |
 | dtc_tracking | 1.84 | 1.45 | 2.25 | % | missed, pending |
 | dtc_halving | 1 | 1 | 1 |  | met |
-| selector_mismatch | 1.3 | 1.8 | 1.2 | ps | met |
-| selector_code_spread | 1.41 | 1.61 | 1.29 | ps | met |
+| selector_mismatch | 1.26 | 1.63 | 1.07 | ps | met |
+| selector_code_spread | 1.27 | 1.61 | 1.07 | ps | met |
 | selector_edges_min | 1 | 1 | 1 |  | met |
 | selector_edges_max | 1 | 1 | 1 |  | met |
-| divider_quadrature | 6.97 | 4.41 | 10.4 | ps | met |
-| selector_mismatch_step | 0 | 0 | 0 |  | met |
-| selector_code_spread_step | 0 | 0 | 0 |  | met |
-| divider_quadrature_step | 0.0603 | 0.0449 | 0.0104 |  | met |
+| divider_quadrature | 6.97 | 4.4 | 10.4 | ps | met |
+| selector_mismatch_step | 0.174 | 0.206 | 0.062 |  | met |
+| selector_code_spread_step | 0.148 | 0.122 | 0.000779 |  | met |
+| divider_quadrature_step | 0.0279 | 0.0503 | 0.0138 |  | met |
 
 The model rows (trim_error, lock_time, relock_agreement), the jitter row, the
 logic bench, the reset test and the flow rows have no bench yet. The closed
-loop's rows (lock_typical, lock_corners, power, spur, period_deviation,
-loop_timing) and supply_shift have no figure from this run, because the loop
-and supply benches were stopped by their time limits; signoff/pending gives
-each with its reason.
+loop's rows lock_typical, lock_corners, power and spur have no figure from the
+sign-off run, because its loop bench stops after the target path, and
+supply_shift comes from `make supply`; signoff/pending gives each with its
+reason.
 
 ### 2.1 Closed loop
 
@@ -123,44 +121,64 @@ The loop bench proves lock with runs that can fail: two settling starts, 8
 codes either side of the code that its own block runs predict, on a fitted
 stand-in of the ring, divider and selector; two in-lock runs of ten drive
 cycles on transistors, whose decisions are judged against the waveform; and a
-repeat of the transistor target path at half the step. At the 0.18 ns step
-the in-lock runs take about 30 CPU minutes each at tt, so the sign-off run
-stops after the settling runs and `make loop` runs the whole bench. Before its
-60-minute limit stopped it, the loop bench of the CI run printed the figures
-below (schematic).
+repeat of the transistor target path at half the step. Every transistor run
+is integrated at trtol 1 and at most 0.18 ns a step, and the effective
+crossings come from the paused search on the front end with luzrc_bias at
+0.18 ns. The settling runs take about 27 CPU minutes each and the in-lock runs
+over an hour each at tt, so the sign-off run stops after the target path and the
+stand-in's fit, and `make loop` runs the whole bench. The sign-off run printed
+the figures below (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | preset band | 9 | 21 | 0 |
 | fine code for 28 MHz | 635.9 | 496.9 | 646.7 |
 | fine step at the crossing (ps) | 14.96 | 13.90 | 15.30 |
-| A's effective offset (ns) | 0.224 | 0.351 | 0.086 |
-| target-path move on halving the step (ps) | 66.2 | 147.0 | not reached |
-| limit of that move (ps) | 3.74 | 3.48 | not reached |
-| predicted lock code | 643.6 | 449.5 | not reached |
-| CPU: DCO tuning, crossings (s) | 247, 953 | 196, 967 | 645, 873 |
-| CPU: target path at 0.18 and 0.09 ns (s) | 452, 765 | 434, 764 | not reached |
+| A's effective offset (ns) | 0.225 | 0.350 | 0.090 |
+| target-path move on halving the step (ps) | 20.3 | 2.27 | 14.2 |
+| limit of that move (ps) | 3.74 | 3.48 | 3.83 |
+| predicted lock code | 645.4 | 448.4 | 594.3 |
+| stand-in fit residual (ps) | -3.4 | -44.3 | -0.7 |
+| CPU: DCO tuning, crossings (s) | 252, 522 | 200, 534 | 619, 527 |
+| CPU: target path at 0.18 and 0.09 ns, at the lock code (s) | 884, 1102, 953 | 902, 1031, 958 | 1122, 1107, 1153 |
+| CPU of the bench (s) | 3962 | 3979 | 4788 |
 
-The DCO preset now finds the band at ss and ff. The target path's move on
-halving the step shows that 0.18 ns does not resolve the loop's quarter-step
-timing on the whole deck (doc/notes/loop-timing-step.md), so decisions near
-lock in a 0.18 ns in-lock run are partly set by the integration error. No
-complete in-lock run on the present blocks has been made yet, and no lock
-transient plot is committed.
+A run of the make loop bench at tt (commit 64e62de, the same schematics) gave
+the same block figures, and its settling runs held codes 649.25 and 650.5
+from their 7th and 8th A update on. They agree with each other, but lie 3.9
+and 5.1 codes above the predicted 645.4, outside the ±2 codes the proof
+needs (doc/notes/loop-settling-prediction.md). Two runs of one target-path
+deck whose ring left its operating point 9 ns apart put A's crossing 2.1 ns
+apart (doc/notes/loop-start-state.md), which is among the open causes. The
+in-lock runs of that make loop run were stopped after an hour by a per-run
+time limit, which has since been removed, and were run again from its settled
+code; they had not finished when this README was written.
+
+### 2.2 Supply
+
+`make supply` (benches/supply.toml) runs the supply bench at tt, ss and ff,
+because its 70 to 75 CPU minutes a corner do not fit the sign-off run. On
+commit b2e0fde (schematic, 27 °C) it gave a lock-point shift of 2713, 2481
+and 3781 ppm between 1.71 V and 1.89 V against 2000 ppm. The target path's
+offset falls by 440 to 517 ps over that range and alone moves the lock point
+by 2300 to 2960 ppm, and halving the step moves the figure by 126 to 211 ppm,
+over a tenth of its margin, so the bench fails its own step check at every
+corner (doc/notes/supply-bench.md).
 
 ## 3. Quick start
 
 On a fresh machine with the tools of section 4, from the repository root:
 
-    make loop        # closed loop at tt with its in-lock runs; writes doc/plots/lock_transient.png
+    make loop        # closed loop at tt with its settling and in-lock runs; writes doc/plots/lock_transient.png
     bash .ci/run     # the test command: builds, runs pytest and `signoff run`
 
 `make loop` netlists the schematics, builds the logic for d_cosim and runs the
-loop bench at the typical corner with its two in-lock runs on transistors, from
-the configuration benches/loop-inlock.toml. It prints the lock rows and exits
-non-zero only when the loop did not lock. At the 0.18 ns step the whole bench
-takes about 90 CPU minutes at tt (two runs at a time), so it is not part of
-the sign-off run. It has not yet been run to its end on the present blocks. `.ci/run` installs the Python packages it needs in
+loop bench at the typical corner with its settling runs and its two in-lock
+runs on transistors, from the configuration benches/loop-inlock.toml. It
+prints the lock rows and exits non-zero only when the loop did not lock. The
+whole bench takes about two and a half hours at tt (three runs at a time), so
+it is not part of the sign-off run. `make supply` runs the supply bench at the
+three corners. `.ci/run` installs the Python packages it needs in
 build/venv, builds everything from source, runs the tests, then runs
 `signoff run signoff/luzrc.toml` whole and prints signoff/pending.
 
@@ -195,4 +213,6 @@ The repository is laid out as follows.
 | doc/ | review table, register map, design notes, crossing runs, plots |
 
 The PNG plots in doc/plots are generated by luzrc/plots.py (`make plots`)
-from the bench output of the runs named in their titles.
+from the bench output of the runs named in their titles. dco_tuning.png
+holds the frequency at both fine-code ends of the reachable bands at -40 °C
+and 85 °C, from the band bench of the sign-off run of 61877de at tt.
