@@ -49,9 +49,10 @@ the loop bench, limited to 75 minutes, holds it over the 60 minutes aimed at.
 It ended SIGNOFF FAIL, because ring_phase_step missed at tt and ss and was not
 listed, and because three pending rows had nothing failing under them (the
 stretch rows trim_error_stretch and period_deviation, and frontend_step,
-which this run met). The next commit, 0fbbf74, changes only signoff/pending
-accordingly, the notes and the tuning plot; with it every failing row of this
-run stands in signoff/pending. The fault preamp-pair-standard-vt was caught.
+which this run met). The commits after it change only signoff/pending
+(those rows, and reasons with this run's figures), the notes, the tuning plot
+and this README; with them every failing row of this run stands in
+signoff/pending, and no row stands there that this run did not fail. The fault preamp-pair-standard-vt was caught.
 
 Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
 specification's; the others are the project's own rows from the design review
