@@ -303,8 +303,8 @@ def main():
     show(fit_residual_ps=fit_residual * 1e12, sel_offset_cycles=fitted["sel_offset"],
          **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
 
-    # The settling runs take about 25 CPU minutes each and the in-lock runs
-    # about 50 at tt, so both run only from make loop, and the settled code,
+    # The settling runs take about 27 CPU minutes each and the in-lock runs
+    # over an hour at tt, so both run only from make loop, and the settled code,
     # locked, power, spurs and period deviation are not printed here.
     if not IN_LOCK:
         print("note: settling and in-lock runs not run; set LUZRC_IN_LOCK=1 (make loop) to run them")
