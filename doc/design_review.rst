@@ -257,7 +257,7 @@ the sign-off run that the README gives.
      - benches/loop.py, with tests/test_loop.py: stuck, random and offset
        decision traces fail the in-lock checks and a healthy trace passes.
        The settling runs take about 27 CPU minutes and the in-lock runs
-       about 50 each at tt, so both run from ``make loop`` and lock_typical,
+       about 72 each at tt, so both run from ``make loop`` and lock_typical,
        lock_corners, power, spur and period_deviation stand in
        signoff/pending.
    * - R11
@@ -325,7 +325,7 @@ listed below.
      - In-lock runs of 10 cycles after one preset cycle, run two at a time;
        the selector shares one tree; the deck prints its CPU seconds a
        simulated microsecond.
-     - Not met: the settling and in-lock runs take about 27 and 50 CPU
+     - Not met: the settling and in-lock runs take about 27 and 72 CPU
        minutes each at tt and run from ``make loop`` only.
    * - V3
      - A ratiometric DTC with MIM units drifts about 2% over temperature

@@ -50,7 +50,7 @@ It ended SIGNOFF FAIL, because ring_phase_step missed at tt and ss and was not
 listed, and because three pending rows had nothing failing under them (the
 stretch rows trim_error_stretch and period_deviation, and frontend_step,
 which this run met). The commits after it change only signoff/pending
-(those rows, and reasons with this run's figures), the notes, the tuning plot,
+(those rows, and reasons with this run's figures), the notes, both plots,
 two comments on the loop bench's cost and this README; with them every failing row of this run stands in
 signoff/pending, and no row stands there that this run did not fail. The fault preamp-pair-standard-vt was caught.
 
