@@ -27,8 +27,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from luzrc import dco, measure, supply, trace  # noqa: E402
-from luzrc.loopdeck import (CODES, F_DCO, LEVELS, SETTLING_LEVELS, STEP, T_DRIVE,  # noqa: E402
-                           Preset, deck, path_deck)
+from luzrc.loopdeck import (CODES, F_DCO, HOLD_RELEASE, LEVELS, SETTLING_LEVELS,  # noqa: E402
+                           STEP, T_DRIVE, Preset, deck, path_deck, start_codes)
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck, stop_runs  # noqa: E402
 
 PARALLEL_RUNS = 3
@@ -171,7 +171,14 @@ def closed_run(corner, name, preset, tstop_cycles, behavioural=None):
                 maxstep=SETTLING_STEP if behavioural else STEP, trtol=TRTOL)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     stop = tstop_cycles * T_DRIVE
-    rows = trace.drive_rows(trace.read_vcd(corner.workdir / f"{name}.vcd"), stop=stop)
+    signals = trace.read_vcd(corner.workdir / f"{name}.vcd")
+    # the operating point held the preset's codes; the logic must put out the
+    # same ones when the hold lets go, or the run did not start where it says
+    differ = trace.codes_differ(signals, start_codes(preset), HOLD_RELEASE)
+    if differ:
+        raise SpiceError(f"{name}: at the hold's release the logic's " + ", ".join(differ)
+                         + " differ from the preset's codes")
+    rows = trace.drive_rows(signals, stop=stop)
     write_trace(corner.workdir / f"{name}_trace.csv", rows)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
     return rows, wave, run.cpu_s

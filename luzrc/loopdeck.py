@@ -42,6 +42,14 @@ BOOT_PULSES = (5e-9, 10e-9, 15e-9)
 BOOT_WIDTH = 1e-9
 RESET_RELEASE = 8e-9
 
+# Until HOLD_RELEASE the analog control bits come from constants at the
+# preset's codes, so that the operating point has the DAC at the preset code.
+# The fine DAC's unit gates (about 420 pF) sit on a diode of about 1 uA, a
+# time constant near 15 us; a code step from the zero codes of the logic's
+# first instant drifted the ring by 0.9% over an in-lock run (see the note on
+# the DAC's slow start). The logic puts out the same codes from 100 ps on.
+HOLD_RELEASE = 1e-9
+
 
 @dataclass
 class Preset:
@@ -139,6 +147,12 @@ def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes
     return "\n".join(lines + [""] + control + write + [".endc"])
 
 
+def start_codes(preset: Preset) -> dict:
+    """The analog control bits that the logic puts out from its preset, with
+    the target of filter A selected."""
+    return code_values(preset.band, preset.fine, preset.theta_a, preset.gain)
+
+
 def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
          probes=(), maxstep: float = STEP, trtol: float = 1) -> str:
     """Closed loop for CYCLES drive cycles from a preset start.
@@ -146,7 +160,9 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
     With BEHAVIOURAL (the fitted parameters of luzrc_clock_beh), the ring,
     divider and selector are the fitted stand-in, for the settling runs.
     The logic's outputs reach the analog blocks through a kit inverter each;
-    the digital side inverts first, so each bit arrives in its true sense."""
+    the digital side inverts first, so each bit arrives in its true sense.
+    Until HOLD_RELEASE each bit is held at the preset's code instead, so the
+    operating point is the preset's."""
     if not COSIM.is_file():
         raise FileNotFoundError(f"{COSIM} is missing: run make rtl")
     if cycles < 2:
@@ -170,10 +186,20 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
              f'.model logic d_cosim(simulation="{COSIM}" delay=100p)',
              "",
              "* codes to the analog blocks through kit inverters",
-             ".model invert d_inverter(rise_delay=10p fall_delay=10p)",
              f"Aout [{' '.join('n_' + n for n in CONTROL)}] [{' '.join('a_' + n for n in CONTROL)}] to_analog",
              ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)"]
-    lines += [f"Anot_{n} d_{n} n_{n} invert" for n in CONTROL]
+    held = start_codes(preset)
+    lines += ["* operating point at the preset's codes: n = hold ? start : not d",
+              f"Vhold hold 0 pwl(0 {{vdd}} {HOLD_RELEASE:.4g} {{vdd}} {HOLD_RELEASE + 0.1e-9:.4g} 0)",
+              "Ahold [hold] [d_hold] to_logic",
+              ".model gate_nor d_nor(rise_delay=10p fall_delay=10p)",
+              ".model gate_and d_and(rise_delay=10p fall_delay=10p)",
+              ".model gate_or d_or(rise_delay=10p fall_delay=10p)"]
+    for n in CONTROL:
+        start = "d_lo" if held[n] else "d_hi"
+        lines += [f"Anor_{n} [d_hold d_{n}] m_{n} gate_nor",
+                  f"Aand_{n} [d_hold {start}] k_{n} gate_and",
+                  f"Aor_{n} [m_{n} k_{n}] n_{n} gate_or"]
     lines += [f"Xi_{n} a_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__inv_2" for n in CONTROL]
 
     saves = ["clk_out", "clk_drv", "dec_a", "dec_b", "vdd#branch"] + list(probes)

@@ -98,6 +98,13 @@ def bit_at(signals, name, when) -> np.ndarray:
     return values.astype(np.int64)
 
 
+def codes_differ(signals, expected, when) -> list:
+    """The control bits whose trace value just before WHEN differs from
+    EXPECTED (name: 0 or 1, traced as d_<name>); a missing or unknown bit fails."""
+    return sorted(name for name, bit in expected.items()
+                  if int(bit_at(signals, f"d_{name}", [when])[0]) != int(bit))
+
+
 # ------------------------------------------------------------------------------
 # Drive-cycle rows of the loop
 # ------------------------------------------------------------------------------

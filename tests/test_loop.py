@@ -2,6 +2,9 @@
 # test_loop.py     checks of the closed-loop bench on made-up traces
 # ==============================================================================
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -430,3 +433,53 @@ def test_run_deck_error_line(tmp_path, monkeypatch):
     fake_ngspice(monkeypatch, "Error: unknown subckt xdut\nrun_done = 1\n")
     with pytest.raises(ngspice.SpiceError):
         ngspice.run_deck(fake_corner(tmp_path), "bad", BODY)
+
+
+# ------------------------------------------------------------------------------
+# The closed-loop deck holds the preset's codes through its operating point
+# ------------------------------------------------------------------------------
+
+def hold_lines(preset):
+    """The hold network of a closed-loop deck, with each logic output driven
+    by the opposite of its preset bit in place of the logic."""
+    from luzrc import loopdeck
+    body = loopdeck.deck(preset, 2, "x.vcd", "x.txt")
+    keep = [line for line in body.splitlines()
+            if line.split(" ")[0].startswith(("Vhold", "Ahold", "Anor_", "Aand_", "Aor_"))
+            or line.startswith((".model gate_", ".model to_logic", "Vhi ", "Vlo "))]
+    start = loopdeck.start_codes(preset)
+    keep += ["Aconst [hi lo] [d_hi d_lo] to_logic"]
+    keep += [f"Aset_{name} [{'lo' if start[name] else 'hi'}] [d_{name}] to_logic"
+             for name in loopdeck.CONTROL]
+    keep += [f"Aout [{' '.join('n_' + n for n in loopdeck.CONTROL)}] "
+             f"[{' '.join('a_' + n for n in loopdeck.CONTROL)}] to_analog",
+             ".model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=100p t_fall=100p)"]
+    keep += [f"R_{n} a_{n} 0 1meg" for n in loopdeck.CONTROL]
+    return keep, start
+
+
+def test_hold_gives_the_preset_then_the_logic(tmp_path):
+    from luzrc import loopdeck
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    if not loopdeck.COSIM.is_file():
+        pytest.fail(f"{loopdeck.COSIM} is missing: run make rtl")
+    preset = loopdeck.Preset(band=9, fine=650, theta_a=2187, phase_b=2004, gear=1)
+    lines, start = hold_lines(preset)
+    names = loopdeck.CONTROL
+    probes = " ".join(f"v(a_{n})" for n in names)
+    deck = ["* hold network", ".param vdd=1.8"] + lines + [
+        ".control", "tran 10p 3n",
+        "linearize", f"wrdata hold.txt {probes}", ".endc", ".end"]
+    (tmp_path / "hold.sp").write_text("\n".join(deck) + "\n")
+    out = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout + out.stderr
+    table = np.loadtxt(tmp_path / "hold.txt")
+    time = table[:, 0]
+    # wrdata writes a time column before each vector
+    levels = table[:, 1::2]
+    early = levels[np.argmin(abs(time - 0.5e-9))] > 0.9
+    late = levels[np.argmin(abs(time - 2.5e-9))] > 0.9
+    # the analog side sees the inverse of each bit: n = not code
+    assert [int(not bit) for bit in early] == [start[n] for n in names]
+    assert [int(not bit) for bit in late] == [1 - start[n] for n in names]

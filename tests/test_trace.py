@@ -77,6 +77,49 @@ def test_garbled_file_fails(tmp_path, damage):
         trace.read_vcd(path)
 
 
+HELD = """$timescale 1 ps $end
+$var wire 1 ! d_fine0 $end
+$var wire 1 " d_fine1 $end
+$var wire 1 # d_band0 $end
+$enddefinitions $end
+#0
+0!
+0"
+0#
+#100
+1!
+0"
+1#
+#5000
+x#
+"""
+
+
+@pytest.fixture
+def held(tmp_path):
+    path = tmp_path / "held.vcd"
+    path.write_text(HELD)
+    return trace.read_vcd(path)
+
+
+def test_codes_match_after_the_logic_puts_them_out(held):
+    assert trace.codes_differ(held, {"fine0": 1, "fine1": 0, "band0": 1}, 1e-9) == []
+
+
+def test_codes_differ_names_each_bit(held):
+    # at 50 ps the logic still puts out zeros; later fine1 is 0, not 1
+    assert trace.codes_differ(held, {"fine0": 1, "fine1": 0, "band0": 1}, 50e-12) == [
+        "band0", "fine0"]
+    assert trace.codes_differ(held, {"fine0": 1, "fine1": 1, "band0": 1}, 1e-9) == ["fine1"]
+
+
+def test_codes_differ_missing_or_unknown_bit_fails(held):
+    with pytest.raises(ValueError):
+        trace.codes_differ(held, {"fine2": 0}, 1e-9)
+    with pytest.raises(ValueError):
+        trace.codes_differ(held, {"band0": 1}, 6e-9)
+
+
 # ------------------------------------------------------------------------------
 # Drive-cycle rows
 # ------------------------------------------------------------------------------

@@ -12,11 +12,11 @@ front-end run's offset were -4.16, -2.78, -2.44, -2.13 and -1.85 ns.
 
 ## Cause
 The margin shrinks by about 0.3 ns every A update after the first, while
-one code moves it by about 15 ps, so filter A's crossing is still settling
-from the run's start over all ten drive cycles. This is the same slow
-transient that puts A's crossing 2.1 ns apart in two starts of one path deck
-(see the note on the ring's start). Its node has not been found.
+one code moves it by about 15 ps. The DCO period rose from 35.01 ns to
+35.33 ns over the run while the fine code moved by five: the fine DAC's gate
+line was still settling from the deck's operating point, which had the
+codes at zero (see the note on the DAC's slow start).
 
 ## Fix
-None yet. The in-lock runs need a start in which the front end has settled,
-or the slow mode must be found and removed in the circuit.
+The closed-loop deck holds the preset's codes through its operating point.
+The in-lock runs are to be repeated from that start.
