@@ -278,17 +278,19 @@ def main():
          crossing_a_ns=crossings.t_a * 1e9, crossing_b_ns=crossings.t_b * 1e9,
          effective_offset_ns=offset * 1e9, crossing_gap_ps=crossings.gap_a * 1e12)
 
-    # Target path at two steps. The run at the code that meets A's crossing
-    # and the stand-in's fit both start from the first run.
+    # Target path at two steps, then at the code that meets A's crossing. The
+    # stand-in is fitted at that code, where the settling runs hold theta_a,
+    # because the selector and DTC steps between the probe and theta_a are
+    # not the nominal code time (140 ps off over 2 codes at tt).
     probe = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
     half_job = pool.submit(path_run, corner, "path_half", band, fine, probe, STEP / 2)
     first = pool.submit(path_run, corner, "path", band, fine, probe, STEP).result()
     theta_a = probe + int(round((offset - first["cross_to_target"]) / CODE_TIME))
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
-    lock_job = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP)
+    path = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP).result()
     cpu = {}
-    fit_job = pool.submit(fit_stand_in, corner, band, fine, probe, first, tuning, cpu)
-    path, half = lock_job.result(), half_job.result()
+    fit_job = pool.submit(fit_stand_in, corner, band, fine, theta_a, path, tuning, cpu)
+    half = half_job.result()
     show(cpu_path_s=first["cpu_s"], cpu_path_half_s=half["cpu_s"], cpu_path_lock_s=path["cpu_s"])
 
     timing_move = abs(first["cross_to_target"] - half["cross_to_target"])
