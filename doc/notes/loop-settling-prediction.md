@@ -10,13 +10,18 @@ settling_ok was 0. The stand-in had been fitted to the transistor target path
 within 3.4 ps in two rounds.
 
 ## Cause
-Not isolated. Five codes are about 75 ps of crossing-to-target time. The
-candidates, each of that order, are the target path's half-step move of
-20 ps, the 2.1 ns spread of A's crossing between two starts of the same path
-deck (see the note on the ring's start), and the effective offset, which the
-front-end run measures with a target edge from a kit inverter rather than
-from the DTC.
+The stand-in was fitted at the probe code, while the settling runs hold
+filter A's target at theta_a, two codes away. In the sign-off run of 61877de
+at tt the transistor path moved its crossing-to-target time by about 140 ps
+more than the nominal two code times between the probe and theta_a (365 ps
+at theta_a against the 225 ps aimed at), because the selector and DTC steps
+there are not the nominal 70 ps. The prediction uses the transistor run at
+theta_a, and the stand-in, whose selector steps are nominal, carried the
+probe's fit to theta_a. Five codes are about 75 ps of crossing-to-target
+time, so this is of the right order. The target path's half-step move of
+20 ps adds to it.
 
 ## Fix
-None yet. The bench reports settling_ok and both settled codes, and the
-in-lock runs start from the settled code as the method requires.
+The stand-in is now fitted at theta_a against the transistor path run there.
+The make loop runs at tt, ss and ff that follow this change record whether
+the settled codes then meet the prediction.
