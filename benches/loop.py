@@ -289,7 +289,8 @@ def main():
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
     path = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP).result()
     cpu = {}
-    fit_job = pool.submit(fit_stand_in, corner, band, fine, theta_a, path, tuning, cpu)
+    fit_job = (pool.submit(fit_stand_in, corner, band, fine, theta_a, path, tuning, cpu)
+               if IN_LOCK else None)
     half = half_job.result()
     show(cpu_path_s=first["cpu_s"], cpu_path_half_s=half["cpu_s"], cpu_path_lock_s=path["cpu_s"])
 
@@ -308,17 +309,19 @@ def main():
          probe_cross_move_ps=(path["cross_delay"] - first["cross_delay"]) * 1e12,
          cross_to_target_ps=path["cross_to_target"] * 1e12, predicted_code=predicted)
 
+    # The settling runs take about 27 CPU minutes each and the in-lock runs
+    # over an hour at tt, so both run only from make loop, and the stand-in's
+    # fit, the settled code, locked, power, spurs and period deviation are
+    # not printed here.
+    if not IN_LOCK:
+        print("note: stand-in fit, settling and in-lock runs not run; "
+              "set LUZRC_IN_LOCK=1 (make loop) to run them")
+        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
+        return
+
     fitted, fit_residual = fit_job.result()
     show(fit_residual_ps=fit_residual * 1e12, sel_offset_cycles=fitted["sel_offset"],
          **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
-
-    # The settling runs take about 27 CPU minutes each and the in-lock runs
-    # over an hour at tt, so both run only from make loop, and the settled code,
-    # locked, power, spurs and period deviation are not printed here.
-    if not IN_LOCK:
-        print("note: settling and in-lock runs not run; set LUZRC_IN_LOCK=1 (make loop) to run them")
-        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
-        return
 
     # settling runs on the fitted stand-in, from either side
     starts = {"up": int(round(predicted)) + SETTLING_ERROR,
