@@ -18,8 +18,9 @@ STEP = 0.18e-9
 PHASE_LIMIT_PS = 10.0
 
 # The phase buffers switch in about 100 ps, so at the 0.18 ns step their
-# crossings are off by up to 13 ps; the phase runs take a finer step.
-PHASE_STEP = 0.05e-9
+# crossings are off by up to 13 ps; the phase runs take a finer step. At
+# 0.05 ns the ph0 edges still moved by up to 1 ps from cycle to cycle.
+PHASE_STEP = 0.025e-9
 
 RUN_S = 0.55e-6
 WINDOW = (0.3e-6, 0.55e-6)
