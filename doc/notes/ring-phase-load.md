@@ -14,6 +14,6 @@ Each of ph1 to ph7 now drives copies of the devices that ph0 sees in the divider
 
 ## 4. Measurement
 
-The phase buffers switch in about 100 ps. At the 0.18 ns step the worst spacing read 12.3 ps at tt, and 4.3 ps at 0.09 ns (ring bench runs at both steps, tt, schematic), so the error at 0.18 ns is numerical. The phase runs use 0.05 ns and are checked by halving it.
+The phase buffers switch in about 100 ps. At the 0.18 ns step the worst spacing read 12.3 ps at tt, and 4.3 ps at 0.09 ns (ring bench runs at both steps, tt, schematic), so the error at 0.18 ns is numerical. The phase runs use a finer step, now 0.025 ns, and are checked by halving it.
 
 Released from the symmetric operating point, the ring starts on numerical noise, so runs at the two steps start at different times and were still settling differently in the same window (4.35 ps at 0.05 ns against 3.40 ps at 0.025 ns, tt, schematic). The phase runs therefore start from a fixed differential pattern. The divider's first stage loads ph0 differently on alternate cycles (ph0 to ph1 reads 4.4 ps and 2.2 ps on alternate cycles at tt), so the spacings are averaged over whole pairs of cycles.
