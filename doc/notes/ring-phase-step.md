@@ -83,7 +83,7 @@ trtol 1. The next table gives the figures on the present netlist (schematic).
 |--------|----------|-----------|--------|-----------|--------------------------|
 | tt     | 3.419 ps | 3.756 ps  | 0.0511 | 1286 s    | sign-off run of b42e973  |
 | ss     | 3.610 ps | 3.454 ps  | 0.0245 | 1241 s    | sign-off run of b42e973  |
+| ff     | 3.484 ps | 3.436 ps  | 0.0073 | 1323 s    | sign-off run of b42e973  |
 
-The bench has not yet been run at ff on the present netlist. At ff the
-sign-off run of 61877de took 1056 CPU seconds with the 0.025 ns run at
-310 s, and the 0.0125 ns run on the earlier netlist took 538 s.
+The 0.0125 ns run takes 520 to 572 s of each corner's CPU. The slowest
+corner, ff, takes 22 CPU minutes, inside the bench's limit of 45 minutes.
