@@ -23,5 +23,14 @@ time, so this is of the right order. The target path's half-step move of
 
 ## Fix
 The stand-in is now fitted at theta_a against the transistor path run there.
-The make loop runs at tt, ss and ff that follow this change record whether
-the settled codes then meet the prediction.
+It did not close the gap. In the make loop runs of commit c88b6b1
+(schematic) the fit at theta_a ended at -1.1 ps at tt, and the settling runs
+held 652.25 and 652.75, 7 codes above the prediction of 645.4. At ss the fit
+ended at 33 ps and neither run held its code (see the note on settling at
+ss); the ff runs are described in the same note.
+
+## Still open
+The remaining candidate of the right size is the effective offset. The
+front-end run measures it with a kit inverter's edge on the samplers' clock,
+while in the loop the DTC's output edge clocks them. Seven codes are about
+105 ps.
