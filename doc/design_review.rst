@@ -256,10 +256,13 @@ the sign-off run that the README gives.
        target path.
      - benches/loop.py, with tests/test_loop.py: stuck, random and offset
        decision traces fail the in-lock checks and a healthy trace passes.
-       The settling runs take about 27 CPU minutes and the in-lock runs
-       about 72 each at tt, so both run from ``make loop`` and lock_typical,
+       The settling runs take about 32 CPU minutes and the in-lock runs
+       about 77 each at tt, so both run from ``make loop`` and lock_typical,
        lock_corners, power, spur and period_deviation stand in
-       signoff/pending.
+       signoff/pending. At tt both in-lock runs ended in a limit cycle
+       between 653 and 656 with every judged decision agreeing with the
+       waveform, one to three codes above the settled codes and 8 above
+       the prediction (README, section 2.1).
    * - R11
      - The logic could hang on a stuck decision, accepted gear indices that
        stop it, and let a FINE write override the sequencer's load.
@@ -290,7 +293,9 @@ the sign-off run that the README gives.
        a frequency, with a halving check in each bench.
      - Halving rows in the band, ring, front-end, DTC, selector and supply
        benches, and loop_timing. The loop, supply and ring benches integrate
-       at trtol 1 (doc/notes/loop-timing-step.md). The target path still
+       at trtol 1 (doc/notes/loop-timing-step.md), and the ring's phase
+       runs take 0.025 ns against a 0.0125 ns repeat
+       (doc/notes/ring-phase-step.md). The target path still
        moves 20 ps at tt and 14 ps at ff on halving against 3.7 and 3.8 ps
        (``luzrc:spec:loop_timing``).
 
@@ -325,8 +330,9 @@ listed below.
      - In-lock runs of 10 cycles after one preset cycle, run two at a time;
        the selector shares one tree; the deck prints its CPU seconds a
        simulated microsecond.
-     - Not met: the settling and in-lock runs take about 27 and 72 CPU
-       minutes each at tt and run from ``make loop`` only.
+     - Not met: the settling and in-lock runs take about 32 and 77 CPU
+       minutes each at tt (384 CPU s a simulated µs in the in-lock runs) and
+       run from ``make loop`` only.
    * - V3
      - A ratiometric DTC with MIM units drifts about 2% over temperature
        against a ring node of gate and junction capacitance.

@@ -42,17 +42,19 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one sign-off run of .ci/run on a clean clone of
-commit 61877de, with every block as its schematic; none comes from an
-extracted layout or from the model, which is not built yet. The run took 82
-minutes on 8 cores, while two in-lock runs of `make loop` shared the machine;
-the loop bench, limited to 75 minutes, holds it over the 60 minutes aimed at.
-It ended SIGNOFF FAIL, because ring_phase_step missed at tt and ss and was not
-listed, and because three pending rows had nothing failing under them (the
-stretch rows trim_error_stretch and period_deviation, and frontend_step,
-which this run met). The commits after it change only signoff/pending
-(those rows, and reasons with this run's figures), the notes, both plots,
-two comments on the loop bench's cost and this README; with them every failing row of this run stands in
-signoff/pending, and no row stands there that this run did not fail. The fault preamp-pair-standard-vt was caught.
+commit f08abdf, with every block as its schematic; none comes from an
+extracted layout or from the model, which is not built yet. The run took 91
+minutes on 8 cores while the two in-lock runs of `make loop` at tt shared the
+machine. It ended SIGNOFF FAIL for two reasons. ring_power read 0.4096 mW at
+tt and was not listed (a single-corner run of the ring bench had read
+0.386 mW and the row had been taken off the list). The loop bench at ff was
+stopped at its 75-minute limit, so loop_timing had no figure at ff. The
+commits after it put ring_power back in signoff/pending, raise the loop
+bench's limit to 85 minutes (at ff its chain of DCO tuning and two path runs
+takes about 51 CPU minutes) and change only notes, the lock transient plot,
+the design review and this README. No clean-clone run of the final commit
+was made, so the table is that of f08abdf. The fault
+preamp-pair-standard-vt was caught.
 
 Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
 specification's; the others are the project's own rows from the design review
@@ -65,13 +67,12 @@ the temperatures that a row covers.
 | band_overlap | 68.8 | 75.6 | 58.8 | % | met |
 | band_hold | 1.08 | 2.01 | 1.74 | % | met |
 | fine_step | 82.5 to 83.7 | 74.4 to 78.7 | 84.5 to 86.1 | ppm | met |
-| loop_timing | 0 | 1 | 0 |  | missed, pending |
 | band_carry | -0.288 to -0.02 |  |  | step | met |
 | ring_start_op | 8 | 6 | 10 | cycles | met |
 | ring_start_latch | 8 | 6 | 10 | cycles | met |
 | ring_start_ramp | 6 | 2 | 10 | cycles | missed, pending |
-| ring_phase_error | 4.17 | 4.62 | 3.7 | ps | met |
-| ring_phase_step | 0.117 | 0.197 | 0.009 | share | missed, pending |
+| ring_phase_error | 3.49 | 3.57 | 3.75 | ps | met |
+| ring_phase_step | 0.0537 | 0.0082 | 0.0338 | share | met |
 | ring_power | 0.41 |  |  | mW | missed, pending |
 | filter_node_low | 0.118 | 0.143 | 0.0885 | V | met |
 | filter_node_high | 0.315 | 0.343 | 0.287 | V | met |
@@ -108,6 +109,7 @@ the temperatures that a row covers.
 | selector_mismatch_step | 0.174 | 0.206 | 0.062 |  | met |
 | selector_code_spread_step | 0.148 | 0.122 | 0.000779 |  | met |
 | divider_quadrature_step | 0.0279 | 0.0503 | 0.0138 |  | met |
+| loop_timing | 0 | 1 |  |  | missed at tt, not measured at ff, pending |
 
 The model rows (trim_error, lock_time, relock_agreement), the jitter row, the
 logic bench, the reset test and the flow rows have no bench yet. The closed
@@ -123,12 +125,12 @@ codes either side of the code that its own block runs predict, on a fitted
 stand-in of the ring, divider and selector; two in-lock runs of ten drive
 cycles on transistors, whose decisions are judged against the waveform; and a
 repeat of the transistor target path at half the step. Every transistor run
-is integrated at trtol 1 and at most 0.18 ns a step, and the effective
-crossings come from the paused search on the front end with luzrc_bias at
-0.18 ns. The settling runs take about 27 CPU minutes each and the in-lock runs
-over an hour each at tt, so the sign-off run stops after the target path and the
-stand-in's fit, and `make loop` runs the whole bench. The sign-off run printed
-the figures below (schematic).
+is integrated at trtol 1 and at most 0.18 ns a step. The closed-loop decks
+hold the preset's codes through their operating point, because the fine
+DAC's gate line settles with a time constant near 15 µs after a code step
+(doc/notes/dac-slow-start.md). In the sign-off run the bench stops after the
+target path; `make loop` adds the stand-in's fit, the settling runs and the
+in-lock runs. The sign-off run printed the figures below (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -136,30 +138,42 @@ the figures below (schematic).
 | fine code for 28 MHz | 635.9 | 496.9 | 646.7 |
 | fine step at the crossing (ps) | 14.96 | 13.90 | 15.30 |
 | A's effective offset (ns) | 0.225 | 0.350 | 0.090 |
-| target-path move on halving the step (ps) | 20.3 | 2.27 | 14.2 |
+| target-path move on halving the step (ps) | 20.3 | 2.27 | stopped |
 | limit of that move (ps) | 3.74 | 3.48 | 3.83 |
-| predicted lock code | 645.4 | 448.4 | 594.3 |
-| stand-in fit residual (ps) | -3.4 | -44.3 | -0.7 |
-| CPU: DCO tuning, crossings (s) | 252, 522 | 200, 534 | 619, 527 |
-| CPU: target path at 0.18 and 0.09 ns, at the lock code (s) | 884, 1102, 953 | 902, 1031, 958 | 1122, 1107, 1153 |
-| CPU of the bench (s) | 3962 | 3979 | 4788 |
+| predicted lock code | 645.4 | 448.4 | stopped |
+| CPU: DCO tuning, crossings (s) | 283, 605 | 223, 606 | 778, 603 |
+| CPU: target path at 0.18 and 0.09 ns, at theta_a (s) | 1018, 1198, 1016 | 1066, 1165, 1033 | stopped |
+| CPU of the bench (s) | 4121 | 4093 | stopped at 75 minutes |
 
-A run of the make loop bench at tt (commit 64e62de, the same schematics) gave
-the same block figures, and its settling runs held codes 649.25 and 650.5
-from their 7th and 8th A update on. They agree with each other, but lie 3.9
-and 5.1 codes above the predicted 645.4, outside the ±2 codes the proof
-needs (doc/notes/loop-settling-prediction.md). Two runs of one target-path
-deck whose ring left its operating point 9 ns apart put A's crossing 2.1 ns
-apart (doc/notes/loop-start-state.md), which is among the open causes. The
-in-lock runs of that make loop run were stopped after an hour by a per-run
-time limit, which has since been removed, and were run again from its settled
-code with the same deck (4331 and 4358 CPU s, 362 CPU s a simulated µs). The
-run 6 codes above stepped toward the settled code on each of its first four A
-updates with every decision agreeing with the waveform. The run at the
-settled code stepped down on every update, because filter A's crossing was
-still settling from the start over its ten drive cycles
-(doc/notes/loop-inlock-settling.md), so it showed no limit cycle and gives
-no power, spur or period figure. lock_transient.png shows these four runs.
+The make loop bench was run at tt, ss and ff on commit c88b6b1 (the same
+schematics and deck; ss and ff from benches/loop-inlock.toml with
+`--corner`). Its target-path figures equal those above (at ff 14.2 ps on
+halving and a predicted code of 594.3). The next table gives the rest.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| stand-in fit residual at theta_a (ps) | -1.1 | 33.2 | 16.6 |
+| settled codes, from above and below | 652.25, 652.75 | not held | 576.75, 577.25 |
+| settling_ok | 0 | 0 | 0 |
+| CPU of each settling run (s) | 1936, 1935 | 1847, 1903 | 2050, 2049 |
+
+At tt the two settling runs agree with each other and lie 7 codes above the
+prediction. The two in-lock runs on transistors (4596 and 4684 CPU s, 384 CPU
+s a simulated µs) started at 652 and 658 and both ended in a bang-bang limit
+cycle between 653 and 656. Every decision whose margin exceeded its 36 ps
+uncertainty agreed with the waveform, and the DCO period held 35.654 to
+35.672 ns over the runs. The bench still reports locked = 0, because the run
+at the settled code stepped up three codes before it alternated and the run
+6 codes above reached the limit cycle after two steps instead of four. The
+first update of each run decided against a margin of about -0.9 ns, while
+filter A's first crossing after the operating point still came late
+(doc/notes/loop-inlock-settling.md). The transistor loop therefore agrees
+with the settling runs within one to three codes, and the prediction from
+the path runs is the figure that disagrees
+(doc/notes/loop-settling-prediction.md). At ss neither settling run held its
+code (doc/notes/loop-settling-corners.md), and the in-lock runs at ss and ff
+were stopped to leave the machine to the sign-off run. lock_transient.png
+shows the four runs at tt.
 
 ### 2.2 Supply
 
@@ -183,7 +197,7 @@ On a fresh machine with the tools of section 4, from the repository root:
 loop bench at the typical corner with its settling runs and its two in-lock
 runs on transistors, from the configuration benches/loop-inlock.toml. It
 prints the lock rows and exits non-zero only when the loop did not lock. The
-whole bench takes about two and a half hours at tt (three runs at a time), so
+whole bench takes about three hours at tt (three runs at a time), so
 it is not part of the sign-off run. `make supply` runs the supply bench at the
 three corners. `.ci/run` installs the Python packages it needs in
 build/venv, builds everything from source, runs the tests, then runs
@@ -224,4 +238,5 @@ from the bench output of the runs named in their titles. dco_tuning.png
 holds the frequency at both fine-code ends of the reachable bands at -40 °C
 and 85 °C, from the band bench of the sign-off run of 61877de at tt.
 lock_transient.png holds the fine code at each A update of the settling and
-in-lock runs of the make loop bench at tt described in section 2.1.
+in-lock runs of the make loop bench at tt (commit c88b6b1) described in
+section 2.1.

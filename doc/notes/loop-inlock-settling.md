@@ -19,4 +19,27 @@ codes at zero (see the note on the DAC's slow start).
 
 ## Fix
 The closed-loop deck holds the preset's codes through its operating point.
-The in-lock runs are to be repeated from that start.
+In the make loop run of commit c88b6b1 at tt (schematic, 4596 and 4684 CPU
+seconds, 384 CPU s a simulated µs) the DCO period then held 35.654 to
+35.672 ns over the whole run. The table gives the fine code after each A
+update and the margin of its decision against filter A's crossing moved by
+the 225 ps effective offset.
+
+| Run | Codes after each update | Margins (ps) |
+|---|---|---|
+| at the settled code, from 652 | 651, 652, 653, 654, 653 | -845, 63, 37, 14, -10 |
+| 6 codes above, from 658 | 657, 656, 655, 656, 655 | -932, -39, 6, 25, 1.5 |
+
+Every decision whose margin exceeded the 36 ps uncertainty agreed with the
+waveform. Both runs end in a limit cycle between 653 and 656, one to three
+codes above the settled codes 652.25 and 652.75. The bench still reports
+locked = 0. The run at the settled code steps up three codes before it
+alternates, and the run above reaches the limit cycle after two steps
+instead of four.
+
+## Still open
+The first update of each run decides against a margin of about -0.9 ns,
+because filter A's first crossing after the operating point comes about
+0.8 ns late (the drive rails and filters start from a static drive). A
+second preset cycle before the first update would keep that decision out of
+the proof, at about 7 CPU minutes a run.

@@ -30,7 +30,13 @@ ended at 33 ps and neither run held its code (see the note on settling at
 ss); the ff runs are described in the same note.
 
 ## Still open
-The remaining candidate of the right size is the effective offset. The
-front-end run measures it with a kit inverter's edge on the samplers' clock,
-while in the loop the DTC's output edge clocks them. Seven codes are about
-105 ps.
+The in-lock runs of the same make loop run put the transistor loop's lock
+point near 654 (see the note on the in-lock runs), with decisions flipping
+where the target edge meets filter A's crossing moved by the front-end run's
+offset to within about 25 ps. The offset is therefore not the cause, and the
+settling runs, not the prediction, follow the transistor deck. The
+prediction rests on the path runs, which last 2.3 drive cycles and are read
+in their second cycle, while their first cycle puts A's crossing 760 ps away
+from the second. A residue of about 120 ps of that start in the second cycle
+would explain the gap. Path runs long enough to show their crossing settled
+are the next trial.
