@@ -309,8 +309,8 @@ def main():
          probe_cross_move_ps=(path["cross_delay"] - first["cross_delay"]) * 1e12,
          cross_to_target_ps=path["cross_to_target"] * 1e12, predicted_code=predicted)
 
-    # The settling runs take about 27 CPU minutes each and the in-lock runs
-    # over an hour at tt, so both run only from make loop, and the stand-in's
+    # The settling runs take about 32 CPU minutes each and the in-lock runs
+    # about 77 at tt, so both run only from make loop, and the stand-in's
     # fit, the settled code, locked, power, spurs and period deviation are
     # not printed here.
     if not IN_LOCK:
