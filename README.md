@@ -52,7 +52,7 @@ stopped at its 75-minute limit, so loop_timing had no figure at ff. The
 commits after it put ring_power back in signoff/pending, raise the loop
 bench's limit to 85 minutes (at ff its chain of DCO tuning and two path runs
 takes about 51 CPU minutes) and change only notes, the lock transient plot,
-the design review and this README. No clean-clone run of the final commit
+the design review, two comments on the loop bench's cost and this README. No clean-clone run of the final commit
 was made, so the table is that of f08abdf. The fault
 preamp-pair-standard-vt was caught.
 
