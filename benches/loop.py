@@ -5,14 +5,15 @@
 """Closed loop of luzrc at one corner by the specification's two-run method.
 
 Block runs first: DCO tuning, the effective crossings of the front end, and
-the target path on transistors at two time steps. They predict the fine code
-of lock. Two settling runs with the ring, divider and selector fitted to the
-transistor runs start 8 codes either side of it and must settle on it. Two
-in-lock runs on transistors then start at the settled code and 6 codes above
-it. Without LUZRC_IN_LOCK=1 the bench stops before the settling runs.
-Independent runs go three at a time, and every transistor run is
-integrated at trtol 1, at which halving the step moves the target path's
-timing about a third as much as at ngspice's default."""
+the target path on transistors at theta_a, at its step and at half of it.
+They predict the fine code of lock. Two settling runs with the ring, divider
+and selector fitted to the transistor runs start 8 codes either side of it
+and must settle on it. Two in-lock runs on transistors then start at the
+settled code and 6 codes above it. Without LUZRC_IN_LOCK=1 the bench stops
+before the settling runs.
+Independent runs go three at a time. The path runs are integrated at
+trtol 7 and reltol 1e-4, the cheapest setting whose scatter at fixed codes
+lets the halving check resolve a quarter of a fine step."""
 
 import csv
 import math
@@ -40,6 +41,12 @@ K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x =
 PATH_CYCLES = 2.3
 PATH_OFFSET = 5.8e-9      # target path delay beyond its code at tt
 TRTOL = 1
+
+# path deck integration, from fixed-code runs at tt (cycles 2 to 4)
+PATH_TRTOL   = 7
+PATH_RELTOL  = 1e-4
+PATH_SCATTER = 0.3e-12    # cycle-to-cycle scatter of crossing to target
+PATH_OFFSET_ERROR = 10e-12  # against trtol 1 at reltol 1e-4
 
 # effective crossings, about each filter crossing
 CROSSING_WINDOW = supply.Window(-16e-9, 4e-9)
@@ -122,15 +129,20 @@ def dco_frequency(events, first, last):
 def path_run(corner, name, band, fine, theta, step, behavioural=None):
     """Fixed codes, every block in transistors (or the fitted stand-in)."""
     body = path_deck(band, fine, theta, PATH_CYCLES, f"{name}.txt", probes=PROBES,
-                     maxstep=step, behavioural=behavioural, trtol=TRTOL)
+                     maxstep=step, behavioural=behavioural,
+                     trtol=TRTOL if behavioural else PATH_TRTOL,
+                     reltol=None if behavioural else PATH_RELTOL)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
     events = waveform_events(wave, corner.vdd)
     cycles = path_cycles(events, PATH_CYCLES * T_DRIVE)
     drive = events["drive"]
     # The first cycle after the operating point puts A's crossing about 1 ns
-    # late at tt, so the figures come from the last cycle.
+    # late at tt, so the figures come from the last cycle and the scatter
+    # from the cycles after the first.
+    steady = (cycles["target"] - cycles["cross"])[1:]
     result = {"cycles": cycles, "first_edge": float(drive[0]), "cpu_s": run.cpu_s,
+              "scatter": float(np.ptp(steady)) if len(steady) > 1 else math.nan,
               "target_delay": float(cycles["target"][-1] - cycles["d0"][-1]),
               "cross_to_target": float(cycles["target"][-1] - cycles["cross"][-1]),
               "cross_delay": float(cycles["cross"][-1] - cycles["d0"][-1])}
@@ -278,24 +290,22 @@ def main():
          crossing_a_ns=crossings.t_a * 1e9, crossing_b_ns=crossings.t_b * 1e9,
          effective_offset_ns=offset * 1e9, crossing_gap_ps=crossings.gap_a * 1e12)
 
-    # Target path at two steps, then at the code that meets A's crossing. The
-    # stand-in is fitted at that code, where the settling runs hold theta_a,
-    # because the selector and DTC steps between the probe and theta_a are
-    # not the nominal code time (140 ps off over 2 codes at tt).
-    probe = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
-    half_job = pool.submit(path_run, corner, "path_half", band, fine, probe, STEP / 2)
-    first = pool.submit(path_run, corner, "path", band, fine, probe, STEP).result()
-    theta_a = probe + int(round((offset - first["cross_to_target"]) / CODE_TIME))
+    # Target path at theta_a from A's crossing and the path's nominal offset,
+    # at its step and at half of it. The stand-in is fitted at the same code,
+    # where the settling runs hold theta_a.
+    theta_a = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
+    half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, STEP / 2)
     path = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP).result()
     cpu = {}
     fit_job = (pool.submit(fit_stand_in, corner, band, fine, theta_a, path, tuning, cpu)
                if IN_LOCK else None)
     half = half_job.result()
-    show(cpu_path_s=first["cpu_s"], cpu_path_half_s=half["cpu_s"], cpu_path_lock_s=path["cpu_s"])
+    show(cpu_path_lock_s=path["cpu_s"], cpu_path_half_s=half["cpu_s"],
+         path_scatter_ps=path["scatter"] * 1e12, path_half_scatter_ps=half["scatter"] * 1e12)
 
-    timing_move = abs(first["cross_to_target"] - half["cross_to_target"])
-    timing_ok = timing_move <= fine_step_s / 4
+    timing_move = abs(path["cross_to_target"] - half["cross_to_target"])
+    timing_ok = trace.timing_check(timing_move, PATH_SCATTER, fine_step_s)
     # A's effective crossing in the deck: its own filter crossing, which holds
     # the divider's quadrature timing, moved by the front-end run's offset
     predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"],
@@ -303,11 +313,13 @@ def main():
                                        tuning.hz_per_code, K_FILTER)
     show(timing_ok=int(timing_ok), timing_move_ps=timing_move * 1e12,
          timing_limit_ps=fine_step_s / 4 * 1e12,
-         frequency_move_ppm=abs(half["f_dco"] / first["f_dco"] - 1) * 1e6,
+         timing_scatter_ps=PATH_SCATTER * 1e12, timing_offset_ps=PATH_OFFSET_ERROR * 1e12,
+         frequency_move_ppm=abs(half["f_dco"] / path["f_dco"] - 1) * 1e6,
          f_path_mhz=path["f_dco"] / 1e6, theta_a_code=theta_a, phase_b_code=phase_b,
          target_delay_ns=path["target_delay"] * 1e9, cross_delay_ns=path["cross_delay"] * 1e9,
-         probe_cross_move_ps=(path["cross_delay"] - first["cross_delay"]) * 1e12,
-         cross_to_target_ps=path["cross_to_target"] * 1e12, predicted_code=predicted)
+         cross_to_target_ps=path["cross_to_target"] * 1e12,
+         theta_a_error_codes=(offset - path["cross_to_target"]) / CODE_TIME,
+         predicted_code=predicted)
 
     # The settling runs take about 32 CPU minutes each and the in-lock runs
     # about 77 at tt, so both run only from make loop, and the stand-in's
@@ -345,7 +357,8 @@ def main():
     show(settling_ok=int(settled_ok), lock_code=lock_code)
 
     # in-lock runs on transistors
-    uncertainty = crossings.gap_a + timing_move + fine_step_s
+    uncertainty = (crossings.gap_a + timing_move + PATH_SCATTER + PATH_OFFSET_ERROR
+                   + fine_step_s)
     tstop = (path["first_edge"] + LOCK_CYCLES * T_DRIVE + END_MARGIN) / T_DRIVE
     preset = Preset(band=band, fine=lock_code, theta_a=theta_a,
                     phase_b=settled["up"]["phase_b"], gear=1)

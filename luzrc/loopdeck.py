@@ -104,11 +104,12 @@ def _vector(name):
     return "i(vdd)" if name == "vdd#branch" else f"v({name})"
 
 
-def _analysis(tstop, maxstep, trtol, saves, wave, klu=True):
+def _analysis(tstop, maxstep, trtol, saves, wave, klu=True, reltol=None):
     # KLU stalls on the stand-in's behavioural sources, so only the transistor
     # decks use it.
     control = [".option method=trap" + (" klu" if klu else ""),
-               f".option trtol={trtol:g} xtrtol={trtol:g}",
+               f".option trtol={trtol:g} xtrtol={trtol:g}"
+               + (f" reltol={reltol:g}" if reltol else ""),
                ".control",
                f"save {' '.join(saves)}",
                f"tran 0.2n {tstop:.6e} 0 {maxstep:.4g}"]
@@ -132,7 +133,8 @@ def _analog(behavioural):
 
 
 def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes=(),
-              maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = 64) -> str:
+              maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = 64,
+              reltol: float = None) -> str:
     """Every analog block at fixed codes, each bit from a DC level through a
     kit inverter, for CYCLES drive cycles; no logic in the deck."""
     values = code_values(band, fine, theta, gain)
@@ -143,7 +145,7 @@ def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes
         lines.append(f"Xc_{name} c_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_2")
     saves = ["clk_out", "clk_drv", "dec_a", "vdd#branch"] + list(probes)
     control, write = _analysis(cycles * T_DRIVE, maxstep, trtol, saves, wave,
-                               klu=not behavioural)
+                               klu=not behavioural, reltol=reltol)
     return "\n".join(lines + [""] + control + write + [".endc"])
 
 

@@ -288,3 +288,12 @@ def approach_check(a_rows, agree, judged, sense=-1, steps=4, least_judged=3) -> 
     return {"toward": len(fine) >= steps and bool(np.all(np.sign(fine[:steps]) == sense)),
             "waveform": (len(agree) == steps and int(np.count_nonzero(judged)) >= least_judged
                          and bool(np.all(agree[judged])))}
+
+
+def timing_check(move: float, scatter: float, fine_step: float) -> bool:
+    """The halving move of the crossing-to-target time plus the deck's
+    scatter at fixed codes within a quarter of a fine step."""
+    values = np.array([move, scatter, fine_step], float)
+    if not np.all(np.isfinite(values)) or move < 0 or scatter < 0 or fine_step <= 0:
+        raise ValueError(f"timing check needs finite figures, got {values}")
+    return bool(move + scatter <= fine_step / 4)

@@ -483,3 +483,11 @@ def test_hold_gives_the_preset_then_the_logic(tmp_path):
     # the analog side sees the inverse of each bit: n = not code
     assert [int(not bit) for bit in early] == [start[n] for n in names]
     assert [int(not bit) for bit in late] == [1 - start[n] for n in names]
+
+
+def test_path_deck_integration_options():
+    from luzrc import loopdeck
+    body = loopdeck.path_deck(9, 650, 2187, 2.3, "x.txt", trtol=7, reltol=1e-4)
+    assert ".option trtol=7 xtrtol=7 reltol=0.0001" in body.splitlines()
+    default = loopdeck.path_deck(9, 650, 2187, 2.3, "x.txt")
+    assert "reltol" not in default

@@ -2,6 +2,8 @@
 # test_trace.py     VCD traces of the co-simulated logic
 # ==============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
@@ -173,3 +175,28 @@ def test_drive_rows_no_clock(tmp_path):
     loop_vcd(tmp_path / "loop.vcd", [(0, {"d_clk_drv": 0, "d_fine": 3})])
     with pytest.raises(ValueError):
         trace.drive_rows(trace.read_vcd(tmp_path / "loop.vcd"), stop=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Halving check of the target path
+# ------------------------------------------------------------------------------
+
+def test_timing_check_within_quarter_step():
+    assert trace.timing_check(2.0e-12, 0.3e-12, 14.4e-12)
+
+
+def test_timing_check_move_too_large():
+    assert not trace.timing_check(20.3e-12, 0.3e-12, 14.4e-12)
+
+
+def test_timing_check_counts_scatter():
+    assert not trace.timing_check(3.4e-12, 0.3e-12, 14.4e-12)
+    assert trace.timing_check(3.4e-12, 0.0, 14.4e-12)
+
+
+@pytest.mark.parametrize("move, scatter, step", [(math.nan, 0.3e-12, 14.4e-12),
+                                                 (-1e-12, 0.3e-12, 14.4e-12),
+                                                 (1e-12, 0.3e-12, 0.0)])
+def test_timing_check_garbled(move, scatter, step):
+    with pytest.raises(ValueError):
+        trace.timing_check(move, scatter, step)
