@@ -4,6 +4,8 @@
 # ==============================================================================
 
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -20,11 +22,20 @@ F_DRIVE    = 875e3
 EDGE_RISE  = 100e-12
 LOAD       = "40f"
 RELTOL     = 1e-5
-SEARCH     = (0, 16, 31)
+SECANT     = 32
+
+PRINTED    = threading.Lock()
 
 # project limits the bench's own figures are judged against, for the halving check
 LIMITS = {"inl_step": (None, 0.15), "tracking_pct": (None, 0.3), "trim_room_pct": (4.0, None),
           "trim_step_ps": (None, 14.0)}
+
+
+def report(name, cpu):
+    # one write under a lock, since two runs finish on their own threads
+    with PRINTED:
+        sys.stdout.write(f"cpu_{name}_s = {cpu:.1f}\n")
+        sys.stdout.flush()
 
 
 # ------------------------------------------------------------------------------
@@ -57,6 +68,7 @@ def ring_periods(corner, points, name, step, cycles, f_low=20e6):
     body = "\n".join([dco.bench_text(band, fine, corner.vdd), "", ".control",
                       "set num_threads=1", *control, ".endc"])
     run = run_deck(corner, name, body, levels=(dco.LEVEL,))
+    report(name, run.cpu_s)
     periods = []
     for index, point in enumerate(points):
         value = run.figures.get(f"period_{index}")
@@ -67,31 +79,27 @@ def ring_periods(corner, points, name, step, cycles, f_low=20e6):
 
 
 def loop_codes(corner):
-    """Band and fine code nearest 28 MHz at the trim temperature."""
+    """Band and fine code nearest 28 MHz at the trim temperature.
+
+    The band and a first fine code come from operating points and one ring
+    run, and a secant through two fine codes either side of it in one more run
+    gives the code."""
     temp = dtc.TRIM_TEMP
-    points = [(band, dco.FINE_CODES // 2, temp) for band in SEARCH]
-    periods, cpu = ring_periods(corner, points, "dtc_search", 0.18e-9, 2, f_low=10e6)
-    freqs = [1 / period for period in periods]
-    guess = SEARCH[0]
-    for (low, f_low), (high, f_high) in zip(zip(SEARCH, freqs), zip(SEARCH[1:], freqs[1:])):
-        if f_low <= dco.TARGET_HZ <= f_high:
-            guess = int(round(low + (high - low) * (dco.TARGET_HZ - f_low) / (f_high - f_low)))
-        if dco.TARGET_HZ > f_high:
-            guess = high
-    for _ in range(3):
-        ends, more = ring_periods(corner, [(guess, 0, temp), (guess, dco.FINE_CODES - 1, temp)],
-                                  "dtc_ends", 0.18e-9, 3, f_low=15e6)
-        cpu += more
-        f_low, f_high = 1 / ends[0], 1 / ends[1]
-        if dco.TARGET_HZ < f_low and guess > 0:
-            guess -= 1
-        elif dco.TARGET_HZ > f_high and guess < dco.BANDS - 1:
-            guess += 1
-        else:
-            break
-    fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ)
+    band, table, amps, cpu = dco.nearest_band(corner, temp, dco.TARGET_HZ, "dtc_band")
+    guess = int(round(dco.code_for(table, amps)))
+    if not 0 <= guess < dco.FINE_CODES:
+        raise SpiceError(f"28 MHz lies in no band at {temp:g} C (band {band} needs fine code {guess})")
+    low = min(max(guess - SECANT, 0), dco.FINE_CODES - 1 - 2 * SECANT)
+    high = low + 2 * SECANT
+    sweep = dco.measure(corner, [dco.Point(band, low, temp), dco.Point(band, high, temp)],
+                        "dtc_secant")
+    cpu += sweep.cpu_s
+    report("dtc_band", cpu - sweep.cpu_s)
+    report("dtc_secant", sweep.cpu_s)
+    f_low, f_high = (result.f_hz for result in sweep.results)
+    fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ, low, high)
     fine = int(round(min(max(fine, 0), dco.FINE_CODES - 1)))
-    return guess, fine, cpu
+    return band, fine, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -145,12 +153,15 @@ def dtc_text(corner, band, fine, first):
     return "\n".join(lines)
 
 
-def dtc_delays(corner, band, fine, points, name, step, power_at=None):
+def dtc_delays(corner, band, fine, points, name, step, power_at=None, latest=None):
     """Delay from edge to target for each (temp, code, cal, gain).
 
     Every point is its own transient from the operating point, so each edge
-    finds the bias settled, as it is after a whole drive cycle in the loop."""
+    finds the bias settled, as it is after a whole drive cycle in the loop.
+    LATEST, when given, bounds the delay, and each transient then stops soon
+    after it instead of at the falling edge."""
     vdd, half = corner.vdd, corner.vdd / 2
+    window = HIGH if latest is None else dtc.window(latest, HIGH)
     control, previous = [], control_bits(*points[0][1:])
     for index, (temp, code, cal, gain) in enumerate(points):
         control.append(f"option temp={temp:g}")
@@ -160,7 +171,7 @@ def dtc_delays(corner, band, fine, points, name, step, power_at=None):
                 control.append(f"alter v{bit} dc={level(value, vdd):.4g}")
         previous = bits
         powered = index == power_at
-        tstop = START + (PERIOD if powered else HIGH)
+        tstop = START + (PERIOD if powered else window)
         control += [f"tran 10p {tstop:.6g} 0 {step:.4g}",
                     f"meas tran d trig v(edge) val={half:.4g} rise=1 "
                     f"targ v(target) val={half:.4g} rise=1",
@@ -174,6 +185,7 @@ def dtc_delays(corner, band, fine, points, name, step, power_at=None):
     body = "\n".join([dtc_text(corner, band, fine, points[0][1:]), "", ".control",
                       "set num_threads=1", *control, ".endc"])
     run = run_deck(corner, name, body)
+    report(name, run.cpu_s)
     delays = []
     for index, point in enumerate(points):
         value = run.figures.get(f"delay_{index}")
@@ -202,33 +214,45 @@ def fullscale(first, last):
     return (last - first) * dtc.CODES / TOP
 
 
-def measure(corner, band, fine, step, tag, gain=None):
-    """Every figure at one time step. With GAIN given, the code sweep is
-    thinned to SAMPLED and the trim is not searched again."""
-    cpu = 0.0
-    periods, more = ring_periods(corner, [(band, fine, temp) for temp in TEMPS],
-                                 f"dtc_ring{tag}", step, 4)
-    cpu += more
-    eighth = dict(zip(TEMPS, [period / 8 for period in periods]))
-
-    # trim ends at every temperature
+def ends_delays(corner, band, fine, step, tag):
+    """Codes 0 and 31 at both trim ends at the trim temperature."""
     # code 31 rather than 63, which at a trim end may come after edge falls
-    ends_points = [(dtc.TRIM_TEMP, code, 0, g) for g in (0, dtc.GAINS - 1) for code in (0, HALF)]
-    ends, _, more = dtc_delays(corner, band, fine, ends_points, f"dtc_ends{tag}", step)
-    cpu += more
-    ends = [(ends[1] - ends[0]) * dtc.CODES / HALF, (ends[3] - ends[2]) * dtc.CODES / HALF]
-    needed = dtc.trim_line([0, dtc.GAINS - 1], ends, eighth[dtc.TRIM_TEMP])
+    points = [(dtc.TRIM_TEMP, code, 0, g) for g in (0, dtc.GAINS - 1) for code in (0, HALF)]
+    delays, _, cpu = dtc_delays(corner, band, fine, points, f"dtc_ends{tag}", step)
+    return delays, cpu
+
+
+def latest_delay(ends, gain):
+    """Delay of code 63 at GAIN, on the lines through the trim ends."""
+    share = gain / (dtc.GAINS - 1)
+    first = ends[0] + (ends[2] - ends[0]) * share
+    half = ends[1] + (ends[3] - ends[1]) * share
+    return first + (half - first) * TOP / HALF
+
+
+def trim_gain(ends, eighth, gain=None):
+    """Needed trim and the gain code the sweep runs at."""
+    scales = [(ends[1] - ends[0]) * dtc.CODES / HALF, (ends[3] - ends[2]) * dtc.CODES / HALF]
+    needed = dtc.trim_line([0, dtc.GAINS - 1], scales, eighth)
     if gain is None:
         gain = int(round(needed))
-    gain = min(max(gain, 0), dtc.GAINS - 1 - TRIM_SPAN)
+    return scales, needed, min(max(gain, 0), dtc.GAINS - 1 - TRIM_SPAN)
+
+
+def measure(corner, band, fine, step, tag, periods, ends, gain=None):
+    """Every figure at one time step from the ring periods and trim ends.
+    With GAIN given, the code sweep is thinned to SAMPLED and the trim is not
+    searched again."""
+    eighth = dict(zip(TEMPS, [period / 8 for period in periods]))
+    scales, needed, gain = trim_gain(ends, eighth[dtc.TRIM_TEMP], gain)
 
     # code sweep, calibration unit and frozen trim at every temperature
     codes = range(dtc.CODES) if tag == "" else SAMPLED
     points = [(dtc.TRIM_TEMP, code, 0, gain) for code in codes] + [(dtc.TRIM_TEMP, TOP, 1, gain)]
     frozen = [(temp, code, 0, g) for temp in TEMPS for g in (gain, gain + TRIM_SPAN) for code in (0, TOP)]
-    delays, power, more = dtc_delays(corner, band, fine, points + frozen, f"dtc_codes{tag}", step,
-                                     power_at=len(points) - 1)
-    cpu += more
+    delays, power, cpu = dtc_delays(corner, band, fine, points + frozen, f"dtc_codes{tag}", step,
+                                    power_at=len(points) - 1,
+                                    latest=latest_delay(ends, gain + TRIM_SPAN))
     sweep = dict(zip(codes, delays[:len(codes)]))
     rest = delays[len(points):]
     step_s = (sweep[TOP] - sweep[0]) / TOP
@@ -254,8 +278,8 @@ def measure(corner, band, fine, step, tag, gain=None):
                "trim_needed": needed,
                "trim_room_pct": min(rooms),
                "trim_step_ps": max(trims) * 1e12,
-               "trim_min_pct": ends[0] / eighth[dtc.TRIM_TEMP] * 100,
-               "trim_max_pct": ends[1] / eighth[dtc.TRIM_TEMP] * 100,
+               "trim_min_pct": scales[0] / eighth[dtc.TRIM_TEMP] * 100,
+               "trim_max_pct": scales[1] / eighth[dtc.TRIM_TEMP] * 100,
                "tracking_pct": dtc.tracking_pct(ratios),
                "ratio_cold": ratios[TEMPS[0]] / ratios[dtc.TRIM_TEMP],
                "ratio_hot": ratios[TEMPS[-1]] / ratios[dtc.TRIM_TEMP],
@@ -273,10 +297,26 @@ def measure(corner, band, fine, step, tag, gain=None):
 def main():
     corner = corner_from_env()
     band, fine, cpu = loop_codes(corner)
-    figures, bow, more = measure(corner, band, fine, STEP, "")
-    cpu += more
-    halved, halved_bow, more = measure(corner, band, fine, STEP / 2, "_half", figures["trim_gain"])
-    cpu += more
+
+    # two runs at once: the halving repeat runs beside its own step
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rings = {tag: pool.submit(ring_periods, corner, [(band, fine, temp) for temp in TEMPS],
+                                  f"dtc_ring{tag}", step, 4)
+                 for tag, step in (("", STEP), ("_half", STEP / 2))}
+        ends = {tag: pool.submit(ends_delays, corner, band, fine, step, tag)
+                for tag, step in (("", STEP), ("_half", STEP / 2))}
+        rings = {tag: job.result() for tag, job in rings.items()}
+        ends = {tag: job.result() for tag, job in ends.items()}
+        cpu += sum(more for _, more in rings.values()) + sum(more for _, more in ends.values())
+        eighth = rings[""][0][1] / 8
+        gain = trim_gain(ends[""][0], eighth)[2]
+        full = pool.submit(measure, corner, band, fine, STEP, "", rings[""][0], ends[""][0])
+        half = pool.submit(measure, corner, band, fine, STEP / 2, "_half", rings["_half"][0],
+                           ends["_half"][0], gain)
+        figures, bow, more = full.result()
+        cpu += more
+        halved, halved_bow, more = half.result()
+        cpu += more
 
     # the INL at the sampled codes bounds how far halving moved it
     figures["inl_halving_step"] = max(abs(halved_bow[code] - bow[code]) for code in SAMPLED)
