@@ -22,6 +22,14 @@ PHASE_LIMIT_PS = 10.0
 # 0.05 ns the ph0 edges still moved by up to 1 ps from cycle to cycle.
 PHASE_STEP = 0.025e-9
 
+# At the default trtol the phase error moved 1 ps on halving the step, so the
+# phase runs keep trtol 1, and so do the two releases. The ramp run only counts
+# cycles after a start that the bias sets, and at the default of 7 it cost
+# 175 CPU s at ff. The latched release at 7 cost 276 s, against 195 s for the
+# operating-point release at 1, so it stays at 1.
+PHASE_TRTOL = 1
+RAMP_TRTOL = 7
+
 RUN_S = 0.55e-6
 WINDOW = (0.3e-6, 0.55e-6)
 PHASE_RUN_S = 0.45e-6
@@ -72,11 +80,10 @@ def supplies(ramp: bool) -> str:
     return "Vdco vdco 0 {vdd}\nVload vload 0 {vdd}"
 
 
-def bench_text(ramp: bool = False, start=None) -> str:
+def bench_text(ramp: bool = False, start=None, trtol: float = PHASE_TRTOL) -> str:
     codes = " ".join(dco.BITS)
     phases = " ".join(f"ph{k}" for k in range(8))
-    # At the default trtol the phase error moved 1 ps on halving the step.
-    lines = [".option method=trap klu trtol=1", supplies(ramp), "",
+    lines = [f".option method=trap klu trtol={trtol:g}", supplies(ramp), "",
              "* codes through kit inverters",
              code_text(),
              "",
@@ -101,8 +108,9 @@ def code_text() -> str:
     return "\n".join(lines)
 
 
-def deck(step: float, stop: float, ramp: bool = False, start=None) -> str:
-    return "\n".join([bench_text(ramp, start), "", ".control", "set num_threads=1",
+def deck(step: float, stop: float, ramp: bool = False, start=None,
+         trtol: float = PHASE_TRTOL) -> str:
+    return "\n".join([bench_text(ramp, start, trtol), "", ".control", "set num_threads=1",
                       "set wr_singlescale", "set wr_vecnames",
                       f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                       "wrdata waves.txt " + " ".join(PROBES),
@@ -114,9 +122,9 @@ def deck(step: float, stop: float, ramp: bool = False, start=None) -> str:
 # ------------------------------------------------------------------------------
 
 def simulate(corner, name: str, step: float, stop: float, ramp: bool = False,
-             start=None):
+             start=None, trtol: float = PHASE_TRTOL):
     """One transient; the phases and the DCO supply current as a record."""
-    run = run_deck(corner, name, deck(step, stop, ramp, start), levels=(dco.LEVEL,))
+    run = run_deck(corner, name, deck(step, stop, ramp, start, trtol), levels=(dco.LEVEL,))
     path = corner.workdir / f"{name}.txt"
     (corner.workdir / "waves.txt").replace(path)
     data = read_wrdata(path)
@@ -156,7 +164,8 @@ def main():
     start_op = ring.fewest_cycles(released, low, high, *WINDOW)
     latched, cpu["latch"] = simulate(corner, "ring_latch", STEP, RUN_S, start=LATCH)
     start_latch = ring.fewest_cycles(latched, low, high, *WINDOW)
-    ramped, cpu["ramp"] = simulate(corner, "ring_ramp", STEP, RAMP_RUN_S, ramp=True)
+    ramped, cpu["ramp"] = simulate(corner, "ring_ramp", STEP, RAMP_RUN_S, ramp=True,
+                                  trtol=RAMP_TRTOL)
     start_ramp = ring.fewest_cycles(ramped, low, high, *RAMP_WINDOW)
 
     share = ring.step_share(error_ps, error_half_ps, PHASE_LIMIT_PS)
