@@ -23,6 +23,12 @@ CURVE_SPAN = 0.12            # ring runs either side of the target current
 HOME_SPAN = 0.015            # a probe this close to 28 MHz serves as the 27 C run
 HALF = dco.MAX_STEP / 2
 
+# Ring runs count one period after three settling ones, because the period
+# settles by about a factor of 8 a cycle, which leaves some 40 ppm against
+# figures kept in percent of band width.
+SETTLE = 3
+COUNT = 1
+
 # Limits of the project rows, for the time-step check
 LIMITS = {"inside_pct": (1.0, None), "overlap_pct": (20.0, None),
           "hold_margin_pct": (0.0, None), "fine_step_ppm": (60.0, 100.0)}
@@ -221,7 +227,8 @@ def main():
     mids = [dco.Point(band, 512, CHOICE_TEMP) for band in range(dco.BANDS)]
     found, cpu["current_mid"] = dco.currents(corner, mids, "band_mid")
     probe = min(mids, key=lambda point: abs(math.log(found[point] / dco.PROBE_AMPS)))
-    probe_run = dco.measure(corner, [probe], "band_probe", f_low_hz=dco.PROBE_LOW_HZ)
+    probe_run = dco.measure(corner, [probe], "band_probe", f_low_hz=dco.PROBE_LOW_HZ,
+                            cycles=COUNT, settle=SETTLE)
     cpu["probe"] = probe_run.cpu_s
     f_probe = probe_run.results[0].f_hz
     guess = found[probe] * (dco.TARGET_HZ / f_probe) ** (1 / dco.CURRENT_EXPONENT)
@@ -243,7 +250,7 @@ def main():
     fixed = [dco.Point(home.band, home.fine, temp) for temp in ENDS]
     amps, cpu["current_ring"] = dco.currents(corner, [probe] + points + fixed, "band_ring_current")
     lows = [expected_low(amps[point], guess) for point in points]
-    sweep = dco.measure(corner, points, "band_ring", f_low_hz=lows)
+    sweep = dco.measure(corner, points, "band_ring", f_low_hz=lows, cycles=COUNT, settle=SETTLE)
     cpu["ring"] = sweep.cpu_s
     measured = {result.point: result for result in sweep.results}
     measured[probe] = probe_run.results[0]
@@ -268,7 +275,8 @@ def main():
     # shift of its curve; the 27 C curve takes the mean of the two shifts
     middles = [point for point in points if point.temp in ENDS][1::3]
     half = dco.measure(corner, middles, "band_half", f_low_hz=[lows[points.index(point)]
-                                                               for point in middles], step=HALF)
+                                                               for point in middles], step=HALF,
+                        cycles=COUNT, settle=SETTLE)
     cpu["half"] = half.cpu_s
     shifts = {}
     for again in half.results:
