@@ -37,8 +37,14 @@ def drive_shift(low, high, side):
     return abs(error[1] - error[0])
 
 
+def show_cpu(cpu, total_name):
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    show(total_name, sum(cpu.values()))
+
+
 def corner_bench(corner):
-    cpu = 0.0
+    cpu = {}
     nominal = corner.vdd
 
     # whole front end: nominal, nominal at half step, supply ends
@@ -46,7 +52,7 @@ def corner_bench(corner):
     ends = [vdd for vdd in fb.SUPPLY_ENDS if not np.isclose(vdd, nominal)]
     conditions += [fb.Condition(vdd, fb.STEP) for vdd in ends]
     drives, run = fb.supply_runs(corner, "frontend_supply", conditions)
-    cpu += run.cpu_s
+    cpu["frontend_supply"] = run.cpu_s
     for name in ("node_min_v", "node_margin_v", "max_device_v", "max_gate_bulk_v", "frontend_ma"):
         if name not in run.figures:
             raise SpiceError(f"the nominal run printed no {name}")
@@ -78,7 +84,7 @@ def corner_bench(corner):
     delay_conditions = [(nominal, temp, DELAY_STEP) for temp in temps]
     delay_conditions += [(nominal, temp, DELAY_STEP / 2) for temp in temps]
     delays, run = fb.delay_runs(corner, "frontend_delay", slopes, delay_conditions)
-    cpu += run.cpu_s
+    cpu["frontend_delay"] = run.cpu_s
     count = len(temps)
     curvature, curvature_half = {}, {}
     for index, side in enumerate("ab"):
@@ -97,7 +103,7 @@ def corner_bench(corner):
     centres = [offset - base.target_lag + getattr(base, f"crossing_{side}") + nominal_delay[k]
                for k, side in enumerate("ab")]
     rows, run = fb.walk(corner, "frontend_walk", nominal, centres[0], centres[1], WALK_OFFSETS)
-    cpu += run.cpu_s
+    cpu["frontend_walk"] = run.cpu_s
     flips = fb.walk_flips(rows)
     for k, side in enumerate("ab"):
         found = abs(flips[k] - getattr(base, f"crossing_{side}")) * 1e9
@@ -118,21 +124,21 @@ def corner_bench(corner):
         raise SpiceError("no timing figure inside its limits for the step check")
     show("step_ratio", max(finite))
     show("step_checked", len(finite))
-    show("frontend_cpu_s", cpu)
+    show_cpu(cpu, "frontend_cpu_s")
 
 
 def supply_bench(corner):
-    cpu = 0.0
+    cpu = {}
     conditions = [fb.Condition(vdd, fb.STEP) for vdd in fb.SUPPLY_ENDS]
     drives, run = fb.supply_runs(corner, "supply_drive", conditions)
-    cpu += run.cpu_s
+    cpu["supply_drive"] = run.cpu_s
     low, high = drives
     slopes = {"a": (low.slope_a + high.slope_a) / 2, "b": (low.slope_b + high.slope_b) / 2}
     # mismatch moves the flip by up to a few ns, so the window is wider
     delays, run = fb.delay_runs(corner, "supply_delay", slopes,
                                 [(vdd, corner.temp, DELAY_STEP) for vdd in fb.SUPPLY_ENDS],
                                 span=SUPPLY_SPAN, steps=19)
-    cpu += run.cpu_s
+    cpu["supply_delay"] = run.cpu_s
 
     moves = {}
     for k, side in enumerate("ab"):
@@ -141,7 +147,7 @@ def supply_bench(corner):
         show(f"eff_supply_shift_{side}_ps", abs(moves[side]))
     show("eff_supply_diff_ps", abs(moves["a"] - moves["b"]))
     show("swing_shift_pct", abs(high.swing - low.swing) / low.swing * 100)
-    show("supply_cpu_s", cpu)
+    show_cpu(cpu, "supply_cpu_s")
 
 
 def nodes_bench(corner):
@@ -153,7 +159,7 @@ def nodes_bench(corner):
     show("crossing_a_deg", drives[0].crossing_a / fb.T_DRV * 360)
     show("crossing_b_deg", drives[0].crossing_b / fb.T_DRV * 360)
     show("swing_v", drives[0].swing)
-    show("nodes_cpu_s", run.cpu_s)
+    show_cpu({"nodes_drive": run.cpu_s}, "nodes_cpu_s")
 
 
 def main():

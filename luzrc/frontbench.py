@@ -33,6 +33,7 @@ RESET_AT = 5e-9
 SEARCH_SPAN = (-0.3e-9, 0.9e-9)
 SEARCH_STEPS = 16
 SEARCH_WIDTH = 0.03e-12
+WALK_TAIL = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -260,9 +261,14 @@ def walk(corner, name, vdd, centre_a, centre_b, offsets):
     delays = [idle] * SETTLE
     for offset in offsets:
         delays += [centre_a + offset, centre_b + offset]
+
+    # The last trial's decision is read 15 ns after its edge, so the run stops half a cycle early
+    stop = (len(delays) - 1 + WALK_TAIL) * T_DRV
+    if max(delays[-2:]) + EDGE + 15e-9 >= WALK_TAIL * T_DRV - 10e-9:
+        raise SpiceError(f"{name}: the last target edge falls too late for the shortened run")
     body = (_circuit(T_DRV, delays) + ".control\n"
             f"alterparam vdd = {vdd}\nreset\n"
-            f"tran 0.1n {len(delays) * T_DRV:.6e} {(SETTLE - 1) * T_DRV:.6e} {STEP:.4e}\n"
+            f"tran 0.1n {stop:.6e} {(SETTLE - 1) * T_DRV:.6e} {STEP:.4e}\n"
             + _VECTORS + f"wrdata {name}.txt " + " ".join(WAVES[1:]) + "\necho walk_done = 1\n.endc\n")
     run = run_deck(corner, name, body, levels=LEVELS)
     need(run.figures, "walk_done")

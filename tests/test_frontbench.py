@@ -217,3 +217,8 @@ def test_read_delays_garbled_fails(change):
     change(figures)
     with pytest.raises(SpiceError):
         fb.read_delays(figures, 2)
+
+
+def test_walk_with_a_trial_past_the_shortened_run_fails():
+    with pytest.raises(SpiceError):
+        fb.walk(None, "walk", 1.8, 150e-9, 0.5 * fb.T_DRV, (-0.1e-9, 0.1e-9))
