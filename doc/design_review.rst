@@ -292,11 +292,13 @@ the sign-off run that the README gives.
      - At most 0.18 ns a step in every transistor run that measures a time or
        a frequency, with a halving check in each bench.
      - Halving rows in the band, ring, front-end, DTC, selector and supply
-       benches, and loop_timing. The loop, supply and ring benches integrate
-       at trtol 1 (doc/notes/loop-timing-step.md), and the ring's phase
-       runs take 0.025 ns against a 0.0125 ns repeat
-       (doc/notes/ring-phase-step.md). The target path still
-       moves 20 ps at tt and 14 ps at ff on halving against 3.7 and 3.8 ps
+       benches, and loop_timing. The supply bench and the ring's phase and
+       release runs integrate at trtol 1 (doc/notes/loop-timing-step.md),
+       and the ring's phase runs take 0.025 ns against a 0.0125 ns repeat
+       (doc/notes/ring-phase-step.md). The loop bench's two target-path
+       runs at theta_a integrate at trtol 7 and reltol 1e-4
+       (doc/notes/loop-path-integration.md). At trtol 1 the target path
+       moved 20 ps at tt and 14 ps at ff on halving against 3.7 and 3.8 ps
        (``luzrc:spec:loop_timing``).
 
 3. Review of the revision

@@ -41,19 +41,58 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 
 ## 2. Results
 
+### 2.1 Run of the final bench code
+
+A clean-clone run of .ci/run on commit f969f95 (schematic, empty HOME, 8
+cores, no other work on the machine) was started at 14:47. It built the
+netlists and the logic and passed pytest (451 tests). When this README was
+written, 35 minutes into the sign-off run, the loop bench was in its two
+target-path runs at every corner and the ring, front-end, DTC and selector
+benches had not all finished, so its verdict, its wall time and its total
+CPU were not read. The commits after f969f95 change only this README, the
+design review, three notes and a pending row. The CPU of each bench, as the
+benches printed it in that run, is given below against the run of 61eb12a
+(loaded machine), in seconds.
+
+| Bench | tt | ss | ff | 61eb12a tt, ss, ff | Budget a corner |
+|---|---|---|---|---|---|
+| band (without the 24 carry samples) | 706 | 543 | 910 | 930, 693, 1177 | 600 |
+| ring | not finished | 1221 | not finished | 1396, 1298, 1461 | 480 |
+| loop, DCO tuning and crossings | 260, 528 | 208, 535 | 688, 534 | 283, 605; 223, 606; 778, 603 | 1200 with the path runs |
+| loop, path runs at theta_a | running | running | running | 3 runs of 1016 to 1198 | |
+
+The DTC bench, measured alone at ff (signoff sim, schematic), took 1220 CPU s
+and 14 minutes of wall time against over 2700 s and a stop at 45 minutes in
+the run of 61eb12a (doc/notes/dtc-bench-cost.md). The band bench counts one
+period after three settling cycles (doc/notes/dco-band-bench-cost.md), the
+ring bench runs its supply-ramp start at ngspice's default trtol, and the
+front-end bench prints the CPU of each of its runs. The loop bench drops the
+probe-code path run: theta_a comes from A's effective crossing and the
+path's nominal offset, and the path run there and its half-step repeat run
+side by side at trtol 7 and reltol 1e-4 (doc/notes/loop-path-integration.md).
+That setting was chosen from the path deck's fixed-code runs at tt on
+61eb12a, where it scattered 0.3 ps from cycle to cycle against 30.7 ps at
+trtol 1, and it costs about as much as trtol 1, so the loop bench is not
+cheaper and sets the run's wall time. The budgets of the architecture (at
+most 60 minutes of wall time and 250 CPU minutes for the whole run) are not
+met, and signoff/pending lists that as ci-budget.
+
+The band rows of the run of f969f95 are met at every corner: band_inside
+3.61, 3.74 and 3.41 %, band_overlap 68.8, 75.6 and 58.8 %, band_hold 1.06,
+2.01 and 1.71 %, fine_step 82.5 to 83.8, 74.5 to 78.8 and 84.6 to 86.4 ppm at
+tt, ss and ff. The ring rows at ss are as in the table below (ring_start_ramp
+still 2 cycles). The front end at tt and ss had printed the same figures as
+below.
+
+### 2.2 Sign-off run of f08abdf
+
 The figures below come from one sign-off run of .ci/run on a clean clone of
 commit f08abdf, with every block as its schematic; none comes from an
 extracted layout or from the model, which is not built yet. The run took 91
 minutes on 8 cores while the two in-lock runs of `make loop` at tt shared the
 machine. It ended SIGNOFF FAIL for two reasons. ring_power read 0.4096 mW at
-tt and was not listed (a single-corner run of the ring bench had read
-0.386 mW and the row had been taken off the list). The loop bench at ff was
-stopped at its 75-minute limit, so loop_timing had no figure at ff. The
-commits after it put ring_power back in signoff/pending, raise the loop
-bench's limit to 85 minutes (at ff its chain of DCO tuning and two path runs
-takes about 51 CPU minutes) and change only notes, the lock transient plot,
-the design review, two comments on the loop bench's cost and this README. No clean-clone run of the final commit
-was made, so the table is that of f08abdf. The fault
+tt and was not listed. The loop bench at ff was stopped at its 75-minute
+limit, so loop_timing had no figure at ff. The fault
 preamp-pair-standard-vt was caught.
 
 Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
@@ -118,14 +157,16 @@ sign-off run, because its loop bench stops after the target path, and
 supply_shift comes from `make supply`; signoff/pending gives each with its
 reason.
 
-### 2.1 Closed loop
+### 2.3 Closed loop
 
 The loop bench proves lock with runs that can fail: two settling starts, 8
 codes either side of the code that its own block runs predict, on a fitted
 stand-in of the ring, divider and selector; two in-lock runs of ten drive
 cycles on transistors, whose decisions are judged against the waveform; and a
 repeat of the transistor target path at half the step. Every transistor run
-is integrated at trtol 1 and at most 0.18 ns a step. The closed-loop decks
+takes at most 0.18 ns a step. The figures of this section come from runs at
+trtol 1 with three path runs (a probe code, its half-step repeat and theta_a),
+which the bench no longer makes. The closed-loop decks
 hold the preset's codes through their operating point, because the fine
 DAC's gate line settles with a time constant near 15 µs after a code step
 (doc/notes/dac-slow-start.md). In the sign-off run the bench stops after the
@@ -175,7 +216,7 @@ code (doc/notes/loop-settling-corners.md), and the in-lock runs at ss and ff
 were stopped to leave the machine to the sign-off run. lock_transient.png
 shows the four runs at tt.
 
-### 2.2 Supply
+### 2.4 Supply
 
 `make supply` (benches/supply.toml) runs the supply bench at tt, ss and ff,
 because its 70 to 75 CPU minutes a corner do not fit the sign-off run. On

@@ -6,8 +6,10 @@ The loop bench's two target-path runs (at theta_a, at 0.18 ns and at
 The stand-in runs keep trtol 1 at ngspice's default reltol.
 
 ## Measurement
-The setting was chosen on the path deck at tt (schematic), with fixed codes,
-four drive cycles and the crossing-to-target time taken in cycles 2 to 4.
+The setting was chosen from runs of the path deck of commit 61eb12a at tt
+(schematic), with fixed codes, KLU, four drive cycles and the
+crossing-to-target time taken in cycles 2 to 4, while four to eight runs
+shared the machine.
 The table below gives the cost of each setting tried and the cycle-to-cycle
 scatter of that time.
 
