@@ -46,7 +46,7 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 A clean-clone run of .ci/run on commit f969f95 (schematic, empty HOME, 8
 cores, no other work on the machine) was started at 14:47. It built the
 netlists and the logic and passed pytest (451 tests). When this README was
-written, 35 minutes into the sign-off run, the loop bench was in its two
+written, 38 minutes into the sign-off run, the loop bench was in its two
 target-path runs at every corner and the ring, front-end, DTC and selector
 benches had not all finished, so its verdict, its wall time and its total
 CPU were not read. The commits after f969f95 change only this README, the
@@ -57,7 +57,8 @@ benches printed it in that run, is given below against the run of 61eb12a
 | Bench | tt | ss | ff | 61eb12a tt, ss, ff | Budget a corner |
 |---|---|---|---|---|---|
 | band (without the 24 carry samples) | 706 | 543 | 910 | 930, 693, 1177 | 600 |
-| ring | not finished | 1221 | not finished | 1396, 1298, 1461 | 480 |
+| ring | 1306 | 1221 | not finished | 1396, 1298, 1461 | 480 |
+| frontend, corner bench | 943 | not finished | not finished | 1014, 806, 752 | 720 with the samples |
 | loop, DCO tuning and crossings | 260, 528 | 208, 535 | 688, 534 | 283, 605; 223, 606; 778, 603 | 1200 with the path runs |
 | loop, path runs at theta_a | running | running | running | 3 runs of 1016 to 1198 | |
 
@@ -80,9 +81,9 @@ met, and signoff/pending lists that as ci-budget.
 The band rows of the run of f969f95 are met at every corner: band_inside
 3.61, 3.74 and 3.41 %, band_overlap 68.8, 75.6 and 58.8 %, band_hold 1.06,
 2.01 and 1.71 %, fine_step 82.5 to 83.8, 74.5 to 78.8 and 84.6 to 86.4 ppm at
-tt, ss and ff. The ring rows at ss are as in the table below (ring_start_ramp
-still 2 cycles). The front end at tt and ss had printed the same figures as
-below.
+tt, ss and ff. The ring rows at tt and ss equal those in the table below
+(ring_power 0.4096 mW at tt, ring_start_ramp 2 cycles at ss), and the front
+end's figures at tt equal them as well (frontend_step 0.160).
 
 ### 2.2 Sign-off run of f08abdf
 
