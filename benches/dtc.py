@@ -153,15 +153,12 @@ def dtc_text(corner, band, fine, first):
     return "\n".join(lines)
 
 
-def dtc_delays(corner, band, fine, points, name, step, power_at=None, latest=None):
+def dtc_delays(corner, band, fine, points, name, step, power_at=None):
     """Delay from edge to target for each (temp, code, cal, gain).
 
     Every point is its own transient from the operating point, so each edge
-    finds the bias settled, as it is after a whole drive cycle in the loop.
-    LATEST, when given, bounds the delay, and each transient then stops soon
-    after it instead of at the falling edge."""
+    finds the bias settled, as it is after a whole drive cycle in the loop."""
     vdd, half = corner.vdd, corner.vdd / 2
-    window = HIGH if latest is None else dtc.window(latest, HIGH)
     control, previous = [], control_bits(*points[0][1:])
     for index, (temp, code, cal, gain) in enumerate(points):
         control.append(f"option temp={temp:g}")
@@ -171,7 +168,7 @@ def dtc_delays(corner, band, fine, points, name, step, power_at=None, latest=Non
                 control.append(f"alter v{bit} dc={level(value, vdd):.4g}")
         previous = bits
         powered = index == power_at
-        tstop = START + (PERIOD if powered else window)
+        tstop = START + (PERIOD if powered else HIGH)
         control += [f"tran 10p {tstop:.6g} 0 {step:.4g}",
                     f"meas tran d trig v(edge) val={half:.4g} rise=1 "
                     f"targ v(target) val={half:.4g} rise=1",
@@ -222,14 +219,6 @@ def ends_delays(corner, band, fine, step, tag):
     return delays, cpu
 
 
-def latest_delay(ends, gain):
-    """Delay of code 63 at GAIN, on the lines through the trim ends."""
-    share = gain / (dtc.GAINS - 1)
-    first = ends[0] + (ends[2] - ends[0]) * share
-    half = ends[1] + (ends[3] - ends[1]) * share
-    return first + (half - first) * TOP / HALF
-
-
 def trim_gain(ends, eighth, gain=None):
     """Needed trim and the gain code the sweep runs at."""
     scales = [(ends[1] - ends[0]) * dtc.CODES / HALF, (ends[3] - ends[2]) * dtc.CODES / HALF]
@@ -251,8 +240,7 @@ def measure(corner, band, fine, step, tag, periods, ends, gain=None):
     points = [(dtc.TRIM_TEMP, code, 0, gain) for code in codes] + [(dtc.TRIM_TEMP, TOP, 1, gain)]
     frozen = [(temp, code, 0, g) for temp in TEMPS for g in (gain, gain + TRIM_SPAN) for code in (0, TOP)]
     delays, power, cpu = dtc_delays(corner, band, fine, points + frozen, f"dtc_codes{tag}", step,
-                                    power_at=len(points) - 1,
-                                    latest=latest_delay(ends, gain + TRIM_SPAN))
+                                    power_at=len(points) - 1)
     sweep = dict(zip(codes, delays[:len(codes)]))
     rest = delays[len(points):]
     step_s = (sweep[TOP] - sweep[0]) / TOP

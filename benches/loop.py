@@ -301,11 +301,16 @@ def main():
     fit_job = (pool.submit(fit_stand_in, corner, band, fine, theta_a, path, tuning, cpu)
                if IN_LOCK else None)
     half = half_job.result()
-    show(cpu_path_lock_s=path["cpu_s"], cpu_path_half_s=half["cpu_s"],
-         path_scatter_ps=path["scatter"] * 1e12, path_half_scatter_ps=half["scatter"] * 1e12)
+    show(cpu_path_lock_s=path["cpu_s"], cpu_path_half_s=half["cpu_s"])
 
+    # A run of 2.3 drive cycles holds a single steady cycle at most corners, so
+    # the scatter of the fixed-code runs at tt stands wherever a run shows less.
+    measured = {name: run["scatter"] for name, run in (("path", path), ("path_half", half))
+                if math.isfinite(run["scatter"])}
+    show(**{f"{name}_scatter_ps": value * 1e12 for name, value in measured.items()})
+    scatter = max([PATH_SCATTER, *measured.values()])
     timing_move = abs(path["cross_to_target"] - half["cross_to_target"])
-    timing_ok = trace.timing_check(timing_move, PATH_SCATTER, fine_step_s)
+    timing_ok = trace.timing_check(timing_move, scatter, fine_step_s)
     # A's effective crossing in the deck: its own filter crossing, which holds
     # the divider's quadrature timing, moved by the front-end run's offset
     predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"],
@@ -313,7 +318,7 @@ def main():
                                        tuning.hz_per_code, K_FILTER)
     show(timing_ok=int(timing_ok), timing_move_ps=timing_move * 1e12,
          timing_limit_ps=fine_step_s / 4 * 1e12,
-         timing_scatter_ps=PATH_SCATTER * 1e12, timing_offset_ps=PATH_OFFSET_ERROR * 1e12,
+         timing_scatter_ps=scatter * 1e12, timing_offset_ps=PATH_OFFSET_ERROR * 1e12,
          frequency_move_ppm=abs(half["f_dco"] / path["f_dco"] - 1) * 1e6,
          f_path_mhz=path["f_dco"] / 1e6, theta_a_code=theta_a, phase_b_code=phase_b,
          target_delay_ns=path["target_delay"] * 1e9, cross_delay_ns=path["cross_delay"] * 1e9,
@@ -357,7 +362,7 @@ def main():
     show(settling_ok=int(settled_ok), lock_code=lock_code)
 
     # in-lock runs on transistors
-    uncertainty = (crossings.gap_a + timing_move + PATH_SCATTER + PATH_OFFSET_ERROR
+    uncertainty = (crossings.gap_a + timing_move + scatter + PATH_OFFSET_ERROR
                    + fine_step_s)
     tstop = (path["first_edge"] + LOCK_CYCLES * T_DRIVE + END_MARGIN) / T_DRIVE
     preset = Preset(band=band, fine=lock_code, theta_a=theta_a,

@@ -122,15 +122,3 @@ def halving_ok(figure: float, halved: float, low=None, high=None) -> bool:
     margin = abs(min(margins))
     return margin > 0 and abs(halved - figure) <= margin / 10
 
-
-# ------------------------------------------------------------------------------
-# Transient length
-# ------------------------------------------------------------------------------
-
-def window(latest: float, limit: float, factor: float = 1.5, extra: float = 1.5e-9) -> float:
-    """Time after the edge that a transient must run to see a delay of up to
-    LATEST, with room for temperature and trim, never past LIMIT."""
-    latest, limit = _number(latest, "latest"), _number(limit, "limit")
-    if not latest > 0 or not limit > 0:
-        raise ValueError("latest delay and limit must be positive")
-    return min(limit, latest * factor + extra)

@@ -133,23 +133,3 @@ def test_halving_needs_numbers_and_a_limit():
         dtc.halving_ok(0.1, 0.1)
     with pytest.raises(ValueError):
         dtc.halving_ok(None, 0.1, high=0.15)
-
-
-# ------------------------------------------------------------------------------
-# Transient length
-# ------------------------------------------------------------------------------
-
-def test_window_leaves_room_past_the_latest_delay():
-    assert dtc.window(4e-9, 17.857e-9) == pytest.approx(7.5e-9)
-    assert dtc.window(4e-9, 17.857e-9) > 4e-9 * 1.4
-
-
-def test_window_never_passes_the_limit():
-    assert dtc.window(12e-9, 17.857e-9) == pytest.approx(17.857e-9)
-
-
-@pytest.mark.parametrize("latest, limit", [(0.0, 17e-9), (-1e-9, 17e-9), (4e-9, 0.0),
-                                           (math.nan, 17e-9), ("late", 17e-9)])
-def test_window_rejects_bad_input(latest, limit):
-    with pytest.raises(ValueError):
-        dtc.window(latest, limit)

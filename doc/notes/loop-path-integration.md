@@ -28,11 +28,14 @@ trtol 1 run at reltol 1e-4 is the tightest reference afforded, and the two
 agree within 10 ps.
 
 ## Use in the checks
-The loop_timing check adds the 0.3 ps scatter to the half-step move of the
+The loop_timing check adds the scatter to the half-step move of the
 crossing-to-target time before comparing it with a quarter of a fine step.
+The scatter is the larger of the 0.3 ps above and the scatter that either
+path run shows over its own cycles after the first. A run of 2.3 drive cycles
+often holds only one such cycle, and then the 0.3 ps of the fixed-code runs
+at tt stands alone, so the scatter at ss and ff is not measured in the
+sign-off run.
 The 10 ps offset from the reference does not change between the two steps,
 so it does not enter the halving check, but it is added with the scatter to
-the uncertainty with which the in-lock runs judge each decision. Every path
-run also prints the scatter of its own cycles after the first
-(path_scatter_ps), which stays undefined when the run holds only one such
-cycle.
+the uncertainty with which the in-lock runs judge each decision. Each path run prints the scatter of its own cycles after the first
+(path_scatter_ps, path_half_scatter_ps) only where it holds two of them.
