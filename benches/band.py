@@ -23,9 +23,9 @@ CURVE_SPAN = 0.12            # ring runs either side of the target current
 HOME_SPAN = 0.015            # a probe this close to 28 MHz serves as the 27 C run
 HALF = dco.MAX_STEP / 2
 
-# Ring runs count one period after three settling ones, because the period
-# settles by about a factor of 8 a cycle, which leaves some 40 ppm against
-# figures kept in percent of band width.
+# Ring runs count one period after three settling ones. Against two periods
+# after four, this moved hold_margin_pct by 0.03 % at ff and 0.02 % at tt,
+# inside margins of over 1 %.
 SETTLE = 3
 COUNT = 1
 

@@ -93,9 +93,9 @@ def loop_codes(corner):
     high = low + 2 * SECANT
     sweep = dco.measure(corner, [dco.Point(band, low, temp), dco.Point(band, high, temp)],
                         "dtc_secant")
-    cpu += sweep.cpu_s
-    report("dtc_band", cpu - sweep.cpu_s)
+    report("dtc_band", cpu)
     report("dtc_secant", sweep.cpu_s)
+    cpu += sweep.cpu_s
     f_low, f_high = (result.f_hz for result in sweep.results)
     fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ, low, high)
     fine = int(round(min(max(fine, 0), dco.FINE_CODES - 1)))

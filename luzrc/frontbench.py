@@ -34,6 +34,7 @@ SEARCH_SPAN = (-0.3e-9, 0.9e-9)
 SEARCH_STEPS = 16
 SEARCH_WIDTH = 0.03e-12
 WALK_TAIL = 0.5
+DECISION_READ = 15e-9        # decisions are read this long after the target edge
 
 
 # ------------------------------------------------------------------------------
@@ -262,9 +263,9 @@ def walk(corner, name, vdd, centre_a, centre_b, offsets):
     for offset in offsets:
         delays += [centre_a + offset, centre_b + offset]
 
-    # The last trial's decision is read 15 ns after its edge, so the run stops half a cycle early
+    # run ends half a cycle after the last trial, with room for its read
     stop = (len(delays) - 1 + WALK_TAIL) * T_DRV
-    if max(delays[-2:]) + EDGE + 15e-9 >= WALK_TAIL * T_DRV - 10e-9:
+    if max(delays[-2:]) + EDGE + 2 * DECISION_READ >= WALK_TAIL * T_DRV:
         raise SpiceError(f"{name}: the last target edge falls too late for the shortened run")
     body = (_circuit(T_DRV, delays) + ".control\n"
             f"alterparam vdd = {vdd}\nreset\n"
@@ -288,7 +289,7 @@ def decisions(wave, cycles, t_drv=T_DRV):
         fire = None if edge is None else _first_after(fires, edge - t_drv / 4, edge + t_drv / 2)
         if fire is None:
             raise SpiceError(f"no d0 edge or target edge in cycle {cycle}")
-        at = np.searchsorted(time, fire + 15e-9)
+        at = np.searchsorted(time, fire + DECISION_READ)
         if at >= len(time):
             raise SpiceError(f"the run ends before the decision of cycle {cycle}")
         rows.append((cycle, fire - edge, wave["deca"][at] > 0.5, wave["decb"][at] > 0.5))
