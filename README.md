@@ -41,76 +41,32 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 
 ## 2. Results
 
-### 2.1 Run of the final bench code
-
-A clean-clone run of .ci/run on commit f969f95 (schematic, empty HOME, 8
-cores, no other work on the machine) was started at 14:47. It built the
-netlists and the logic and passed pytest (451 tests). When this README was
-written, 38 minutes into the sign-off run, the loop bench was in its two
-target-path runs at every corner and the ring, front-end, DTC and selector
-benches had not all finished, so its verdict, its wall time and its total
-CPU were not read. The commits after f969f95 change only this README, the
-design review, three notes and a pending row. The CPU of each bench, as the
-benches printed it in that run, is given below against the run of 61eb12a
-(loaded machine), in seconds.
-
-| Bench | tt | ss | ff | 61eb12a tt, ss, ff | Budget a corner |
-|---|---|---|---|---|---|
-| band (without the 24 carry samples) | 706 | 543 | 910 | 930, 693, 1177 | 600 |
-| ring | 1306 | 1221 | not finished | 1396, 1298, 1461 | 480 |
-| frontend, corner bench | 943 | not finished | not finished | 1014, 806, 752 | 720 with the samples |
-| loop, DCO tuning and crossings | 260, 528 | 208, 535 | 688, 534 | 283, 605; 223, 606; 778, 603 | 1200 with the path runs |
-| loop, path runs at theta_a | running | running | running | 3 runs of 1016 to 1198 | |
-
-The DTC bench, measured alone at ff (signoff sim, schematic), took 1220 CPU s
-and 14 minutes of wall time against over 2700 s and a stop at 45 minutes in
-the run of 61eb12a (doc/notes/dtc-bench-cost.md). The band bench counts one
-period after three settling cycles (doc/notes/dco-band-bench-cost.md), the
-ring bench runs its supply-ramp start at ngspice's default trtol, and the
-front-end bench prints the CPU of each of its runs. The loop bench drops the
-probe-code path run: theta_a comes from A's effective crossing and the
-path's nominal offset, and the path run there and its half-step repeat run
-side by side at trtol 7 and reltol 1e-4 (doc/notes/loop-path-integration.md).
-That setting was chosen from the path deck's fixed-code runs at tt on
-61eb12a, where it scattered 0.3 ps from cycle to cycle against 30.7 ps at
-trtol 1, and it costs about as much as trtol 1, so the loop bench is not
-cheaper and sets the run's wall time. The budgets of the architecture (at
-most 60 minutes of wall time and 250 CPU minutes for the whole run) are not
-met, and signoff/pending lists that as ci-budget.
-
-The band rows of the run of f969f95 are met at every corner: band_inside
-3.61, 3.74 and 3.41 %, band_overlap 68.8, 75.6 and 58.8 %, band_hold 1.06,
-2.01 and 1.71 %, fine_step 82.5 to 83.8, 74.5 to 78.8 and 84.6 to 86.4 ppm at
-tt, ss and ff. The ring rows at tt and ss equal those in the table below
-(ring_power 0.4096 mW at tt, ring_start_ramp 2 cycles at ss), and the front
-end's figures at tt equal them as well (frontend_step 0.160).
-
-### 2.2 Sign-off run of f08abdf
-
-The figures below come from one sign-off run of .ci/run on a clean clone of
-commit f08abdf, with every block as its schematic; none comes from an
-extracted layout or from the model, which is not built yet. The run took 91
-minutes on 8 cores while the two in-lock runs of `make loop` at tt shared the
-machine. It ended SIGNOFF FAIL for two reasons. ring_power read 0.4096 mW at
-tt and was not listed. The loop bench at ff was stopped at its 75-minute
-limit, so loop_timing had no figure at ff. The fault
-preamp-pair-standard-vt was caught.
+The figures below come from one clean-clone run of .ci/run on commit
+ae83aa6, with an empty HOME on 8 cores and no other work on the machine.
+Every block is its schematic; none comes from an extracted layout or from the
+model, which is not built yet. The run took 58.3 minutes of wall time and
+437 CPU minutes (26,245 s, user and system, from /usr/bin/time around
+.ci/run), and ended SIGNOFF OPEN: 35 of 61 spec items passed and every item
+that failed stands in signoff/pending. The fault preamp-pair-standard-vt was
+caught. The commit after ae83aa6 changes only this README, a note and
+signoff/pending's reasons.
 
 Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
 specification's; the others are the project's own rows from the design review
 and the architecture's block budgets. Ranges are over the mismatch samples or
 the temperatures that a row covers.
 
-| Row | tt | ss | ff | Unit | Result at this run |
+| Row | tt | ss | ff | Unit | Result |
 |---|---|---|---|---|---|
-| band_inside | 3.63 | 3.77 | 3.37 | % | met |
+| band_inside | 3.61 | 3.74 | 3.41 | % | met |
 | band_overlap | 68.8 | 75.6 | 58.8 | % | met |
-| band_hold | 1.08 | 2.01 | 1.74 | % | met |
-| fine_step | 82.5 to 83.7 | 74.4 to 78.7 | 84.5 to 86.1 | ppm | met |
+| band_hold | 1.06 | 2.01 | 1.71 | % | met |
+| fine_step | 82.5 to 83.8 | 74.5 to 78.8 | 84.6 to 86.3 | ppm | met |
+| loop_timing | 0 | 0 | 1 |  | missed at tt and ss, met at ff, pending |
 | band_carry | -0.288 to -0.02 |  |  | step | met |
 | ring_start_op | 8 | 6 | 10 | cycles | met |
 | ring_start_latch | 8 | 6 | 10 | cycles | met |
-| ring_start_ramp | 6 | 2 | 10 | cycles | missed, pending |
+| ring_start_ramp | 6 | 2 | 10 | cycles | missed at ss, pending |
 | ring_phase_error | 3.49 | 3.57 | 3.75 | ps | met |
 | ring_phase_step | 0.0537 | 0.0082 | 0.0338 | share | met |
 | ring_power | 0.41 |  |  | mW | missed, pending |
@@ -137,9 +93,9 @@ the temperatures that a row covers.
 | preamp_gain_shift | 0.947 to 0.969 |  |  | % | met |
 | comparator_power | 0.287 |  |  | mW | met |
 | dtc_inl | 1.01 | 1.13 | 0.631 | step | missed, pending |
-| dtc_trim_room | 35.7 | -27.7 | -49.9 | % | missed, pending |
-| dtc_trim_step | 12.2 | 16.2 | 8.83 | ps | missed, pending |
-| dtc_tracking | 1.84 | 1.45 | 2.25 | % | missed, pending |
+| dtc_trim_room | 35.3 | -28 | -49.1 | % | missed at ss and ff, pending |
+| dtc_trim_step | 12.2 | 16.2 | 8.83 | ps | missed at ss, pending |
+| dtc_tracking | 1.79 | 1.44 | 2.24 | % | missed, pending |
 | dtc_halving | 1 | 1 | 1 |  | met |
 | selector_mismatch | 1.26 | 1.63 | 1.07 | ps | met |
 | selector_code_spread | 1.27 | 1.61 | 1.07 | ps | met |
@@ -149,7 +105,6 @@ the temperatures that a row covers.
 | selector_mismatch_step | 0.174 | 0.206 | 0.062 |  | met |
 | selector_code_spread_step | 0.148 | 0.122 | 0.000779 |  | met |
 | divider_quadrature_step | 0.0279 | 0.0503 | 0.0138 |  | met |
-| loop_timing | 0 | 1 |  |  | missed at tt, not measured at ff, pending |
 
 The model rows (trim_error, lock_time, relock_agreement), the jitter row, the
 logic bench, the reset test and the flow rows have no bench yet. The closed
@@ -158,21 +113,55 @@ sign-off run, because its loop bench stops after the target path, and
 supply_shift comes from `make supply`; signoff/pending gives each with its
 reason.
 
-### 2.3 Closed loop
+### 2.1 Cost of the run
+
+Each bench's CPU in that run is given below in seconds, as the benches
+printed it (their own ngspice runs' rusage). The selector deck prints no CPU,
+so its figure is the wall time of its single-thread run on the loaded machine.
+
+| Bench | tt | ss | ff | Budget a corner |
+|---|---|---|---|---|
+| loop (DCO tuning, crossings, two path runs) | 3323 | 3235 | 3722 | 1200 |
+| ring | 1362 | 1236 | 1435 | 480 |
+| dtc | 1196 | 1091 | 1245 | 480 |
+| band | 745, and 372 for the 24 carry samples | 587 | 941 | 600 |
+| frontend | 1015, and 747 for the 4 supply samples | 828 | 763 | 720 |
+| selector (wall time) | 747 | 731 | 774 | 420 with the next two |
+| comparator and preamp decks | 34 | 21 | 19 | |
+
+The wall time is within the 60 minutes set for the run, but its CPU and every
+bench's CPU are over their budgets, which signoff/pending lists as
+ci-budget. Against the run of 61eb12a (104 minutes, 557 CPU minutes on a
+loaded machine, SIGNOFF FAIL with the DTC bench stopped at ff) the DTC bench
+finds its band from operating points and its fine code by a secant and runs
+its two steps side by side (doc/notes/dtc-bench-cost.md), the band bench
+counts one period after three settling cycles
+(doc/notes/dco-band-bench-cost.md), the ring bench runs its supply-ramp start
+at ngspice's default trtol, and the loop bench makes two path runs in place
+of three, side by side at trtol 7 and reltol 1e-4
+(doc/notes/loop-path-integration.md). Without the probe run the path runs
+landed 10 to 17 codes from the code where the target meets A's crossing, and
+loop_timing, which the run of f08abdf met at ss with 2.27 ps, is missed
+there with 4.57 ps (doc/notes/loop-theta-a-offset.md).
+
+### 2.2 Closed loop
 
 The loop bench proves lock with runs that can fail: two settling starts, 8
 codes either side of the code that its own block runs predict, on a fitted
 stand-in of the ring, divider and selector; two in-lock runs of ten drive
 cycles on transistors, whose decisions are judged against the waveform; and a
 repeat of the transistor target path at half the step. Every transistor run
-takes at most 0.18 ns a step. The figures of this section come from runs at
-trtol 1 with three path runs (a probe code, its half-step repeat and theta_a),
-which the bench no longer makes. The closed-loop decks
+takes at most 0.18 ns a step. The make loop figures further down come from
+runs at trtol 1 with three path runs (a probe code, its half-step repeat and
+theta_a), which the bench no longer makes. The closed-loop decks
 hold the preset's codes through their operating point, because the fine
 DAC's gate line settles with a time constant near 15 µs after a code step
 (doc/notes/dac-slow-start.md). In the sign-off run the bench stops after the
 target path; `make loop` adds the stand-in's fit, the settling runs and the
-in-lock runs. The sign-off run printed the figures below (schematic).
+in-lock runs. The sign-off run of ae83aa6 printed the figures below
+(schematic). The path runs held one steady drive cycle each, so they printed
+no scatter of their own, and the 0.3 ps of the fixed-code runs at tt stands
+in the timing check.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -180,17 +169,19 @@ in-lock runs. The sign-off run printed the figures below (schematic).
 | fine code for 28 MHz | 635.9 | 496.9 | 646.7 |
 | fine step at the crossing (ps) | 14.96 | 13.90 | 15.30 |
 | A's effective offset (ns) | 0.225 | 0.350 | 0.090 |
-| target-path move on halving the step (ps) | 20.3 | 2.27 | stopped |
+| theta_a's distance from A's crossing (codes) | -10.4 | -16.9 | -10.9 |
+| target-path move on halving the step (ps) | 7.07 | 4.57 | 2.32 |
 | limit of that move (ps) | 3.74 | 3.48 | 3.83 |
-| predicted lock code | 645.4 | 448.4 | stopped |
-| CPU: DCO tuning, crossings (s) | 283, 605 | 223, 606 | 778, 603 |
-| CPU: target path at 0.18 and 0.09 ns, at theta_a (s) | 1018, 1198, 1016 | 1066, 1165, 1033 | stopped |
-| CPU of the bench (s) | 4121 | 4093 | stopped at 75 minutes |
+| predicted lock code | 684.4 | 582.1 | 696.9 |
+| CPU: DCO tuning, crossings (s) | 280, 558 | 229, 576 | 737, 584 |
+| CPU: path at 0.18 and 0.09 ns (s) | 1207, 1278 | 1190, 1241 | 1158, 1244 |
+| CPU of the bench (s) | 3323 | 3235 | 3722 |
 
 The make loop bench was run at tt, ss and ff on commit c88b6b1 (the same
 schematics and deck; ss and ff from benches/loop-inlock.toml with
-`--corner`). Its target-path figures equal those above (at ff 14.2 ps on
-halving and a predicted code of 594.3). The next table gives the rest.
+`--corner`), with three path runs at trtol 1, where halving the step moved
+the target path 20.3, 2.27 and 14.2 ps and the predicted codes were 645.4,
+448.4 and 594.3. The next table gives the rest.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -217,7 +208,7 @@ code (doc/notes/loop-settling-corners.md), and the in-lock runs at ss and ff
 were stopped to leave the machine to the sign-off run. lock_transient.png
 shows the four runs at tt.
 
-### 2.4 Supply
+### 2.3 Supply
 
 `make supply` (benches/supply.toml) runs the supply bench at tt, ss and ff,
 because its 70 to 75 CPU minutes a corner do not fit the sign-off run. On
