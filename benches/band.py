@@ -23,6 +23,16 @@ CURVE_SPAN = 0.12            # ring runs either side of the target current
 HOME_SPAN = 0.015            # a probe this close to 28 MHz serves as the 27 C run
 HALF = dco.MAX_STEP / 2
 
+# Control current for 28 MHz at 27 C by process (band bench of ae83aa6,
+# schematic). The probe is placed at the middle-half table code nearest it,
+# so that it can serve as the 27 C run. Any other process starts from tt.
+HOME_AMPS = {"tt": 5.34e-6, "ss": 6.35e-6, "ff": 4.52e-6}
+PROBE_LOW_HZ = 21e6
+
+# reltol 1e-4 moved the home run by -39, +28 and -61 ppm at tt, ss and ff
+# against the default, so the step check adds the largest to each halving shift
+TOLERANCE_SHIFT = 61e-6
+
 # Ring runs count one period after three settling ones. Against two periods
 # after four, this moved hold_margin_pct by 0.03 % at ff and 0.02 % at tt,
 # inside margins of over 1 %.
@@ -93,6 +103,19 @@ def figures(result: Plan) -> dict:
             "fine_step_ppm": [result.step_ppm[temp] for temp in ENDS]}
 
 
+def setting_ends(result: Plan) -> list:
+    """End temperatures at which inside, overlap and hold take their values."""
+    hold = min(((band, temp) for band in result.accepted for temp in ENDS),
+               key=lambda key: dco.margin_pct(*result.ends[key]))
+    temps = {min(ENDS, key=result.inside.get), min(ENDS, key=result.overlap.get), hold[1]}
+    return [temp for temp in ENDS if temp in temps]
+
+
+def widened(shift: float) -> float:
+    """A halving shift of ln f with the tolerance offset added in its own direction."""
+    return shift + math.copysign(TOLERANCE_SHIFT, shift)
+
+
 def margin(name: str, value: float) -> float:
     low, high = LIMITS[name]
     gaps = [value - low] if low is not None else []
@@ -152,7 +175,7 @@ def carry_dnl(amps: dict) -> dict:
 
 def carries(corner, band: int) -> tuple:
     points = [dco.Point(band, code, corner.temp) for code in carry_codes()]
-    found, cpu = dco.currents(corner, points, "band_carry")
+    found, cpu = dco.operating_currents(corner, points, "band_carry")
     return carry_dnl({point.fine: found[point] for point in points}), cpu
 
 
@@ -162,7 +185,7 @@ def carries(corner, band: int) -> tuple:
 
 def current_tables(corner, bands, temps, name) -> tuple:
     points = [dco.Point(band, fine, temp) for temp in temps for band in bands for fine in TABLE_CODES]
-    found, cpu = dco.currents(corner, points, name)
+    found, cpu = dco.operating_currents(corner, points, name)
     tables = {temp: {band: {fine: found[dco.Point(band, fine, temp)] for fine in TABLE_CODES}
                      for band in bands} for temp in temps}
     return tables, cpu
@@ -211,8 +234,17 @@ def sample_run(corner):
 
 
 def expected_low(amps: float, guess: float) -> float:
-    """A frequency safely under what AMPS gives, for the run's length."""
-    return 0.88 * dco.TARGET_HZ * (amps / guess) ** 0.85
+    """A frequency safely under what AMPS gives, for the run's length. At ff
+    the ring runs came within 1.3 % of the power law from the probe."""
+    return 0.93 * dco.TARGET_HZ * (amps / guess) ** 0.85
+
+
+def probe_point(tables: dict, amps: float) -> dco.Point:
+    """Table code in the middle half at 27 C whose current lies nearest AMPS."""
+    codes = [(band, fine) for band, table in tables.items() for fine in table
+             if dco.MIDDLE[0] <= fine <= dco.MIDDLE[1]]
+    band, fine = min(codes, key=lambda code: abs(math.log(tables[code[0]][code[1]] / amps)))
+    return dco.Point(band, fine, CHOICE_TEMP)
 
 
 def main():
@@ -222,21 +254,34 @@ def main():
         return
     cpu = {}
 
-    # probe at 27 C on the band nearest the typical current, then the bands near
-    # the current that it points to
+    # mid-scale currents at 27 C, the tables of the bands near the expected
+    # 28 MHz current, and a probe at the table code nearest it
     mids = [dco.Point(band, 512, CHOICE_TEMP) for band in range(dco.BANDS)]
-    found, cpu["current_mid"] = dco.currents(corner, mids, "band_mid")
-    probe = min(mids, key=lambda point: abs(math.log(found[point] / dco.PROBE_AMPS)))
-    probe_run = dco.measure(corner, [probe], "band_probe", f_low_hz=dco.PROBE_LOW_HZ,
-                            cycles=COUNT, settle=SETTLE)
+    found, cpu["current_mid"] = dco.operating_currents(corner, mids, "band_mid")
+    expected = HOME_AMPS.get(corner.process, HOME_AMPS["tt"])
+    near = [band for band in range(dco.BANDS)
+            if abs(math.log(found[mids[band]] / expected)) < CANDIDATE_SPAN]
+    if not near:
+        raise ValueError(f"no band lies near {expected * 1e6:.3f} uA at 27 C")
+    tables, cpu["current_tables"] = current_tables(corner, near, TEMPS, "band_tables")
+    probe = probe_point(tables[CHOICE_TEMP], expected)
+    probe_run = dco.ring_runs(corner, [probe], "band_probe", PROBE_LOW_HZ, COUNT, SETTLE)
     cpu["probe"] = probe_run.cpu_s
     f_probe = probe_run.results[0].f_hz
-    guess = found[probe] * (dco.TARGET_HZ / f_probe) ** (1 / dco.CURRENT_EXPONENT)
+    probe_amps = tables[CHOICE_TEMP][probe.band][probe.fine]
+    guess = probe_amps * (dco.TARGET_HZ / f_probe) ** (1 / dco.CURRENT_EXPONENT)
+
+    # bands near the current that the probe points to
     bands = [band for band in range(dco.BANDS)
              if abs(math.log(found[mids[band]] / guess)) < CANDIDATE_SPAN]
     if len(bands) < 2:
         raise ValueError(f"fewer than two bands lie near {guess * 1e6:.3f} uA at 27 C")
-    tables, cpu["current_tables"] = current_tables(corner, bands, TEMPS, "band_tables")
+    missing = [band for band in bands if band not in near]
+    if missing:
+        extra, cpu["current_extra"] = current_tables(corner, missing, TEMPS, "band_extra")
+        for temp in TEMPS:
+            tables[temp].update(extra[temp])
+    tables = {temp: {band: tables[temp][band] for band in bands} for temp in TEMPS}
 
     # ring runs: three across the bands at either end, and one near the target
     # at 27 C unless the probe already lies within HOME_SPAN of it
@@ -248,9 +293,10 @@ def main():
         for amps in (guess * (1 - CURVE_SPAN), guess, guess * (1 + CURVE_SPAN)):
             points.append(dco.Point(*nearest_code(tables[temp], amps), temp))
     fixed = [dco.Point(home.band, home.fine, temp) for temp in ENDS]
-    amps, cpu["current_ring"] = dco.currents(corner, [probe] + points + fixed, "band_ring_current")
+    amps, cpu["current_ring"] = dco.operating_currents(corner, [probe] + points + fixed,
+                                                       "band_ring_current")
     lows = [expected_low(amps[point], guess) for point in points]
-    sweep = dco.measure(corner, points, "band_ring", f_low_hz=lows, cycles=COUNT, settle=SETTLE)
+    sweep = dco.ring_runs(corner, points, "band_ring", lows, COUNT, SETTLE)
     cpu["ring"] = sweep.cpu_s
     measured = {result.point: result for result in sweep.results}
     measured[probe] = probe_run.results[0]
@@ -271,22 +317,24 @@ def main():
     rows = [(point, amps[point], measured[point].f_hz, dco.MAX_STEP)
             for point in dict.fromkeys([probe] + points)]
 
-    # the target runs at either end again at half the step, each read as a
-    # shift of its curve; the 27 C curve takes the mean of the two shifts
-    middles = [point for point in points if point.temp in ENDS][1::3]
-    half = dco.measure(corner, middles, "band_half", f_low_hz=[lows[points.index(point)]
-                                                               for point in middles], step=HALF,
-                        cycles=COUNT, settle=SETTLE)
+    # The target run of each end that sets inside, overlap or hold is repeated
+    # at half the step and read as a shift of its curve. The 27 C curve takes
+    # the mean shift. fine_step_ppm follows the curve's slope, which a shift
+    # leaves as it is, so an end that sets no margin figure is not repeated.
+    setting = setting_ends(result)
+    middles = [point for point in points if point.temp in setting][1::3]
+    half = dco.ring_runs(corner, middles, "band_half",
+                         [lows[points.index(point)] for point in middles], COUNT, SETTLE, HALF)
     cpu["half"] = half.cpu_s
-    shifts = {}
+    shifts = {temp: 0.0 for temp in ENDS}
     for again in half.results:
         shifts[again.point.temp] = math.log(again.f_hz / measured[again.point].f_hz)
         rows.append((again.point, amps[again.point], again.f_hz, HALF))
-    shifts[CHOICE_TEMP] = sum(shifts.values()) / len(shifts)
+    shifts[CHOICE_TEMP] = sum(shifts[temp] for temp in setting) / len(setting)
     halved = {}
     for temp, base in curves.items():
         coefficients = list(base.coefficients)
-        coefficients[-1] += shifts[temp]
+        coefficients[-1] += widened(shifts[temp]) if temp in setting + [CHOICE_TEMP] else 0.0
         halved[temp] = replace(base, coefficients=tuple(coefficients))
     fine = figures(plan(tables, halved))
     step_share = step_check(coarse, fine)
@@ -304,7 +352,7 @@ def main():
     for value in coarse["fine_step_ppm"]:
         print(f"fine_step_ppm = {value:.2f}")
     print(f"step_share = {step_share:.4f}")
-    for temp in ENDS:
+    for temp in setting:
         print(f"half_step_shift_ppm = {shifts[temp] * 1e6:.1f}")
     print(f"carry_dnl_min = {min(dnl.values()):.4f}")
     print(f"accepted_bands = {len(result.accepted)}")

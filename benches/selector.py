@@ -21,7 +21,12 @@ def main() -> int:
     try:
         runs = [selector.run_figures(selector.read_run(Path(folder) / name, step))
                 for name, step in zip(selector.RUN_FILES, selector.STEPS)]
-        lines = selector.report(runs)
+        missing = [name for name in selector.CPU_FILES if not (Path(folder) / name).is_file()]
+        if missing:
+            raise ValueError(f"{', '.join(missing)} missing")
+        cpu = selector.run_cpu("".join((Path(folder) / name).read_text()
+                                       for name in selector.CPU_FILES))
+        lines = selector.report(runs, cpu)
     except ValueError as error:
         print(f"selector: {error}", file=sys.stderr)
         return 1

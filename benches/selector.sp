@@ -134,10 +134,13 @@ Xcode_sel_ph0 code_sel_ph0 vss vss vdd vdd sel_ph0 sky130_fd_sc_hd__inv_2
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+save v(vdd) v(i) v(q) v(ib) v(qb) v(edge) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 compose steps values 0.18n 0.09n
 foreach r 0 1
   let step = steps[$r]
   tran 0.05n $&tstop 0 $&step
+  rusage trantime > selector_cpu_{$r}.txt
+  rusage tranpoints
   wrdata selector_{$r}.txt v(vdd) v(i) v(q) v(ib) v(qb) v(edge) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 end
 .endc

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,8 @@ CODES  = tuple((8 * state + phase) % 256 for state, phase in zip(STATES, PHASES)
 
 STEPS     = (0.18e-9, 0.09e-9)
 RUN_FILES = ("selector_0.txt", "selector_1.txt")
+RUN_NAMES = ("coarse", "half")
+CPU_FILES = ("selector_cpu_0.txt", "selector_cpu_1.txt")
 VECTORS   = ("v(vdd)", "v(i)", "v(q)", "v(ib)", "v(qb)", "v(edge)",
              *(f"v(ph{phase})" for phase in range(8)))
 
@@ -66,6 +69,19 @@ def check_run(data: dict, step: float, name: str = "run"):
     widest = float(np.max(np.diff(t)))
     if widest > step * (1 + 1e-6):
         raise ValueError(f"{name} takes a {widest:.3g} s step, more than {step:.3g} s")
+
+
+def run_cpu(text: str) -> list:
+    """CPU seconds of each transient. ngspice's transient analysis time is a
+    running total over the session, so each run is the difference."""
+    totals = [float(value) for value in
+              re.findall(r"^\s*Transient analysis time\s*=\s*(\S+)", text, flags=re.M)]
+    if len(totals) != len(STEPS):
+        raise ValueError(f"CPU times of {len(totals)} transients, {len(STEPS)} expected")
+    seconds = [later - earlier for earlier, later in zip([0.0] + totals, totals)]
+    if not all(second >= 0 for second in seconds):
+        raise ValueError(f"CPU totals fall: {totals}")
+    return seconds
 
 
 # ------------------------------------------------------------------------------
@@ -167,8 +183,8 @@ def figures(coarse: dict, fine: dict) -> dict:
     }
 
 
-def report(runs: list) -> list:
-    """Lines for the log: each code and run, then the figures."""
+def report(runs: list, cpu: list) -> list:
+    """Lines for the log: each code and run, the figures, then each run's CPU."""
     lines = []
     for step, run in zip(STEPS, runs):
         for code, delay, offset, count in zip(CODES, run["delay_ps"], run["offset_ps"],
@@ -180,4 +196,7 @@ def report(runs: list) -> list:
                      f"period error {run['period_ps']:.6g} ps")
     for name, value in figures(*runs).items():
         lines.append(f"{name} = {value:.10g}")
+    for name, seconds in zip(RUN_NAMES, cpu):
+        lines.append(f"cpu_{name}_s = {seconds:.1f}")
+    lines.append(f"cpu_s = {sum(cpu):.1f}")
     return lines

@@ -302,3 +302,42 @@ def test_carry_dnl_missing_code_fails():
     del amps[640]
     with pytest.raises(KeyError):
         band.carry_dnl(amps)
+
+
+def test_setting_ends_names_the_end_of_each_margin():
+    cold = band.plan(fake_tables(drift={27.0: 1.0, -40.0: 0.96, 85.0: 1.0}), fake_curves())
+    assert band.setting_ends(cold) == [-40.0]
+    hot = band.plan(fake_tables(drift={27.0: 1.0, -40.0: 1.0, 85.0: 0.96}), fake_curves())
+    assert band.setting_ends(hot) == [85.0]
+    even = band.plan(fake_tables(), fake_curves())
+    assert band.setting_ends(even) == [-40.0]
+
+
+def test_setting_ends_takes_both_when_the_margins_split():
+    result = band.plan(fake_tables(drift={27.0: 1.0, -40.0: 0.96, 85.0: 1.0}), fake_curves())
+    result.overlap = {-40.0: 50.0, 85.0: 30.0}
+    assert band.setting_ends(result) == [-40.0, 85.0]
+
+
+def test_probe_point_takes_the_nearest_table_code():
+    tables = fake_tables()[27.0]
+    point = band.probe_point(tables, 1.16e-6)
+    assert (point.band, point.fine, point.temp) == (3, 512, 27.0)
+    low = band.probe_point(tables, 0.5e-6)
+    assert (low.band, low.fine) == (0, 256)
+    assert band.probe_point(tables, 2e-6).fine == 767
+
+
+@pytest.mark.parametrize("args", [dict(points=[]), dict(step=0.2e-9), dict(step=0.0),
+                                  dict(f_low_hz=[20e6, 21e6]), dict(f_low_hz=-1.0)])
+def test_ring_runs_refuses_bad_input_before_running(args):
+    call = dict(points=[dco.Point(3, 512, 27.0)], f_low_hz=20e6)
+    call.update(args)
+    with pytest.raises(ValueError):
+        dco.ring_runs(None, call.pop("points"), "band_ring", **call)
+
+
+def test_widened_shift_adds_the_tolerance_offset_either_way():
+    assert band.widened(-50e-6) == pytest.approx(-50e-6 - band.TOLERANCE_SHIFT)
+    assert band.widened(40e-6) == pytest.approx(40e-6 + band.TOLERANCE_SHIFT)
+    assert abs(band.widened(0.0)) == pytest.approx(band.TOLERANCE_SHIFT)

@@ -313,6 +313,43 @@ def test_post_with_one_run_missing_fails(tmp_path):
     assert done.returncode != 0 and printed(done.stdout) == {}
 
 
+def write_cpu(folder, totals):
+    for name, total in zip(selector.CPU_FILES, totals):
+        (folder / name).write_text(f"Transient analysis time = {total}\n")
+
+
+def test_post_prints_each_run_cpu(tmp_path):
+    for name in selector.RUN_FILES:
+        write_run(tmp_path / name, waveforms(grid=0.05e-9))
+    write_cpu(tmp_path, (200.5, 700.0))
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = printed(done.stdout)
+    assert figures["cpu_coarse_s"] == pytest.approx(200.5)
+    assert figures["cpu_half_s"] == pytest.approx(499.5)
+    assert figures["cpu_s"] == pytest.approx(700.0)
+
+
+def test_post_without_cpu_fails(tmp_path):
+    for name in selector.RUN_FILES:
+        write_run(tmp_path / name, waveforms(grid=0.05e-9))
+    write_cpu(tmp_path, (200.5,))
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and printed(done.stdout) == {}
+
+
+def test_run_cpu_differences():
+    text = "Transient analysis time = 10\nnoise\n  Transient analysis time = 25.5\n"
+    assert selector.run_cpu(text) == pytest.approx([10.0, 15.5])
+
+
+@pytest.mark.parametrize("text", ["", "Transient analysis time = 10\n",
+                                  "Transient analysis time = 10\nTransient analysis time = 5\n"])
+def test_run_cpu_refuses_a_missing_or_falling_total(text):
+    with pytest.raises(ValueError):
+        selector.run_cpu(text)
+
+
 # ------------------------------------------------------------------------------
 # The deck's own .control block on stand-in sources
 # ------------------------------------------------------------------------------
