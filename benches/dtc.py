@@ -3,9 +3,8 @@
 # dtc.py     DTC linearity, trim and ring tracking at the loop's current
 # ==============================================================================
 
+import math
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -24,82 +23,137 @@ LOAD       = "40f"
 RELTOL     = 1e-5
 SECANT     = 32
 
-PRINTED    = threading.Lock()
+# ring windows: cycles before the counted one, from the ring nodes alone or
+# from a whole state at the same code and temperature, and the longest period
+# against the one expected
+SETTLE     = 3
+SETTLE_ALL = 1
+SLACK      = 1.1
+
+# DTC windows: the target edge is expected from the trim ends, with this slack
+LATE_RATIO = 1.1
+LATE_S     = 0.5e-9
 
 # project limits the bench's own figures are judged against, for the halving check
 LIMITS = {"inl_step": (None, 0.15), "tracking_pct": (None, 0.3), "trim_room_pct": (4.0, None),
           "trim_step_ps": (None, 14.0)}
 
+cpu_total = 0.0
+
 
 def report(name, cpu):
-    # one write under a lock, since two runs finish on their own threads
-    with PRINTED:
-        sys.stdout.write(f"cpu_{name}_s = {cpu:.1f}\n")
-        sys.stdout.flush()
+    global cpu_total
+    cpu_total += cpu
+    print(f"cpu_{name}_s = {cpu:.1f}", flush=True)
 
 
 # ------------------------------------------------------------------------------
 # Ring period at given codes
 # ------------------------------------------------------------------------------
 
-def ring_periods(corner, points, name, step, cycles, f_low=20e6):
-    """T_DCO at each (band, fine, temp), one ngspice run."""
-    start, settle = 0.1e-6, 2
-    tstop = start + (settle + cycles + 1) / f_low
+# Ring state held at the start of a run. It is taken at a falling edge of op2,
+# because with op0 and so the divider's clock held at mid-rail the operating
+# point failed gmin and source stepping at tt. The bias nodes follow the ring's
+# own ripple and settle over many cycles, but they are held only at the
+# temperature and code they were taken at, since held at another temperature
+# they took more than four cycles to recover.
+RING_NODES = [f"xring.{kind}{k}" for kind in ("op", "on", "vp", "vn") for k in range(4)] + \
+             [f"xring.b{k}" for k in range(8)]
+BIAS_NODES = ["ictl", "xring.vbn"] + [f"xdac.{node}" for node in
+                                      ("nt", "pr", "vfn", "pfs", "vcas", "cs", "fsum")]
+STATE      = RING_NODES + BIAS_NODES
+LABELS     = {-40.0: "cold", 27.0: "trim", 85.0: "hot"}
+CAPTURE    = "xring.op2"
+
+
+def held_state(state):
+    return ".ic " + " ".join(f"v(xdco.{node})={value:.6g}" for node, value in state.items())
+
+
+def ring_only(state):
+    return {node: state[node] for node in RING_NODES}
+
+
+def ring_run(corner, points, name, step, longest, state=None, settle=SETTLE):
+    """Period of one ring cycle at each dco.Point in one ngspice run, counted
+    after SETTLE cycles from STATE, or from the DCO testbench's held stage 0.
+    Returns the periods, the ring state of every point and the change of the
+    period over the last cycle (a bound on the settling error)."""
+    first, last = settle + 1, settle + 2
+    # from a held state, rising edge k of op0 comes after k - 3/4 periods
+    tstop = (last - 0.5 if state else last) * longest
     half = corner.vdd / 2
-    control = []
-    previous = dco.code_bits(points[0][0], points[0][1])
-    for index, (band, fine, temp) in enumerate(points):
-        control.append(f"option temp={temp:g}")
-        bits = dco.code_bits(band, fine)
-        for bit, value in bits.items():
-            if previous.get(bit) != value:
-                control.append(f"alter vc_{bit} dc={dco.drive_level(value, corner.vdd):.4g}")
-        previous = bits
-        control += [
-            f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
-            f"meas tran t_a when {dco.PROBE}={half:.4g} rise={settle} from={start:.4g}",
-            f"meas tran t_b when {dco.PROBE}={half:.4g} rise={settle + cycles} from={start:.4g}",
-            f"let period = (t_b - t_a)/{cycles}",
-            f"echo period_{index} = $&period",
-            "destroy all",
-        ]
-    band, fine, _ = points[0]
-    body = "\n".join([dco.bench_text(band, fine, corner.vdd), "", ".control",
-                      "set num_threads=1", *control, ".endc"])
+    results = dco.result_file(corner, name)
+    control, previous = [], dco.code_bits(points[0].band, points[0].fine)
+    for index, point in enumerate(points):
+        control += dco.code_control(point, previous, corner.vdd)
+        previous = dco.code_bits(point.band, point.fine)
+        control += [f"tran {step:.4g} {tstop:.4g} 0 {step:.4g}",
+                    f"meas tran t_before when {dco.PROBE}={half:.4g} rise={settle}",
+                    f"meas tran t_first when {dco.PROBE}={half:.4g} rise={first}",
+                    f"meas tran t_last when {dco.PROBE}={half:.4g} rise={last}",
+                    f"let period_{index} = t_last - t_first",
+                    f"let change_{index} = (t_last - t_first) / (t_first - t_before) - 1",
+                    f"print period_{index} change_{index} >> {results}"]
+        for number, node in enumerate(STATE):
+            control += [f"meas tran state_{index}_{number} find v(xdco.{node}) "
+                        f"when v(xdco.{CAPTURE})={half:.4g} fall={first}",
+                        f"print state_{index}_{number} >> {results}"]
+        control.append("destroy all")
+    start = held_state(state) if state else dco.start_state(corner.vdd)
+    body = "\n".join([dco.bench_text(points[0].band, points[0].fine, corner.vdd), ".option klu",
+                      start, "",
+                      ".control", "set num_threads=1", "set numdgt=10", *control,
+                      *dco.done(results), ".endc"])
     run = run_deck(corner, name, body, levels=(dco.LEVEL,))
     report(name, run.cpu_s)
-    periods = []
+    figures = dco.read_results(results, run)
+    periods, states, change = [], [], 0.0
     for index, point in enumerate(points):
-        value = run.figures.get(f"period_{index}")
-        if value is None or not value > 0:
+        period = figures.get(f"period_{index}")
+        if not isinstance(period, float) or not period > 0:
             raise SpiceError(f"{name}: no period at {point} (see {run.deck.with_suffix('.log')})")
-        periods.append(value)
-    return periods, run.cpu_s
+        periods.append(period)
+        change = max(change, abs(figures[f"change_{index}"]))
+        states.append({node: figures[f"state_{index}_{number}"] for number, node in enumerate(STATE)})
+    return periods, states, change
 
 
 def loop_codes(corner):
-    """Band and fine code nearest 28 MHz at the trim temperature.
+    """Band and fine code nearest 28 MHz at the trim temperature, the ring
+    period there and a ring state near it.
 
-    The band and a first fine code come from operating points and one ring
-    run, and a secant through two fine codes either side of it in one more run
-    gives the code."""
+    Operating points of every band's fine range place the band, one ring run
+    at a mid-scale code gives the current for the target, and a secant through
+    two fine codes either side of it in one more run gives the code."""
     temp = dtc.TRIM_TEMP
-    band, table, amps, cpu = dco.nearest_band(corner, temp, dco.TARGET_HZ, "dtc_band")
-    guess = int(round(dco.code_for(table, amps)))
+    points = [dco.Point(band, fine, temp) for band in range(dco.BANDS) for fine in (0, 512, 1023)]
+    found, cpu = dco.currents(corner, points, "dtc_current")
+    report("dtc_current", cpu)
+
+    probe = min((point for point in points if point.fine == 512),
+                key=lambda point: abs(math.log(found[point] / dco.PROBE_AMPS)))
+    periods, states, _ = ring_run(corner, [probe], "dtc_probe", STEP, 1 / dco.PROBE_LOW_HZ)
+    target = found[probe] * (dco.TARGET_HZ * periods[0]) ** (1 / dco.CURRENT_EXPONENT)
+    tables = {band: {fine: found[dco.Point(band, fine, temp)] for fine in (0, 512, 1023)}
+              for band in range(dco.BANDS)}
+    centre = (dco.FINE_CODES - 1) / 2
+    band = min(tables, key=lambda b: (abs(dco.code_for(tables[b], target) - centre), b))
+    guess = int(round(dco.code_for(tables[band], target)))
     if not 0 <= guess < dco.FINE_CODES:
         raise SpiceError(f"28 MHz lies in no band at {temp:g} C (band {band} needs fine code {guess})")
+
     low = min(max(guess - SECANT, 0), dco.FINE_CODES - 1 - 2 * SECANT)
     high = low + 2 * SECANT
-    sweep = dco.measure(corner, [dco.Point(band, low, temp), dco.Point(band, high, temp)],
-                        "dtc_secant")
-    report("dtc_band", cpu)
-    report("dtc_secant", sweep.cpu_s)
-    cpu += sweep.cpu_s
-    f_low, f_high = (result.f_hz for result in sweep.results)
+    periods, states, change = ring_run(corner, [dco.Point(band, low, temp),
+                                                dco.Point(band, high, temp)],
+                                       "dtc_secant", STEP, SLACK / dco.TARGET_HZ,
+                                       ring_only(states[0]))
+    f_low, f_high = (1 / period for period in periods)
     fine = dco.fine_for(f_low, f_high, dco.TARGET_HZ, low, high)
     fine = int(round(min(max(fine, 0), dco.FINE_CODES - 1)))
-    return band, fine, cpu
+    f_hz = f_low + (f_high - f_low) * (fine - low) / (high - low)
+    return band, fine, 1 / f_hz, states[1], change
 
 
 # ------------------------------------------------------------------------------
@@ -153,11 +207,13 @@ def dtc_text(corner, band, fine, first):
     return "\n".join(lines)
 
 
-def dtc_delays(corner, band, fine, points, name, step, power_at=None):
+def dtc_delays(corner, band, fine, points, name, step, expect=None, power_at=None):
     """Delay from edge to target for each (temp, code, cal, gain).
 
     Every point is its own transient from the operating point, so each edge
-    finds the bias settled, as it is after a whole drive cycle in the loop."""
+    finds the bias settled, as it is after a whole drive cycle in the loop.
+    EXPECT, when given, maps a point to its expected delay, and the run ends
+    shortly after it."""
     vdd, half = corner.vdd, corner.vdd / 2
     control, previous = [], control_bits(*points[0][1:])
     for index, (temp, code, cal, gain) in enumerate(points):
@@ -168,7 +224,12 @@ def dtc_delays(corner, band, fine, points, name, step, power_at=None):
                 control.append(f"alter v{bit} dc={level(value, vdd):.4g}")
         previous = bits
         powered = index == power_at
-        tstop = START + (PERIOD if powered else HIGH)
+        if powered:
+            tstop = START + PERIOD
+        elif expect:
+            tstop = START + dtc.window(expect(code + cal, gain), HIGH, LATE_RATIO, LATE_S)
+        else:
+            tstop = START + HIGH
         control += [f"tran 10p {tstop:.6g} 0 {step:.4g}",
                     f"meas tran d trig v(edge) val={half:.4g} rise=1 "
                     f"targ v(target) val={half:.4g} rise=1",
@@ -183,25 +244,25 @@ def dtc_delays(corner, band, fine, points, name, step, power_at=None):
                       "set num_threads=1", *control, ".endc"])
     run = run_deck(corner, name, body)
     report(name, run.cpu_s)
-    delays = []
+    delays = {}
     for index, point in enumerate(points):
         value = run.figures.get(f"delay_{index}")
         if value is None or isinstance(value, list) or not value > 0:
             raise SpiceError(f"{name}: no delay at {point} (see {run.deck.with_suffix('.log')})")
-        delays.append(value)
+        delays[point] = value
     power = run.figures.get("power") if power_at is not None else None
     if power_at is not None and (power is None or not power > 0):
         raise SpiceError(f"{name}: no supply power (see {run.deck.with_suffix('.log')})")
-    return delays, power, run.cpu_s
+    return delays, power
 
 
 # ------------------------------------------------------------------------------
-# Figures at one time step
+# Figures
 # ------------------------------------------------------------------------------
 
 TOP = dtc.CODES - 1
 HALF = 31
-SAMPLED = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
+TRIM = dtc.TRIM_TEMP
 # the trim step is read as the mean over this many codes above the trim, since
 # a single code's change is within the simulator's timing noise
 TRIM_SPAN = 8
@@ -211,118 +272,157 @@ def fullscale(first, last):
     return (last - first) * dtc.CODES / TOP
 
 
-def ends_delays(corner, band, fine, step, tag):
-    """Codes 0 and 31 at both trim ends at the trim temperature."""
+def end_points():
     # code 31 rather than 63, which at a trim end may come after edge falls
-    points = [(dtc.TRIM_TEMP, code, 0, g) for g in (0, dtc.GAINS - 1) for code in (0, HALF)]
-    delays, _, cpu = dtc_delays(corner, band, fine, points, f"dtc_ends{tag}", step)
-    return delays, cpu
+    return [(TRIM, code, 0, gain) for gain in (0, dtc.GAINS - 1) for code in (0, HALF)]
 
 
-def trim_gain(ends, eighth, gain=None):
-    """Needed trim and the gain code the sweep runs at."""
+def frozen_points(temps, gain):
+    return [(temp, code, 0, g) for temp in temps for g in (gain, gain + TRIM_SPAN)
+            for code in (0, TOP)]
+
+
+def trim_needed(delays, eighth):
+    """Needed trim at the trim temperature on the line through both trim ends."""
+    ends = [delays[point] for point in end_points()]
     scales = [(ends[1] - ends[0]) * dtc.CODES / HALF, (ends[3] - ends[2]) * dtc.CODES / HALF]
-    needed = dtc.trim_line([0, dtc.GAINS - 1], scales, eighth)
-    if gain is None:
-        gain = int(round(needed))
-    return scales, needed, min(max(gain, 0), dtc.GAINS - 1 - TRIM_SPAN)
+    return dtc.trim_line([0, dtc.GAINS - 1], scales, eighth), scales
 
 
-def measure(corner, band, fine, step, tag, periods, ends, gain=None):
-    """Every figure at one time step from the ring periods and trim ends.
-    With GAIN given, the code sweep is thinned to SAMPLED and the trim is not
-    searched again."""
-    eighth = dict(zip(TEMPS, [period / 8 for period in periods]))
-    scales, needed, gain = trim_gain(ends, eighth[dtc.TRIM_TEMP], gain)
+def expected(delays):
+    """Delay expected at (code, gain), linear in both between the trim ends."""
+    at = [delays[point] for point in end_points()]
 
-    # code sweep, calibration unit and frozen trim at every temperature
-    codes = range(dtc.CODES) if tag == "" else SAMPLED
-    points = [(dtc.TRIM_TEMP, code, 0, gain) for code in codes] + [(dtc.TRIM_TEMP, TOP, 1, gain)]
-    frozen = [(temp, code, 0, g) for temp in TEMPS for g in (gain, gain + TRIM_SPAN) for code in (0, TOP)]
-    delays, power, cpu = dtc_delays(corner, band, fine, points + frozen, f"dtc_codes{tag}", step,
-                                    power_at=len(points) - 1)
-    sweep = dict(zip(codes, delays[:len(codes)]))
-    rest = delays[len(points):]
-    step_s = (sweep[TOP] - sweep[0]) / TOP
-    bow = {code: (sweep[code] - sweep[0]) / step_s - code for code in codes}
+    def delay(code, gain):
+        share = gain / (dtc.GAINS - 1)
+        first = at[0] + (at[2] - at[0]) * share
+        middle = at[1] + (at[3] - at[1]) * share
+        return first + (middle - first) * code / HALF
+    return delay
 
-    ratios, rooms, trims = {}, [], []
-    for index, temp in enumerate(TEMPS):
-        at = rest[4 * index:4 * index + 4]
-        scale = fullscale(at[0], at[1])
-        trim = (fullscale(at[2], at[3]) - scale) / TRIM_SPAN
+
+def trim_figures(delays, periods, gain):
+    """Trim and tracking figures from the frozen points and ring periods,
+    with the item that sets each of them."""
+    eighth = {temp: periods[temp] / 8 for temp in TEMPS}
+    needed, scales = trim_needed(delays, eighth[TRIM])
+    ratios, rooms, trims = {}, {}, {}
+    for temp in TEMPS:
+        scale = fullscale(delays[temp, 0, 0, gain], delays[temp, TOP, 0, gain])
+        longer = fullscale(delays[temp, 0, 0, gain + TRIM_SPAN], delays[temp, TOP, 0, gain + TRIM_SPAN])
+        trim = (longer - scale) / TRIM_SPAN
         if not trim > 0:
             raise SpiceError(f"gain code {gain + TRIM_SPAN} does not lengthen the full scale at {temp:g} C")
         ratios[temp] = scale / eighth[temp]
-        trims.append(trim)
+        trims[temp] = trim
         # the trim that the part would need at this temperature, from the local trim step
-        rooms.append(dtc.trim_room_pct(gain + (eighth[temp] - scale) / trim))
-    rooms.append(dtc.trim_room_pct(needed))
-
-    figures = {"step_ps": step_s * 1e12,
-               "fullscale_ns": fullscale(sweep[0], sweep[TOP]) * 1e9,
-               "cal_step": (delays[len(codes)] - sweep[TOP]) / step_s,
-               "trim_gain": gain,
-               "trim_needed": needed,
-               "trim_room_pct": min(rooms),
-               "trim_step_ps": max(trims) * 1e12,
-               "trim_min_pct": scales[0] / eighth[dtc.TRIM_TEMP] * 100,
-               "trim_max_pct": scales[1] / eighth[dtc.TRIM_TEMP] * 100,
+        rooms[temp] = dtc.trim_room_pct(gain + (eighth[temp] - scale) / trim)
+    rooms["needed"] = dtc.trim_room_pct(needed)
+    drift = {temp: abs(ratios[temp] / ratios[TRIM] - 1) for temp in TEMPS if temp != TRIM}
+    figures = {"trim_needed": needed,
+               "trim_room_pct": min(rooms.values()),
+               "trim_step_ps": max(trims.values()) * 1e12,
+               "trim_min_pct": scales[0] / eighth[TRIM] * 100,
+               "trim_max_pct": scales[1] / eighth[TRIM] * 100,
                "tracking_pct": dtc.tracking_pct(ratios),
-               "ratio_cold": ratios[TEMPS[0]] / ratios[dtc.TRIM_TEMP],
-               "ratio_hot": ratios[TEMPS[-1]] / ratios[dtc.TRIM_TEMP],
-               "t_dco_ns": periods[1] * 1e9,
-               "t_d0_ns": sweep[0] * 1e9,
-               "latest_ns": delays[len(codes)] * 1e9,
-               "power_uw": power * 1e6}
-    if tag == "":
-        line = dtc.transfer([sweep[code] for code in range(dtc.CODES)])
-        figures["inl_step"] = line["inl"]
-        figures["dnl_step"] = line["dnl"]
-    return figures, bow, cpu
+               "ratio_cold": ratios[TEMPS[0]] / ratios[TRIM],
+               "ratio_hot": ratios[TEMPS[-1]] / ratios[TRIM]}
+    setters = {"tracking_pct": max(drift, key=drift.get),
+               "trim_step_ps": max(trims, key=trims.get),
+               "trim_room_pct": min(rooms, key=rooms.get)}
+    return figures, setters
 
+
+def bow(delays, codes, gain):
+    first, last = delays[TRIM, 0, 0, gain], delays[TRIM, TOP, 0, gain]
+    step = (last - first) / TOP
+    return {code: (delays[TRIM, code, 0, gain] - first) / step - code for code in codes}
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 
 def main():
     corner = corner_from_env()
-    band, fine, cpu = loop_codes(corner)
+    band, fine, period, state, settling = loop_codes(corner)
+    others = [temp for temp in TEMPS if temp != TRIM]
 
-    # two runs at once: the halving repeat runs beside its own step
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rings = {tag: pool.submit(ring_periods, corner, [(band, fine, temp) for temp in TEMPS],
-                                  f"dtc_ring{tag}", step, 4)
-                 for tag, step in (("", STEP), ("_half", STEP / 2))}
-        ends = {tag: pool.submit(ends_delays, corner, band, fine, step, tag)
-                for tag, step in (("", STEP), ("_half", STEP / 2))}
-        rings = {tag: job.result() for tag, job in rings.items()}
-        ends = {tag: job.result() for tag, job in ends.items()}
-        cpu += sum(more for _, more in rings.values()) + sum(more for _, more in ends.values())
-        eighth = rings[""][0][1] / 8
-        gain = trim_gain(ends[""][0], eighth)[2]
-        full = pool.submit(measure, corner, band, fine, STEP, "", rings[""][0], ends[""][0])
-        half = pool.submit(measure, corner, band, fine, STEP / 2, "_half", rings["_half"][0],
-                           ends["_half"][0], gain)
-        figures, bow, more = full.result()
-        cpu += more
-        halved, halved_bow, more = half.result()
-        cpu += more
+    # ring at the other temperatures, from the state of the secant's upper code
+    found, states, change = ring_run(corner, [dco.Point(band, fine, temp) for temp in others],
+                                     "dtc_ring", STEP, SLACK / dco.TARGET_HZ, ring_only(state))
+    settling = max(settling, change)
+    periods = {TRIM: period, **dict(zip(others, found))}
+    starts = {TRIM: (ring_only(state), SETTLE), **{temp: (start, SETTLE_ALL)
+                                                  for temp, start in zip(others, states)}}
 
-    # the INL at the sampled codes bounds how far halving moved it
-    figures["inl_halving_step"] = max(abs(halved_bow[code] - bow[code]) for code in SAMPLED)
-    moved = {"inl_step": figures["inl_step"] + figures["inl_halving_step"]}
-    for name in ("tracking_pct", "trim_room_pct", "trim_step_ps"):
-        moved[name] = halved[name]
+    # trim ends, then the code sweep at the trim and the frozen trim
+    delays, _ = dtc_delays(corner, band, fine, end_points(), "dtc_ends", STEP)
+    needed, _ = trim_needed(delays, periods[TRIM] / 8)
+    gain = min(max(int(round(needed)), 0), dtc.GAINS - 1 - TRIM_SPAN)
+    expect = expected(delays)
+    sweep = [(TRIM, code, 0, gain) for code in range(dtc.CODES)]
+    calibrated = (TRIM, TOP, 1, gain)
+    points = sweep + [calibrated] + [point for point in frozen_points(TEMPS, gain)
+                                     if point not in sweep]
+    found, power = dtc_delays(corner, band, fine, points, "dtc_codes", STEP, expect,
+                              power_at=points.index(calibrated))
+    delays.update(found)
+
+    step_s = (delays[sweep[-1]] - delays[sweep[0]]) / TOP
+    line = dtc.transfer([delays[point] for point in sweep])
+    bows = bow(delays, range(dtc.CODES), gain)
+    worst = max(bows, key=lambda code: abs(bows[code]))
+    figures, setters = trim_figures(delays, periods, gain)
+    figures.update({"step_ps": step_s * 1e12,
+                    "fullscale_ns": fullscale(delays[sweep[0]], delays[sweep[-1]]) * 1e9,
+                    "cal_step": (delays[calibrated] - delays[sweep[-1]]) / step_s,
+                    "trim_gain": gain,
+                    "t_dco_ns": periods[TRIM] * 1e9,
+                    "t_d0_ns": delays[sweep[0]] * 1e9,
+                    "latest_ns": delays[calibrated] * 1e9,
+                    "power_uw": power * 1e6,
+                    "inl_step": line["inl"],
+                    "dnl_step": line["dnl"]})
+
+    # Halving repeat of what sets each figure only: the worst INL code, the
+    # temperatures that set tracking, trim step and room, and the trim ends
+    # when the needed trim sets the room.
+    temps = sorted({TRIM, setters["tracking_pct"], setters["trim_step_ps"],
+                    setters["trim_room_pct"]} - {"needed"})
+    rings = sorted({TRIM, setters["tracking_pct"], setters["trim_room_pct"]} - {"needed"})
+    halved_periods = dict(periods)
+    for temp in rings:
+        found, _, change = ring_run(corner, [dco.Point(band, fine, temp)],
+                                    f"dtc_ring_half_{LABELS[temp]}", STEP / 2,
+                                    SLACK * periods[temp], *starts[temp])
+        halved_periods[temp] = found[0]
+        settling = max(settling, change)
+    figures["ring_settle_ppm"] = settling * 1e6
+    points = [(TRIM, code, 0, gain) for code in sorted({0, worst, TOP})] + frozen_points(temps, gain)
+    if setters["trim_room_pct"] == "needed":
+        points += end_points()
+    points = list(dict.fromkeys(points))
+    halved, _ = dtc_delays(corner, band, fine, points, "dtc_half", STEP / 2, expect)
+    halved = {**delays, **halved}
+    moved, _ = trim_figures(halved, halved_periods, gain)
+    figures["inl_halving_step"] = abs(bow(halved, [worst], gain)[worst] - bows[worst])
+    moved["inl_step"] = figures["inl_step"] + figures["inl_halving_step"]
+
     sound = True
     for name, (low, high) in LIMITS.items():
         ok = dtc.halving_ok(figures[name], moved[name], low, high)
-        print(f"* halving {name}: {figures[name]:.5g} against {moved[name]:.5g}: "
-              f"{'within' if ok else 'beyond'} a tenth of the margin")
+        where = setters.get(name, f"code {worst}")
+        where = f"{where:g} C" if isinstance(where, float) else where
+        print(f"* halving {name} (set at {where}): {figures[name]:.5g} "
+              f"against {moved[name]:.5g}: {'within' if ok else 'beyond'} a tenth of the margin")
         sound = sound and ok
     figures["halving_ok"] = 1 if sound else 0
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"dco_band = {band}")
     print(f"dco_fine = {fine}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu_total:.1f}")
 
 
 if __name__ == "__main__":

@@ -102,6 +102,21 @@ def tracking_pct(ratios: dict, reference: float = TRIM_TEMP) -> float:
 
 
 # ------------------------------------------------------------------------------
+# Run window
+# ------------------------------------------------------------------------------
+
+def window(expected: float, longest: float, ratio: float, slack: float) -> float:
+    """Time after the edge by which the target must have crossed: the expected
+    delay stretched by RATIO plus SLACK, and never beyond LONGEST."""
+    expected, longest = _number(expected, "expected"), _number(longest, "longest")
+    ratio, slack = _number(ratio, "ratio"), _number(slack, "slack")
+    if not (expected > 0 and longest > 0 and ratio >= 1 and slack >= 0):
+        raise ValueError("window needs a positive delay and bound, a ratio of 1 or more "
+                         "and a slack of 0 or more")
+    return min(expected * ratio + slack, longest)
+
+
+# ------------------------------------------------------------------------------
 # Time step
 # ------------------------------------------------------------------------------
 

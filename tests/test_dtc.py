@@ -133,3 +133,24 @@ def test_halving_needs_numbers_and_a_limit():
         dtc.halving_ok(0.1, 0.1)
     with pytest.raises(ValueError):
         dtc.halving_ok(None, 0.1, high=0.15)
+
+
+# ------------------------------------------------------------------------------
+# Run window
+# ------------------------------------------------------------------------------
+
+def test_window_stretches_the_expected_delay():
+    assert dtc.window(10e-9, 17.857e-9, 1.1, 0.5e-9) == pytest.approx(11.5e-9)
+    assert dtc.window(10e-9, 17.857e-9, 1.0, 0.0) == pytest.approx(10e-9)
+
+
+def test_window_never_passes_the_edge_high_time():
+    assert dtc.window(16.5e-9, 17.857e-9, 1.1, 0.5e-9) == pytest.approx(17.857e-9)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 17.857e-9, 1.1, 0.5e-9), (10e-9, 17.857e-9, 0.9, 0.5e-9),
+                                       (10e-9, 17.857e-9, 1.1, -0.5e-9), (10e-9, 0.0, 1.1, 0.5e-9),
+                                       (math.nan, 17.857e-9, 1.1, 0.5e-9), ("late", 17.857e-9, 1.1, 0.5e-9)])
+def test_window_rejects_a_bad_estimate(arguments):
+    with pytest.raises(ValueError):
+        dtc.window(*arguments)

@@ -2,33 +2,72 @@
 
 ## 1. Failure
 
-The DTC bench passed its 45-minute limit at ff and stopped without figures, after more than 2,700 CPU seconds. At tt and ss it took 2,379 s and 2,076 s.
+In the clean-clone run of ae83aa6 the DTC bench took 1,196, 1,091 and 1,245 CPU seconds at tt, ss and ff, against 480 s a corner. Its ring runs and their repeat at half the step took 568 s to 690 s of it.
 
 ## 2. Cause
 
-Every run waited for the one before it, and the band search timed bands 0, 16 and 31 and then both fine ends of the chosen band, in ring runs of 0.5 µs to 0.6 µs. The ring with its real loads costs about 200 CPU seconds a simulated microsecond at ff from the symmetric operating point, and about 130 s from the held start state of the DCO testbench.
+The ring periods at -40, 27 and 85 °C were counted from the symmetric operating point over 0.45 µs a temperature, and the same run was repeated at 0.09 ns. The band probe and the secant counted two cycles after four, over windows sized for 18 MHz and 20 MHz. The half-step repeat covered ten sampled codes and the frozen trim at every temperature, whatever set each figure.
 
 ## 3. Fix
 
-The band comes from operating points of every band and one ring run, as in the DCO preset, and one run at two fine codes 64 apart places the fine code by a secant. The runs at the full and the halved step go two at a time. The CPU time of each run (dtc bench, ff, schematic) is given below.
+The bench now runs one ngspice process at a time, as follows.
 
-| Run | CPU |
-|---|---|
-| Band, operating points and one ring run | 70 s |
-| Secant, two fine codes | 106 s |
-| Ring periods at three temperatures, 0.18 ns | 269 s |
-| Ring periods at three temperatures, 0.09 ns | 351 s |
-| Trim ends, 0.18 ns and 0.09 ns | 38 s |
-| Code sweep and frozen trim, 77 points, 0.18 ns | 288 s |
-| Sampled codes and frozen trim, 23 points, 0.09 ns | 99 s |
-| Whole bench | 1,220 s |
+- The ring runs start from a held state. The probe starts from the DCO testbench's held stage 0, and every later ring run from the ring nodes taken at a falling edge of op2 in the run before it. One period is counted after three cycles, and each window ends 10% after the last counted edge is expected at 28 MHz.
+- The 27 °C period comes from the secant's two codes, interpolated at the chosen code, so the full-step ring run covers only -40 °C and 85 °C.
+- The code sweep and the frozen trim run in one process. At 27 °C the frozen trim reuses the sweep's own codes 0 and 63, and each point ends 10% plus 0.5 ns after the delay expected from the trim ends.
+- Only what sets each figure is repeated at 0.09 ns: the INL code with codes 0 and 63, the frozen points at 27 °C and at the temperatures that set tracking_pct, trim_step_ps and trim_room_pct, the trim ends when the needed trim sets the room, and the ring at 27 °C and at the temperatures that set tracking_pct and trim_room_pct.
+- A half-step ring run at -40 °C or 85 °C starts from the whole state of the full-step run at the same temperature, ring and bias nodes, and counts after one cycle. The bias nodes are held only at the temperature and code they were taken at, because a 27 °C state held at 85 °C gave a first period 35% short and was still 6% short in the fourth cycle.
+- The ring runs use KLU, which gave the same periods to 0.1 ps at 12% less CPU than the default solver.
 
-The bench took 14 minutes of wall time. The ring runs are now about two thirds of the cost. The row figures of the same run are compared with those of the previous run in the table below.
+The state was first taken at a falling edge of op0. With op0, and so the divider's clock, held at mid-rail, the operating point failed gmin and source stepping at tt and fell back to a transient operating point, and one ring run of two points took over 360 s (dtc bench, tt, schematic). Taken a quarter period later, at a falling edge of op2, op0 rests at a rail, and the same runs took 20 s to 30 s a point (scratch transients, tt, schematic).
 
-| Figure | Previous | Now | Unit |
+The settling measured from each start is given in the table below (scratch transients at ff, band 1 and fine code 438, 0.18 ns, schematic, with the state taken at an edge of op0). The figures are the error of each cycle's period against the settled period.
+
+| Start | Temperature | Cycle 2 | Cycle 3 | Cycle 4 | Unit |
+|---|---|---|---|---|---|
+| held stage 0 | -40 °C | -16,400 | -2,760 | -400 | ppm |
+| held stage 0 | 85 °C | -27,000 | -6,310 | -1,320 | ppm |
+| ring nodes at 27 °C | -40 °C | 140 | 14 | 3 | ppm |
+| ring nodes at 27 °C | 85 °C | -1,000 to -2,300 | -170 to -470 | -33 to -94 | ppm |
+| ring and bias nodes at the same temperature | 27 °C | 17 | 11 | 6 | ppm |
+
+Every ring run prints the change of its counted period against the cycle before it, and the bench prints the largest as ring_settle_ppm, which bounds the settling error of every period it uses.
+
+The DTC points stay at reltol 1e-5 and trtol 7, chosen on twelve codes at gain 119 at ff (27 °C, 0.18 ns, schematic) against reltol 3e-6. The offset is the move of a delay from reltol 3e-6, and the step scatter is the spread of that move between adjacent codes.
+
+| reltol | CPU for 12 points | Offset | Step scatter | Unit |
+|---|---|---|---|---|
+| 3e-6 | 60.0 | 0 | 0 | s, ps |
+| 1e-5 | 46.1 | -1.3 to -4.2 | 0.25 rms, 0.5 at most | s, ps |
+| 2e-5 | 41.7 | -3.4 to -10.6 | 1.0 rms, 2.9 at most | s, ps |
+| 1e-5, trtol 14 | 39.1 | -3.2 to -9.6 | 0.33 rms, 0.7 at most | s, ps |
+
+At 1e-5 the mean step lies 0.04 ps (0.06%) below the reference, and the offset grows with the code, so it cancels in the ratios of the tracking figure and in the trim step. At 2e-5 the 2.9 ps error of one end point moves the trim step by 0.37 ps, beyond a tenth of its margin at ss (0.22 ps). KLU and an earlier edge (1 ns instead of 5 ns) saved nothing on the DTC deck, and ending each point after its target edge saved 4%, because the CPU goes into the edge itself.
+
+The CPU time of each run at ff is given below, in seconds, for the clean-clone run of ae83aa6 and for the present bench (signoff sim, dtc bench, ff, schematic, on a loaded machine).
+
+| Run | ae83aa6 | Now |
+|---|---|---|
+| Operating points of every band, and the probe | 77 | 9 and 30 |
+| Secant, two fine codes | 126 | 55 |
+| Ring periods, 0.18 ns | 302 | 80 |
+| Trim ends, 0.18 ns | 23 | 13 |
+| Code sweep and frozen trim, 0.18 ns | 210 | 220 |
+| Ring periods, 0.09 ns | 388 | 35 and 17 |
+| Trim ends, 0.09 ns | 22 | |
+| Points that set each figure, 0.09 ns | 98 | 27 |
+| Whole bench | 1,245 | 486 |
+
+The same code sweep took 243 s in an earlier run of the present bench, so the load on the machine moves a run by about 10%, and the bench lies within about 10% of its 480 s budget. At tt the bench took 456 s, 204 s of it in the code sweep (signoff sim, dtc bench, tt, schematic). The code sweep is now the largest run. Its 75 points cost about 3 s each, nearly all of it in the edge at reltol 1e-5.
+
+The row figures at ff are compared in the table below.
+
+| Figure | ae83aa6 | Now | Unit |
 |---|---|---|---|
 | inl_step | 0.631 | 0.631 | step |
-| trim_room_pct | -49.9 | -49.1 | % |
+| trim_room_pct | -49.9 | -49.0 | % |
 | trim_step_ps | 8.83 | 8.83 | ps |
-| tracking_pct | 2.25 | 2.24 | % |
+| tracking_pct | 2.25 | 2.22 | % |
 | halving_ok | 1 | 1 | |
+
+The tracking figure and the trim room moved with the ring periods. The 85 °C period is now counted from a held state, 36.335 ns against 36.345 ns from the symmetric start, and the 27 °C period is interpolated on the secant, 0.008% shorter than the ring run gave. The 85 °C period of the half-step run, which starts from the whole state at 85 °C, lies 0.017% above it, and the bench printed a settling bound (ring_settle_ppm) of 563 ppm.

@@ -30,7 +30,7 @@ The code, cal and gain inputs must be static while edge is high. The net ramp is
 
 ## 3. Performance
 
-The figures below come from benches/dtc.py (signoff sim, dtc bench, schematic) at each corner. The bench finds the band and fine codes that give 28 MHz at 27 °C with the real bias and DAC, loads ictl with the ring's diode and target with 40 fF, and measures T_DCO with the ring at those codes at -40, 27 and 85 °C. Every DTC edge starts from its own operating point, so the bias is settled as it is after a drive cycle in the loop. The trim is the gain code whose full scale equals T_DCO/8 at 27 °C, found on the line through gain 0 and gain 127, and frozen at the other temperatures. Where the needed code lies outside the range, the trim is held at the nearer end. The runs use a 0.18 ns maximum step at reltol 1e-5 and are repeated at 0.09 ns.
+The figures below come from benches/dtc.py (signoff sim, dtc bench, schematic) at each corner. The bench finds the band and fine codes that give 28 MHz at 27 °C with the real bias and DAC, loads ictl with the ring's diode and target with 40 fF, and measures T_DCO with the ring at those codes at -40, 27 and 85 °C. Every DTC edge starts from its own operating point, so the bias is settled as it is after a drive cycle in the loop. The trim is the gain code whose full scale equals T_DCO/8 at 27 °C, found on the line through gain 0 and gain 127, and frozen at the other temperatures. Where the needed code lies outside the range, the trim is held at the nearer end. The runs use a 0.18 ns maximum step, the DTC points at reltol 1e-5, and the points and ring periods that set each figure are repeated at 0.09 ns. The DAC's code inputs in the DTC deck are unpowered, so the DTC side of every figure is at one fixed DAC code (see the note on the DAC codes in the DTC deck).
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
