@@ -58,7 +58,7 @@ The CPU time of each run at ff is given below, in seconds, for the clean-clone r
 | Points that set each figure, 0.09 ns | 98 | 27 |
 | Whole bench | 1,245 | 486 |
 
-The same code sweep took 243 s in an earlier run of the present bench, so the load on the machine moves a run by about 10%, and the bench lies within about 10% of its 480 s budget. At tt the bench took 456 s, 204 s of it in the code sweep (signoff sim, dtc bench, tt, schematic). The code sweep is now the largest run. Its 75 points cost about 3 s each, nearly all of it in the edge at reltol 1e-5.
+The same code sweep took 243 s in an earlier run of the present bench, so the load on the machine moves a run by about 10%, and the bench lies within about 10% of its 480 s budget. At tt the bench took 456 s and at ss 406 s, of which the code sweep took 204 s and 179 s (signoff sim, dtc bench, tt and ss, schematic). The code sweep is now the largest run. Its 75 points cost about 3 s each, nearly all of it in the edge at reltol 1e-5.
 
 The row figures at ff are compared in the table below.
 
