@@ -17,7 +17,7 @@ The ring periods are taken at the right codes, because the DCO testbench has its
 | full scale at gain 0, from code 31 | 2.985 | 2.773 | ns |
 | full scale at gain 127, from code 31 | 4.129 | 3.846 | ns |
 
-With the codes applied, the full scale at ff is about 7% shorter at both trim ends. The loop's band is 1 at ff, 11 at tt and 22 at ss, so the move is expected to be larger at tt and ss. Every DTC figure of the bench so far was taken at the fixed code. Because the ring's current follows the code for 28 MHz at each corner while the DTC's stayed at the fixed code, the fixed code is a candidate cause of the process spread that the note on process tracking describes.
+With the codes applied, the full scale at ff is about 7% shorter at both trim ends. The band for 28 MHz is 1 at ff, 9 at tt and 20 at ss (signoff sim, dtc bench, schematic), so the move is expected to be larger at tt and ss. Every DTC figure of the bench so far was taken at the fixed code. Because the ring's current follows the code for 28 MHz at each corner while the DTC's stayed at the fixed code, the fixed code is a candidate cause of the process spread that the note on process tracking describes.
 
 ## 3. Fix
 
