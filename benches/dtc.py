@@ -178,6 +178,7 @@ def dtc_text(corner, band, fine, first):
              f".option reltol={RELTOL:g}",
              f"Vdd vdd 0 {vdd}",
              f"Vdtc vdtc 0 {vdd}",
+             f"Vload vload 0 {vdd}",
              "",
              "* bias and DAC at the loop's codes",
              dco.code_drivers(band, fine, vdd),

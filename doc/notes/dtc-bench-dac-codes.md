@@ -21,4 +21,13 @@ With the codes applied, the full scale at ff is about 7% shorter at both trim en
 
 ## 3. Fix
 
-A source on vload at vdd in the DTC deck applies the codes. It moves every DTC figure at every corner, so the DTC rows and the trim range must be judged again with it before the source is added.
+The DTC deck now has its own source on vload at vdd, so the DAC runs at the band and fine code that the bench finds for 28 MHz. With it the DTC draws the ring's current for 28 MHz, its full scale at the reset gain grows to about 3.7 ns at every corner, and the trim needed for T_DCO/8 rises to 192, 196 and 200 against the 127 that the trim reaches. The table gives the rows before and after the source was added (dtc bench, single-corner runs, schematic).
+
+| Row | tt before, after | ss before, after | ff before, after | Limit |
+|---|---|---|---|---|
+| dtc_inl (step) | 1.01, 0.927 | 1.13, 0.888 | 0.631, 0.659 | 0.15 |
+| dtc_trim_room (%) | 35.7, -75.7 | -27.7, -71.4 | -49.9, -85.8 | at least 4 |
+| dtc_trim_step (ps) | 12.2, 8.38 | 16.2, 8.19 | 8.83, 8.03 | 14 |
+| dtc_tracking (%) | 1.84, 1.77 | 1.45, 0.96 | 2.25, 2.25 | 0.3 |
+
+dtc_trim_room at tt, met before only because the DTC ran at the wrong current, is now missed with every other corner, and dtc_trim_step is now met at every corner. The trim range itself is widened with the DTC's regulated rail.
