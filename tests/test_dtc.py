@@ -154,3 +154,41 @@ def test_window_never_passes_the_edge_high_time():
 def test_window_rejects_a_bad_estimate(arguments):
     with pytest.raises(ValueError):
         dtc.window(*arguments)
+
+
+# ------------------------------------------------------------------------------
+# Deck supplies
+# ------------------------------------------------------------------------------
+
+def _bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "dtc.py"
+    spec = importlib.util.spec_from_file_location("dtc_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _unsourced_rails(text):
+    sources = {line.split()[1] for line in text.splitlines() if line.startswith("V")}
+    rails = set()
+    for line in text.splitlines():
+        if line.startswith("X") and line.rstrip().endswith("sky130_fd_sc_hd__inv_2"):
+            rails.update(line.split()[3:5])
+    return rails - sources - {"0"}
+
+
+def test_every_inverter_rail_of_the_deck_has_a_source():
+    from types import SimpleNamespace
+    bench = _bench()
+    text = bench.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
+    assert _unsourced_rails(text) == set()
+
+
+def test_a_deck_without_the_code_rail_source_is_found():
+    from types import SimpleNamespace
+    bench = _bench()
+    text = bench.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("Vload"))
+    assert _unsourced_rails(broken) == {"vload"}
