@@ -133,3 +133,62 @@ def test_halving_needs_numbers_and_a_limit():
         dtc.halving_ok(0.1, 0.1)
     with pytest.raises(ValueError):
         dtc.halving_ok(None, 0.1, high=0.15)
+
+
+# ------------------------------------------------------------------------------
+# Run window
+# ------------------------------------------------------------------------------
+
+def test_window_stretches_the_expected_delay():
+    assert dtc.window(10e-9, 17.857e-9, 1.1, 0.5e-9) == pytest.approx(11.5e-9)
+    assert dtc.window(10e-9, 17.857e-9, 1.0, 0.0) == pytest.approx(10e-9)
+
+
+def test_window_never_passes_the_edge_high_time():
+    assert dtc.window(16.5e-9, 17.857e-9, 1.1, 0.5e-9) == pytest.approx(17.857e-9)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 17.857e-9, 1.1, 0.5e-9), (10e-9, 17.857e-9, 0.9, 0.5e-9),
+                                       (10e-9, 17.857e-9, 1.1, -0.5e-9), (10e-9, 0.0, 1.1, 0.5e-9),
+                                       (math.nan, 17.857e-9, 1.1, 0.5e-9), ("late", 17.857e-9, 1.1, 0.5e-9)])
+def test_window_rejects_a_bad_estimate(arguments):
+    with pytest.raises(ValueError):
+        dtc.window(*arguments)
+
+
+# ------------------------------------------------------------------------------
+# Deck supplies
+# ------------------------------------------------------------------------------
+
+def _bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "dtc.py"
+    spec = importlib.util.spec_from_file_location("dtc_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _unsourced_rails(text):
+    sources = {line.split()[1] for line in text.splitlines() if line.startswith("V")}
+    rails = set()
+    for line in text.splitlines():
+        if line.startswith("X") and line.rstrip().endswith("sky130_fd_sc_hd__inv_2"):
+            rails.update(line.split()[3:5])
+    return rails - sources - {"0"}
+
+
+def test_every_inverter_rail_of_the_deck_has_a_source():
+    from types import SimpleNamespace
+    bench = _bench()
+    text = bench.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
+    assert _unsourced_rails(text) == set()
+
+
+def test_a_deck_without_the_code_rail_source_is_found():
+    from types import SimpleNamespace
+    bench = _bench()
+    text = bench.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
+    broken = "\n".join(line for line in text.splitlines() if not line.startswith("Vload"))
+    assert _unsourced_rails(broken) == {"vload"}
