@@ -15,8 +15,10 @@ from luzrc.ngspice import SpiceError, corner_from_env  # noqa: E402
 
 TEMPS = (-40.0, -30.0, 40.0, 85.0)
 DELAY_STEP = 0.05e-9
+WALK_NEAR = (-100e-12, 100e-12)
 WALK_OFFSETS = (-300e-12, -100e-12, 100e-12, 300e-12)
 SUPPLY_SPAN = (-5e-9, 5.5e-9)
+SUPPLY_NEAR = 200e-12
 
 # Limits that the step-halving check measures margins against
 CROSSING_DEG = (30.0, 70.0)
@@ -102,8 +104,12 @@ def corner_bench(corner):
     offset = base.d0_time - (fb.SETTLE * fb.T_DRV) - fb.EDGE
     centres = [offset - base.target_lag + getattr(base, f"crossing_{side}") + nominal_delay[k]
                for k, side in enumerate("ab")]
-    rows, run = fb.walk(corner, "frontend_walk", nominal, centres[0], centres[1], WALK_OFFSETS)
+    rows, run = fb.walk(corner, "frontend_walk", nominal, centres[0], centres[1], WALK_NEAR)
     cpu["frontend_walk"] = run.cpu_s
+    if not fb.walk_bracketed(rows):
+        rows, run = fb.walk(corner, "frontend_walk_wide", nominal, centres[0], centres[1],
+                            WALK_OFFSETS)
+        cpu["frontend_walk_wide"] = run.cpu_s
     flips = fb.walk_flips(rows)
     for k, side in enumerate("ab"):
         found = abs(flips[k] - getattr(base, f"crossing_{side}")) * 1e9
@@ -130,14 +136,14 @@ def corner_bench(corner):
 def supply_bench(corner):
     cpu = {}
     conditions = [fb.Condition(vdd, fb.STEP) for vdd in fb.SUPPLY_ENDS]
-    drives, run = fb.supply_runs(corner, "supply_drive", conditions)
+    drives, run = fb.supply_runs(corner, "supply_drive", conditions, reference=False)
     cpu["supply_drive"] = run.cpu_s
     low, high = drives
     slopes = {"a": (low.slope_a + high.slope_a) / 2, "b": (low.slope_b + high.slope_b) / 2}
     # mismatch moves the flip by up to a few ns, so the window is wider
     delays, run = fb.delay_runs(corner, "supply_delay", slopes,
                                 [(vdd, corner.temp, DELAY_STEP) for vdd in fb.SUPPLY_ENDS],
-                                span=SUPPLY_SPAN, steps=19)
+                                span=SUPPLY_SPAN, near=SUPPLY_NEAR)
     cpu["supply_delay"] = run.cpu_s
 
     moves = {}

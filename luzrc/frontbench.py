@@ -23,16 +23,25 @@ SUPPLY_ENDS = (1.71, 1.89)
 # At the default reltol of 1e-3 the delay search's flips wandered by about
 # 1 ps with the time grid (22 uV at the preamplifier output, against mV of
 # tolerance on nodes near 1.3 V), and so did the sampler's kickback into
-# the filters, by 3 ps at filter A's crossing.
-OPTIONS = ".option method=trap trtol=1 reltol=1e-5"
+# the filters, by 3 ps at filter A's crossing. At reltol 1e-5 the whole
+# front end runs at trtol 3, which costs 38% less than trtol 1 and keeps
+# every crossing within 0.12 ps of trtol 1 at reltol 1e-6. The delay search
+# keeps trtol 1, because trtol 3 moved its flips by up to 0.06 ps.
+OPTIONS = ".option method=trap trtol=3 reltol=1e-5"
+DELAY_OPTIONS = ".option method=trap trtol=1 reltol=1e-5"
 
 # Filter stand-ins of the delay run: resistor and capacitor of each filter
 STAND_IN = {"a": (180e3, 1.0e-12), "b": (80e3, 2.0e-12)}
 RAMP_ZERO = 20e-9
 RESET_AT = 5e-9
 SEARCH_SPAN = (-0.3e-9, 0.9e-9)
-SEARCH_STEPS = 16
+SEARCH_NEAR = 12e-12         # half window around a prediction from other searches
+SEARCH_HALVED = 0.25e-12     # half window around the same search at twice the step
 SEARCH_WIDTH = 0.03e-12
+SEARCH_TRIALS = 48
+SEARCH_GROWTH = 8
+CLOSED = SEARCH_WIDTH * 1.001  # rounding of the printed delays
+DECISION_WAIT = 8e-9         # stand-in decisions are read this long after the clock edge
 WALK_TAIL = 0.5
 DECISION_READ = 15e-9        # decisions are read this long after the target edge
 
@@ -55,6 +64,14 @@ def load_table(path, names):
     if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 100:
         raise SpiceError(f"waveform data in {path} has shape {np.shape(table)}")
     return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def time_mean(time, wave):
+    """Average of WAVE over its time span, weighted by time and not by sample."""
+    span = time[-1] - time[0]
+    if not span > 0:
+        raise SpiceError("a waveform with no time span has no mean")
+    return float(np.trapezoid(wave, time) / span)
 
 
 def crossing_after_d0(time, d0_wave, diff_wave, start, t_drv=T_DRV):
@@ -111,7 +128,7 @@ def _square(start, rises, high, low, t_drv):
                  (start + t_drv / 2, second), (start + t_drv / 2 + RISE, first), (t_drv, first)])
 
 
-def _circuit(t_drv, target_delays):
+def _circuit(t_drv, target_delays, reference=True):
     high, low = f"{{vdd/2+{SWING}}}", f"{{vdd/2-{SWING}}}"
     vdd, zero = "{vdd}", "0"
     drive = "\n".join([
@@ -119,7 +136,10 @@ def _circuit(t_drv, target_delays):
         f"vsib sib 0 pwl({_square(EDGE, True, vdd, zero, t_drv)}) r=0",
         f"vsq  sq  0 pwl({_square(EDGE + t_drv / 4, False, vdd, zero, t_drv)}) r=0",
         f"vsqb sqb 0 pwl({_square(EDGE + t_drv / 4, True, vdd, zero, t_drv)}) r=0"])
-    return stimulus(drive, _target(t_drv, target_delays)) + f"""* reference: identical filters on ideal rails, loaded by identical preamplifiers
+    circuit = stimulus(drive, _target(t_drv, target_delays)) + f"{OPTIONS}\n"
+    if not reference:
+        return circuit
+    return circuit + f"""* reference: identical filters on ideal rails, loaded by identical preamplifiers
 vrd0 rd0 0 pwl({_square(EDGE, True, high, low, t_drv)}) r=0
 vrd1 rd1 0 pwl({_square(EDGE + t_drv / 4, True, high, low, t_drv)}) r=0
 vrd2 rd2 0 pwl({_square(EDGE, False, high, low, t_drv)}) r=0
@@ -132,26 +152,34 @@ xrzcda rfa_p rfa_n rib_a rza_p rza_n vrf 0 luzrc_zcd
 xrppfb rd0 rd1 rd2 rd3 rfb_p rfb_n 0 luzrc_ppf_b
 xrsubb rd0 rd2 rfb_p rfb_n 0 luzrc_ppf_b_substrate
 xrzcdb rfb_p rfb_n rib_b rzb_p rzb_n vrf 0 luzrc_zcd
-{OPTIONS}
 """
 
 
 WAVES = ["time", "dmid_a", "dmid_b", "diff_a", "diff_b", "rmid", "rdiff_a", "rdiff_b",
          "swing", "deca", "decb", "tgt"]
+REFERENCE_WAVES = ("rmid", "rdiff_a", "rdiff_b")
 
 _VECTORS = """let dmid_a = v(xfe.da0) - (v(xfe.vdrv_hi) + v(xfe.vdrv_lo))/2
 let dmid_b = v(xfe.db0) - (v(xfe.vdrv_hi) + v(xfe.vdrv_lo))/2
 let diff_a = v(xfe.fa_p) - v(xfe.fa_n)
 let diff_b = v(xfe.fb_p) - v(xfe.fb_n)
-let rmid = v(rd0) - v(vfe)/2
-let rdiff_a = v(rfa_p) - v(rfa_n)
-let rdiff_b = v(rfb_p) - v(rfb_n)
 let swing = v(xfe.vdrv_hi) - v(xfe.vdrv_lo)
 let deca = v(dec_a)/v(vfe)
 let decb = v(dec_b)/v(vfe)
 let tgt = v(target) - v(vfe)/2
 set wr_singlescale
 """
+
+_REFERENCE_VECTORS = """let rmid = v(rd0) - v(vfe)/2
+let rdiff_a = v(rfa_p) - v(rfa_n)
+let rdiff_b = v(rfb_p) - v(rfb_n)
+"""
+
+
+def _waves(reference):
+    names = WAVES if reference else [name for name in WAVES if name not in REFERENCE_WAVES]
+    vectors = _VECTORS + (_REFERENCE_VECTORS if reference else "")
+    return names, vectors + f"wrdata {{file}} {' '.join(names[1:])}\n"
 
 _NODES = """meas tran amin_p min v(xfe.fa_p)
 meas tran amin_n min v(xfe.fa_n)
@@ -215,19 +243,21 @@ class Drive:
     target_lag: float
 
 
-def supply_runs(corner, name, conditions, cycles=SETTLE + 1):
-    """One ngspice run over CONDITIONS: crossings of the front end and of the
-    ideal-rail reference after d0 rises in the last cycle, and the swing."""
+def supply_runs(corner, name, conditions, cycles=SETTLE + 1, reference=True):
+    """One ngspice run over CONDITIONS: crossings of the front end, and of the
+    ideal-rail reference where asked, after d0 rises in the last cycle, and
+    the swing."""
+    names, write = _waves(reference)
     lines = []
     for index, condition in enumerate(conditions):
         lines += [f"alterparam vdd = {condition.vdd}", "reset",
                   f"tran 0.1n {(cycles - 0.5) * T_DRV:.6e} {(cycles - 1) * T_DRV:.6e} {condition.step:.4e}",
-                  _VECTORS,
-                  f"wrdata {name}_{index}.txt " + " ".join(WAVES[1:])]
+                  write.format(file=f"{name}_{index}.txt")]
         if condition.nodes:
             lines.append(_NODES)
         lines.append(f"echo condition_done = {index}")
-    body = _circuit(T_DRV, [IDLE_DEG / 360 * T_DRV] * cycles) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+    body = (_circuit(T_DRV, [IDLE_DEG / 360 * T_DRV] * cycles, reference) + ".control\n"
+            + "\n".join(lines) + "\n.endc\n")
     run = run_deck(corner, name, body, levels=LEVELS)
     done = run.figures.get("condition_done")
     done = done if isinstance(done, list) else [done]
@@ -237,18 +267,20 @@ def supply_runs(corner, name, conditions, cycles=SETTLE + 1):
     results = []
     start = (cycles - 1) * T_DRV
     for index, condition in enumerate(conditions):
-        wave = load_table(corner.workdir / f"{name}_{index}.txt", WAVES)
+        wave = load_table(corner.workdir / f"{name}_{index}.txt", names)
         time = wave["time"]
         d0, cross_a, slope_a = crossing_after_d0(time, wave["dmid_a"], wave["diff_a"], start)
         _, cross_b, slope_b = crossing_after_d0(time, wave["dmid_b"], wave["diff_b"], start)
-        _, ref_a, _ = crossing_after_d0(time, wave["rmid"], wave["rdiff_a"], start)
-        _, ref_b, _ = crossing_after_d0(time, wave["rmid"], wave["rdiff_b"], start)
+        ref_a = ref_b = np.nan
+        if reference:
+            _, ref_a, _ = crossing_after_d0(time, wave["rmid"], wave["rdiff_a"], start)
+            _, ref_b, _ = crossing_after_d0(time, wave["rmid"], wave["rdiff_b"], start)
         asked = start + EDGE + IDLE_DEG / 360 * T_DRV
         fire = _first_after(_rising(time, wave["tgt"]), asked - 1e-9, asked + 5e-9)
         if fire is None:
             raise SpiceError("the target edge does not rise in the measured cycle")
         results.append(Drive(condition.vdd, condition.step, cross_a, cross_b, ref_a, ref_b,
-                             slope_a, slope_b, float(np.mean(wave["swing"])), d0, fire - asked))
+                             slope_a, slope_b, time_mean(time, wave["swing"]), d0, fire - asked))
     return results, run
 
 
@@ -263,17 +295,18 @@ def walk(corner, name, vdd, centre_a, centre_b, offsets):
     for offset in offsets:
         delays += [centre_a + offset, centre_b + offset]
 
-    # run ends half a cycle after the last trial, with room for its read
-    stop = (len(delays) - 1 + WALK_TAIL) * T_DRV
+    # run ends one read after the last decision
     if max(delays[-2:]) + EDGE + 2 * DECISION_READ >= WALK_TAIL * T_DRV:
         raise SpiceError(f"{name}: the last target edge falls too late for the shortened run")
-    body = (_circuit(T_DRV, delays) + ".control\n"
+    stop = (len(delays) - 1) * T_DRV + EDGE + delays[-1] + 2 * DECISION_READ
+    names, write = _waves(reference=False)
+    body = (_circuit(T_DRV, delays, reference=False) + ".control\n"
             f"alterparam vdd = {vdd}\nreset\n"
             f"tran 0.1n {stop:.6e} {(SETTLE - 1) * T_DRV:.6e} {STEP:.4e}\n"
-            + _VECTORS + f"wrdata {name}.txt " + " ".join(WAVES[1:]) + "\necho walk_done = 1\n.endc\n")
+            + write.format(file=f"{name}.txt") + "echo walk_done = 1\n.endc\n")
     run = run_deck(corner, name, body, levels=LEVELS)
     need(run.figures, "walk_done")
-    wave = load_table(corner.workdir / f"{name}.txt", WAVES)
+    wave = load_table(corner.workdir / f"{name}.txt", names)
     return decisions(wave, len(delays)), run
 
 
@@ -296,6 +329,15 @@ def decisions(wave, cycles, t_drv=T_DRV):
     return rows
 
 
+def walk_bracketed(rows):
+    """Whether each side's decisions turn from 0 at its earliest trial to 1 at its latest."""
+    for parity, column in ((0, 2), (1, 3)):
+        side = sorted((row[1], row[column]) for row in rows if (row[0] - SETTLE) % 2 == parity)
+        if not side or side[0][1] or not side[-1][1]:
+            return False
+    return True
+
+
 def walk_flips(rows):
     """Flip of A from even walk cycles and of B from odd ones."""
     side_a = [row for row in rows if (row[0] - SETTLE) % 2 == 0]
@@ -316,7 +358,7 @@ vstim vs 0 {vdd}
 xbias ibias_dco ibias_a ibias_b vref vc 0 luzrc_bias
 xdco  ibias_dco ibias_dco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
 vmid mid 0 {vdd/2}
-""" + OPTIONS + "\n"]
+""" + DELAY_OPTIONS + "\n"]
     for side, (resistance, capacitance) in STAND_IN.items():
         slope = slopes[side]
         start = -RAMP_ZERO * slope
@@ -340,7 +382,7 @@ xl{side} dec{side} 0 0 vs vs dl{side} sky130_fd_sc_hd__inv_2
     return "".join(parts)
 
 
-def _trial(stop, step):
+def _trial(step):
     """One trial at the delays held in the variables mid_a and mid_b; leaves
     the decisions in the vectors da and db."""
     lines = []
@@ -354,63 +396,176 @@ def _trial(stop, step):
         lines.append(f"let pwl_{side} = vector({len(points)})")
         lines += [f"let pwl_{side}[{index}] = {value}" for index, value in enumerate(points)]
         lines.append(f"alter @vt{side}[pwl] = pwl_{side}")
-    lines.append(f"tran 2p {stop:.6e} 0 {step:.4e}")
+
+    # the run ends just after the later decision is read
+    lines += [f"let t = {RAMP_ZERO + DECISION_WAIT + 1e-9} + max($mid_a, $mid_b)",
+              f"tran 2p $&t 0 {step:.4e}"]
     for side in "ab":
-        lines += [f"let t = $mid_{side} + {RAMP_ZERO} + 8e-9",
+        lines += [f"let t = $mid_{side} + {RAMP_ZERO + DECISION_WAIT}",
                   f"meas tran d{side} find v(dec{side}) at=$&t",
                   f"let d{side} = d{side}/$v1"]
     return lines
 
 
-def search_script(conditions, span=SEARCH_SPAN, steps=SEARCH_STEPS):
-    """Control lines that bisect the target delay after each stand-in's zero
-    crossing at which its sampler flips, for each (vdd, temp, step)."""
-    low, high = span
-    stop = RAMP_ZERO + high + 14e-9
-    lines = []
+def _set(name, expression):
+    return [f"let t = {expression}", f"set {name} = \"$&t\""]
+
+
+def _choose(side):
+    """Next trial delay of one side: the bracket's middle, or an end that no
+    trial has confirmed once the bracket is a quarter of its window or closed.
+    A finished side keeps its bracket while the other side goes on."""
+    lo, hi = f"$lo_{side}", f"$hi_{side}"
+
+    # mode 0 bisects, 1 and 2 try the low and high ends, 3 holds
+    return [f"let w = ({hi}) - ({lo})",
+            f"let check = (($oklo_{side} lt 0.5) + ($okhi_{side} lt 0.5))"
+            f" * ((w lt {SEARCH_WIDTH}) + (w lt ($w0_{side})/4))",
+            f"let done = (w lt {CLOSED}) * ($oklo_{side} gt 0.5) * ($okhi_{side} gt 0.5)",
+            "if done gt 0.5",
+            f"  set mode_{side} = 3",
+            *["  " + line for line in _set(f"mid_{side}", f"(({lo}) + ({hi}))/2")],
+            "else",
+            "if check gt 0.5",
+            f"  if $oklo_{side} lt 0.5",
+            f"    set mode_{side} = 1", f"    set mid_{side} = \"{lo}\"",
+            "  else",
+            f"    set mode_{side} = 2", f"    set mid_{side} = \"{hi}\"",
+            "  end",
+            "else",
+            f"  set mode_{side} = 0",
+            *["  " + line for line in _set(f"mid_{side}", f"(({lo}) + ({hi}))/2")],
+            "end",
+            "end"]
+
+
+def _update(side):
+    """Bracket after a trial. An end that decides wrongly when tried moves
+    the window past it, twice as far at each further move."""
+    grow_low = [f"set hi_{side} = \"$lo_{side}\"", f"set okhi_{side} = 1",
+                *_set(f"lo_{side}", f"($lo_{side}) - $gap_{side}")]
+    grow_high = [f"set lo_{side} = \"$hi_{side}\"", f"set oklo_{side} = 1",
+                 *_set(f"hi_{side}", f"($hi_{side}) + $gap_{side}")]
+    grown = [*_set(f"w0_{side}", f"$gap_{side}"), *_set(f"gap_{side}", f"2*$gap_{side}"),
+             *_set(f"grow_{side}", f"$grow_{side} + 1"),
+             f"if $grow_{side} gt {SEARCH_GROWTH}", "  echo bad_edge = 1",
+             f"  set oklo_{side} = 1", f"  set okhi_{side} = 1", f"  set hi_{side} = \"$lo_{side}\"",
+             "end"]
+    return [f"if $mode_{side} lt 0.5",
+            f"  if d{side} gt 0.5",
+            f"    set hi_{side} = \"$mid_{side}\"", f"    set okhi_{side} = 1",
+            "  else",
+            f"    set lo_{side} = \"$mid_{side}\"", f"    set oklo_{side} = 1",
+            "  end",
+            "end",
+            f"if $mode_{side} eq 1",
+            f"  if d{side} gt 0.5",
+            *["    " + line for line in grow_low + grown],
+            "  else", f"    set oklo_{side} = 1", "  end",
+            "end",
+            f"if $mode_{side} eq 2",
+            f"  if d{side} lt 0.5",
+            *["    " + line for line in grow_high + grown],
+            "  else", f"    set okhi_{side} = 1", "  end",
+            "end"]
+
+
+def _busy():
+    terms = [f"(($hi_{side}) - ($lo_{side}) gt {CLOSED}) + ($oklo_{side} lt 0.5)"
+             f" + ($okhi_{side} lt 0.5)" for side in "ab"]
+    return f"let busy = {' + '.join(terms)}"
+
+
+def search_plan(conditions, near=SEARCH_NEAR):
+    """Where each search starts: None for a window around the stand-in's zero
+    crossing, else the weights of earlier results whose sum predicts the flip
+    and the half width of the window around it.
+
+    A search at a temperature and supply searched before starts at that
+    result; one in a series of temperatures at a supply and step starts on
+    the line through the last two, or at the last result."""
+    plan = []
     for index, (vdd, temp, step) in enumerate(conditions):
+        earlier = list(enumerate(conditions[:index]))
+        same = [k for k, (v, t, _) in earlier if np.isclose(v, vdd) and np.isclose(t, temp)]
+        series = [(k, t) for k, (v, t, s) in earlier if np.isclose(v, vdd) and np.isclose(s, step)]
+        if same:
+            plan.append(({same[-1]: 1.0}, SEARCH_HALVED))
+        elif len(series) >= 2 and not np.isclose(series[-1][1], series[-2][1]):
+            (k1, t1), (k2, t2) = series[-2:]
+            share = (temp - t1) / (t2 - t1)
+            plan.append(({k1: 1.0 - share, k2: share}, near))
+        elif earlier:
+            plan.append(({series[-1][0] if series else index - 1: 1.0}, near))
+        else:
+            plan.append((None, None))
+    return plan
+
+
+def search_script(conditions, span=SEARCH_SPAN, near=SEARCH_NEAR):
+    """Control lines that find, by bisection, the target delay after each
+    stand-in's zero crossing at which its sampler flips, for each (vdd, temp,
+    step); every later search starts near the results of earlier ones."""
+    low, high = span
+    lines = []
+    for index, ((vdd, temp, step), (weights, half)) in enumerate(
+            zip(conditions, search_plan(conditions, near))):
         lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}", f"set v1 = {vdd}"]
 
-        # window around each stand-in's own zero crossing, whose ends must decide 0 and 1
-        lines += ["set mid_a = 0", "set mid_b = 0", *_trial(stop, step)]
+        # window around the stand-in's own zero crossing, or around a prediction
+        if weights is None:
+            lines += ["set mid_a = 0", "set mid_b = 0", *_trial(step)]
+            for side in "ab":
+                lines += [f"meas tran z{side} when v(in{side}p)=v(in{side}n) rise=1 from=10n",
+                          *_set(f"lo_{side}", f"z{side} - {RAMP_ZERO} + {low}"),
+                          *_set(f"hi_{side}", f"z{side} - {RAMP_ZERO} + {high}"),
+                          *_set(f"w0_{side}", f"{high - low}"), *_set(f"gap_{side}", f"{high - low}")]
+        else:
+            for side in "ab":
+                centre = " + ".join(f"{weight:.12g}*$r{k}_{side}" for k, weight in weights.items())
+                lines += [*_set(f"c_{side}", centre),
+                          *_set(f"lo_{side}", f"$c_{side} - {half}"),
+                          *_set(f"hi_{side}", f"$c_{side} + {half}"),
+                          *_set(f"w0_{side}", f"{2 * half}"), *_set(f"gap_{side}", f"{4 * half}")]
         for side in "ab":
-            lines += [f"meas tran z{side} when v(in{side}p)=v(in{side}n) rise=1 from=10n",
-                      f"let t = z{side} - {RAMP_ZERO} + {low}", f"set low_{side} = \"$&t\"",
-                      f"let t = z{side} - {RAMP_ZERO} + {high}", f"set high_{side} = \"$&t\""]
-        for edge, test in (("low", ">"), ("high", "<")):
-            lines += [f"set mid_a = \"${edge}_a\"", f"set mid_b = \"${edge}_b\"", *_trial(stop, step)]
-            lines += [f"if da {test} 0.5", "  echo bad_edge = 1", "end",
-                      f"if db {test} 0.5", "  echo bad_edge = 1", "end"]
+            lines += [f"set oklo_{side} = 0", f"set okhi_{side} = 0", f"set grow_{side} = 0"]
 
-        # bisection
-        lines += [f"repeat {steps}",
-                  "  let t = ($low_a + $high_a)/2", "  set mid_a = \"$&t\"",
-                  "  let t = ($low_b + $high_b)/2", "  set mid_b = \"$&t\"",
-                  *["  " + line for line in _trial(stop, step)],
-                  "  if da > 0.5", "    set high_a = \"$mid_a\"", "  else", "    set low_a = \"$mid_a\"", "  end",
-                  "  if db > 0.5", "    set high_b = \"$mid_b\"", "  else", "    set low_b = \"$mid_b\"", "  end",
-                  "end"]
+        # bisection with the ends confirmed on the way
+        lines += ["set trials = 0", _busy(),
+                  f"repeat {SEARCH_TRIALS}",
+                  "  if busy gt 0.5",
+                  *["    " + line for line in _choose("a") + _choose("b") + _trial(step)
+                    + _update("a") + _update("b") + _set("trials", "$trials + 1")],
+                  "  end",
+                  "  " + _busy(),
+                  "end",
+                  "if busy gt 0.5", "  echo open_search = 1", "end"]
 
         # stand-in zero crossing and target inverter delay, from the last trial
         lines += ["meas tran za when v(inap)=v(inan) rise=1 from=10n",
                   "meas tran zb when v(inbp)=v(inbn) rise=1 from=10n",
                   "let half = $v1/2",
                   "meas tran ca when v(clka)=$&half rise=2",
-                  "meas tran cb when v(clkb)=$&half rise=2",
-                  f"let flip_a = ($low_a + $high_a)/2 + {RAMP_ZERO} + (ca - $mid_a - {RAMP_ZERO}) - za",
-                  f"let flip_b = ($low_b + $high_b)/2 + {RAMP_ZERO} + (cb - $mid_b - {RAMP_ZERO}) - zb",
-                  "let width_a = $high_a - $low_a",
-                  "let width_b = $high_b - $low_b",
-                  f"echo delay_case = {index}",
+                  "meas tran cb when v(clkb)=$&half rise=2"]
+        for side in "ab":
+            lines += [*_set(f"r{index}_{side}", f"(($lo_{side}) + ($hi_{side}))/2"),
+                      f"let flip_{side} = $r{index}_{side} + {RAMP_ZERO}"
+                      f" + (c{side} - ($mid_{side}) - {RAMP_ZERO}) - z{side}",
+                      f"let width_{side} = ($hi_{side}) - ($lo_{side})"]
+        lines += [f"echo delay_case = {index}",
+                  "echo delay_trials = $trials",
                   "print flip_a flip_b width_a width_b"]
     return "\n".join(lines)
 
 
 def read_delays(figures, count, name="delay"):
-    """(flip_a, flip_b) of each of COUNT searches; a wrong window end, a lost
-    case or a bracket wider than SEARCH_WIDTH fails."""
+    """(flip_a, flip_b) of each of COUNT searches; a window that kept growing,
+    a search out of trials, a lost case or a bracket wider than SEARCH_WIDTH
+    fails."""
     if "bad_edge" in figures:
-        raise SpiceError(f"{name}: a decision at an end of the search window is wrong")
+        raise SpiceError(f"{name}: a search window kept growing without a flip")
+    if "open_search" in figures:
+        raise SpiceError(f"{name}: a search ran out of trials")
     found = {}
     for key in ("delay_case", "flip_a", "flip_b", "width_a", "width_b"):
         value = figures.get(key)
@@ -421,15 +576,15 @@ def read_delays(figures, count, name="delay"):
         raise SpiceError(f"{name}: delay searches out of order: {found['delay_case']}")
     widths = np.array(found["width_a"] + found["width_b"])
     flips = np.array(found["flip_a"] + found["flip_b"])
-    if not np.all(np.isfinite(flips)) or not np.all((widths > 0) & (widths <= SEARCH_WIDTH)):
+    if not np.all(np.isfinite(flips)) or not np.all((widths > 0) & (widths <= CLOSED)):
         raise SpiceError(f"{name}: a search did not close to {SEARCH_WIDTH * 1e12:.2f} ps")
     return list(zip(found["flip_a"], found["flip_b"]))
 
 
-def delay_runs(corner, name, slopes, conditions, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+def delay_runs(corner, name, slopes, conditions, span=SEARCH_SPAN, near=SEARCH_NEAR):
     """Target delay after the stand-in's zero crossing at which each sampler
     flips, for each (vdd, temp, step) in CONDITIONS, both filters at once."""
-    body = (_delay_circuit(slopes) + ".control\n" + search_script(conditions, span, steps)
+    body = (_delay_circuit(slopes) + ".control\n" + search_script(conditions, span, near)
             + "\n.endc\n")
     run = run_deck(corner, name, body)
     return read_delays(run.figures, len(conditions), name), run

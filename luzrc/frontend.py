@@ -77,7 +77,7 @@ def flip(delays, decided, tolerance=1):
     if delays.ndim != 1 or raw.ndim != 1 or len(delays) != len(raw):
         raise SpiceError(f"{len(np.atleast_1d(delays))} delays against "
                          f"{len(np.atleast_1d(raw))} decisions")
-    if len(delays) < 4:
+    if len(delays) < 2:
         raise SpiceError("too few decisions to find a flip")
     if not np.all(np.isfinite(delays)) or not np.all(np.isin(raw, (0.0, 1.0))):
         raise SpiceError("a delay is not finite or a decision is neither 0 nor 1")

@@ -53,6 +53,16 @@ def test_crossing_without_d0_fails():
         fb.crossing_after_d0(time, np.full_like(d0, 0.33), diff, T_DRV)
 
 
+def test_time_mean_ignores_the_density_of_time_points():
+    # ten times as many points on the high half as on the low half
+    time = np.concatenate([np.linspace(0, 1e-6, 1001), np.linspace(1e-6, 2e-6, 101)[1:]])
+    wave = np.where(time <= 1e-6, 0.7, 0.6)
+    assert np.mean(wave) > 0.69
+    assert fb.time_mean(time, wave) == pytest.approx(0.65, abs=1e-3)
+    with pytest.raises(SpiceError):
+        fb.time_mean(np.zeros(5), np.ones(5))
+
+
 def test_curvature_known_answer():
     temps = [-40, -30, 27, 40, 85]
     line = [2e-12 * t for t in temps]
@@ -141,6 +151,38 @@ def test_walk_without_a_target_fails():
         fb.decisions(wave, len(delays))
 
 
+def test_walk_near_the_flip_known_answer():
+    delays = [400e-9, 400e-9]
+    for offset in (-0.1e-9, 0.1e-9):
+        delays += [150e-9 + offset, 140e-9 + offset]
+    rows = fb.decisions(walk_wave(150.05e-9, 139.95e-9, delays, len(delays)), len(delays))
+    assert fb.walk_bracketed(rows)
+    t_a, t_b = fb.walk_flips(rows)
+    assert t_a == pytest.approx(150e-9, abs=0.01e-9)
+    assert t_b == pytest.approx(140e-9, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("flip_a, flip_b", [
+    (150.2e-9, 139.95e-9),      # A's flip past its latest trial
+    (150.05e-9, 139.8e-9),      # B's flip before its earliest trial
+])
+def test_walk_missing_the_flip_is_not_bracketed(flip_a, flip_b):
+    delays = [400e-9, 400e-9]
+    for offset in (-0.1e-9, 0.1e-9):
+        delays += [150e-9 + offset, 140e-9 + offset]
+    rows = fb.decisions(walk_wave(flip_a, flip_b, delays, len(delays)), len(delays))
+    assert not fb.walk_bracketed(rows)
+
+
+def test_decks_without_the_reference_write_no_reference_waves():
+    names, write = fb._waves(reference=False)
+    assert not set(fb.REFERENCE_WAVES) & set(names)
+    assert "rfa_p" not in write and "rfa_p" not in fb._circuit(T_DRV, [100e-9] * 3, reference=False)
+    names, write = fb._waves(reference=True)
+    assert names == fb.WAVES and "rdiff_b" in write.format(file="x.txt")
+    assert "xrzcdb" in fb._circuit(T_DRV, [100e-9] * 3)
+
+
 def test_load_table_refuses_garbled_files(tmp_path):
     ragged = tmp_path / "ragged.txt"
     ragged.write_text("0 1 2\n1 2\n")
@@ -158,14 +200,14 @@ def test_load_table_refuses_garbled_files(tmp_path):
 # Delay search on stand-ins with known sampler delays
 # ------------------------------------------------------------------------------
 
-def search_toy(tmp_path, conditions, swap=None):
+def search_toy(tmp_path, conditions, swap=None, span=fb.SEARCH_SPAN):
     """Run the search on tests/cases/search_toy.sp: A's sampler decides 250 ps
     and B's 400 ps after the zero crossing, and the clock's 50% point comes
     50 ps after its input's fall, so A flips at 300 ps and B at 450 ps."""
     deck = (CASES / "search_toy.sp").read_text()
     if swap:
         deck = deck.replace(*swap)
-    deck += ".control\n" + fb.search_script(conditions) + "\n.endc\n.end\n"
+    deck += ".control\n" + fb.search_script(conditions, span) + "\n.endc\n.end\n"
     (tmp_path / "toy.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True,
                           text=True, timeout=120)
@@ -178,6 +220,30 @@ def test_delay_search_known_answer(tmp_path):
     for flip_a, flip_b in flips:
         assert flip_a == pytest.approx(300e-12, abs=0.03e-12)
         assert flip_b == pytest.approx(450e-12, abs=0.03e-12)
+
+
+def test_delay_search_follows_a_flip_outside_its_window(tmp_path):
+    # both flips lie past the end of the first window, and B's past its first growth
+    conditions = [(1.8, 27.0, 0.05e-9), (1.8, 40.0, 0.05e-9)]
+    figures = search_toy(tmp_path, conditions, span=(-0.3e-9, 0.05e-9))
+    for flip_a, flip_b in fb.read_delays(figures, len(conditions)):
+        assert flip_a == pytest.approx(300e-12, abs=0.03e-12)
+        assert flip_b == pytest.approx(450e-12, abs=0.03e-12)
+
+
+def test_search_plan_starts_near_earlier_results():
+    temps = [-40.0, -30.0, 27.0, 40.0, 85.0]
+    conditions = [(1.8, temp, 0.05e-9) for temp in temps] + [(1.8, temp, 0.025e-9) for temp in temps]
+    plan = fb.search_plan(conditions)
+    assert plan[0] == (None, None)
+    assert plan[1] == ({0: 1.0}, fb.SEARCH_NEAR)
+    weights, half = plan[2]
+    assert weights == pytest.approx({0: -5.7, 1: 6.7}) and half == fb.SEARCH_NEAR
+    assert plan[4][0] == pytest.approx({2: 1 - 58 / 13, 3: 58 / 13})
+    for index, temp in enumerate(temps):
+        assert plan[5 + index] == ({index: 1.0}, fb.SEARCH_HALVED)
+    supply = fb.search_plan([(1.71, 27.0, 0.05e-9), (1.89, 27.0, 0.05e-9)], near=100e-12)
+    assert supply == [(None, None), ({0: 1.0}, 100e-12)]
 
 
 @pytest.mark.parametrize("swap", [
@@ -210,7 +276,8 @@ def test_read_delays_keeps_the_order_of_cases():
     lambda figures: figures.update(width_a=[0.02e-12, 0.1e-12]),       # search left open
     lambda figures: figures.update(width_b=[0.02e-12, 0.0]),           # collapsed bracket
     lambda figures: figures.update(flip_a=[200e-12, np.nan]),         # no value
-    lambda figures: figures.update(bad_edge=1.0),                     # window end wrong
+    lambda figures: figures.update(bad_edge=1.0),                     # window kept growing
+    lambda figures: figures.update(open_search=1.0),                  # out of trials
 ])
 def test_read_delays_garbled_fails(change):
     figures = search_figures([(200e-12, 210e-12), (300e-12, 290e-12)], [(0.02e-12, 0.02e-12)] * 2)

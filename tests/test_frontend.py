@@ -65,7 +65,7 @@ def test_random_decisions_fail():
     ([], []),
     (DELAYS, []),
     (DELAYS[:5], np.arange(4) > 1),
-    (DELAYS[:3], [0, 0, 1]),
+    (DELAYS[:1], [1]),
     (np.where(np.arange(10) == 3, np.nan, DELAYS), np.arange(10) > 4),
     (DELAYS, [0, 0, 0, 0, 0, 2, 1, 1, 1, 1]),
     (DELAYS, ["no"] * 10),

@@ -11,3 +11,7 @@ With the default trtol of 7, ngspice took two or three time points across the St
 ## 3. Fix
 
 Every front-end deck runs with `.option trtol=1`, which puts about ten points across the regeneration. The probe then decides 1 for the same input, and its run costs 14% more CPU (scratch probe, tt, schematic). The loop deck's samplers run in the same regime and need the same option.
+
+## 4. Later setting
+
+At reltol 1e-5, which the note "Front-end step check" introduced, trtol 3 also resolves the regeneration. The whole front end now runs at trtol 3, and its walk trials 100 ps either side of each predicted flip, about 0.3 mV at the filter, decide on the side of their input (front-end bench, tt, schematic). The delay search keeps trtol 1 for its bracket of 0.03 ps, as the note "Cost of the front-end bench" explains.

@@ -50,3 +50,5 @@ With 14 steps (a 0.073 ps bracket) ff read 0.48, and B's curvature moved by 0.10
 Before the fix the bench took 516 s at tt, 467 s at ss and 438 s at ff, and step_ratio read 1332, 7.2 and 4.8. The slowest corner, tt with five temperatures in its delay run, took 13 CPU minutes, well inside the bench's 30 minutes.
 
 The drive shift rows are still missed by the circuit (77.8 ps and 62.4 ps against 20 ps at tt), so their step checks have no margin and do not count toward step_ratio. Their error now moves by 0.03 ps at most on halving, against 3.1 ps before.
+
+The searches now start near the results of earlier ones, and the whole front end runs at trtol 3, as described in the note "Cost of the front-end bench".
