@@ -23,11 +23,12 @@ SUPPLY_ENDS = (1.71, 1.89)
 # At the default reltol of 1e-3 the delay search's flips wandered by about
 # 1 ps with the time grid (22 uV at the preamplifier output, against mV of
 # tolerance on nodes near 1.3 V), and so did the sampler's kickback into
-# the filters, by 3 ps at filter A's crossing. At reltol 1e-5 the whole
-# front end runs at trtol 3, which costs 38% less than trtol 1 and keeps
-# every crossing within 0.12 ps of trtol 1 at reltol 1e-6. The delay search
-# keeps trtol 1, because trtol 3 moved its flips by up to 0.06 ps.
-OPTIONS = ".option method=trap trtol=3 reltol=1e-5"
+# the filters, by 3 ps at filter A's crossing. The whole front end runs at
+# trtol 3 and reltol 1e-4, which costs about half of trtol 1 at reltol 1e-5
+# and keeps every crossing within 0.7 ps of trtol 1 at reltol 1e-6, against
+# margins of nanoseconds. The delay search keeps trtol 1 and reltol 1e-5,
+# because trtol 3 moved its flips by up to 0.06 ps.
+OPTIONS = ".option method=trap trtol=3 reltol=1e-4"
 DELAY_OPTIONS = ".option method=trap trtol=1 reltol=1e-5"
 
 # Filter stand-ins of the delay run: resistor and capacitor of each filter
@@ -36,7 +37,7 @@ RAMP_ZERO = 20e-9
 RESET_AT = 5e-9
 SEARCH_SPAN = (-0.3e-9, 0.9e-9)
 SEARCH_NEAR = 12e-12         # half window around a prediction from other searches
-SEARCH_HALVED = 0.25e-12     # half window around the same search at twice the step
+SEARCH_HALVED = 0.12e-12     # half window around the same search at twice the step
 SEARCH_WIDTH = 0.03e-12
 SEARCH_TRIALS = 48
 SEARCH_GROWTH = 8

@@ -14,4 +14,4 @@ Every front-end deck runs with `.option trtol=1`, which puts about ten points ac
 
 ## 4. Later setting
 
-At reltol 1e-5, which the note "Front-end step check" introduced, trtol 3 also resolves the regeneration. The whole front end now runs at trtol 3, and its walk trials 100 ps either side of each predicted flip, about 0.3 mV at the filter, decide on the side of their input (front-end bench, tt, schematic). The delay search keeps trtol 1 for its bracket of 0.03 ps, as the note "Cost of the front-end bench" explains.
+The whole front end now runs at trtol 3 and reltol 1e-4, which puts more points across the regeneration than trtol 7 at reltol 1e-3. Its walk trials 100 ps either side of each predicted flip, about 0.3 mV at the filter, decide on the side of their input at every corner (front-end bench, tt, ss and ff, schematic). The delay search keeps trtol 1 for its bracket of 0.03 ps, as the note "Cost of the front-end bench" explains.

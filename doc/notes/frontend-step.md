@@ -51,4 +51,4 @@ Before the fix the bench took 516 s at tt, 467 s at ss and 438 s at ff, and step
 
 The drive shift rows are still missed by the circuit (77.8 ps and 62.4 ps against 20 ps at tt), so their step checks have no margin and do not count toward step_ratio. Their error now moves by 0.03 ps at most on halving, against 3.1 ps before.
 
-The searches now start near the results of earlier ones, and the whole front end runs at trtol 3, as described in the note "Cost of the front-end bench".
+The searches now start near the results of earlier ones, and the whole front end runs at trtol 3 and reltol 1e-4, at which the drive errors move by up to 0.35 ps on halving, as described in the note "Cost of the front-end bench".
