@@ -4,16 +4,16 @@
 # ==============================================================================
 """Closed loop of luzrc at one corner by the specification's two-run method.
 
-Block runs first: DCO tuning, the effective crossings of the front end, and
-the target path on transistors at theta_a, at its step and at half of it.
-They predict the fine code of lock. Two settling runs with the ring, divider
-and selector fitted to the transistor runs start 8 codes either side of it
-and must settle on it. Two in-lock runs on transistors then start at the
+Block runs first: DCO tuning, the effective crossings of the front end, a
+probe of the target path that places theta_a, and the target path on
+transistors at theta_a, at its step and at half of it. They predict the fine
+code of lock. Two settling runs with the ring, divider and selector fitted
+to the transistor runs start 8 codes either side of it and must settle on
+it. Two in-lock runs on transistors then start at the
 settled code and 6 codes above it. Without LUZRC_IN_LOCK=1 the bench stops
 before the settling runs.
-Independent runs go three at a time. The path runs are integrated at
-trtol 7 and reltol 1e-4, the cheapest setting whose scatter at fixed codes
-lets the halving check resolve a quarter of a fine step."""
+Independent runs go three at a time. The path pair is integrated at trtol 7
+and reltol 1e-4, and the probe at trtol 7 and ngspice's default reltol."""
 
 import csv
 import math
@@ -39,7 +39,10 @@ CODE_TIME = T_DRIVE / CODES
 K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x = 1
 
 PATH_CYCLES = 2.3
-PATH_OFFSET = 5.8e-9      # target path delay beyond its code at tt
+PROBE_CYCLES = 2.0        # clk_drv first rises near 0.1 us from the divider start
+PATH_OFFSET = 6.6e-9      # target path delay beyond its code, places the probe
+PATH_MARGIN = 40e-9       # run on after the probe's second-cycle events
+SETTLED_CYCLE = 1         # second drive cycle after the operating point
 TRTOL = 1
 
 # path deck integration, from fixed-code runs at tt (cycles 2 to 4)
@@ -126,29 +129,45 @@ def dco_frequency(events, first, last):
 # Target path
 # ------------------------------------------------------------------------------
 
-def path_run(corner, name, band, fine, theta, step, behavioural=None):
+def path_run(corner, name, band, fine, theta, step, stop=PATH_CYCLES * T_DRIVE,
+             reltol=PATH_RELTOL, behavioural=None):
     """Fixed codes, every block in transistors (or the fitted stand-in)."""
-    body = path_deck(band, fine, theta, PATH_CYCLES, f"{name}.txt", probes=PROBES,
+    body = path_deck(band, fine, theta, stop / T_DRIVE, f"{name}.txt", probes=PROBES,
                      maxstep=step, behavioural=behavioural,
                      trtol=TRTOL if behavioural else PATH_TRTOL,
-                     reltol=None if behavioural else PATH_RELTOL)
+                     reltol=None if behavioural else reltol)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
     events = waveform_events(wave, corner.vdd)
-    cycles = path_cycles(events, PATH_CYCLES * T_DRIVE)
+    cycles = path_cycles(events, stop)
     drive = events["drive"]
     # The first cycle after the operating point puts A's crossing about 1 ns
-    # late at tt, so the figures come from the last cycle and the scatter
+    # late at tt, so the figures come from the second cycle and the scatter
     # from the cycles after the first.
-    steady = (cycles["target"] - cycles["cross"])[1:]
+    steady = (cycles["target"] - cycles["cross"])[SETTLED_CYCLE:]
+    settled = {key: values[SETTLED_CYCLE] for key, values in cycles.items()}
     result = {"cycles": cycles, "first_edge": float(drive[0]), "cpu_s": run.cpu_s,
               "scatter": float(np.ptp(steady)) if len(steady) > 1 else math.nan,
-              "target_delay": float(cycles["target"][-1] - cycles["d0"][-1]),
-              "cross_to_target": float(cycles["target"][-1] - cycles["cross"][-1]),
-              "cross_delay": float(cycles["cross"][-1] - cycles["d0"][-1])}
+              "last_event": float(max(settled["target"], settled["cross"])),
+              "target_delay": float(settled["target"] - settled["d0"]),
+              "cross_to_target": float(settled["target"] - settled["cross"]),
+              "cross_delay": float(settled["cross"] - settled["d0"])}
     if not behavioural:
         result["f_dco"] = dco_frequency(events, drive[0], drive[1])
     return result
+
+
+def probe_placement(probe_code, probe, t_a):
+    """theta_a that puts the target edge on A's effective crossing T_A, from
+    the probe run's target delay, and the stop time of the path pair at it:
+    after the probe's second-cycle events, moved by the code change, and a
+    margin for the ring's start."""
+    values = [probe["target_delay"], probe["last_event"], t_a]
+    if not np.all(np.isfinite(values)) or probe["target_delay"] <= 0:
+        raise ValueError(f"probe placement needs finite delays, got {values}")
+    theta_a = probe_code + int(round((t_a - probe["target_delay"]) / CODE_TIME))
+    later = max(theta_a - probe_code, 0) * CODE_TIME
+    return theta_a, probe["last_event"] + later + PATH_MARGIN
 
 
 def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
@@ -290,21 +309,34 @@ def main():
          crossing_a_ns=crossings.t_a * 1e9, crossing_b_ns=crossings.t_b * 1e9,
          effective_offset_ns=offset * 1e9, crossing_gap_ps=crossings.gap_a * 1e12)
 
-    # Target path at theta_a from A's crossing and the path's nominal offset,
-    # at its step and at half of it. The stand-in is fitted at the same code,
-    # where the settling runs hold theta_a.
-    theta_a = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
+    # Probe of the target path near A's crossing, at ngspice's default
+    # reltol. Its target delay places theta_a, because the path's delay
+    # beyond its code differs by corner by several codes, and its events end
+    # the pair's runs. The deck's own filter crossing settled 2 ns apart in
+    # runs at the same code (see the note on the ring's start), so
+    # theta_a is placed on the front-end run's crossing instead.
+    probe_code = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
+    probe = path_run(corner, "path_probe", band, fine, probe_code, STEP,
+                     PROBE_CYCLES * T_DRIVE, reltol=None)
+    theta_a, stop = probe_placement(probe_code, probe, crossings.t_a)
+    show(cpu_path_probe_s=probe["cpu_s"], probe_code=probe_code,
+         probe_target_delay_ns=probe["target_delay"] * 1e9,
+         probe_move_codes=theta_a - probe_code,
+         path_stop_ns=stop * 1e9)
+
+    # Target path at theta_a, at its step and at half of it. The stand-in is
+    # fitted at the same code, where the settling runs hold theta_a.
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
-    half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, STEP / 2)
-    path = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP).result()
+    half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, STEP / 2, stop)
+    path = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP, stop).result()
     cpu = {}
     fit_job = (pool.submit(fit_stand_in, corner, band, fine, theta_a, path, tuning, cpu)
                if IN_LOCK else None)
     half = half_job.result()
     show(cpu_path_lock_s=path["cpu_s"], cpu_path_half_s=half["cpu_s"])
 
-    # A run of 2.3 drive cycles holds a single steady cycle at most corners, so
-    # the scatter of the fixed-code runs at tt stands wherever a run shows less.
+    # The pair ends after its second drive cycle, so the scatter of the
+    # fixed-code runs at tt stands wherever a run shows less.
     measured = {name: run["scatter"] for name, run in (("path", path), ("path_half", half))
                 if math.isfinite(run["scatter"])}
     show(**{f"{name}_scatter_ps": value * 1e12 for name, value in measured.items()})
@@ -364,7 +396,10 @@ def main():
     # in-lock runs on transistors
     uncertainty = (crossings.gap_a + timing_move + scatter + PATH_OFFSET_ERROR
                    + fine_step_s)
-    tstop = (path["first_edge"] + LOCK_CYCLES * T_DRIVE + END_MARGIN) / T_DRIVE
+    # The closed-loop deck's divider starts from the plain operating point,
+    # from which the path runs saw clk_drv first rise 88 to 385 ns in, so the
+    # run allows half a drive cycle for it.
+    tstop = (T_DRIVE / 2 + LOCK_CYCLES * T_DRIVE + END_MARGIN) / T_DRIVE
     preset = Preset(band=band, fine=lock_code, theta_a=theta_a,
                     phase_b=settled["up"]["phase_b"], gear=1)
     lock_ok, approach_ok = lock_runs(corner, preset, tstop, offset, uncertainty)

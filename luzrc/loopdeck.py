@@ -50,6 +50,15 @@ RESET_RELEASE = 8e-9
 # the DAC's slow start). The logic puts out the same codes from 100 ps on.
 HOLD_RELEASE = 1e-9
 
+# At the operating point with ph0 low, the divider's ripple outputs, the
+# Johnson slaves and the retiming slaves float, and the Johnson pair sat near
+# mid-rail at tt, so clk_drv first rose after 385 ns. The path deck sets each
+# floating node (1 for the supply) so that the first ph0 rise ripples through
+# the counter and the second one raises clk_drv.
+DIVIDER_START = {"div0_out": 0, "div1_out": 0, "div2_out": 0,
+                 "ji_s":     1, "jq_s":     1,
+                 "ri_s":     0, "rq_s":     0, "rib_s":    1, "rqb_s":    1}
+
 
 @dataclass
 class Preset:
@@ -136,13 +145,18 @@ def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes
               maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = 64,
               reltol: float = None) -> str:
     """Every analog block at fixed codes, each bit from a DC level through a
-    kit inverter, for CYCLES drive cycles; no logic in the deck."""
+    kit inverter, for CYCLES drive cycles; no logic in the deck. The
+    transistor divider starts from DIVIDER_START."""
     values = code_values(band, fine, theta, gain)
     lines = _analog(behavioural) + ["* fixed codes through kit inverters"]
     for name in CONTROL:
         level = "0" if values[name] else "{vdd}"
         lines.append(f"Vc_{name} c_{name} 0 {level}")
         lines.append(f"Xc_{name} c_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_2")
+    if not behavioural:
+        lines += ["", "* divider start",
+                  ".ic " + " ".join(f"v(xana.xdiv.{node})={'{vdd}' if level else 0}"
+                                    for node, level in DIVIDER_START.items())]
     saves = ["clk_out", "clk_drv", "dec_a", "vdd#branch"] + list(probes)
     control, write = _analysis(cycles * T_DRIVE, maxstep, trtol, saves, wave,
                                klu=not behavioural, reltol=reltol)

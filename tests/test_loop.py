@@ -491,3 +491,81 @@ def test_path_deck_integration_options():
     assert ".option trtol=7 xtrtol=7 reltol=0.0001" in body.splitlines()
     default = loopdeck.path_deck(9, 650, 2187, 2.3, "x.txt")
     assert "reltol" not in default
+
+
+def test_path_deck_divider_start():
+    from luzrc import loopdeck
+    start = [line for line in loopdeck.path_deck(9, 650, 2187, 2.3, "x.txt").splitlines()
+             if line.startswith(".ic ")]
+    assert len(start) == 1
+    assert "v(xana.xdiv.ji_s)={vdd}" in start[0] and "v(xana.xdiv.div2_out)=0" in start[0]
+    assert "v(xana.xdiv.ri_s)=0" in start[0] and "v(xana.xdiv.rib_s)={vdd}" in start[0]
+    stand_in = loopdeck.path_deck(9, 650, 2187, 2.3, "x.txt", behavioural={"dco_f0": 28e6})
+    assert ".ic " not in stand_in
+
+
+# ------------------------------------------------------------------------------
+# Probe placement and the pair's second cycle
+# ------------------------------------------------------------------------------
+
+def loop_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def probe_result(bench, code, beyond, last_event=2.26e-6):
+    return {"target_delay": code * bench.CODE_TIME + beyond, "last_event": last_event}
+
+
+def test_probe_placement_known_answer():
+    bench = loop_bench()
+    probe = probe_result(bench, 2190, 6.9e-9)
+    theta_a, stop = bench.probe_placement(2190, probe, 2200 * bench.CODE_TIME + 6.9e-9)
+    assert theta_a == 2200
+    assert stop == pytest.approx(2.26e-6 + 10 * bench.CODE_TIME + bench.PATH_MARGIN)
+
+
+def test_probe_placement_earlier_code_keeps_stop():
+    bench = loop_bench()
+    probe = probe_result(bench, 2960, 7.0e-9)
+    theta_a, stop = bench.probe_placement(2960, probe, 2943 * bench.CODE_TIME + 7.0e-9)
+    assert theta_a == 2943
+    assert stop == pytest.approx(2.26e-6 + bench.PATH_MARGIN)
+
+
+@pytest.mark.parametrize("delay, last", [(float("nan"), 2.2e-6), (160e-9, float("inf")),
+                                         (-1e-9, 2.2e-6)])
+def test_probe_placement_garbled(delay, last):
+    bench = loop_bench()
+    with pytest.raises(ValueError):
+        bench.probe_placement(2190, {"target_delay": delay, "last_event": last}, 159e-9)
+
+
+def path_events(stop):
+    """Drive edges at 385 ns and 1528 ns, d0 half a cycle on, A's crossing
+    158.8 ns after d0 and the target 1 ns after it, up to STOP."""
+    drive = np.array([385e-9, 385e-9 + T])
+    d0 = drive + T / 2
+    events = {"drive": drive, "d0": d0, "cross": d0 + 158.8e-9, "target": d0 + 159.8e-9,
+              "out": np.array([])}
+    return {name: values[values < stop] for name, values in events.items()}
+
+
+def test_path_cycles_second_cycle():
+    bench = loop_bench()
+    stop = 385e-9 + 1.5 * T + 159.8e-9 + 40e-9
+    cycles = bench.path_cycles(path_events(stop), stop)
+    assert len(cycles["target"]) == 2
+    assert cycles["target"][1] - cycles["cross"][1] == pytest.approx(1e-9)
+
+
+def test_path_cycles_stop_before_second_target_fails():
+    bench = loop_bench()
+    stop = 385e-9 + 1.5 * T + 159.0e-9
+    with pytest.raises(ngspice.SpiceError):
+        bench.path_cycles(path_events(stop), stop)

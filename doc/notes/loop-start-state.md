@@ -23,8 +23,42 @@ a whole drive cycle later, so the 2.3-cycle run held only one drive cycle
 and the bench could not read it.
 
 ## Fix
-None yet. The front-end run, which settles the filters for three drive
-cycles before it searches, put A's filter crossing at 158.84 ns, 15 ps from
-the loop bench's run, so the bench's prediction stands at tt. The path runs
-need enough cycles to show their crossing settled (a repeat of the
-crossing over the last two cycles), which adds about 40% to their cost.
+None for the crossing yet. The front-end run, which settles the filters for
+three drive cycles before it searches, put A's filter crossing at 158.84 ns,
+15 ps from the loop bench's run, so the bench's prediction stands at tt.
+
+Fixed-code runs of the path deck of commit 1dedf10 at tt (schematic, band 9,
+fine 636, code 2187, trtol 7, 0.18 ns) put A's second-cycle crossing at
+160.92 ns after d0 at reltol 1e-4, 2e-4 and 3e-4 and at the default reltol,
+and repeated it within 1 ps in cycles 3 and 4. The filter difference lay
+about 6.7 mV below that of the sign-off run from 150 ns after d0 on, before
+that cycle's target edge. The loop bench's path run at code 2185 and reltol
+1e-4 put the crossing at 158.82 ns, with its first clk_drv rise at 74.75 ns.
+The same deck file run outside the bench, with and without OMP_NUM_THREADS=1,
+put it at 160.93 ns, with the first rise at 73.46 ns, and so did the same
+deck with a 2.057 µs stop. The first cycles differed by 2.15 ns already. The
+deck therefore settles in one of two states within its first drive cycle,
+set by the process's environment rather than by the deck, and the state
+that agrees with the front-end run (158.8 ns) is not forced.
+
+## Divider start
+At the operating point ph0 is low, and the ripple outputs, the Johnson
+slaves and the retiming slaves of luzrc_div32 float. At tt the Johnson pair
+sat at 0.89 V and all four drive outputs were low, so the first clk_drv rise
+came only after the pair had resolved. The path deck now sets these nodes by
+.ic (DIVIDER_START of the loop deck), so that the first ph0 rise ripples
+through the counter and the second one raises clk_drv. The table below
+compares the first clk_drv rise with and without that start (schematic).
+
+| Corner | Plain operating point                     | Divider start                  |
+|--------|-------------------------------------------|--------------------------------|
+| tt     | 378.9 ns (code 2187, reltol 1e-4)         | 74.3 ns (code 2187, reltol 1e-4) |
+| ss     | 329 ns (sign-off run of ae83aa6, code 2950) | 101.7 ns (code 2187, default reltol) |
+| ff     | 88 ns (sign-off run of ae83aa6, code 1538)  | 41.8 ns (code 2187, default reltol) |
+
+At tt and reltol 1e-4 the second drive cycle's figures moved by less than
+the deck's own scatter: A's crossing by 0.5 ps (160.9252 to 160.9247 ns
+after d0) and the target's delay after d0 by 5.1 ps (159.2046 to
+159.1995 ns), against 7.7 ps of cycle-to-cycle scatter of that delay. The
+path runs therefore end about 0.3 µs earlier at tt and ss. The closed-loop
+deck still starts from the plain operating point.
