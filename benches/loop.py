@@ -45,10 +45,12 @@ PATH_MARGIN = 40e-9       # run on after the probe's second-cycle events
 SETTLED_CYCLE = 1         # second drive cycle after the operating point
 TRTOL = 1
 
-# path deck integration, from fixed-code runs at tt (cycles 2 to 4)
+# path deck integration, from fixed-code runs at tt (cycles 2 to 4). The
+# scatter is that of the present deck at code 2187; the offset was measured
+# on an earlier deck and has not been repeated.
 PATH_TRTOL   = 7
 PATH_RELTOL  = 1e-4
-PATH_SCATTER = 0.3e-12    # cycle-to-cycle scatter of crossing to target
+PATH_SCATTER = 6.9e-12    # cycle-to-cycle scatter of crossing to target
 PATH_OFFSET_ERROR = 10e-12  # against trtol 1 at reltol 1e-4
 
 # effective crossings, about each filter crossing

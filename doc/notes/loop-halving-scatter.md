@@ -21,7 +21,10 @@ within it. The check adds the 0.3 ps of the earlier fixed-code runs
 
 ## 3. Fix
 
-Not made. The check needs a setting whose target-delay scatter lies well
-below a quarter of a fine step. In the earlier fixed-code runs trtol 1 at
-reltol 1e-4 gave 0.8 ps at 1120 CPU s a simulated µs, which has not been
-measured at theta_a's neighbourhood.
+The check now adds the 6.9 ps crossing-to-target scatter measured on the
+present deck (PATH_SCATTER), so loop_timing is missed at every corner until
+the path runs go at a setting whose scatter lies well below a quarter of a
+fine step. In the earlier fixed-code runs trtol 1 at reltol 1e-4 gave
+0.8 ps at 1120 CPU s a simulated µs, about 1.7 times the cost of the present
+pair, which the bench's CPU budget does not hold; it has not been measured
+near theta_a on the present deck.

@@ -52,12 +52,12 @@ two runs at reltol 1e-4 agreed within 10 ps.
 
 The loop_timing check adds the scatter to the half-step move of the
 crossing-to-target time before comparing it with a quarter of a fine step
-(3.5 to 3.8 ps). The scatter used is the larger of the 0.3 ps of the earlier
-runs (PATH_SCATTER) and the scatter that either path run shows over its own
-cycles after the first. The path runs end after their second drive cycle,
-so they show none of their own. The 6.9 ps measured at code 2187 exceeds a
-quarter of a fine step by itself, so the check would fail at every corner
-with it.
+(3.5 to 3.8 ps). The scatter used is the larger of the 6.9 ps measured on
+the present deck at code 2187 (PATH_SCATTER) and the scatter that either
+path run shows over its own cycles after the first. The path runs end after
+their second drive cycle, so they show none of their own. The 6.9 ps
+exceeds a quarter of a fine step by itself, so the check fails at every
+corner at this setting.
 The 10 ps offset from the trtol 1 reference (PATH_OFFSET_ERROR) does not
 change between the two steps, so it does not enter the halving check, but it
 is added with the scatter to the uncertainty with which the in-lock runs
