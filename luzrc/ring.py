@@ -2,9 +2,11 @@
 # ring.py     ring start-up and phase spacing measurements
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 
-from .measure import _edges, _scalar, _waveform, edge_times
+from .measure import _count, _edges, _scalar, _waveform, edge_times
 
 PHASES = 8
 
@@ -106,6 +108,19 @@ def phase_edges(waves: dict, level, t_from, t_to) -> list:
     return edges
 
 
+def settled_window(edges, settle, cycles) -> tuple:
+    """The span from the ph0 edge that ends SETTLE whole cycles to the one
+    CYCLES later, widened by a sixteenth of the mean period at each end so
+    that both bounding edges lie inside it."""
+    settle, cycles = _count(settle, "settle", 0), _count(cycles, "cycles", 1)
+    edges = _edges(edges, 2)
+    if edges.size < settle + cycles + 1:
+        raise ValueError(f"{edges.size} ph0 edges, needs {settle + cycles + 1}")
+    first, last = edges[settle], edges[settle + cycles]
+    margin = (last - first) / cycles / 16
+    return float(first - margin), float(last + margin)
+
+
 def step_share(coarse, fine, limit) -> float:
     """How much of the margin to LIMIT halving the step used up.
 
@@ -118,3 +133,37 @@ def step_share(coarse, fine, limit) -> float:
     if margin <= 0:
         return float("inf")
     return abs(fine - coarse) / margin
+
+
+# ------------------------------------------------------------------------------
+# Saved state
+# ------------------------------------------------------------------------------
+
+def final_state(path) -> dict:
+    """Every node voltage at the last point of a binary ngspice raw file,
+    keyed by node name."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise ValueError(f"{path} is no binary raw file")
+
+    lines = head.decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines
+                  if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path} gives no vector or point count") from None
+    names = [line.split("\t")[2] for line in lines if line.startswith("\t")]
+    if len(names) != count or points < 1 or len(body) < 8 * count * points:
+        raise ValueError(f"{path} names {len(names)} of {count} vectors or is cut short")
+
+    last = np.frombuffer(body, dtype="<f8", count=count, offset=8 * count * (points - 1))
+    if not np.all(np.isfinite(last)):
+        raise ValueError(f"{path} ends on non-finite values")
+    return {name[2:-1]: float(value) for name, value in zip(names, last)
+            if name.startswith("v(") and name.endswith(")")}

@@ -201,3 +201,66 @@ def test_step_share_over_limit_fails_the_row():
 def test_step_share_garbled_fails(args):
     with pytest.raises(ValueError):
         ring.step_share(*args)
+
+
+# ------------------------------------------------------------------------------
+# Settled window
+# ------------------------------------------------------------------------------
+
+def test_settled_window_skips_settling_cycles():
+    edges = np.arange(8) * T_RING + 3e-9
+    first, last = ring.settled_window(edges, 3, 2)
+    assert first == pytest.approx(3e-9 + 3 * T_RING - T_RING / 16)
+    assert last == pytest.approx(3e-9 + 5 * T_RING + T_RING / 16)
+    waves = phase_record([0.0] * 8, cycles=8)
+    window = ring.settled_window(ring.phase_edges(waves, VDD / 2, 0, waves["time"][-1])[0], 3, 2)
+    worst, period = ring.spacing_error(ring.phase_edges(waves, VDD / 2, *window), pairs=True)
+    assert period == pytest.approx(T_RING, rel=1e-6)
+    assert worst == pytest.approx(0, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("args", [
+    (np.arange(5) * T_RING, 3, 2),
+    (np.arange(8) * T_RING, -1, 2),
+    (np.arange(8) * T_RING, 1, 0),
+    (np.arange(8) * T_RING, 1.5, 2),
+    (np.array([0.0, 2 * T_RING, T_RING, 3 * T_RING, 4 * T_RING]), 1, 2),
+])
+def test_settled_window_short_or_garbled_fails(args):
+    with pytest.raises(ValueError):
+        ring.settled_window(*args)
+
+
+# ------------------------------------------------------------------------------
+# Saved state
+# ------------------------------------------------------------------------------
+
+def raw_file(path, names, rows, points=None):
+    count = len(rows) if points is None else points
+    header = ["Title: * state", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+    return path
+
+
+def test_final_state_reads_last_point(tmp_path):
+    names = ["time", "v(xdco.xring.op0)", "v(ph0)", "i(vdco)"]
+    path = raw_file(tmp_path / "state.raw", names, [[0.0, 0.1, 0.2, 1e-4],
+                                                    [1e-9, 1.5, 0.3, 2e-4]])
+    assert ring.final_state(path) == {"xdco.xring.op0": 1.5, "ph0": 0.3}
+
+
+def test_final_state_cut_short_or_wrong_fails(tmp_path):
+    names = ["time", "v(ph0)"]
+    with pytest.raises(ValueError):
+        ring.final_state(raw_file(tmp_path / "short.raw", names, [[0.0, 0.1]], points=2))
+    with pytest.raises(ValueError):
+        ring.final_state(raw_file(tmp_path / "nan.raw", names, [[0.0, math.nan]]))
+    text = tmp_path / "text.raw"
+    text.write_text("Title: * state\nValues:\n 0 0.0\n")
+    with pytest.raises(ValueError):
+        ring.final_state(text)
+    with pytest.raises(ValueError):
+        ring.final_state(tmp_path / "missing.raw")
