@@ -50,4 +50,6 @@ The next table gives the phase figures and the bench CPU from single-corner runs
 
 | Corner | Phase error | Half step | Share  | Power     | Bench CPU |
 |--------|-------------|-----------|--------|-----------|-----------|
+| tt     | 3.492 ps    | 3.918 ps  | 0.0655 | 0.4097 mW | 613 s     |
+| ss     | 3.569 ps    | 3.696 ps  | 0.0198 | 0.3241 mW | 718 s     |
 | ff     | 3.753 ps    | 3.557 ps  | 0.0314 | 0.5325 mW | 751 s     |
