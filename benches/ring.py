@@ -32,7 +32,6 @@ PHASE_STEP = 0.025e-9
 # trtol 7 with reltol 1e-4). The ramp run only counts cycles after a start
 # that the bias sets, and stays at trtol 7.
 PHASE_TRTOL = 1
-PHASE_RELTOL = None
 RELEASE_TRTOL = 1
 RAMP_TRTOL = 7
 
@@ -119,13 +118,10 @@ def initial(start=None, state=None) -> list:
     return []
 
 
-def bench_text(ramp: bool, trtol: float, reltol=None, start=None, state=None) -> str:
+def bench_text(ramp: bool, trtol: float, start=None, state=None) -> str:
     codes = " ".join(dco.BITS)
     phases = " ".join(f"ph{k}" for k in range(8))
-    option = f".option method=trap klu trtol={trtol:g}"
-    if reltol:
-        option += f" reltol={reltol:g}"
-    lines = [option, supplies(ramp), "",
+    lines = [f".option method=trap klu trtol={trtol:g}", supplies(ramp), "",
              "* codes through kit inverters",
              code_text(),
              "",
@@ -136,9 +132,9 @@ def bench_text(ramp: bool, trtol: float, reltol=None, start=None, state=None) ->
     return "\n".join(lines + initial(start, state))
 
 
-def deck(step: float, stop: float, trtol: float, reltol=None, ramp: bool = False,
+def deck(step: float, stop: float, trtol: float, ramp: bool = False,
          start=None, state=None, save: bool = False) -> str:
-    lines = [bench_text(ramp, trtol, reltol, start, state), "", ".control", "set num_threads=1",
+    lines = [bench_text(ramp, trtol, start, state), "", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames",
              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
              "wrdata waves.txt " + " ".join(PROBES)]
@@ -151,11 +147,11 @@ def deck(step: float, stop: float, trtol: float, reltol=None, ramp: bool = False
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(corner, name: str, step: float, stop: float, trtol: float, reltol=None,
+def simulate(corner, name: str, step: float, stop: float, trtol: float,
              ramp: bool = False, start=None, state=None, save: bool = False):
     """One transient; the phases and the DCO supply current as a record, with
     the final state when SAVE is set."""
-    text = deck(step, stop, trtol, reltol, ramp, start, state, save)
+    text = deck(step, stop, trtol, ramp, start, state, save)
     run = run_deck(corner, name, text, levels=(dco.LEVEL,))
     path = corner.workdir / f"{name}.txt"
     (corner.workdir / "waves.txt").replace(path)
@@ -216,14 +212,14 @@ def main():
     # phase spacing, full step and half step
     stop = phase_stop(period, PHASE_SETTLE_CYCLES)
     waves, cpu["phase"], state = simulate(corner, "ring_phase", PHASE_STEP, stop, PHASE_TRTOL,
-                                          PHASE_RELTOL, start=KICK, save=True)
+                                          start=KICK, save=True)
     window = phase_window(waves, vdd, PHASE_SETTLE_CYCLES)
     error_ps, period_phase = spacing(waves, vdd, window)
     power = average_power(waves["time"], waves["i(vdco)"], vdd, *window)
 
     stop = phase_stop(period, HALF_SETTLE_CYCLES)
     half, cpu["half"], _ = simulate(corner, "ring_half", PHASE_STEP / 2, stop, PHASE_TRTOL,
-                                    PHASE_RELTOL, state=state)
+                                    state=state)
     window_half = phase_window(half, vdd, HALF_SETTLE_CYCLES)
     error_half_ps, period_half = spacing(half, vdd, window_half)
 
