@@ -42,13 +42,13 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one clean-clone run of .ci/run on commit
-ae83aa6, with an empty HOME on 8 cores and no other work on the machine.
+3adce02, with an empty HOME on 8 cores and no other work on the machine.
 Every block is its schematic; none comes from an extracted layout or from the
-model, which is not built yet. The run took 58.3 minutes of wall time and
-437 CPU minutes (26,245 s, user and system, from /usr/bin/time around
-.ci/run), and ended SIGNOFF OPEN: 35 of 61 spec items passed and every item
+model, which is not built yet. The run took 51.1 minutes of wall time and
+322 CPU minutes (19,309 s, user and system, from /usr/bin/time around
+.ci/run), and ended SIGNOFF OPEN: 36 of 61 spec items passed and every item
 that failed stands in signoff/pending. The fault preamp-pair-standard-vt was
-caught. The commit after ae83aa6 changes only this README, a note and
+caught. The commit after 3adce02 changes only this README, a note and
 signoff/pending's reasons.
 
 Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
@@ -60,42 +60,42 @@ the temperatures that a row covers.
 |---|---|---|---|---|---|
 | band_inside | 3.61 | 3.74 | 3.41 | % | met |
 | band_overlap | 68.8 | 75.6 | 58.8 | % | met |
-| band_hold | 1.06 | 2.01 | 1.71 | % | met |
+| band_hold | 1.06 | 2 | 1.71 | % | met |
 | fine_step | 82.5 to 83.8 | 74.5 to 78.8 | 84.6 to 86.3 | ppm | met |
-| loop_timing | 0 | 0 | 1 |  | missed at tt and ss, met at ff, pending |
+| loop_timing | 0 | 0 | 0 |  | missed, pending |
 | band_carry | -0.288 to -0.02 |  |  | step | met |
 | ring_start_op | 8 | 6 | 10 | cycles | met |
 | ring_start_latch | 8 | 6 | 10 | cycles | met |
 | ring_start_ramp | 6 | 2 | 10 | cycles | missed at ss, pending |
 | ring_phase_error | 3.49 | 3.57 | 3.75 | ps | met |
-| ring_phase_step | 0.0537 | 0.0082 | 0.0338 | share | met |
+| ring_phase_step | 0.0655 | 0.0198 | 0.0314 | share | met |
 | ring_power | 0.41 |  |  | mW | missed, pending |
-| filter_node_low | 0.118 | 0.143 | 0.0885 | V | met |
+| filter_node_low | 0.117 | 0.143 | 0.0884 | V | met |
 | filter_node_high | 0.315 | 0.343 | 0.287 | V | met |
 | comparator_device_v | 1.01 | 0.976 | 1.06 | V | met |
 | comparator_gate_bulk_v | 1.68 | 1.57 | 1.8 | V | met |
 | crossing_a | 50 | 66.5 | 35.6 | deg | met |
 | crossing_b | 46 | 65.8 | 31.4 | deg | met |
 | effective_offset_a | 0.258 | 0.398 | 0.128 | ns | met |
-| effective_offset_b | 0.258 | 0.398 | 0.128 | ns | met |
-| effective_curvature_a | 7.55 | 8.34 | 7.77 | ps | met |
-| effective_curvature_b | 7.55 | 8.34 | 7.78 | ps | met |
-| drive_shift_a | 77.8 | 72.9 | 52.3 | ps | missed, pending |
-| drive_shift_b | 62.4 | 59.9 | 39.6 | ps | missed, pending |
-| frontend_step | 0.16 | 0.178 | 0.0888 | 1 | met |
-| effective_supply_a | 8.41 to 125 |  |  | ps | missed, pending |
-| effective_supply_b | 32.8 to 259 |  |  | ps | missed, pending |
-| effective_supply_difference | 97.5 to 251 |  |  | ps | missed, pending |
-| swing_shift | 0.00246 to 0.123 |  |  | % | met |
+| effective_offset_b | 0.259 | 0.398 | 0.128 | ns | met |
+| effective_curvature_a | 7.56 | 8.33 | 7.77 | ps | met |
+| effective_curvature_b | 7.56 | 8.34 | 7.75 | ps | met |
+| drive_shift_a | 77.5 | 72.9 | 52.4 | ps | missed, pending |
+| drive_shift_b | 62 | 59.9 | 39.5 | ps | missed, pending |
+| frontend_step | 0.0615 | 0.0215 | 0.138 | 1 | met |
+| effective_supply_a | 7.88 to 125 |  |  | ps | missed, pending |
+| effective_supply_b | 28.2 to 259 |  |  | ps | missed, pending |
+| effective_supply_difference | 92.8 to 251 |  |  | ps | missed, pending |
+| swing_shift | 8.89e-05 to 0.116 |  |  | % | met |
 | preamp_tail_v | 0.318 to 0.421 | 0.221 to 0.324 | 0.439 to 0.542 | V | met |
 | decision_time | 0.451 to 0.461 | 0.587 to 0.653 | 0.358 to 0.361 | ns | met |
 | decision_step | 0.0133 to 0.0217 | 0.00156 to 0.00318 | 0.00616 to 0.0463 | 1 | met |
 | preamp_gain_shift | 0.947 to 0.969 |  |  | % | met |
 | comparator_power | 0.287 |  |  | mW | met |
-| dtc_inl | 1.01 | 1.13 | 0.631 | step | missed, pending |
-| dtc_trim_room | 35.3 | -28 | -49.1 | % | missed at ss and ff, pending |
-| dtc_trim_step | 12.2 | 16.2 | 8.83 | ps | missed at ss, pending |
-| dtc_tracking | 1.79 | 1.44 | 2.24 | % | missed, pending |
+| dtc_inl | 0.927 | 0.888 | 0.659 | step | missed, pending |
+| dtc_trim_room | -75.7 | -71.4 | -85.8 | % | missed, pending |
+| dtc_trim_step | 8.38 | 8.19 | 8.03 | ps | met |
+| dtc_tracking | 1.77 | 0.964 | 2.25 | % | missed, pending |
 | dtc_halving | 1 | 1 | 1 |  | met |
 | selector_mismatch | 1.26 | 1.63 | 1.07 | ps | met |
 | selector_code_spread | 1.27 | 1.61 | 1.07 | ps | met |
@@ -116,33 +116,43 @@ reason.
 ### 2.1 Cost of the run
 
 Each bench's CPU in that run is given below in seconds, as the benches
-printed it (their own ngspice runs' rusage). The selector deck prints no CPU,
-so its figure is the wall time of its single-thread run on the loaded machine.
+printed it (the rusage of their own ngspice runs). The comparator and preamp
+decks print no CPU of their own.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (DCO tuning, crossings, two path runs) | 3323 | 3235 | 3722 | 1200 |
-| ring | 1362 | 1236 | 1435 | 480 |
-| dtc | 1196 | 1091 | 1245 | 480 |
-| band | 745, and 372 for the 24 carry samples | 587 | 941 | 600 |
-| frontend | 1015, and 747 for the 4 supply samples | 828 | 763 | 720 |
-| selector (wall time) | 747 | 731 | 774 | 420 with the next two |
-| comparator and preamp decks | 34 | 21 | 19 | |
+| loop (DCO tuning, crossings, probe, two path runs) | 2891 | 2880 | 3854 | 1200 |
+| ring | 946 | 974 | 959 | 480 |
+| selector | 841 | 791 | 632 | 420 with the comparator and preamp |
+| dtc | 610 | 577 | 614 | 480 |
+| frontend | 394, and 494 for the 4 supply samples | 323 | 364 | 720 |
+| band | 277, and 253 for the 24 carry samples | 263 | 361 | 600 |
 
-The wall time is within the 60 minutes set for the run, but its CPU and every
-bench's CPU are over their budgets, which signoff/pending lists as
-ci-budget. Against the run of 61eb12a (104 minutes, 557 CPU minutes on a
-loaded machine, SIGNOFF FAIL with the DTC bench stopped at ff) the DTC bench
-finds its band from operating points and its fine code by a secant and runs
-its two steps side by side (doc/notes/dtc-bench-cost.md), the band bench
-counts one period after three settling cycles
-(doc/notes/dco-band-bench-cost.md), the ring bench runs its supply-ramp start
-at ngspice's default trtol, and the loop bench makes two path runs in place
-of three, side by side at trtol 7 and reltol 1e-4
-(doc/notes/loop-path-integration.md). Without the probe run the path runs
-landed 10 to 17 codes from the code where the target meets A's crossing, and
-loop_timing, which the run of f08abdf met at ss with 2.27 ps, is missed
-there with 4.57 ps (doc/notes/loop-theta-a-offset.md).
+The wall time is within the 60 minutes set for the run, and the CPU fell
+from 437 minutes in the run of ae83aa6 to 322, but it is over the 250 minutes
+set for it, and so are the loop, ring, selector and DTC benches and the front
+end at tt with its samples; signoff/pending lists this as ci-budget. This is
+the third recorded run over that figure, and the loop's path pair and the
+selector deck, both at reltol 1e-4, take 158 of the 322 minutes
+(doc/notes/ci-cpu-budget.md). Against the run of ae83aa6 the DTC bench times
+its ring runs from a held ring state (doc/notes/dtc-bench-cost.md), the ring
+bench sizes its phase runs in ring cycles and starts the half-step run from
+the phase run's end state (doc/notes/ring-phase-window.md), the front-end
+bench starts each delay search near the previous result
+(doc/notes/frontend-bench-cost.md), the band bench ends its ring runs 4.25
+periods after release (doc/notes/dco-band-run-length.md), and the loop bench
+places theta_a by a short probe run and ends its path pair after the second
+drive cycle (doc/notes/loop-theta-a-offset.md).
+
+Two rows moved for reasons other than cost. The DTC deck had left the
+supply of the DAC's code inverters without a source, so the DAC ran at one
+fixed code; with the codes applied the DTC draws the current for 28 MHz,
+dtc_trim_step is met at every corner and dtc_trim_room, met at tt before, is
+missed at every corner (doc/notes/dtc-bench-dac-codes.md). The loop's timing
+check now counts the 6.9 ps cycle-to-cycle scatter measured on the present
+target-path deck in place of the 0.3 ps of an earlier deck, so loop_timing,
+met at ff in the run of ae83aa6 with 2.32 ps, is missed at every corner
+(doc/notes/loop-halving-scatter.md).
 
 ### 2.2 Closed loop
 
@@ -158,10 +168,12 @@ hold the preset's codes through their operating point, because the fine
 DAC's gate line settles with a time constant near 15 µs after a code step
 (doc/notes/dac-slow-start.md). In the sign-off run the bench stops after the
 target path; `make loop` adds the stand-in's fit, the settling runs and the
-in-lock runs. The sign-off run of ae83aa6 printed the figures below
-(schematic). The path runs held one steady drive cycle each, so they printed
-no scatter of their own, and the 0.3 ps of the fixed-code runs at tt stands
-in the timing check.
+in-lock runs. A probe run at ngspice's default reltol places theta_a, and the
+path pair at trtol 7 and reltol 1e-4 ends after its second drive cycle. The
+sign-off run of 3adce02 printed the figures below (schematic). The pair's
+runs hold one steady drive cycle each, so the timing check counts the 6.9 ps
+scatter of fixed-code runs of the same deck at tt, which is over the limit by
+itself.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -169,13 +181,19 @@ in the timing check.
 | fine code for 28 MHz | 635.9 | 496.9 | 646.7 |
 | fine step at the crossing (ps) | 14.96 | 13.90 | 15.30 |
 | A's effective offset (ns) | 0.225 | 0.350 | 0.090 |
-| theta_a's distance from A's crossing (codes) | -10.4 | -16.9 | -10.9 |
-| target-path move on halving the step (ps) | 7.07 | 4.57 | 2.32 |
-| limit of that move (ps) | 3.74 | 3.48 | 3.83 |
-| predicted lock code | 684.4 | 582.1 | 696.9 |
-| CPU: DCO tuning, crossings (s) | 280, 558 | 229, 576 | 737, 584 |
-| CPU: path at 0.18 and 0.09 ns (s) | 1207, 1278 | 1190, 1241 | 1158, 1244 |
-| CPU of the bench (s) | 3323 | 3235 | 3722 |
+| theta_a's distance from A's crossing (codes) | -0.75 | 1.70 | -11.55 |
+| target-path move on halving the step (ps) | 4.45 | 2.89 | 9.39 |
+| scatter counted (ps) | 6.9 | 6.9 | 6.9 |
+| limit of move and scatter (ps) | 3.74 | 3.48 | 3.83 |
+| predicted lock code | 639.5 | 488.5 | 699.8 |
+| CPU: DCO tuning, crossings (s) | 234, 456 | 189, 461 | 620, 452 |
+| CPU: probe (s) | 394 | 383 | 1199 |
+| CPU: path at 0.18 and 0.09 ns (s) | 882, 925 | 880, 967 | 770, 813 |
+| CPU of the bench (s) | 2891 | 2880 | 3854 |
+
+At ff the probe's code and theta_a lie on either side of a selector step, so
+the pair stayed 11.6 codes from A's crossing
+(doc/notes/loop-theta-a-offset.md).
 
 The make loop bench was run at tt, ss and ff on commit c88b6b1 (the same
 schematics and deck; ss and ff from benches/loop-inlock.toml with
