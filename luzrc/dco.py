@@ -199,6 +199,15 @@ def measure(corner: Corner, points, name: str = "dco", f_low_hz=20e6,
     ring's real loads. F_LOW_HZ (one value, or one a point) sets each run's
     length, so a point below it fails rather than returning a frequency
     counted over too few cycles. TRTOL, when given, replaces ngspice's own."""
+    points, lows = checked_points(points, f_low_hz, step)
+    stops = [stop_time(low, cycles, settle) for low in lows]
+    first = points[0]
+    header = [bench_text(first.band, first.fine, corner.vdd, trtol=trtol)]
+    return sweep_run(corner, points, name, header, stops, cycles, step, settle)
+
+
+def checked_points(points, f_low_hz, step: float) -> tuple:
+    """The points as a list and one lowest frequency a point, or ValueError."""
     points = list(points)
     if not points:
         raise ValueError("no points to measure")
@@ -207,7 +216,12 @@ def measure(corner: Corner, points, name: str = "dco", f_low_hz=20e6,
     lows = list(f_low_hz) if isinstance(f_low_hz, (list, tuple)) else [f_low_hz] * len(points)
     if len(lows) != len(points) or not all(low > 0 for low in lows):
         raise ValueError("one positive lowest frequency a point is needed")
-    stops = [stop_time(low, cycles, settle) for low in lows]
+    return points, lows
+
+
+def sweep_run(corner: Corner, points, name: str, header: list, stops: list, cycles: int,
+              step: float, settle: int) -> Sweep:
+    """One ngspice run through every point after the deck lines HEADER."""
     results = result_file(corner, name)
     first = points[0]
     control, previous = [], code_bits(first.band, first.fine)
@@ -215,8 +229,7 @@ def measure(corner: Corner, points, name: str = "dco", f_low_hz=20e6,
         control += point_control(index, point, previous, corner.vdd, stops[index], cycles, step,
                                  results, settle)
         previous = code_bits(point.band, point.fine)
-    body = "\n".join([bench_text(first.band, first.fine, corner.vdd, trtol=trtol),
-                      start_state(corner.vdd), "", ".control", "set num_threads=1",
+    body = "\n".join([*header, start_state(corner.vdd), "", ".control", "set num_threads=1",
                       "set numdgt=10", *control, *done(results), ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))
     figures = read_results(results, run)
@@ -243,71 +256,25 @@ def ring_runs(corner: Corner, points, name: str, f_low_hz, cycles: int = 1,
     """Frequency and supply current at each point, counted as measure counts
     them, from runs that end SETTLE + CYCLES + RELEASE_PERIODS periods of
     F_LOW_HZ after release."""
-    points = list(points)
-    if not points:
-        raise ValueError("no points to measure")
-    if not 0 < step <= MAX_STEP:
-        raise ValueError(f"time step {step:g} s lies outside (0, {MAX_STEP:g}]")
-    lows = list(f_low_hz) if isinstance(f_low_hz, (list, tuple)) else [f_low_hz] * len(points)
-    if len(lows) != len(points) or not all(low > 0 for low in lows):
-        raise ValueError("one positive lowest frequency a point is needed")
+    points, lows = checked_points(points, f_low_hz, step)
     stops = [(settle + cycles + RELEASE_PERIODS) / low for low in lows]
-
-    results = result_file(corner, name)
     first = points[0]
-    control, previous = [], code_bits(first.band, first.fine)
-    for index, point in enumerate(points):
-        control += point_control(index, point, previous, corner.vdd, stops[index], cycles, step,
-                                 results, settle)
-        previous = code_bits(point.band, point.fine)
-    body = "\n".join([".option klu", bench_text(first.band, first.fine, corner.vdd),
-                      start_state(corner.vdd), "", ".control", "set num_threads=1",
-                      "set numdgt=10", *control, *done(results), ".endc"])
-    run = run_deck(corner, name, body, levels=(LEVEL,))
-    figures = read_results(results, run)
-
-    found = []
-    for index, point in enumerate(points):
-        f_hz = figures.get(f"freq_{index}")
-        supply = figures.get(f"supply_{index}")
-        if not isinstance(f_hz, float) or not isinstance(supply, float) or not f_hz > 0:
-            raise SpiceError(f"{name}: no frequency at band {point.band}, fine {point.fine}, "
-                             f"{point.temp:g} C (see {run.deck.with_suffix('.log')})")
-        found.append(Result(point, f_hz, supply))
-    return Sweep(found, run.cpu_s, sum(stops))
+    header = [".option klu", bench_text(first.band, first.fine, corner.vdd)]
+    return sweep_run(corner, points, name, header, stops, cycles, step, settle)
 
 
 def currents(corner: Corner, points, name: str = "dco_current") -> tuple:
     """Control current into the ring at each point, from operating points of
     the DCO alone (its loads draw nothing from ictl): ({point: amps}, cpu_s)."""
-    points = list(points)
-    if not points:
-        raise ValueError("no points to measure")
-    first = points[0]
-    results = result_file(corner, name)
-    control, previous = [], code_bits(first.band, first.fine)
-    for index, point in enumerate(points):
-        control += code_control(point, previous, corner.vdd)
-        control += ["op", f"let ictl_{index} = {ICTL}", f"print ictl_{index} >> {results}",
-                    "destroy all"]
-        previous = code_bits(point.band, point.fine)
-    body = "\n".join([bench_text(first.band, first.fine, corner.vdd, loads=False), "",
-                      ".control", "set num_threads=1", "set numdgt=10", *control,
-                      *done(results), ".endc"])
-    run = run_deck(corner, name, body, levels=(LEVEL,))
-    figures = read_results(results, run)
-    found = {}
-    for index, point in enumerate(points):
-        value = figures.get(f"ictl_{index}")
-        if not isinstance(value, float) or not value > 0:
-            raise SpiceError(f"{name}: no control current at band {point.band}, "
-                             f"fine {point.fine}, {point.temp:g} C")
-        found[point] = value
-    return found, run.cpu_s
+    return control_currents(corner, points, name, [])
 
 
 def operating_currents(corner: Corner, points, name: str) -> tuple:
     """Control currents as currents gives them, solved with KLU: ({point: amps}, cpu_s)."""
+    return control_currents(corner, points, name, [".option klu"])
+
+
+def control_currents(corner: Corner, points, name: str, options: list) -> tuple:
     points = list(points)
     if not points:
         raise ValueError("no points to measure")
@@ -319,7 +286,7 @@ def operating_currents(corner: Corner, points, name: str) -> tuple:
         control += ["op", f"let ictl_{index} = {ICTL}", f"print ictl_{index} >> {results}",
                     "destroy all"]
         previous = code_bits(point.band, point.fine)
-    body = "\n".join([".option klu", bench_text(first.band, first.fine, corner.vdd, loads=False),
+    body = "\n".join([*options, bench_text(first.band, first.fine, corner.vdd, loads=False),
                       "", ".control", "set num_threads=1", "set numdgt=10", *control,
                       *done(results), ".endc"])
     run = run_deck(corner, name, body, levels=(LEVEL,))

@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+from bench_loader import load_bench
 from luzrc import dtc
 
 STEP = 70e-12
@@ -161,13 +162,7 @@ def test_window_rejects_a_bad_estimate(arguments):
 # ------------------------------------------------------------------------------
 
 def _bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "dtc.py"
-    spec = importlib.util.spec_from_file_location("dtc_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("dtc")
 
 
 def _unsourced_rails(text):

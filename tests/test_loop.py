@@ -8,6 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from bench_loader import load_bench
 from luzrc import measure, ngspice, trace
 
 T = 1.142857e-6
@@ -509,13 +510,7 @@ def test_path_deck_divider_start():
 # ------------------------------------------------------------------------------
 
 def loop_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
-    spec = importlib.util.spec_from_file_location("loop_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("loop")
 
 
 def probe_result(bench, code, beyond, last_event=2.26e-6):
