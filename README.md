@@ -42,13 +42,13 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one clean-clone run of .ci/run on commit
-3adce02, with an empty HOME on 8 cores and no other work on the machine.
+53ffa7c, with an empty HOME on 8 cores and no other work on the machine.
 Every block is its schematic; none comes from an extracted layout or from the
-model, which is not built yet. The run took 51.1 minutes of wall time and
-322 CPU minutes (19,309 s, user and system, from /usr/bin/time around
+model, which is not built yet. The run took 49.6 minutes of wall time and
+317 CPU minutes (19,025 s, user and system, from /usr/bin/time around
 .ci/run), and ended SIGNOFF OPEN: 36 of 61 spec items passed and every item
 that failed stands in signoff/pending. The fault preamp-pair-standard-vt was
-caught. The commit after 3adce02 changes only this README, a note and
+caught. The commit after 53ffa7c changes only this README, a note and
 signoff/pending's reasons.
 
 Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
@@ -121,20 +121,20 @@ decks print no CPU of their own.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (DCO tuning, crossings, probe, two path runs) | 2891 | 2880 | 3854 | 1200 |
-| ring | 946 | 974 | 959 | 480 |
-| selector | 841 | 791 | 632 | 420 with the comparator and preamp |
-| dtc | 610 | 577 | 614 | 480 |
-| frontend | 394, and 494 for the 4 supply samples | 323 | 364 | 720 |
-| band | 277, and 253 for the 24 carry samples | 263 | 361 | 600 |
+| loop (DCO tuning, crossings, probe, two path runs) | 2903 | 2915 | 3637 | 1200 |
+| ring | 959 | 972 | 934 | 480 |
+| selector | 796 | 795 | 543 | 420 with the comparator and preamp |
+| dtc | 566 | 529 | 548 | 480 |
+| frontend | 419, and 433 for the 4 supply samples | 328 | 335 | 720 |
+| band | 337, and 289 for the 24 carry samples | 312 | 440 | 600 |
 
 The wall time is within the 60 minutes set for the run, and the CPU fell
-from 437 minutes in the run of ae83aa6 to 322, but it is over the 250 minutes
-set for it, and so are the loop, ring, selector and DTC benches and the front
-end at tt with its samples; signoff/pending lists this as ci-budget. This is
-the third recorded run over that figure, and the loop's path pair and the
-selector deck, both at reltol 1e-4, take 158 of the 322 minutes
-(doc/notes/ci-cpu-budget.md). Against the run of ae83aa6 the DTC bench times
+from 437 minutes in the run of ae83aa6 to 317, but it is over the 250 minutes
+set for it, and so is every bench at tt, where the band and front-end
+samples run; signoff/pending lists this as ci-budget. Three recorded runs
+with changed bench code have been over that figure, and the loop's path pair
+at reltol 1e-4 with its probe run and the selector deck at reltol 1e-4 take
+146 of the 317 minutes (doc/notes/ci-cpu-budget.md). Against the run of ae83aa6 the DTC bench times
 its ring runs from a held ring state (doc/notes/dtc-bench-cost.md), the ring
 bench sizes its phase runs in ring cycles and starts the half-step run from
 the phase run's end state (doc/notes/ring-phase-window.md), the front-end
@@ -170,7 +170,7 @@ DAC's gate line settles with a time constant near 15 µs after a code step
 target path; `make loop` adds the stand-in's fit, the settling runs and the
 in-lock runs. A probe run at ngspice's default reltol places theta_a, and the
 path pair at trtol 7 and reltol 1e-4 ends after its second drive cycle. The
-sign-off run of 3adce02 printed the figures below (schematic). The pair's
+sign-off run of 53ffa7c printed the figures below (schematic). The pair's
 runs hold one steady drive cycle each, so the timing check counts the 6.9 ps
 scatter of fixed-code runs of the same deck at tt, which is over the limit by
 itself.
@@ -186,10 +186,10 @@ itself.
 | scatter counted (ps) | 6.9 | 6.9 | 6.9 |
 | limit of move and scatter (ps) | 3.74 | 3.48 | 3.83 |
 | predicted lock code | 639.5 | 488.5 | 699.8 |
-| CPU: DCO tuning, crossings (s) | 234, 456 | 189, 461 | 620, 452 |
-| CPU: probe (s) | 394 | 383 | 1199 |
-| CPU: path at 0.18 and 0.09 ns (s) | 882, 925 | 880, 967 | 770, 813 |
-| CPU of the bench (s) | 2891 | 2880 | 3854 |
+| CPU: DCO tuning, crossings (s) | 284, 520 | 221, 543 | 725, 532 |
+| CPU: probe (s) | 413 | 392 | 1127 |
+| CPU: path at 0.18 and 0.09 ns (s) | 818, 867 | 856, 902 | 595, 658 |
+| CPU of the bench (s) | 2903 | 2915 | 3637 |
 
 At ff the probe's code and theta_a lie on either side of a selector step, so
 the pair stayed 11.6 codes from A's crossing
