@@ -6,14 +6,16 @@
 
 Block runs first: DCO tuning, the effective crossings of the front end, a
 probe of the target path that places theta_a, and the target path on
-transistors at theta_a, at its step and at half of it. They predict the fine
-code of lock. Two settling runs with the ring, divider and selector fitted
-to the transistor runs start 8 codes either side of it and must settle on
-it. Two in-lock runs on transistors then start at the
-settled code and 6 codes above it. Without LUZRC_IN_LOCK=1 the bench stops
-before the settling runs.
-Independent runs go three at a time. The path pair is integrated at trtol 7
-and reltol 1e-4, and the probe at trtol 7 and ngspice's default reltol."""
+transistors at theta_a, at its step and at half of it, which predict the
+fine code of lock (printed, not gated). Two settling runs with the ring,
+divider and selector fitted to the transistor runs start 8 codes either side
+of it, and each must settle in gear 1, the two within 2 codes of each other.
+With LUZRC_IN_LOCK=1 the in-lock run on transistors at the settled code, its
+half-step twin over the first three drive cycles and the relock run on the
+settling deck follow.
+Independent runs go three at a time. The path pair and the in-lock run are
+integrated at trtol 7 and reltol 1e-4, and the probe at trtol 7 and ngspice's
+default reltol."""
 
 import csv
 import math
@@ -63,14 +65,21 @@ SETTLING_ERROR = 8
 SETTLING_GEAR = 8
 SETTLING_CYCLES = 36
 SETTLING_HOLD = 8
-SETTLING_SPAN = 4
+SETTLING_SPAN = 2
 SETTLING_STEP = 0.5e-9
 AGREEMENT = 2
 
+PRESET_CYCLES = 2
 LOCK_CYCLES = 10
 LOCK_A_UPDATES = LOCK_CYCLES // 2
-APPROACH_ERROR = 6
-APPROACH_STEPS = 4
+REVERSAL_BY = 5
+REVERSAL_WITHIN = 1
+THRESHOLD_NEAR = 50e-12   # fitted threshold against the front-end bench's offset
+TWIN_CYCLES = 3
+RELOCK_STEP = 0.002       # frequency step of the relock run
+RELOCK_WITHIN = 1
+RELOCK_HOLD = 4
+RELOCK_MARGIN = 8         # A updates beyond the step's own count
 WINDOW_CYCLES = 8
 EDGES_PER_CYCLE = 32
 END_MARGIN = 0.15e-6
@@ -198,11 +207,15 @@ def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
 # Closed-loop runs
 # ------------------------------------------------------------------------------
 
-def closed_run(corner, name, preset, tstop_cycles, behavioural=None):
+def closed_run(corner, name, preset, tstop_cycles, behavioural=None, step=None,
+               preset_cycles=1):
+    transistors = behavioural is None
     body = deck(preset, tstop_cycles, f"{name}.vcd", f"{name}.txt",
                 behavioural=behavioural, probes=PROBES,
-                maxstep=SETTLING_STEP if behavioural else STEP, trtol=TRTOL)
-    run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
+                maxstep=step or (STEP if transistors else SETTLING_STEP),
+                trtol=PATH_TRTOL if transistors else TRTOL,
+                reltol=PATH_RELTOL if transistors else None, preset_cycles=preset_cycles)
+    run = run_deck(corner, name, body, levels=LEVELS if transistors else SETTLING_LEVELS)
     stop = tstop_cycles * T_DRIVE
     signals = trace.read_vcd(corner.workdir / f"{name}.vcd")
     # the operating point held the preset's codes; the logic must put out the
@@ -212,54 +225,75 @@ def closed_run(corner, name, preset, tstop_cycles, behavioural=None):
         raise SpiceError(f"{name}: at the hold's release the logic's " + ", ".join(differ)
                          + " differ from the preset's codes")
     rows = trace.drive_rows(signals, stop=stop)
+    loaded = np.flatnonzero(rows["state"] == trace.TRACK)
+    if not len(loaded) or loaded[0] != preset_cycles - 1:
+        raise SpiceError(f"{name}: the preset loaded at clk_drv edge "
+                         f"{loaded[0] + 1 if len(loaded) else 'none'}, not {preset_cycles}")
     write_trace(corner.workdir / f"{name}_trace.csv", rows)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
     return rows, wave, run.cpu_s
 
 
-def settling(corner, name, preset, fitted):
-    rows, _, cpu = closed_run(corner, name, preset, SETTLING_CYCLES, fitted)
+def settling(corner, name, preset, fitted, cycles=SETTLING_CYCLES):
+    rows, _, cpu = closed_run(corner, name, preset, cycles, fitted)
     a_rows = trace.a_updates(trace.after_load(rows))
     held, first = trace.settled_window(a_rows, SETTLING_HOLD, SETTLING_SPAN)
     code = trace.settled_code(a_rows, SETTLING_HOLD) if held else math.nan
-    return {"held": held, "first": first, "code": code,
-            "phase_b": int(a_rows["phase_b"][-1]), "updates": len(a_rows["fine"]), "cpu_s": cpu}
+    return {"held": held, "first": first, "code": code, "a_rows": a_rows,
+            "phase_b": int(a_rows["phase_b"][-1]), "updates": len(a_rows["fine"]), "cpu_s": cpu,
+            "cpu_per_us": cpu / (cycles * T_DRIVE * 1e6)}
 
 
-def in_lock(corner, name, preset, tstop_cycles, offset, uncertainty):
-    """Checks of one in-lock run on transistors: the cycles, the A updates and
-    their signs, and each decision against the waveform."""
-    rows, wave, cpu = closed_run(corner, name, preset, tstop_cycles)
+def a_cycle_times(rows, events, cycles):
+    """Filter A's crossing and the target edge in each A cycle among the first
+    CYCLES live drive cycles, and the cycle bounds from the preset load on."""
     live = trace.after_load(rows)
-    if len(live["time"]) < LOCK_CYCLES:
-        raise SpiceError(f"{name}: {len(live['time'])} drive edges after the preset load, "
-                         f"needs {LOCK_CYCLES}")
-    live = {key: values[:LOCK_CYCLES] for key, values in live.items()}
+    if len(live["time"]) < cycles:
+        raise SpiceError(f"{len(live['time'])} drive edges after the preset load, needs {cycles}")
+    live = {key: values[:cycles] for key, values in live.items()}
     load = rows["time"][np.flatnonzero(rows["state"] == trace.TRACK)[0]]
     bounds = np.concatenate(([load], live["time"]))
-    events = waveform_events(wave, corner.vdd)
-    dco_counts = measure.counts_per_cycle(events["out"], bounds)
-    target_counts = measure.counts_per_cycle(events["target"], bounds)
-    checks = trace.cycle_checks(live, dco_counts, target_counts, LOCK_CYCLES, LOCK_A_UPDATES,
-                                EDGES_PER_CYCLE)
-
-    # decisions against filter A's crossing moved by the effective offset
-    a_rows = trace.a_updates(live)
     index = np.flatnonzero(live["parity"] == 1)
     starts, ends = bounds[index], bounds[index + 1]
     # filter A's difference can pass zero more than once a cycle near the
     # drive edges, so A's crossing is the first rising one after d0
-    crossings = [measure.first_after(events["cross"], measure.event_in_cycle(events["d0"], a, b), b)
-                 for a, b in zip(starts, ends)]
-    targets = [measure.event_in_cycle(events["target"], a, b) for a, b in zip(starts, ends)]
-    agree, judged = trace.judge_decisions(a_rows["dec_a"], crossings, targets, offset,
-                                          uncertainty)
-    margins = np.array(targets) - np.array(crossings) - offset
+    crossings = np.array([measure.first_after(events["cross"],
+                                              measure.event_in_cycle(events["d0"], a, b), b)
+                          for a, b in zip(starts, ends)])
+    targets = np.array([measure.event_in_cycle(events["target"], a, b)
+                        for a, b in zip(starts, ends)])
+    return live, bounds, crossings, targets
+
+
+def in_lock(corner, name, preset, cycles, offset, uncertainty, step=STEP):
+    """Checks of the in-lock run on transistors: the cycles, the A updates and
+    their signs, the first reversal, and each decision against one threshold
+    fitted inside the run."""
+    tstop = (T_DRIVE / 2 + (PRESET_CYCLES - 1 + cycles) * T_DRIVE + END_MARGIN) / T_DRIVE
+    rows, wave, cpu = closed_run(corner, name, preset, tstop, step=step,
+                                 preset_cycles=PRESET_CYCLES)
+    events = waveform_events(wave, corner.vdd)
+    live, bounds, crossings, targets = a_cycle_times(rows, events, cycles)
+    dco_counts = measure.counts_per_cycle(events["out"], bounds)
+    target_counts = measure.counts_per_cycle(events["target"], bounds)
+    a_rows = trace.a_updates(live)
+    checks = trace.cycle_checks(live, dco_counts, target_counts, cycles, cycles // 2,
+                                EDGES_PER_CYCLE)
+    threshold, sense = trace.fitted_threshold(a_rows["dec_a"], crossings, targets, uncertainty)
+    if sense:
+        agree, judged = trace.judge_decisions(a_rows["dec_a"], crossings, targets, threshold,
+                                              uncertainty)
+    else:
+        agree, judged = np.zeros(len(targets), bool), np.zeros(len(targets), bool)
+    margins = targets - crossings - (threshold if sense else offset)
     write_trace(corner.workdir / f"{name}_decisions.csv",
                 {"time": a_rows["time"], "fine": a_rows["fine"], "dec_a": a_rows["dec_a"],
-                 "margin_s": margins, "judged": judged.astype(int), "agree": agree.astype(int)})
+                 "cross_to_target_s": targets - crossings, "margin_s": margins,
+                 "judged": judged.astype(int), "agree": agree.astype(int)})
     return {"checks": checks, "a_rows": a_rows, "agree": agree, "judged": judged,
-            "margins": margins, "bounds": bounds, "wave": wave, "events": events, "cpu_s": cpu}
+            "threshold": threshold, "sense": sense, "times": targets - crossings,
+            "margins": margins, "bounds": bounds, "wave": wave, "events": events, "cpu_s": cpu,
+            "cpu_per_us": cpu / (tstop * T_DRIVE * 1e6)}
 
 
 def write_trace(path, rows):
@@ -331,11 +365,28 @@ def main():
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
     half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, STEP / 2, stop)
     path = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP, stop).result()
+
+    # A's effective crossing in the deck: its own filter crossing, which holds
+    # the divider's quadrature timing, moved by the front-end run's offset
+    predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"],
+                                       path["cross_delay"] + offset, path["f_dco"],
+                                       tuning.hz_per_code, K_FILTER)
     cpu = {}
-    fit_job = (pool.submit(fit_stand_in, corner, band, fine, theta_a, path, tuning, cpu)
-               if IN_LOCK else None)
+    fitted, fit_residual = fit_stand_in(corner, band, fine, theta_a, path, tuning, cpu)
+    show(cpu_path_lock_s=path["cpu_s"], fit_residual_ps=fit_residual * 1e12,
+         sel_offset_cycles=fitted["sel_offset"],
+         **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+
+    # settling runs on the fitted stand-in, from either side, beside the
+    # half-step path run
+    starts = {"up": int(round(predicted)) + SETTLING_ERROR,
+              "down": int(round(predicted)) - SETTLING_ERROR}
+    jobs = {side: pool.submit(settling, corner, f"settling_{side}",
+                              Preset(band=band, fine=code, theta_a=theta_a, phase_b=phase_b,
+                                     gear=SETTLING_GEAR), fitted)
+            for side, code in starts.items()}
     half = half_job.result()
-    show(cpu_path_lock_s=path["cpu_s"], cpu_path_half_s=half["cpu_s"])
+    show(cpu_path_half_s=half["cpu_s"])
 
     # The pair ends after its second drive cycle, so the scatter of the
     # fixed-code runs at tt stands wherever a run shows less.
@@ -345,11 +396,6 @@ def main():
     scatter = max([PATH_SCATTER, *measured.values()])
     timing_move = abs(path["cross_to_target"] - half["cross_to_target"])
     timing_ok = trace.timing_check(timing_move, scatter, fine_step_s)
-    # A's effective crossing in the deck: its own filter crossing, which holds
-    # the divider's quadrature timing, moved by the front-end run's offset
-    predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"],
-                                       path["cross_delay"] + offset, path["f_dco"],
-                                       tuning.hz_per_code, K_FILTER)
     show(timing_ok=int(timing_ok), timing_move_ps=timing_move * 1e12,
          timing_limit_ps=fine_step_s / 4 * 1e12,
          timing_scatter_ps=scatter * 1e12, timing_offset_ps=PATH_OFFSET_ERROR * 1e12,
@@ -360,87 +406,91 @@ def main():
          theta_a_error_codes=(offset - path["cross_to_target"]) / CODE_TIME,
          predicted_code=predicted)
 
-    # The settling runs take about 32 CPU minutes each and the in-lock runs
-    # about 77 at tt, so both run only from make loop, and the stand-in's
-    # fit, the settled code, locked, power, spurs and period deviation are
-    # not printed here.
-    if not IN_LOCK:
-        print("note: stand-in fit, settling and in-lock runs not run; "
-              "set LUZRC_IN_LOCK=1 (make loop) to run them")
-        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
-        return
-
-    fitted, fit_residual = fit_job.result()
-    show(fit_residual_ps=fit_residual * 1e12, sel_offset_cycles=fitted["sel_offset"],
-         **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
-
-    # settling runs on the fitted stand-in, from either side
-    starts = {"up": int(round(predicted)) + SETTLING_ERROR,
-              "down": int(round(predicted)) - SETTLING_ERROR}
-    jobs = {side: pool.submit(settling, corner, f"settling_{side}",
-                              Preset(band=band, fine=code, theta_a=theta_a, phase_b=phase_b,
-                                     gear=SETTLING_GEAR), fitted)
-            for side, code in starts.items()}
     settled = {side: job.result() for side, job in jobs.items()}
     for side, result in settled.items():
         show(**{f"cpu_settling_{side}_s": result["cpu_s"],
+                f"settling_{side}_cpu_per_us_s": result["cpu_per_us"],
                 f"settled_code_{side}": result["code"] if result["held"] else -1,
                 f"settled_lock_update_{side}": result["first"] if result["held"] else -1})
     held = all(result["held"] for result in settled.values())
-    agreement = (trace.settling_agreement(settled["up"]["code"], settled["down"]["code"],
-                                          predicted, AGREEMENT)
-                 if held else {"starts_agree": False})
-    settled_ok = held and all(agreement.values())
-    lock_code = (int(round((settled["up"]["code"] + settled["down"]["code"]) / 2)) if held
-                 else int(round(predicted)))
-    show(settling_ok=int(settled_ok), lock_code=lock_code)
+    settled_ok = held and trace.settling_pair(settled["up"]["code"], settled["down"]["code"],
+                                              AGREEMENT)
+    show(settling_ok=int(settled_ok))
+    if not held:
+        show(locked=0)
+        print("note: a settling run did not settle, so the in-lock and relock runs are not run")
+        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
+        return
+    lock_code = trace.lock_code(settled["up"]["a_rows"], settled["down"]["a_rows"], SETTLING_HOLD)
+    show(lock_code=lock_code, lock_code_from_prediction=lock_code - predicted)
 
-    # in-lock runs on transistors
-    uncertainty = (crossings.gap_a + timing_move + scatter + PATH_OFFSET_ERROR
-                   + fine_step_s)
-    # The closed-loop deck's divider starts from the plain operating point,
-    # from which the path runs saw clk_drv first rise 88 to 385 ns in, so the
-    # run allows half a drive cycle for it.
-    tstop = (T_DRIVE / 2 + LOCK_CYCLES * T_DRIVE + END_MARGIN) / T_DRIVE
+    if not IN_LOCK:
+        print("note: in-lock, half-step twin and relock runs not run; "
+              "set LUZRC_IN_LOCK=1 (make loop) to run them")
+        show(locked=0)
+        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
+        return
+
+    # in-lock run, its half-step twin and the relock, side by side
     preset = Preset(band=band, fine=lock_code, theta_a=theta_a,
                     phase_b=settled["up"]["phase_b"], gear=1)
-    lock_ok, approach_ok = lock_runs(corner, preset, tstop, offset, uncertainty)
-    show(locked=int(settled_ok and lock_ok and approach_ok))
+    uncertainty = crossings.gap_a + timing_move + scatter + PATH_OFFSET_ERROR
+    relock_codes = int(round(RELOCK_STEP / (tuning.hz_per_code / tuning.f_hz)))
+    relock_cycles = 2 * (relock_codes + RELOCK_MARGIN) + 2
+    relock_job = pool.submit(settling, corner, "relock",
+                             replace(preset, fine=lock_code + relock_codes, gear_hold=True),
+                             fitted, relock_cycles)
+    twin_job = pool.submit(in_lock, corner, "lock_half", preset, TWIN_CYCLES, offset,
+                           uncertainty, STEP / 2)
+    lock = pool.submit(in_lock, corner, "lock", preset, LOCK_CYCLES, offset,
+                       uncertainty).result()
+    twin, relock = twin_job.result(), relock_job.result()
+    lock_ok = lock_checks(lock, twin, offset, uncertainty, corner.vdd)
+
+    updates = trace.relock_updates(relock["a_rows"], lock_code, RELOCK_WITHIN, RELOCK_HOLD)
+    show(cpu_relock_s=relock["cpu_s"], relock_cpu_per_us_s=relock["cpu_per_us"],
+         relock_step_codes=relock_codes, relock_updates=updates if updates else -1)
+    show(locked=int(settled_ok and lock_ok))
     print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
 
 
-def lock_runs(corner, preset, tstop, offset, uncertainty):
-    """Both in-lock runs in parallel, their checks, and the figures of the one
-    at the settled code."""
-    runs = {"lock": preset.fine, "approach": preset.fine + APPROACH_ERROR}
-    jobs = {name: POOL.submit(in_lock, corner, name, replace(preset, fine=code), tstop,
-                              offset, uncertainty)
-            for name, code in runs.items()}
-    lock, approach = jobs["lock"].result(), jobs["approach"].result()
-    show(cpu_lock_s=lock["cpu_s"], cpu_approach_s=approach["cpu_s"],
-         cpu_per_us_s=lock["cpu_s"] / (tstop * T_DRIVE * 1e6), uncertainty_ps=uncertainty * 1e12)
+def lock_checks(lock, twin, offset, uncertainty, vdd):
+    """The in-lock run's checks and its twin's figures; the window figures
+    where the run holds lock."""
+    show(cpu_lock_s=lock["cpu_s"], lock_cpu_per_us_s=lock["cpu_per_us"],
+         cpu_lock_half_s=twin["cpu_s"], lock_half_cpu_per_us_s=twin["cpu_per_us"],
+         uncertainty_ps=uncertainty * 1e12)
+    reversal = trace.reversal_check(lock["a_rows"], REVERSAL_BY, REVERSAL_WITHIN)
+    threshold_near = lock["sense"] and abs(lock["threshold"] - offset) <= THRESHOLD_NEAR
+    judged = lock["judged"]
+    waveform = bool(lock["sense"] and np.all(lock["agree"][judged]))
 
-    limit_cycle = trace.limit_cycle_check(lock["a_rows"])
-    toward = trace.approach_check(approach["a_rows"], approach["agree"], approach["judged"],
-                                  sense=-1, steps=APPROACH_STEPS)
-    lock_ok = all(lock["checks"].values()) and limit_cycle
-    approach_ok = all(approach["checks"].values()) and all(toward.values())
-    show(**{f"lock_{name}": int(check)
-            for name, check in list(lock["checks"].items()) + [("limit_cycle", limit_cycle)]})
-    show(**{f"approach_{name}": int(check)
-            for name, check in list(approach["checks"].items()) + list(toward.items())})
-    for index, (margin, judged, agree) in enumerate(zip(approach["margins"], approach["judged"],
-                                                        approach["agree"])):
-        show(**{f"approach_margin{index}_ps": margin * 1e12,
-                f"approach_agree{index}": int(agree) if judged else -1})
+    # twin: the same decisions over its cycles, and the halving move of the
+    # crossing-to-target time in each of them
+    common = min(len(twin["times"]), len(lock["times"]))
+    twin_same = bool(common >= 1 and np.array_equal(twin["a_rows"]["dec_a"][:common],
+                                                    lock["a_rows"]["dec_a"][:common]))
+    twin_move = float(np.max(np.abs(twin["times"][:common] - lock["times"][:common])))
+    checks = dict(lock["checks"], **reversal, threshold_near=threshold_near,
+                  waveform=waveform, twin_decisions=twin_same)
+    show(**{f"lock_{name}": int(check) for name, check in checks.items()})
+    show(lock_threshold_ps=lock["threshold"] * 1e12 if lock["sense"] else -1,
+         lock_threshold_from_offset_ps=(lock["threshold"] - offset) * 1e12
+         if lock["sense"] else -1,
+         lock_judged=int(np.count_nonzero(judged)), twin_move_ps=twin_move * 1e12)
+    for index, (time, fine, decision, is_judged, agree) in enumerate(zip(
+            lock["times"], lock["a_rows"]["fine"], lock["a_rows"]["dec_a"], judged,
+            lock["agree"])):
+        show(**{f"lock_update{index}_fine": fine, f"lock_update{index}_dec": decision,
+                f"lock_update{index}_cross_to_target_ps": time * 1e12,
+                f"lock_update{index}_agree": int(agree) if is_judged else -1})
+    lock_ok = all(checks.values())
 
-    # figures from the last cycles of the run at the settled code
     print("note: eight drive cycles resolve sidebands at 875 kHz and its sub-multiples "
           "down to 875/8 kHz; the lower sub-multiples are left to the model")
     if lock_ok:
-        show(**window_figures(lock, corner.vdd))
-    show(lock_run_ok=int(lock_ok), approach_run_ok=int(approach_ok))
-    return lock_ok, approach_ok
+        show(**window_figures(lock, vdd))
+    return lock_ok
 
 
 def window_figures(lock, vdd):

@@ -141,6 +141,12 @@ def _analog(behavioural):
             ""]
 
 
+def _divider_start():
+    return ["", "* divider start",
+            ".ic " + " ".join(f"v(xana.xdiv.{node})={'{vdd}' if level else 0}"
+                              for node, level in DIVIDER_START.items())]
+
+
 def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes=(),
               maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = 64,
               reltol: float = None) -> str:
@@ -154,9 +160,7 @@ def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes
         lines.append(f"Vc_{name} c_{name} 0 {level}")
         lines.append(f"Xc_{name} c_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_2")
     if not behavioural:
-        lines += ["", "* divider start",
-                  ".ic " + " ".join(f"v(xana.xdiv.{node})={'{vdd}' if level else 0}"
-                                    for node, level in DIVIDER_START.items())]
+        lines += _divider_start()
     saves = ["clk_out", "clk_drv", "dec_a", "vdd#branch"] + list(probes)
     control, write = _analysis(cycles * T_DRIVE, maxstep, trtol, saves, wave,
                                klu=not behavioural, reltol=reltol)
@@ -170,7 +174,8 @@ def start_codes(preset: Preset) -> dict:
 
 
 def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
-         probes=(), maxstep: float = STEP, trtol: float = 1) -> str:
+         probes=(), maxstep: float = STEP, trtol: float = 1, reltol: float = None,
+         preset_cycles: int = 1) -> str:
     """Closed loop for CYCLES drive cycles from a preset start.
 
     With BEHAVIOURAL (the fitted parameters of luzrc_clock_beh), the ring,
@@ -178,13 +183,18 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
     The logic's outputs reach the analog blocks through a kit inverter each;
     the digital side inverts first, so each bit arrives in its true sense.
     Until HOLD_RELEASE each bit is held at the preset's code instead, so the
-    operating point is the preset's."""
+    operating point is the preset's. With PRESET_CYCLES 2 the last boot pulse
+    is left out, so the first clk_drv edge ends the reset synchroniser and
+    the second loads the preset; the transistor divider starts from
+    DIVIDER_START."""
     if not COSIM.is_file():
         raise FileNotFoundError(f"{COSIM} is missing: run make rtl")
     if cycles < 2:
         raise ValueError("a closed-loop run needs at least 2 drive cycles")
+    if preset_cycles not in (1, 2):
+        raise ValueError(f"preset_cycles must be 1 or 2, got {preset_cycles}")
     boot = ["0 0"]
-    for start in BOOT_PULSES:
+    for start in BOOT_PULSES[:len(BOOT_PULSES) + 1 - preset_cycles]:
         boot += [f"{start:.4g} 0", f"{start + 0.1e-9:.4g} {{vdd}}",
                  f"{start + BOOT_WIDTH:.4g} {{vdd}}", f"{start + BOOT_WIDTH + 0.1e-9:.4g} 0"]
     release = f"0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 0.1e-9:.4g} {{vdd}}"
@@ -217,11 +227,13 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
                   f"Aand_{n} [d_hold {start}] k_{n} gate_and",
                   f"Aor_{n} [m_{n} k_{n}] n_{n} gate_or"]
     lines += [f"Xi_{n} a_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__inv_2" for n in CONTROL]
+    if not behavioural:
+        lines += _divider_start()
 
     saves = ["clk_out", "clk_drv", "dec_a", "dec_b", "vdd#branch"] + list(probes)
     digital = ["d_clk_drv", "d_dec_a", "d_dec_b"] + ["d_" + n for n in OUTPUTS
                                                    if not n.startswith("reg_")]
     control, write = _analysis(cycles * T_DRIVE, maxstep, trtol, saves, wave,
-                               klu=not behavioural)
+                               klu=not behavioural, reltol=reltol)
     control += [f"eprvcd {' '.join(digital)} > {vcd}"]
     return "\n".join(lines + [""] + control + write + [".endc"])

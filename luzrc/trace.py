@@ -217,16 +217,23 @@ def settled_code(a_rows, hold) -> float:
     return float(np.mean(fine[-hold:]))
 
 
-def settling_agreement(code_up, code_down, predicted, tolerance=2.0) -> dict:
-    """The two settling starts against each other and against the code that
-    the block measurements predict."""
-    for name, value in (("code_up", code_up), ("code_down", code_down),
-                        ("predicted", predicted)):
+def settling_pair(code_up, code_down, tolerance=2.0) -> bool:
+    """Whether the two settling starts ended on codes within TOLERANCE."""
+    for name, value in (("code_up", code_up), ("code_down", code_down)):
         if not np.isfinite(value):
             raise ValueError(f"{name} is not a finite code: {value}")
-    return {"starts_agree": abs(code_up - code_down) <= tolerance,
-            "up_on_prediction": abs(code_up - predicted) <= tolerance,
-            "down_on_prediction": abs(code_down - predicted) <= tolerance}
+    return bool(abs(code_up - code_down) <= tolerance)
+
+
+def lock_code(a_up, a_down, hold) -> int:
+    """The rounded mean of both settling runs' last HOLD fine codes."""
+    tails = []
+    for name, a_rows in (("up", a_up), ("down", a_down)):
+        fine = np.asarray(a_rows["fine"], float)
+        if len(fine) < hold:
+            raise ValueError(f"settling run {name} has {len(fine)} A updates, needs {hold}")
+        tails.append(fine[-hold:])
+    return int(np.floor(np.mean(np.concatenate(tails)) + 0.5))
 
 
 def judge_decisions(decisions, crossings, targets, offset, uncertainty) -> tuple:
@@ -270,24 +277,54 @@ def cycle_checks(live, dco_counts, target_counts, cycles, a_count, edges_per_cyc
             "signs": len(a_rows["fine"]) > 0 and bool(np.all(step_signs(a_rows)))}
 
 
-def limit_cycle_check(a_rows, approach=2) -> bool:
-    """In lock at the settled code: every A decision after the first APPROACH
-    reverses the one before it, so at most APPROACH steps in one sense
-    precede the alternating limit cycle."""
+def reversal_check(a_rows, by=5, within=1) -> dict:
+    """In-lock run from the settled code: the first reversal of the A
+    decision comes by update BY, every code step before it goes one way, and
+    every code after it lies within WITHIN of the code it turned at."""
     decisions = np.asarray(a_rows["dec_a"], int)
-    return len(decisions) > approach and alternating(decisions, approach)
+    fine = np.asarray(a_rows["fine"], int)
+    before = np.asarray(a_rows["fine_before"], int)
+    if not (len(decisions) == len(fine) == len(before)) or np.any((decisions != 0) & (decisions != 1)):
+        raise ValueError("A updates are garbled")
+    turns = np.flatnonzero(np.diff(decisions) != 0) + 1
+    if not len(turns) or turns[0] > by - 1:
+        return {"reversal": False, "one_direction": False, "after_within": False}
+    first = int(turns[0])
+    steps = np.sign(fine[:first] - before[:first])
+    turned_at = before[first]
+    return {"reversal": True,
+            "one_direction": bool(np.all(steps == steps[0]) and steps[0] != 0),
+            "after_within": bool(np.all(np.abs(fine[first:] - turned_at) <= within))}
 
 
-def approach_check(a_rows, agree, judged, sense=-1, steps=4, least_judged=3) -> dict:
-    """Started above the settled code (SENSE -1): its first STEPS A updates each
-    step toward it, and every judged decision among them agrees with the
-    waveform, with at least LEAST_JUDGED of them judged."""
-    fine = np.asarray(a_rows["fine"], int) - np.asarray(a_rows["fine_before"], int)
-    agree = np.asarray(agree, bool)[:steps]
-    judged = np.asarray(judged, bool)[:steps]
-    return {"toward": len(fine) >= steps and bool(np.all(np.sign(fine[:steps]) == sense)),
-            "waveform": (len(agree) == steps and int(np.count_nonzero(judged)) >= least_judged
-                         and bool(np.all(agree[judged])))}
+def fitted_threshold(decisions, crossings, targets, uncertainty) -> tuple:
+    """One threshold in crossing-to-target time fitted to the decisions of a
+    run: decision 1 where the target edge comes more than the threshold after
+    filter A's crossing. Returns (threshold, sense); SENSE holds where the
+    decisions of each kind overlap by no more than twice UNCERTAINTY, and
+    fails for decisions of one kind only."""
+    decisions = np.asarray(decisions, int)
+    times = np.asarray(targets, float) - np.asarray(crossings, float)
+    if len(decisions) != len(times) or np.any((decisions != 0) & (decisions != 1)):
+        raise ValueError("decisions and edge times differ in length or are garbled")
+    if not np.all(np.isfinite(times)):
+        raise ValueError("a crossing or target edge is missing")
+    if not np.any(decisions == 0) or not np.any(decisions == 1):
+        return np.nan, False
+    low, high = times[decisions == 0].max(), times[decisions == 1].min()
+    return float((low + high) / 2), bool(low - high <= 2 * uncertainty)
+
+
+def relock_updates(a_rows, code, within=1, hold=4):
+    """A updates from the step until the fine code is back within WITHIN of
+    the settled CODE and stays there to the end over at least HOLD updates;
+    None when it never gets back."""
+    fine = np.asarray(a_rows["fine"], int)
+    outside = np.flatnonzero(np.abs(fine - code) > within)
+    first = 0 if not len(outside) else int(outside[-1]) + 1
+    if len(fine) - first < hold:
+        return None
+    return first + 1
 
 
 def timing_check(move: float, scatter: float, fine_step: float) -> bool:

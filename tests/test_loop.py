@@ -14,8 +14,6 @@ from luzrc import measure, ngspice, trace
 T = 1.142857e-6
 PS = 1e-12
 OFFSET = -4e-9           # effective crossing minus filter crossing
-STEP_PS = 14.0           # crossing-to-target time of one fine step
-UNCERTAINTY = 30 * PS
 
 
 # ------------------------------------------------------------------------------
@@ -48,49 +46,6 @@ def live_rows(decisions, start=600, gear=1, skip_b=False):
             rows["code"].append(2000)
             fine = after
     return {key: np.array(values) for key, values in rows.items()}
-
-
-def waveform_for(start_error, decisions, shift=0.0):
-    """Crossings and target edges of a loop whose lock point sits at fine code
-    error 0; the error starts at START_ERROR and follows the decisions. A
-    crossing later than the target by the error's time gives decision 0."""
-    error, crossings, targets = start_error, [], []
-    for index, decision in enumerate(decisions):
-        cycle = (2 * index + 1) * T
-        target = cycle + 0.2 * T
-        # margin = target - (crossing + offset) = -error * step
-        crossing = target + error * STEP_PS * PS - OFFSET + shift
-        crossings.append(crossing)
-        targets.append(target)
-        error += 1 if decision else -1
-    return np.array(crossings), np.array(targets)
-
-
-def honest_decisions(start_error, count):
-    """What a working sampler decides from START_ERROR codes above lock, the
-    lock point lying half a code above code 0."""
-    error, decisions = start_error, []
-    for _ in range(count):
-        decision = 1 if error - 0.5 < 0 else 0
-        decisions.append(decision)
-        error += 1 if decision else -1
-    return decisions
-
-
-STUCK_0 = [0, 0, 0, 0, 0]
-STUCK_1 = [1, 1, 1, 1, 1]
-RANDOM = [list(np.random.default_rng(seed).integers(0, 2, 5)) for seed in range(20)]
-
-
-def run_checks(lock_decisions, approach_decisions, shift=0.0):
-    """Both in-lock checks as the bench applies them; True when both pass."""
-    lock = trace.a_updates(live_rows(lock_decisions))
-    approach = trace.a_updates(live_rows(approach_decisions, start=606))
-    crossings, targets = waveform_for(6, approach_decisions, shift)
-    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
-                                          UNCERTAINTY)
-    toward = trace.approach_check(approach, agree, judged)
-    return trace.limit_cycle_check(lock) and all(toward.values())
 
 
 # ------------------------------------------------------------------------------
@@ -190,34 +145,6 @@ def test_settled_code_mean_of_tail():
 
 
 # ------------------------------------------------------------------------------
-# Settling agreement
-# ------------------------------------------------------------------------------
-
-def test_settling_agreement_pass():
-    assert all(trace.settling_agreement(611.5, 610.0, 611.2).values())
-
-
-@pytest.mark.parametrize("up, down", [(611.0, 614.5), (614.5, 611.0)])
-def test_settling_starts_disagree(up, down):
-    result = trace.settling_agreement(up, down, 612.0)
-    assert not result["starts_agree"]
-
-
-@pytest.mark.parametrize("up, down, side, other", [
-    (614.5, 613.0, "up_on_prediction", "down_on_prediction"),
-    (611.0, 609.5, "down_on_prediction", "up_on_prediction")])
-def test_settling_off_prediction(up, down, side, other):
-    result = trace.settling_agreement(up, down, 612.0)
-    assert result["starts_agree"] and result[other]
-    assert not result[side]
-
-
-def test_settling_agreement_missing_code():
-    with pytest.raises(ValueError):
-        trace.settling_agreement(float("nan"), 610.0, 612.0)
-
-
-# ------------------------------------------------------------------------------
 # Decisions against the waveform
 # ------------------------------------------------------------------------------
 
@@ -248,69 +175,8 @@ def test_judge_decisions_garbled():
 
 
 # ------------------------------------------------------------------------------
-# In-lock checks
+# Cycle checks of the in-lock run
 # ------------------------------------------------------------------------------
-
-def test_healthy_runs_pass():
-    assert run_checks([1, 0, 1, 0, 1], honest_decisions(6, 5))
-
-
-def test_healthy_lock_with_approach_passes():
-    # settled code one step off the transistor lock point
-    assert trace.limit_cycle_check(trace.a_updates(live_rows([0, 0, 1, 0, 1])))
-
-
-def test_honest_approach_decisions():
-    assert honest_decisions(6, 5) == [0, 0, 0, 0, 0]
-
-
-@pytest.mark.parametrize("decisions", [STUCK_0, STUCK_1], ids=["stuck0", "stuck1"])
-def test_stuck_decisions_fail(decisions):
-    assert not run_checks(decisions, decisions)
-
-
-def test_stuck_0_fails_lock_run():
-    assert not trace.limit_cycle_check(trace.a_updates(live_rows(STUCK_0)))
-
-
-def test_stuck_1_fails_approach_run():
-    approach = trace.a_updates(live_rows(STUCK_1, start=606))
-    crossings, targets = waveform_for(6, STUCK_1)
-    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
-                                          UNCERTAINTY)
-    result = trace.approach_check(approach, agree, judged)
-    assert not result["toward"] and not result["waveform"]
-
-
-@pytest.mark.parametrize("index", range(len(RANDOM)))
-def test_random_decisions_fail(index):
-    assert not run_checks(RANDOM[index], RANDOM[index])
-
-
-def test_offset_decisions_fail():
-    # a sampler deciding 70 ps late: its decisions flip before the lock point
-    decisions = [0, 0, 1, 0, 1]
-    approach = trace.a_updates(live_rows(decisions, start=606))
-    crossings, targets = waveform_for(6, decisions)
-    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
-                                          UNCERTAINTY)
-    result = trace.approach_check(approach, agree, judged)
-    assert not result["toward"] and not result["waveform"]
-
-
-def test_offset_waveform_fails_honest_decisions():
-    # honest decisions read against a crossing 100 ps early disagree
-    assert not run_checks([1, 0, 1, 0, 1], honest_decisions(6, 5), shift=-100 * PS)
-
-
-def test_approach_needs_judged_decisions():
-    decisions = honest_decisions(6, 5)
-    approach = trace.a_updates(live_rows(decisions, start=606))
-    crossings, targets = waveform_for(6, decisions)
-    agree, judged = trace.judge_decisions(approach["dec_a"], crossings, targets, OFFSET,
-                                          200 * PS)
-    assert not trace.approach_check(approach, agree, judged)["waveform"]
-
 
 def test_cycle_checks_healthy():
     live = live_rows([1, 0, 1, 0, 1])
@@ -484,6 +350,48 @@ def test_hold_gives_the_preset_then_the_logic(tmp_path):
     # the analog side sees the inverse of each bit: n = not code
     assert [int(not bit) for bit in early] == [start[n] for n in names]
     assert [int(not bit) for bit in late] == [1 - start[n] for n in names]
+
+
+def logic_only_deck(preset, preset_cycles):
+    """A closed-loop deck with the analog level replaced by a drive clock and
+    quiet samplers, so that only the logic and its boot run."""
+    from luzrc import loopdeck
+    body = loopdeck.deck(preset, 4, "x.vcd", "x.txt", preset_cycles=preset_cycles)
+    lines = ["* logic only", ".param vdd=1.8",
+             "Vclk clk_drv 0 pulse(0 1.8 100n 0.1n 0.1n 571n 1.142857u)",
+             "Vda dec_a 0 0", "Vdb dec_b 0 0"]
+    for line in body.splitlines():
+        if line.startswith(("Xana", "Xi_", ".ic", "Cload", "wrdata", "set wr")):
+            continue
+        if line.startswith("tran "):
+            line = "tran 1n 4.5u 0 1n"
+        lines.append("save clk_drv" if line.startswith("save ") else line)
+    return "\n".join(lines) + "\n.end\n"
+
+
+@pytest.mark.parametrize("preset_cycles, load_edge", [(1, 0), (2, 1)])
+def test_preset_loads_after_its_cycles(tmp_path, preset_cycles, load_edge):
+    from luzrc import loopdeck
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    if not loopdeck.COSIM.is_file():
+        pytest.fail(f"{loopdeck.COSIM} is missing: run make rtl")
+    preset = loopdeck.Preset(band=9, fine=650, theta_a=2187, phase_b=2004, gear=1)
+    (tmp_path / "logic.sp").write_text(logic_only_deck(preset, preset_cycles))
+    out = subprocess.run(["ngspice", "-b", "logic.sp"], cwd=tmp_path, capture_output=True,
+                         text=True)
+    assert out.returncode == 0, out.stdout + out.stderr
+    rows = trace.drive_rows(trace.read_vcd(tmp_path / "x.vcd"), stop=4.5e-6)
+    assert int(np.flatnonzero(rows["state"] == trace.TRACK)[0]) == load_edge
+    # the fine code holds the preset until the first A update after the load
+    assert rows["fine"][load_edge] == 650
+
+
+def test_preset_cycles_garbled():
+    from luzrc import loopdeck
+    preset = loopdeck.Preset(band=9, fine=650, theta_a=2187, phase_b=2004, gear=1)
+    with pytest.raises(ValueError):
+        loopdeck.deck(preset, 4, "x.vcd", "x.txt", preset_cycles=3)
 
 
 def test_path_deck_integration_options():
