@@ -233,7 +233,10 @@ def lock_code(a_up, a_down, hold) -> int:
         if len(fine) < hold:
             raise ValueError(f"settling run {name} has {len(fine)} A updates, needs {hold}")
         tails.append(fine[-hold:])
-    return int(np.floor(np.mean(np.concatenate(tails)) + 0.5))
+    tails = np.concatenate(tails)
+    if not np.all(np.isfinite(tails)):
+        raise ValueError("a settling run's last fine codes are not finite")
+    return int(np.floor(np.mean(tails) + 0.5))
 
 
 def judge_decisions(decisions, crossings, targets, offset, uncertainty) -> tuple:
@@ -281,6 +284,9 @@ def reversal_check(a_rows, by=5, within=1) -> dict:
     """In-lock run from the settled code: the first reversal of the A
     decision comes by update BY, every code step before it goes one way, and
     every code after it lies within WITHIN of the code it turned at."""
+    if not all(np.all(np.isfinite(np.asarray(a_rows[name], float)))
+               for name in ("dec_a", "fine", "fine_before")):
+        raise ValueError("A updates are garbled")
     decisions = np.asarray(a_rows["dec_a"], int)
     fine = np.asarray(a_rows["fine"], int)
     before = np.asarray(a_rows["fine_before"], int)
@@ -304,9 +310,11 @@ def fitted_threshold(decisions, crossings, targets, uncertainty) -> tuple:
     decisions of each kind overlap by no more than twice UNCERTAINTY, and
     fails for decisions of one kind only."""
     decisions = np.asarray(decisions, int)
-    times = np.asarray(targets, float) - np.asarray(crossings, float)
-    if len(decisions) != len(times) or np.any((decisions != 0) & (decisions != 1)):
+    crossings, targets = np.asarray(crossings, float), np.asarray(targets, float)
+    if not (len(decisions) == len(crossings) == len(targets)) or \
+            np.any((decisions != 0) & (decisions != 1)):
         raise ValueError("decisions and edge times differ in length or are garbled")
+    times = targets - crossings
     if not np.all(np.isfinite(times)):
         raise ValueError("a crossing or target edge is missing")
     if not np.any(decisions == 0) or not np.any(decisions == 1):
@@ -319,7 +327,9 @@ def relock_updates(a_rows, code, within=1, hold=4):
     """A updates from the step until the fine code is back within WITHIN of
     the settled CODE and stays there to the end over at least HOLD updates;
     None when it never gets back."""
-    fine = np.asarray(a_rows["fine"], int)
+    fine = np.asarray(a_rows["fine"], float)
+    if not np.all(np.isfinite(fine)) or not np.isfinite(code):
+        raise ValueError(f"relock codes or settled code {code} are not finite")
     outside = np.flatnonzero(np.abs(fine - code) > within)
     first = 0 if not len(outside) else int(outside[-1]) + 1
     if len(fine) - first < hold:
