@@ -5,8 +5,8 @@
 """Closed loop of luzrc at one corner by the specification's two-run method.
 
 Block runs first: DCO tuning, the effective crossings of the front end, a
-probe of the target path that places theta_a, and the target path on
-transistors at theta_a, at its step and at half of it, which predict the
+and the target path on transistors at the code of A's effective crossing
+(theta_a), at its step and at half of it, which predict the
 fine code of lock (printed, not gated). Two settling runs with the ring,
 divider and selector fitted to the transistor runs start 8 codes either side
 of it, and each must settle in gear 1, the two within 2 codes of each other.
@@ -14,8 +14,7 @@ With LUZRC_IN_LOCK=1 the in-lock run on transistors at the settled code, its
 half-step twin over the first three drive cycles and the relock run on the
 settling deck follow.
 Independent runs go three at a time. The path pair and the in-lock run are
-integrated at trtol 7 and reltol 1e-4, and the probe at trtol 7 and ngspice's
-default reltol."""
+integrated at trtol 7 and reltol 1e-4."""
 
 import csv
 import math
@@ -41,9 +40,9 @@ CODE_TIME = T_DRIVE / CODES
 K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x = 1
 
 PATH_CYCLES = 2.3
-PROBE_CYCLES = 2.0        # clk_drv first rises near 0.1 us from the divider start
-PATH_OFFSET = 6.6e-9      # target path delay beyond its code, places the probe
-PATH_MARGIN = 40e-9       # run on after the probe's second-cycle events
+FIRST_DRIVE = 0.12e-6     # latest first clk_drv rise from the divider start
+PATH_OFFSET = 6.6e-9      # target path delay beyond its code at tt
+PATH_MARGIN = 40e-9       # run on after the second cycle's events
 SETTLED_CYCLE = 1         # second drive cycle after the operating point
 TRTOL = 1
 
@@ -168,17 +167,15 @@ def path_run(corner, name, band, fine, theta, step, stop=PATH_CYCLES * T_DRIVE,
     return result
 
 
-def probe_placement(probe_code, probe, t_a):
-    """theta_a that puts the target edge on A's effective crossing T_A, from
-    the probe run's target delay, and the stop time of the path pair at it:
-    after the probe's second-cycle events, moved by the code change, and a
-    margin for the ring's start."""
-    values = [probe["target_delay"], probe["last_event"], t_a]
-    if not np.all(np.isfinite(values)) or probe["target_delay"] <= 0:
-        raise ValueError(f"probe placement needs finite delays, got {values}")
-    theta_a = probe_code + int(round((t_a - probe["target_delay"]) / CODE_TIME))
-    later = max(theta_a - probe_code, 0) * CODE_TIME
-    return theta_a, probe["last_event"] + later + PATH_MARGIN
+def path_stop(theta_a, t_a):
+    """Stop time of a path run at THETA_A: the second drive cycle's target
+    edge and A's crossing (T_A after d0, which lies half a cycle after
+    clk_drv), from the latest first clk_drv rise, and a margin."""
+    values = np.array([theta_a, t_a], float)
+    if not np.all(np.isfinite(values)) or theta_a < 0 or t_a <= 0:
+        raise ValueError(f"path stop needs a code and a crossing time, got {values}")
+    last = max(theta_a * CODE_TIME + PATH_OFFSET, t_a)
+    return FIRST_DRIVE + 1.5 * T_DRIVE + last + PATH_MARGIN
 
 
 def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
@@ -345,20 +342,14 @@ def main():
          crossing_a_ns=crossings.t_a * 1e9, crossing_b_ns=crossings.t_b * 1e9,
          effective_offset_ns=offset * 1e9, crossing_gap_ps=crossings.gap_a * 1e12)
 
-    # Probe of the target path near A's crossing, at ngspice's default
-    # reltol. Its target delay places theta_a, because the path's delay
-    # beyond its code differs by corner by several codes, and its events end
-    # the pair's runs. The deck's own filter crossing settled 2 ns apart in
-    # runs at the same code (see the note on the ring's start), so
-    # theta_a is placed on the front-end run's crossing instead.
-    probe_code = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
-    probe = path_run(corner, "path_probe", band, fine, probe_code, STEP,
-                     PROBE_CYCLES * T_DRIVE, reltol=None)
-    theta_a, stop = probe_placement(probe_code, probe, crossings.t_a)
-    show(cpu_path_probe_s=probe["cpu_s"], probe_code=probe_code,
-         probe_target_delay_ns=probe["target_delay"] * 1e9,
-         probe_move_codes=theta_a - probe_code,
-         path_stop_ns=stop * 1e9)
+    # theta_a from A's effective crossing and the path's delay beyond its
+    # code at tt. The delay beyond the code differs by corner by a few codes,
+    # which moves the lock point by a few fine codes per code and is printed
+    # as theta_a_error_codes; a probe run to place it cost up to 18 CPU
+    # minutes at ff.
+    theta_a = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
+    stop = path_stop(theta_a, crossings.t_a)
+    show(path_stop_ns=stop * 1e9)
 
     # Target path at theta_a, at its step and at half of it. The stand-in is
     # fitted at the same code, where the settling runs hold theta_a.
@@ -374,6 +365,7 @@ def main():
     cpu = {}
     fitted, fit_residual = fit_stand_in(corner, band, fine, theta_a, path, tuning, cpu)
     show(cpu_path_lock_s=path["cpu_s"], fit_residual_ps=fit_residual * 1e12,
+         fit_error_ps=abs(fit_residual) * 1e12,
          sel_offset_cycles=fitted["sel_offset"],
          **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
 

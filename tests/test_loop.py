@@ -421,32 +421,27 @@ def loop_bench():
     return load_bench("loop")
 
 
-def probe_result(bench, code, beyond, last_event=2.26e-6):
-    return {"target_delay": code * bench.CODE_TIME + beyond, "last_event": last_event}
-
-
-def test_probe_placement_known_answer():
+def test_path_stop_known_answer():
     bench = loop_bench()
-    probe = probe_result(bench, 2190, 6.9e-9)
-    theta_a, stop = bench.probe_placement(2190, probe, 2200 * bench.CODE_TIME + 6.9e-9)
-    assert theta_a == 2200
-    assert stop == pytest.approx(2.26e-6 + 10 * bench.CODE_TIME + bench.PATH_MARGIN)
+    stop = bench.path_stop(2200, 150e-9)
+    target = 2200 * bench.CODE_TIME + bench.PATH_OFFSET
+    assert stop == pytest.approx(bench.FIRST_DRIVE + 1.5 * bench.T_DRIVE + target
+                                 + bench.PATH_MARGIN)
 
 
-def test_probe_placement_earlier_code_keeps_stop():
+def test_path_stop_follows_the_later_event():
     bench = loop_bench()
-    probe = probe_result(bench, 2960, 7.0e-9)
-    theta_a, stop = bench.probe_placement(2960, probe, 2943 * bench.CODE_TIME + 7.0e-9)
-    assert theta_a == 2943
-    assert stop == pytest.approx(2.26e-6 + bench.PATH_MARGIN)
+    late = bench.path_stop(1000, 200e-9)
+    assert late == pytest.approx(bench.FIRST_DRIVE + 1.5 * bench.T_DRIVE + 200e-9
+                                 + bench.PATH_MARGIN)
+    assert bench.path_stop(1000, 201e-9) > late
 
 
-@pytest.mark.parametrize("delay, last", [(float("nan"), 2.2e-6), (160e-9, float("inf")),
-                                         (-1e-9, 2.2e-6)])
-def test_probe_placement_garbled(delay, last):
-    bench = loop_bench()
+@pytest.mark.parametrize("code, crossing", [(float("nan"), 150e-9), (2200, float("inf")),
+                                            (-1, 150e-9), (2200, 0.0)])
+def test_path_stop_garbled(code, crossing):
     with pytest.raises(ValueError):
-        bench.probe_placement(2190, {"target_delay": delay, "last_event": last}, 159e-9)
+        loop_bench().path_stop(code, crossing)
 
 
 def path_events(stop):

@@ -46,3 +46,7 @@ At ff the probe's code and theta_a lie on either side of a selector step
 the 12 code times, so theta_a stayed 11.6 codes from A's crossing. At ff the
 halving move rose to 9.39 ps, and at tt it still exceeds its limit (see the
 note "Halving move of the target path within the path's own scatter").
+
+## 4. Probe dropped again for the settling chain
+
+The probe run was taken out when the settling pair joined the sign-off run, because it held the chain back by 5.5, 5.3 and 17.8 minutes of wall time (329, 316 and 1065 CPU s at tt, ss and ff in the clean-clone run of b20e758) before anything else could start. theta_a is again A's effective crossing less 6.6 ns in code times. From that run's probe figures it then lies about 1.75, 5.7 and 12 codes from A's crossing at tt, ss and ff, against 0.75, 1.7 and 11.6 codes with the probe, so at ff the probe gained nothing. The pair, the stand-in's fit, the settling runs and the in-lock run all hold the same theta_a, so the proof of lock is made at one code. The loop then locks where A's crossing has moved onto that target, which shifts the lock frequency from 28 MHz by up to 0.47% and the lock code by up to about 55 fine codes (the printed prediction follows it).
