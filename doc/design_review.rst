@@ -357,3 +357,129 @@ listed below.
      - swing_shift, preamp_gain_shift, effective_supply_a/b and
        effective_supply_difference on 4 mismatch samples at tt, and the
        supply bench. The effective supply rows stand in signoff/pending.
+
+4. Review of the corners work
+=============================
+
+The corners work was reviewed after its third landing, with the target path
+measured piece by piece at both supply ends, the lock checks fed made-up
+traces and the logic's repairs taken out one at a time. Its findings are
+listed below.
+
+.. list-table:: Findings of the corners review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The DTC's delay at code 0 fell 505 ps between 1.71 V and 1.89 V at an
+       unchanged bias current and DCO period, about 2,800 ppm of common
+       shift against 100 ps allocated.
+     - critical
+     - The DTC on its own regulated rail (luzrc_ldo), its fixed-delay move at
+       most 40 ps between the supply ends.
+     - Not built yet: the regulator, its rows and the DTC's fixed-delay row
+       with the regulator in its deck (``luzrc:spec:supply_shift``).
+   * - W2
+     - Path runs timed the DTC's first edge after the operating point, which
+       came 341 ps later than one drive cycle on.
+     - serious
+     - Every path timing from the second drive cycle on; the in-lock run
+       starts after two preset cycles.
+     - The loop bench's path runs read their second cycle
+       (SETTLED_CYCLE), and tests/test_loop.py checks that the preset loads
+       at the second clk_drv edge with two preset cycles.
+   * - W3
+     - The proof of lock failed a loop that locks: the settled codes had to
+       match a prediction 7 codes off, the first A update after the filter's
+       start was counted, and random decisions passed 8 of 1,024 pairs.
+     - serious
+     - Two settling starts that agree within 2 codes, the prediction printed
+       only; one in-lock run after two preset cycles.
+     - loop.settling_ok (row settling) and tests/test_lock.py: stuck,
+       inverted, random, missing-edge and start-transient traces, healthy
+       loops 0 to 4 codes from the start, and the random-pair fraction
+       (0.24% of 10,000 seeded pairs pass the settling pair).
+   * - W4
+     - One corner's proof did not fit CI: the in-lock run at reltol 1e-4
+       costs about 150 CPU minutes.
+     - critical
+     - Block benches measure once a corner, each bench chooses its
+       integration by measurement, fewer devices in the deck, the
+       kickback into each filter measured.
+     - Every run's CPU is printed beside its figures. The in-lock run,
+       its twin and the relock run from ``make loop`` only
+       (``luzrc:spec:lock_typical``, ``luzrc:spec:lock_corners``).
+   * - W5
+     - A DTC_GAIN write landing on the calibration start left the sequencer
+       in CAL_GAIN for over 40,000 drive cycles with no flag.
+     - serious
+     - Start takes priority over the load, and CAL_GAIN has the pass time-out
+       with its status bit.
+     - Directed testbenches in tests/logic/ for the colliding write and for
+       a write arriving with a load.
+
+5. Review of the regulated rail and the lean proof
+==================================================
+
+The revision for W1 to W5 was read once with small calculations on the
+plan's own figures and the kit's threshold spreads.
+
+.. list-table:: Findings of the second corners review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A 1.5 V rail puts the DTC within 0.1 to 0.27 V of its knee at ss and
+       cold, where 10 mV of rail moves the fixed delay 120 to 710 ps.
+     - serious
+     - The rail as high as the regulator's headroom allows at 1.71 V, ss and
+       85 °C; the DTC's fixed-delay row at 40 ps with the regulator in its
+       deck, at every corner and at slow-cold.
+     - Not built yet (the regulator and its rows).
+   * - X2
+     - Nothing bounded the rail over temperature, while the DTC's full scale
+       moves 0.1 to 0.3% for each mV of its rail.
+     - serious
+     - The regulator's bow after the line through -30 °C and 40 °C at most
+       2 mV; the rail's bow in the trim allocation.
+     - Not built yet (the regulator's temperature row, dtc_tracking with the
+       regulator in the deck).
+   * - X3
+     - The supply allocation did not close on the measured figures.
+     - serious
+     - The common 100 ps split among the blocks, the regulator's line row at
+       4 mV, A against B broken down piece by piece.
+     - Not built yet (the supply bench's parts beside shift_ppm).
+   * - X4
+     - At 360 to 390 CPU s a simulated µs the in-lock run alone is 82 to 89
+       minutes against 45, and its twin as long again.
+     - critical
+     - The twin covers the first three drive cycles, the relock is its own
+       settling-deck run beside the in-lock run, and a corner that does not
+       fit runs its in-lock run from a make target.
+     - Each run prints its CPU seconds a simulated µs. Not met: the in-lock
+       run, its twin and the relock run from ``make loop`` only.
+   * - X5
+     - Five A updates, a reversal and "within 3 codes of its start" failed a
+       loop whose boundary lies 3.5 codes from the preset about half the
+       time.
+     - serious
+     - Preset at the rounded mean of both settling runs' last 8 codes; first
+       reversal by the fifth A update, one direction before it and within
+       one code after; one threshold fitted inside the run, with the right
+       sense and within 50 ps of the front-end bench's offset.
+     - trace.reversal_check and trace.fitted_threshold in the loop bench,
+       and tests/test_lock.py with lock points 0 to 4 codes from the start.
+       A lock point exactly 4 codes below the start, where the code sitting
+       on it decides 0, turns at the sixth update and fails; the tests keep
+       that case and expect the failure.
