@@ -78,9 +78,9 @@ module luzrc_dtc_cal (
     end else begin
       done <= 1'b0;
 
-      if (load) begin
-        gain <= load_gain;
-      end else if (start) begin
+      // The start wins over a DTC_GAIN write at the same edge, because the
+      // sequencer waits in CAL_GAIN for the result of a trim that started.
+      if (start) begin
         gain         <= GAIN_RESET;
         votes        <= 7'd0;
         count        <= 6'd0;
@@ -90,6 +90,8 @@ module luzrc_dtc_cal (
         cycles       <= 14'd0;
         active       <= 1'b1;
         fail         <= 1'b0;
+      end else if (load) begin
+        gain <= load_gain;
       end else if (abort) begin
         gain   <= GAIN_RESET;
         active <= 1'b0;

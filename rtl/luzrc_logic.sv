@@ -110,6 +110,7 @@ module luzrc_logic (
   logic        cal_fail;
   logic        band_fail;
   logic        timeout;
+  logic        gain_timeout;
   logic        b_range;
   logic [9:0]  band_step;
   logic [21:0] average_b;
@@ -132,6 +133,7 @@ module luzrc_logic (
     .cal_fail        (cal_fail),
     .band_fail       (band_fail),
     .timeout         (timeout),
+    .gain_timeout    (gain_timeout),
     .b_range         (b_range),
     .gear            (gear),
     .band            (band),
@@ -246,6 +248,7 @@ module luzrc_logic (
     .cal_fail        (cal_fail),
     .band_fail       (band_fail),
     .timeout         (timeout),
+    .gain_timeout    (gain_timeout),
     .b_range         (b_range)
   );
 

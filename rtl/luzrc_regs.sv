@@ -23,6 +23,7 @@ module luzrc_regs (
   input  logic        cal_fail,
   input  logic        band_fail,
   input  logic        timeout,
+  input  logic        gain_timeout,
   input  logic        b_range,
   input  logic [2:0]  gear,
   input  logic [4:0]  band,
@@ -111,7 +112,8 @@ module luzrc_regs (
   always_comb begin
     case (reg_addr)
       CONTROL:   read_value = {9'd0, b_hold, cal_skip, band_hold, target_override, gear_hold, 1'b0, enable};
-      STATUS:    read_value = {3'd0, b_range, timeout, gear, band_fail, cal_fail, cal_done, locked, state};
+      STATUS:    read_value = {2'd0, gain_timeout, b_range, timeout, gear, band_fail, cal_fail, cal_done,
+                               locked, state};
       BAND:      read_value = {11'd0, band};
       FINE:      read_value = {6'd0, fine};
       TARGET:    read_value = {2'd0, theta};

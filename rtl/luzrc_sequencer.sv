@@ -62,6 +62,7 @@ module luzrc_sequencer (
   output logic        cal_fail,
   output logic        band_fail,
   output logic        timeout,
+  output logic        gain_timeout,
   output logic        b_range
 );
 
@@ -87,6 +88,10 @@ module luzrc_sequencer (
   localparam logic [9:0]  FINE_LOW      = 10'd32;
   localparam logic [9:0]  FINE_HIGH     = 10'd991;
 
+  // The gain trim ends itself within 16,384 drive cycles of its start, so
+  // CAL_GAIN allows one pass beyond that before it gives up on done.
+  localparam logic [14:0] GAIN_CYCLES   = 15'd16895;
+
   // ---------------------------------------------------------------------------
   // Tests on the codes
   // ---------------------------------------------------------------------------
@@ -101,6 +106,7 @@ module luzrc_sequencer (
   logic        fine_in_range;
   logic        timed_out;
   logic [8:0]  cycles;
+  logic [14:0] gain_cycles;
   logic [21:0] last_average;
   logic [4:0]  passes;
 
@@ -152,8 +158,10 @@ module luzrc_sequencer (
       cal_fail        <= 1'b0;
       band_fail       <= 1'b0;
       timeout         <= 1'b0;
+      gain_timeout    <= 1'b0;
       b_range         <= 1'b0;
       cycles          <= 9'd0;
+      gain_cycles     <= 15'd0;
       last_average    <= 22'd0;
       passes          <= 5'd0;
       first_fine      <= FINE_MID;
@@ -184,28 +192,30 @@ module luzrc_sequencer (
         band_step <= write_data[9:0];
 
       if (load) begin
-        state      <= TRACK;
-        band       <= load_band;
-        cal_done   <= 1'b1;
-        cal_fail   <= 1'b0;
-        band_fail  <= 1'b0;
-        timeout    <= 1'b0;
-        b_range    <= 1'b0;
-        cal_target <= 1'b0;
+        state        <= TRACK;
+        band         <= load_band;
+        cal_done     <= 1'b1;
+        cal_fail     <= 1'b0;
+        band_fail    <= 1'b0;
+        timeout      <= 1'b0;
+        gain_timeout <= 1'b0;
+        b_range      <= 1'b0;
+        cal_target   <= 1'b0;
       end else if (!enable) begin
         state      <= IDLE;
         cal_target <= 1'b0;
         gain_abort <= state == CAL_GAIN;
       end else if (restart) begin
-        state      <= SETTLE;
-        cycles     <= 9'd0;
-        cal_done   <= 1'b0;
-        cal_fail   <= 1'b0;
-        band_fail  <= 1'b0;
-        timeout    <= 1'b0;
-        b_range    <= 1'b0;
-        cal_target <= 1'b0;
-        gain_abort <= 1'b1;
+        state        <= SETTLE;
+        cycles       <= 9'd0;
+        cal_done     <= 1'b0;
+        cal_fail     <= 1'b0;
+        band_fail    <= 1'b0;
+        timeout      <= 1'b0;
+        gain_timeout <= 1'b0;
+        b_range      <= 1'b0;
+        cal_target   <= 1'b0;
+        gain_abort   <= 1'b1;
       end else begin
         case (state)
 
@@ -317,8 +327,9 @@ module luzrc_sequencer (
           // A held on a selector boundary, nearer one first
           CAL_LOCK: begin
             if (lock_seen && update_a && fine_in_range) begin
-              state      <= CAL_GAIN;
-              gain_start <= 1'b1;
+              state       <= CAL_GAIN;
+              gain_start  <= 1'b1;
+              gain_cycles <= 15'd0;
             end else if (timed_out || (lock_seen && update_a)) begin
               if (timed_out)
                 timeout <= 1'b1;
@@ -337,9 +348,16 @@ module luzrc_sequencer (
 
           // gain trim against the calibration edge in odd cycles
           CAL_GAIN: begin
+            gain_cycles <= gain_cycles + 15'd1;
             if (gain_done) begin
               cal_done <= 1'b1;
               cal_fail <= gain_fail;
+              start_reacquire();
+            end else if (gain_cycles == GAIN_CYCLES) begin
+              gain_timeout <= 1'b1;
+              cal_done     <= 1'b1;
+              cal_fail     <= 1'b1;
+              gain_abort   <= 1'b1;
               start_reacquire();
             end else if (!fine_in_range) begin
               gain_abort <= 1'b1;

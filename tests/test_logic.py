@@ -16,7 +16,8 @@ BENCHES = Path(__file__).parent / "logic"
 RTL_DIR = Path(os.environ.get("LUZRC_RTL_DIR", ROOT / "rtl"))
 
 NAMES = ["tb_pass_timeout", "tb_gear_index", "tb_fine_write", "tb_loss_at_end",
-         "tb_settled_loss", "tb_b_range", "tb_trim_restart", "tb_gain_bound"]
+         "tb_settled_loss", "tb_b_range", "tb_trim_restart", "tb_gain_bound",
+         "tb_gain_collision", "tb_write_with_load"]
 
 
 def rtl_sources(makefile=ROOT / "rtl" / "rtl.mk", rtl_dir=RTL_DIR):

@@ -60,8 +60,9 @@ The STATUS fields are listed below.
 | 10:8 | gear | current gear index |
 | 11 | timeout | a pass, the band step measurement or a boundary lock ran out of drive cycles |
 | 12 | b_range | while tracking, the B reading mapped to u lay outside the fitted range of p5 |
+| 13 | gain_timeout | the sequencer stopped waiting for the result of the DTC gain trim |
 
-The flags cal_fail, band_fail, timeout and b_range stay set until a restart or a preset load. A trim write that repeats the band check from TRACK also clears band_fail, timeout and b_range, but not cal_fail, because the calibration is not repeated.
+The flags cal_fail, band_fail, timeout, b_range and gain_timeout stay set until a restart or a preset load. A trim write that repeats the band check from TRACK also clears band_fail, timeout and b_range, but not cal_fail or gain_timeout, because the calibration is not repeated.
 
 The sequencer states are encoded as follows.
 
@@ -79,7 +80,7 @@ The sequencer states are encoded as follows.
 
 An acquisition pass ends when A is locked and a 16-cycle average of B has been taken with one-code steps only. Each pass, the band step measurement and each boundary lock is limited to 511 drive cycles from the load of the fine code. A pass that reaches the limit counts as failed even when A is locked, because a stuck or random B decision never gives a steady average, and a failed pass is repeated like one whose reading moved. The limit sets timeout, and after 16 passes band_fail is set and the sequence continues. In the directed Icarus testbench of the pass limit (RTL, behavioural decision model), a start-up with B stuck at either value reached TRACK after 21,078 drive cycles (24 ms).
 
-The gain trim fails when it reaches either end of its range, and also when it has not finished within 16,384 drive cycles (18.7 ms, 128 trim steps). Either sets cal_fail but not timeout. A trim 4% inside either end of its range needs 75 steps, and in the directed Icarus testbench of the bound (RTL, behavioural decision model) trims of 5 and 122 finished after 9,602 drive cycles.
+The gain trim fails when it reaches either end of its range, and also when it has not finished within 16,384 drive cycles (18.7 ms, 128 trim steps). Either sets cal_fail but not timeout. A trim 4% inside either end of its range needs 75 steps, and in the directed Icarus testbench of the bound (RTL, behavioural decision model) trims of 5 and 122 finished after 9,602 drive cycles. The sequencer leaves CAL_GAIN on its own after 16,896 drive cycles (19.3 ms), the trim's limit and one pass of 512, if the trim has not reported a result by then. It then aborts the trim, sets gain_timeout, cal_fail and cal_done, and continues with the acquisition passes. In the directed Icarus testbench of the gain collision (RTL, behavioural decision model), a trim whose result was withheld left CAL_GAIN at that limit with STATUS 0x2067.
 
 ## 5. Lock and loss of lock
 
@@ -91,7 +92,7 @@ The locked flag is the fine loop's lock while the sequencer is in TRACK. It is w
 
 ## 6. Side effects
 
-A write to TARGET, TRIM_A0, TRIM_A1, TRIM_C0 or TRIM_C1 recomputes θ_A and, while tracking, restarts the band check from the band search. The calibration is not repeated. A write to FINE is applied at the next A update in place of that update's step, so the step lands at a fixed phase of the limit cycle. A write that is still waiting when the sequencer loads the fine code (at the start of a band search, a pass, the band step measurement or a boundary lock) is discarded, so a FINE write made while the loop is stopped never replaces the load. Writes to BAND, DTC_GAIN and BAND_STEP take effect at once. Band handover while tracking is enabled only when BAND_STEP is not zero.
+A write to TARGET, TRIM_A0, TRIM_A1, TRIM_C0 or TRIM_C1 recomputes θ_A and, while tracking, restarts the band check from the band search. The calibration is not repeated. A write to FINE is applied at the next A update in place of that update's step, so the step lands at a fixed phase of the limit cycle. A write that is still waiting when the sequencer loads the fine code (at the start of a band search, a pass, the band step measurement or a boundary lock) is discarded, so a FINE write made while the loop is stopped never replaces the load. Writes to BAND, DTC_GAIN and BAND_STEP take effect at once. A DTC_GAIN write during the gain trim moves the trim to the written code, from which the trim continues, but a write that lands on the drive cycle in which the trim starts is dropped, because the trim starts from its reset value of 64. Band handover while tracking is enabled only when BAND_STEP is not zero.
 
 ## 7. Target arithmetic
 
