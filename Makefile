@@ -16,7 +16,7 @@ LEAVES := luzrc_bias luzrc_dac luzrc_ring luzrc_div32 luzrc_drvref luzrc_drv \
 
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist rtl test loop supply band plots signoff clean
+.PHONY: all netlist rtl test loop loop-approach loop-window32 supply band plots signoff clean
 
 all: netlist rtl
 
@@ -61,6 +61,23 @@ loop: netlist rtl $(PYTHON)
 	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(LOOP_VALUES)')) if r['row'] == 'lock_typical']; \
 	  value = rows[0]['value'] if rows else ''; print('loop.locked at tt:', value or 'not measured'); \
 	  sys.exit(0 if value and float(value) >= 1 else 1)"
+
+# The in-lock run 6 codes above the settled code, which must step toward it
+# into the limit cycle, and a 32-cycle in-lock run for the drive rate's lower
+# sub-multiples, each at tt with the whole chain before it.
+loop-approach: netlist rtl $(PYTHON)
+	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt \
+	  -D lock_start=6 --out $(BUILD)/signoff/approach || true
+	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(BUILD)/signoff/approach/spec/values.csv')) if r['row'] == 'lock_typical']; \
+	  value = rows[0]['value'] if rows else ''; print('loop.locked from 6 codes above at tt:', value or 'not measured'); \
+	  sys.exit(0 if value and float(value) >= 1 else 1)"
+
+loop-window32: netlist rtl $(PYTHON)
+	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt \
+	  -D lock_window=32 --out $(BUILD)/signoff/window32 || true
+	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(BUILD)/signoff/window32/spec/values.csv')) if r['row'] == 'spur']; \
+	  value = rows[0]['value'] if rows else ''; print('loop.spur_rejection_db over 32 cycles at tt:', value or 'not measured'); \
+	  sys.exit(0 if value else 1)"
 
 # Every corner runs whatever the one before it gave, and the target fails only
 # when a corner left no supply_shift value.

@@ -68,10 +68,21 @@ SETTLING_SPAN = 2
 SETTLING_STEP = 0.5e-9
 AGREEMENT = 2
 
+def _setting(name, default, allowed):
+    value = int(os.environ.get(name, default))
+    if value not in allowed:
+        raise SystemExit(f"{name} must be one of {sorted(allowed)}, got {value}")
+    return value
+
+
+# The in-lock run starts LOCK_START codes above the settled code and judges
+# its last WINDOW_CYCLES drive cycles; make targets run it 6 codes above and
+# over 32 cycles.
+LOCK_START = _setting("LUZRC_LOCK_START", 0, range(0, 7))
+WINDOW_CYCLES = _setting("LUZRC_LOCK_WINDOW", 8, (8, 32))
 PRESET_CYCLES = 2
-LOCK_CYCLES = 10
-LOCK_A_UPDATES = LOCK_CYCLES // 2
-REVERSAL_BY = 5
+LOCK_CYCLES = WINDOW_CYCLES + 2 + 2 * LOCK_START
+REVERSAL_BY = 5 + LOCK_START
 REVERSAL_WITHIN = 1
 THRESHOLD_NEAR = 50e-12   # fitted threshold against the front-end bench's offset
 TWIN_CYCLES = 3
@@ -79,10 +90,9 @@ RELOCK_STEP = 0.002       # frequency step of the relock run
 RELOCK_WITHIN = 1
 RELOCK_HOLD = 4
 RELOCK_MARGIN = 8         # A updates beyond the step's own count
-WINDOW_CYCLES = 8
 EDGES_PER_CYCLE = 32
 END_MARGIN = 0.15e-6
-SUBMULTIPLES = (1, 2, 4, 8)
+SUBMULTIPLES = tuple(2 ** k for k in range(WINDOW_CYCLES.bit_length()))
 
 PROBES = ("xana.target", "xana.xfe.da0", "xana.xfe.vdrv_hi", "xana.xfe.vdrv_lo",
           "xana.xfe.fa_p", "xana.xfe.fa_n")
@@ -427,6 +437,14 @@ def main():
     preset = Preset(band=band, fine=lock_code, theta_a=theta_a,
                     phase_b=settled["up"]["phase_b"], gear=1)
     uncertainty = crossings.gap_a + timing_move + scatter + PATH_OFFSET_ERROR
+    lock_job = pool.submit(in_lock, corner, "lock", replace(preset, fine=lock_code + LOCK_START),
+                           LOCK_CYCLES, offset, uncertainty)
+    if LOCK_START or WINDOW_CYCLES != 8:
+        lock = lock_job.result()
+        lock_ok = lock_checks(lock, None, offset, uncertainty, corner.vdd)
+        show(locked=int(settled_ok and lock_ok))
+        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
+        return
     relock_codes = int(round(RELOCK_STEP / (tuning.hz_per_code / tuning.f_hz)))
     relock_cycles = 2 * (relock_codes + RELOCK_MARGIN) + 2
     relock_job = pool.submit(settling, corner, "relock",
@@ -434,9 +452,7 @@ def main():
                              fitted, relock_cycles)
     twin_job = pool.submit(in_lock, corner, "lock_half", preset, TWIN_CYCLES, offset,
                            uncertainty, STEP / 2)
-    lock = pool.submit(in_lock, corner, "lock", preset, LOCK_CYCLES, offset,
-                       uncertainty).result()
-    twin, relock = twin_job.result(), relock_job.result()
+    lock, twin, relock = lock_job.result(), twin_job.result(), relock_job.result()
     lock_ok = lock_checks(lock, twin, offset, uncertainty, corner.vdd)
 
     updates = trace.relock_updates(relock["a_rows"], lock_code, RELOCK_WITHIN, RELOCK_HOLD)
@@ -450,26 +466,33 @@ def lock_checks(lock, twin, offset, uncertainty, vdd):
     """The in-lock run's checks and its twin's figures; the window figures
     where the run holds lock."""
     show(cpu_lock_s=lock["cpu_s"], lock_cpu_per_us_s=lock["cpu_per_us"],
-         cpu_lock_half_s=twin["cpu_s"], lock_half_cpu_per_us_s=twin["cpu_per_us"],
          uncertainty_ps=uncertainty * 1e12)
     reversal = trace.reversal_check(lock["a_rows"], REVERSAL_BY, REVERSAL_WITHIN)
     threshold_near = lock["sense"] and abs(lock["threshold"] - offset) <= THRESHOLD_NEAR
     judged = lock["judged"]
     waveform = bool(lock["sense"] and np.all(lock["agree"][judged]))
 
+    checks = dict(lock["checks"], **reversal, threshold_near=threshold_near,
+                  waveform=waveform)
+    if LOCK_START:
+        steps = lock["a_rows"]["fine"] - lock["a_rows"]["fine_before"]
+        checks["toward"] = bool(len(steps) and steps[0] < 0)
+
     # twin: the same decisions over its cycles, and the halving move of the
     # crossing-to-target time in each of them
-    common = min(len(twin["times"]), len(lock["times"]))
-    twin_same = bool(common >= 1 and np.array_equal(twin["a_rows"]["dec_a"][:common],
-                                                    lock["a_rows"]["dec_a"][:common]))
-    twin_move = float(np.max(np.abs(twin["times"][:common] - lock["times"][:common])))
-    checks = dict(lock["checks"], **reversal, threshold_near=threshold_near,
-                  waveform=waveform, twin_decisions=twin_same)
+    if twin is not None:
+        common = min(len(twin["times"]), len(lock["times"]))
+        checks["twin_decisions"] = bool(
+            common >= 1 and np.array_equal(twin["a_rows"]["dec_a"][:common],
+                                           lock["a_rows"]["dec_a"][:common]))
+        show(cpu_lock_half_s=twin["cpu_s"], lock_half_cpu_per_us_s=twin["cpu_per_us"],
+             twin_move_ps=float(np.max(np.abs(twin["times"][:common]
+                                                - lock["times"][:common]))) * 1e12)
     show(**{f"lock_{name}": int(check) for name, check in checks.items()})
-    show(lock_threshold_ps=lock["threshold"] * 1e12 if lock["sense"] else -1,
-         lock_threshold_from_offset_ps=(lock["threshold"] - offset) * 1e12
-         if lock["sense"] else -1,
-         lock_judged=int(np.count_nonzero(judged)), twin_move_ps=twin_move * 1e12)
+    if lock["sense"]:
+        show(lock_threshold_ps=lock["threshold"] * 1e12,
+             lock_threshold_from_offset_ps=(lock["threshold"] - offset) * 1e12)
+    show(lock_judged=int(np.count_nonzero(judged)))
     for index, (time, fine, decision, is_judged, agree) in enumerate(zip(
             lock["times"], lock["a_rows"]["fine"], lock["a_rows"]["dec_a"], judged,
             lock["agree"])):
@@ -478,8 +501,9 @@ def lock_checks(lock, twin, offset, uncertainty, vdd):
                 f"lock_update{index}_agree": int(agree) if is_judged else -1})
     lock_ok = all(checks.values())
 
-    print("note: eight drive cycles resolve sidebands at 875 kHz and its sub-multiples "
-          "down to 875/8 kHz; the lower sub-multiples are left to the model")
+    print(f"note: {WINDOW_CYCLES} drive cycles resolve sidebands at 875 kHz and its "
+          f"sub-multiples down to 875/{WINDOW_CYCLES} kHz; the lower sub-multiples are "
+          "left to the model")
     if lock_ok:
         show(**window_figures(lock, vdd))
     return lock_ok
