@@ -25,6 +25,7 @@ CROSSING_DEG = (30.0, 70.0)
 OFFSET_NS = 0.5
 CURVATURE_PS = 10.0
 DRIVE_PS = 20.0
+KICKBACK_PS = 5.0
 
 
 def show(name, value):
@@ -117,6 +118,27 @@ def corner_bench(corner):
         half_delay = delays[count + temps.index(corner.temp)][k]
         checks.append((f"eff_offset_{side}_ns", found,
                        found + abs(half_delay - nominal_delay[k]) * 1e9, None, OFFSET_NS))
+
+    # kickback of a target edge just ahead of each filter's crossing
+    latest = max(getattr(base, f"crossing_{side}") for side in "ab") + offset
+    waves, runs = fb.kick_runs(corner, "frontend_kick", nominal, latest, base.target_lag)
+    for case, run in runs.items():
+        cpu[f"frontend_kick_{case}"] = run.cpu_s
+    for side in "ab":
+        moves = []
+        for index in range(2):
+            move, lead, charge_p, charge_n = fb.kick_move(waves["far", index],
+                                                          waves[f"near_{side}", index], side)
+            moves.append(abs(move) * 1e12)
+            if index == 0:
+                charges = (charge_p * 1e15, charge_n * 1e15)
+                show(f"kickback_lead_{side}_ns", lead * 1e9)
+        show(f"kickback_{side}_ps", moves[0])
+        show(f"kickback_{side}_halved_ps", moves[1])
+        show(f"kickback_charge_{side}_fc", max(abs(charge) for charge in charges))
+        show(f"kickback_charge_{side}_p_fc", charges[0])
+        show(f"kickback_charge_{side}_n_fc", charges[1])
+        checks.append((f"kickback_{side}_ps", moves[0], moves[1], None, KICKBACK_PS))
 
     # A figure past its own limit fails its own row and has no margin to halve against
     ratios = []

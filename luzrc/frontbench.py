@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from luzrc.frontend import DIVIDE, EDGE, RISE, _pwl, _rising, _target, flip, stimulus
-from luzrc.ngspice import SpiceError, need, run_deck
+from luzrc.ngspice import LEVELS as LEVELS_DIR, SpiceError, need, run_deck
 
 LEVELS = ("luzrc_frontend.spice",)
 F_DCO = 28e6
@@ -346,6 +346,153 @@ def walk_flips(rows):
     t_a = flip([row[1] for row in side_a], [row[2] for row in side_a], tolerance=0)
     t_b = flip([row[1] for row in side_b], [row[3] for row in side_b], tolerance=0)
     return t_a, t_b
+
+
+# ------------------------------------------------------------------------------
+# Sampler kickback into the filters
+# ------------------------------------------------------------------------------
+
+# The filter nodes reach the preamplifier gates through 0 V sources, so that
+# the charge the sampler pulls through the preamplifier can be integrated.
+SENSED = {"xzcda": ("fa_p", "fa_n"), "xzcdb": ("fb_p", "fb_n")}
+KICK_WAVES = ["time", "dmid_a", "dmid_b", "diff_a", "diff_b", "tgt",
+              "ia_p", "ia_n", "ib_p", "ib_n"]
+KICK_CASES = ("far", "near_a", "near_b")
+
+# The kick is measured in the second drive cycle to halve the cost of the
+# runs. At tt its moves came within 0.2 ps of those in the third cycle,
+# although the crossings themselves were still 90 ps from settled.
+KICK_CYCLE = 1
+
+# In lock the target edge lands within about half a nanosecond of a zero
+# crossing. It is set 1 ns ahead of the crossing, after the longest decision
+# time (0.65 ns at ss), so that the crossing sees the whole of the kick.
+KICK_LEAD = 1e-9
+KICK_TAIL = 20e-9            # run ends this long after the later predicted crossing
+KICK_BEFORE = 0.5e-9         # charge is summed from this long before the edge
+
+
+def sensed_frontend(text):
+    """The front-end level with an ammeter between each filter node and its
+    preamplifier input; a level whose preamplifier lines differ fails."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in SENSED:
+            nodes = SENSED[words[0].lower()]
+            if [word.lower() for word in words[1:3]] != list(nodes):
+                raise SpiceError(f"{words[0]} does not take {nodes} as its inputs")
+            lines += [f"vsense_{node} {node} {node}_gate 0" for node in nodes]
+            line = " ".join([words[0]] + [f"{node}_gate" for node in nodes] + words[3:])
+        lines.append(line)
+    found = sum(line.lower().startswith("vsense_") for line in lines)
+    if found != 2 * len(SENSED):
+        raise SpiceError(f"the front-end level has {found // 2} of {len(SENSED)} preamplifiers")
+    return "\n".join(lines) + "\n"
+
+
+def window_charge(time, current, start, end):
+    """Integral of CURRENT from START to END, with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or not np.all(np.isfinite(current)):
+        raise SpiceError("a current and its time points do not match")
+    if np.any(np.diff(time) <= 0):
+        raise SpiceError("time points do not increase")
+    if not time[0] <= start < end <= time[-1]:
+        raise SpiceError(f"the window {start:.4e} to {end:.4e} s lies outside the run")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(points, time, current)
+    return float(np.trapezoid(values, points))
+
+
+def kick_move(far, near, side, start=KICK_CYCLE * T_DRV, t_drv=T_DRV):
+    """Move of SIDE's rising crossing from FAR to NEAR, the lead of NEAR's
+    target edge before it, and the charge into each filter node between
+    the edge and the crossing, less FAR's charge in the same window. FAR's
+    edge must fall after the crossing and NEAR's before it."""
+    crossing, fire = {}, {}
+    for case, wave in (("far", far), ("near", near)):
+        d0, delay, _ = crossing_after_d0(wave["time"], wave[f"dmid_{side}"],
+                                         wave[f"diff_{side}"], start, t_drv)
+        crossing[case] = d0 + delay
+        fire[case] = _first_after(_rising(wave["time"], wave["tgt"]), start, start + t_drv)
+    if fire["far"] is not None and fire["far"] <= crossing["far"]:
+        raise SpiceError(f"far run: the target edge precedes {side}'s crossing")
+    if fire["near"] is None:
+        raise SpiceError("near run: no target edge in the measured cycle")
+    lead = crossing["near"] - fire["near"]
+    if not 0 < lead < 3 * KICK_LEAD:
+        raise SpiceError(f"near run: the target edge lands {lead * 1e9:.3g} ns "
+                         f"before {side}'s crossing")
+    begin = fire["near"] - KICK_BEFORE
+    charge = {}
+    for node in ("p", "n"):
+        # ammeter current flows from the filter node into the gate
+        near_q = window_charge(near["time"], near[f"i{side}_{node}"], begin, crossing["near"])
+        far_q = window_charge(far["time"], far[f"i{side}_{node}"], begin, crossing["near"])
+        charge[node] = -(near_q - far_q)
+    return crossing["near"] - crossing["far"], lead, charge["p"], charge["n"]
+
+
+_KICK_VECTORS = """let dmid_a = v(xfe.da0) - (v(xfe.vdrv_hi) + v(xfe.vdrv_lo))/2
+let dmid_b = v(xfe.db0) - (v(xfe.vdrv_hi) + v(xfe.vdrv_lo))/2
+let diff_a = v(xfe.fa_p) - v(xfe.fa_n)
+let diff_b = v(xfe.fb_p) - v(xfe.fb_n)
+let tgt = v(target) - v(vfe)/2
+let ia_p = i(v.xfe.vsense_fa_p)
+let ia_n = i(v.xfe.vsense_fa_n)
+let ib_p = i(v.xfe.vsense_fb_p)
+let ib_n = i(v.xfe.vsense_fb_n)
+set wr_singlescale"""
+
+
+def _kick_run(corner, name, vdd, delay, stop, steps):
+    """Front end with sensed filter nodes and the target DELAY after the
+    source edge in the measured cycle, once at each step of STEPS."""
+    level = sensed_frontend((LEVELS_DIR / LEVELS[0]).read_text())
+    target = [IDLE_DEG / 360 * T_DRV] * KICK_CYCLE + [delay]
+    lines = []
+    for index, step in enumerate(steps):
+        lines += [f"alterparam vdd = {vdd}", "reset",
+                  f"tran 0.1n {stop:.6e} {KICK_CYCLE * T_DRV:.6e} {step:.4e}", _KICK_VECTORS,
+                  f"wrdata {name}_{index}.txt {' '.join(KICK_WAVES[1:])}",
+                  f"echo kick_done = {index}"]
+    body = (level + _circuit(T_DRV, target, reference=False) + ".control\n"
+            + "\n".join(lines) + "\n.endc\n")
+    run = run_deck(corner, name, body)
+    done = run.figures.get("kick_done")
+    done = done if isinstance(done, list) else [done]
+    if done != list(range(len(steps))):
+        raise SpiceError(f"{name}: {len(done)} of {len(steps)} steps finished")
+    waves = [load_table(corner.workdir / f"{name}_{index}.txt", KICK_WAVES)
+             for index in range(len(steps))]
+    return waves, run
+
+
+def kick_runs(corner, name, vdd, latest, lag, steps=(STEP, STEP / 2)):
+    """Waves of each case of KICK_CASES at each step of STEPS, and the runs.
+
+    The far run holds the target until after both crossings, which LATEST
+    predicts after the source edge. Each near run sets the target KICK_LEAD
+    ahead of its filter's crossing in the far run, less the target
+    inverter's LAG."""
+    start = KICK_CYCLE * T_DRV
+    stop = start + EDGE + latest + KICK_TAIL
+    waves, runs = {}, {}
+    far, runs["far"] = _kick_run(corner, f"{name}_far", vdd, IDLE_DEG / 360 * T_DRV, stop, steps)
+    for index, wave in enumerate(far):
+        waves["far", index] = wave
+    for side in "ab":
+        d0, delay, _ = crossing_after_d0(far[0]["time"], far[0][f"dmid_{side}"],
+                                         far[0][f"diff_{side}"], start)
+        edge = d0 + delay - KICK_LEAD - lag - start - EDGE
+        case = f"near_{side}"
+        near, runs[case] = _kick_run(corner, f"{name}_{case}", vdd, edge, stop, steps)
+        for index, wave in enumerate(near):
+            waves[case, index] = wave
+    return waves, runs
 
 
 # ------------------------------------------------------------------------------

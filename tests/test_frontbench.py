@@ -289,3 +289,139 @@ def test_read_delays_garbled_fails(change):
 def test_walk_with_a_trial_past_the_shortened_run_fails():
     with pytest.raises(SpiceError):
         fb.walk(None, "walk", 1.8, 150e-9, 0.5 * fb.T_DRV, (-0.1e-9, 0.1e-9))
+
+
+# ------------------------------------------------------------------------------
+# Sampler kickback
+# ------------------------------------------------------------------------------
+
+LEVEL = (fb.LEVELS_DIR / fb.LEVELS[0]).read_text()
+
+
+def kick_wave(zero_at, fire=None, kick=0.0, step=0.1e-9):
+    """Two drive cycles with both filters crossing ZERO_AT after d0, a target
+    edge at FIRE in the second cycle, and KICK coulombs drawn from filter
+    A's positive node over the 0.2 ns after the edge, on top of a gate
+    current of 10 nA."""
+    time, d0, diff = square_cycle(12e-9, zero_at, step=step)
+    tgt = -np.ones_like(time)
+    gate = np.full_like(time, 10e-9)
+    current = gate.copy()
+    if fire is not None:
+        tgt[(time >= fire) & (time < fire + 18e-9)] = 1.0
+        current[(time >= fire) & (time < fire + 0.2e-9)] += kick / 0.2e-9
+    zeros = np.zeros_like(time)
+    return {"time": time, "dmid_a": d0, "dmid_b": d0, "diff_a": diff, "diff_b": diff.copy(),
+            "tgt": tgt, "ia_p": current, "ia_n": gate, "ib_p": zeros, "ib_n": zeros}
+
+
+def test_kick_move_known_answer():
+    crossing = T_DRV + 12e-9 + 150e-9
+    far = kick_wave(150e-9)
+    near = kick_wave(150e-9 + 3e-12, fire=crossing - 1e-9, kick=0.4e-15)
+    move, lead, charge_p, charge_n = fb.kick_move(far, near, "a")
+    assert move == pytest.approx(3e-12, abs=1e-15)
+    assert lead == pytest.approx(1e-9 + 3e-12, abs=0.11e-9)
+    assert charge_p == pytest.approx(-0.4e-15, rel=1e-6)
+    assert charge_n == pytest.approx(0, abs=1e-21)
+
+
+def test_kick_move_has_the_sign_of_the_move():
+    crossing = T_DRV + 12e-9 + 150e-9
+    far = kick_wave(150e-9)
+    later, _, _, _ = fb.kick_move(far, kick_wave(150e-9 + 4e-12, fire=crossing - 1e-9), "b")
+    earlier, _, _, _ = fb.kick_move(far, kick_wave(150e-9 - 4e-12, fire=crossing - 1e-9), "b")
+    assert later == pytest.approx(-earlier, abs=1e-15) and later > 0
+
+
+def test_kick_move_with_far_and_near_swapped_fails():
+    crossing = T_DRV + 12e-9 + 150e-9
+    far = kick_wave(150e-9)
+    near = kick_wave(150e-9 + 3e-12, fire=crossing - 1e-9, kick=0.4e-15)
+    with pytest.raises(SpiceError):
+        fb.kick_move(near, far, "a")
+
+
+@pytest.mark.parametrize("fire, change", [
+    (-0.5e-9, None),                            # edge after the crossing
+    (5e-9, None),                               # edge far ahead of the crossing
+    (None, None),                               # no edge at all
+    (1e-9, lambda wave: wave["ia_p"].__setitem__(500, np.nan)),   # lost current point
+    (1e-9, lambda wave: wave["diff_a"].__imul__(-1)),             # filter sign swapped
+])
+def test_kick_move_garbled_fails(fire, change):
+    crossing = T_DRV + 12e-9 + 150e-9
+    near = kick_wave(150e-9, fire=None if fire is None else crossing - fire)
+    if change:
+        change(near)
+    with pytest.raises(SpiceError):
+        fb.kick_move(kick_wave(150e-9), near, "a")
+
+
+def test_kick_move_with_a_far_edge_ahead_of_the_crossing_fails():
+    crossing = T_DRV + 12e-9 + 150e-9
+    far = kick_wave(150e-9, fire=crossing - 30e-9)
+    with pytest.raises(SpiceError):
+        fb.kick_move(far, kick_wave(150e-9, fire=crossing - 1e-9), "a")
+
+
+def test_window_charge_known_answer():
+    time = np.linspace(0, 10e-9, 101)
+    assert fb.window_charge(time, np.full_like(time, 1e-6), 2e-9, 4e-9) == pytest.approx(2e-15)
+    # ramp over a window whose ends fall between time points
+    ramp = time * 1e-6 / 1e-9
+    expected = 0.5 * 1e-6 / 1e-9 * (7.05e-9 ** 2 - 2.03e-9 ** 2)
+    assert fb.window_charge(time, ramp, 2.03e-9, 7.05e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_window_charge_ignores_the_density_of_time_points():
+    time = np.concatenate([np.linspace(0, 5e-9, 501), np.linspace(5e-9, 10e-9, 11)[1:]])
+    current = np.where(time < 5e-9, 1e-6, 2e-6)
+    assert fb.window_charge(time, current, 1e-9, 4e-9) == pytest.approx(3e-15)
+    assert fb.window_charge(time, current, 6e-9, 9e-9) == pytest.approx(6e-15)
+
+
+@pytest.mark.parametrize("time, current, start, end", [
+    (np.linspace(0, 1e-8, 11), np.ones(11), 4e-9, 2e-9),           # window reversed
+    (np.linspace(0, 1e-8, 11), np.ones(11), -1e-9, 2e-9),          # before the run
+    (np.linspace(0, 1e-8, 11), np.ones(11), 2e-9, 2e-8),           # past the run
+    (np.linspace(0, 1e-8, 11), np.ones(10), 2e-9, 4e-9),           # lengths differ
+    (np.linspace(1e-8, 0, 11), np.ones(11), 2e-9, 4e-9),           # time falling
+    (np.linspace(0, 1e-8, 11), np.r_[np.ones(5), np.nan, np.ones(5)], 2e-9, 4e-9),
+])
+def test_window_charge_garbled_fails(time, current, start, end):
+    with pytest.raises(SpiceError):
+        fb.window_charge(time, current, start, end)
+
+
+def test_sensed_frontend_puts_an_ammeter_before_each_preamplifier():
+    sensed = fb.sensed_frontend(LEVEL)
+    for node in ("fa_p", "fa_n", "fb_p", "fb_n"):
+        assert f"vsense_{node} {node} {node}_gate 0" in sensed
+    assert "xzcda fa_p_gate fa_n_gate ibias_cmpa za_p za_n vdd vss luzrc_zcd" in sensed
+    assert "xppfa da0 da1 da2 da3 fa_p fa_n vss luzrc_ppf_a" in sensed
+    assert len(sensed.splitlines()) == len(LEVEL.splitlines()) + 4
+
+
+@pytest.mark.parametrize("swap", [
+    ("xzcda fa_p fa_n", "xzcda fa_n fa_p"),     # inputs in the other order
+    ("xzcdb fb_p fb_n", "xzcdb fb_p fb_x"),     # another node
+    ("xzcdb", "* xzcdb"),                       # preamplifier lost
+])
+def test_sensed_frontend_refuses_another_level(swap):
+    with pytest.raises(SpiceError):
+        fb.sensed_frontend(LEVEL.replace(*swap))
+
+
+def test_kickback_rows_hold_moves_to_5_ps():
+    import tomllib
+    rows = tomllib.loads((CASES.parents[1] / "signoff" / "frontend.toml").read_text())["spec"]
+    limits = {row["figure"]: row["max"] for row in rows if row["name"].startswith("kickback")}
+    assert limits == {"frontend.kickback_a_ps": 5, "frontend.kickback_b_ps": 5}
+
+    # a 6 ps move misses the row and has no margin for the step check
+    crossing = T_DRV + 12e-9 + 150e-9
+    move, _, _, _ = fb.kick_move(kick_wave(150e-9), kick_wave(150e-9 - 6e-12, fire=crossing - 1e-9), "a")
+    figure = abs(move) * 1e12
+    assert figure > limits["frontend.kickback_a_ps"]
+    assert fb.step_ratio(figure, figure, None, 5.0) == np.inf
