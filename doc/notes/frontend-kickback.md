@@ -23,7 +23,7 @@ The following table gives the figures of the front-end bench (schematic, commit 
 | kickback_charge_a_fc | 0.369 | 0.377 | 0.282  |          |
 | kickback_charge_b_fc | 0.260 | 0.363 | 0.031  |          |
 
-Both rows are missed at tt and ff. The three runs take 126 CPU s at tt with the bench running alone, and 149 s at ss and 133 s at ff with two benches sharing the machine.
+Both rows are missed at tt and ff. The three runs take 126 CPU s at tt with the bench running alone, and 149 s at ss and 133 s at ff with two benches sharing the machine. Taking the far case from the nominal runs of the whole front end, which carry the reference filters and no 0 V sources, would save the far run, but it raised the change on halving the step of B's move from 0.24 ps to 0.70 ps at tt (front-end bench, tt, schematic), enough to fail the step check once the move is near 1 ps, so the bench keeps its own far run.
 
 ## 4. Cause
 
