@@ -44,7 +44,6 @@ FIRST_DRIVE = 0.12e-6     # latest first clk_drv rise from the divider start
 PATH_OFFSET = 6.6e-9      # target path delay beyond its code at tt
 PATH_MARGIN = 40e-9       # run on after the second cycle's events
 SETTLED_CYCLE = 1         # second drive cycle after the operating point
-TRTOL = 1
 
 # path deck integration, from fixed-code runs at tt (cycles 2 to 4). The
 # scatter is that of the present deck at code 2187; the offset was measured
@@ -65,7 +64,13 @@ SETTLING_GEAR = 8
 SETTLING_CYCLES = 36
 SETTLING_HOLD = 8
 SETTLING_SPAN = 2
-SETTLING_STEP = 0.5e-9
+# settling deck integration, from fixed-code runs of the stand-in at tt
+# (cycles 2 to 4): at the default reltol the crossing-to-target time spread
+# 4.5 ps and lay 3.6 ps from a 0.18 ns run; at reltol 1e-4 it spread 0.2 ps
+# and lay 0.15 ps from it, for 18% more CPU
+SETTLING_STEP   = 0.5e-9
+SETTLING_TRTOL  = 1
+SETTLING_RELTOL = 1e-4
 AGREEMENT = 2
 
 def _setting(name, default, allowed):
@@ -154,8 +159,8 @@ def path_run(corner, name, band, fine, theta, step, stop=PATH_CYCLES * T_DRIVE,
     """Fixed codes, every block in transistors (or the fitted stand-in)."""
     body = path_deck(band, fine, theta, stop / T_DRIVE, f"{name}.txt", probes=PROBES,
                      maxstep=step, behavioural=behavioural,
-                     trtol=TRTOL if behavioural else PATH_TRTOL,
-                     reltol=None if behavioural else reltol)
+                     trtol=SETTLING_TRTOL if behavioural else PATH_TRTOL,
+                     reltol=SETTLING_RELTOL if behavioural else reltol)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
     wave = measure.read_wrdata(corner.workdir / f"{name}.txt")
     events = waveform_events(wave, corner.vdd)
@@ -220,8 +225,9 @@ def closed_run(corner, name, preset, tstop_cycles, behavioural=None, step=None,
     body = deck(preset, tstop_cycles, f"{name}.vcd", f"{name}.txt",
                 behavioural=behavioural, probes=PROBES,
                 maxstep=step or (STEP if transistors else SETTLING_STEP),
-                trtol=PATH_TRTOL if transistors else TRTOL,
-                reltol=PATH_RELTOL if transistors else None, preset_cycles=preset_cycles)
+                trtol=PATH_TRTOL if transistors else SETTLING_TRTOL,
+                reltol=PATH_RELTOL if transistors else SETTLING_RELTOL,
+                preset_cycles=preset_cycles)
     run = run_deck(corner, name, body, levels=LEVELS if transistors else SETTLING_LEVELS)
     stop = tstop_cycles * T_DRIVE
     signals = trace.read_vcd(corner.workdir / f"{name}.vcd")
