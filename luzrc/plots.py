@@ -32,11 +32,11 @@ def _read(path):
 RUNS = (("settling_up", "-", "settling run from above (fitted ring, divider and selector)"),
         ("settling_down", "-", "settling run from below (fitted ring, divider and selector)"),
         ("lock", "o-", "in-lock run at the settled code (transistors)"),
-        ("approach", "s-", "in-lock run 6 codes above (transistors)"))
+        ("relock", "s-", "relock after a 0.2% step, gear held at 1 (fitted ring, divider and selector)"))
 
 
 def lock_transient(loop_dir, out, corner="tt"):
-    """Fine code at each A update of the settling and in-lock runs."""
+    """Fine code at each A update of the settling, in-lock and relock runs."""
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
     for name, style, label in RUNS:
         rows = [row for row in _read(Path(loop_dir) / f"{name}_trace.csv")
