@@ -58,9 +58,7 @@ LOOP_VALUES := $(INLOCK)/spec/values.csv
 loop: netlist rtl $(PYTHON)
 	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt --out $(INLOCK) || true
 	$(PYTHON) -m luzrc.plots $(INLOCK)/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots --only lock
-	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(LOOP_VALUES)')) if r['row'] == 'lock_typical']; \
-	  value = rows[0]['value'] if rows else ''; print('loop.locked at tt:', value or 'not measured'); \
-	  sys.exit(0 if value and float(value) >= 1 else 1)"
+	@$(PYTHON) -m luzrc.values $(LOOP_VALUES) lock_typical "loop.locked at tt" 1
 
 # The in-lock run 6 codes above the settled code, which must step toward it
 # into the limit cycle, and a 32-cycle in-lock run for the drive rate's lower
@@ -68,16 +66,14 @@ loop: netlist rtl $(PYTHON)
 loop-approach: netlist rtl $(PYTHON)
 	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt \
 	  -D lock_start=6 --out $(BUILD)/signoff/approach || true
-	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(BUILD)/signoff/approach/spec/values.csv')) if r['row'] == 'lock_typical']; \
-	  value = rows[0]['value'] if rows else ''; print('loop.locked from 6 codes above at tt:', value or 'not measured'); \
-	  sys.exit(0 if value and float(value) >= 1 else 1)"
+	@$(PYTHON) -m luzrc.values $(BUILD)/signoff/approach/spec/values.csv lock_typical \
+	  "loop.locked from 6 codes above at tt" 1
 
 loop-window32: netlist rtl $(PYTHON)
 	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt \
 	  -D lock_window=32 --out $(BUILD)/signoff/window32 || true
-	@$(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open('$(BUILD)/signoff/window32/spec/values.csv')) if r['row'] == 'spur']; \
-	  value = rows[0]['value'] if rows else ''; print('loop.spur_rejection_db over 32 cycles at tt:', value or 'not measured'); \
-	  sys.exit(0 if value else 1)"
+	@$(PYTHON) -m luzrc.values $(BUILD)/signoff/window32/spec/values.csv spur \
+	  "loop.spur_rejection_db over 32 cycles at tt"
 
 # Every corner runs whatever the one before it gave, and the target fails only
 # when a corner left no supply_shift value.
@@ -89,11 +85,8 @@ supply: netlist rtl $(PYTHON)
 	    --out $(BUILD)/signoff/supply-$$corner || true; \
 	done
 	@missing=0; for corner in $(SUPPLY_CORNERS); do \
-	  value=$$($(PYTHON) -c "import csv, sys; rows = [r for r in csv.DictReader(open(sys.argv[1])) \
-	    if r['row'] == 'supply_shift' and r['value']]; print(rows[0]['value'] if rows else '')" \
-	    $(BUILD)/signoff/supply-$$corner/spec/values.csv 2>/dev/null); \
-	  if [ -n "$$value" ]; then echo "supply.shift_ppm at $$corner: $$value"; \
-	  else echo "supply.shift_ppm at $$corner: none"; missing=1; fi; \
+	  $(PYTHON) -m luzrc.values $(BUILD)/signoff/supply-$$corner/spec/values.csv supply_shift \
+	    "supply.shift_ppm at $$corner" || missing=1; \
 	done; exit $$missing
 
 band: netlist $(PYTHON)
