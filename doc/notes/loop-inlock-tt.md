@@ -20,7 +20,7 @@ Every check of the in-lock run passed: 32 DCO edges and one target edge in each 
 |---|---|---|
 | in-lock, 13.3 µs | 5196 | 391 |
 | twin, 5.3 µs at 0.09 ns | 2404 | 454 |
-| relock, 75 µs on the settling deck | 2904 | 38 |
+| relock, 75 µs on the settling deck at the default reltol | 2888 | 38 |
 
 ## 2. Open points
 
