@@ -42,19 +42,21 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one clean-clone run of .ci/run on commit
-53ffa7c, with an empty HOME on 8 cores and no other work on the machine.
+2b35eb9, with an empty HOME on 8 cores and no other work on the machine.
 Every block is its schematic; none comes from an extracted layout or from the
-model, which is not built yet. The run took 49.6 minutes of wall time and
-317 CPU minutes (19,025 s, user and system, from /usr/bin/time around
-.ci/run), and ended SIGNOFF OPEN: 36 of 61 spec items passed and every item
-that failed stands in signoff/pending. The fault preamp-pair-standard-vt was
-caught. The commit after 53ffa7c changes only this README, a note and
-signoff/pending's reasons.
+model, which is not built yet. The run took 67.5 minutes of wall time and
+456 CPU minutes (27,341 s, user and system, from /usr/bin/time around
+.ci/run), and ended SIGNOFF OPEN: 36 of 63 spec items passed and every item
+that failed stands in signoff/pending. pytest passed 653 tests, and the fault
+preamp-pair-standard-vt was caught. The commits after 2b35eb9 change only
+this README, the notes, the lock-transient plot and signoff/pending's
+reasons and project keys.
 
-Of the rows below, band_inside, band_overlap, band_hold and fine_step are the
-specification's; the others are the project's own rows from the design review
-and the architecture's block budgets. Ranges are over the mismatch samples or
-the temperatures that a row covers.
+Of the rows below, band_inside, band_overlap, band_hold, fine_step,
+lock_typical and lock_corners are the specification's; the others are the
+project's own rows from the design review and the architecture's block
+budgets. Ranges are over the mismatch samples or the temperatures that a row
+covers, and a row judged at tt alone has no ss or ff figure.
 
 | Row | tt | ss | ff | Unit | Result |
 |---|---|---|---|---|---|
@@ -62,6 +64,8 @@ the temperatures that a row covers.
 | band_overlap | 68.8 | 75.6 | 58.8 | % | met |
 | band_hold | 1.06 | 2 | 1.71 | % | met |
 | fine_step | 82.5 to 83.8 | 74.5 to 78.8 | 84.6 to 86.3 | ppm | met |
+| lock_typical | 0 |  |  |  | missed, pending |
+| lock_corners | 0 | 0 | 0 |  | missed, pending |
 | loop_timing | 0 | 0 | 0 |  | missed, pending |
 | band_carry | -0.288 to -0.02 |  |  | step | met |
 | ring_start_op | 8 | 6 | 10 | cycles | met |
@@ -82,7 +86,9 @@ the temperatures that a row covers.
 | effective_curvature_b | 7.56 | 8.34 | 7.75 | ps | met |
 | drive_shift_a | 77.5 | 72.9 | 52.4 | ps | missed, pending |
 | drive_shift_b | 62 | 59.9 | 39.5 | ps | missed, pending |
-| frontend_step | 0.0615 | 0.0215 | 0.138 | 1 | met |
+| kickback_a | 9.97 | 1.54 | 13.7 | ps | missed at tt and ff, pending |
+| kickback_b | 6.4 | 0.231 | 10.4 | ps | missed at tt and ff, pending |
+| frontend_step | 0.0615 | 0.465 | 0.138 | 1 | met |
 | effective_supply_a | 7.88 to 125 |  |  | ps | missed, pending |
 | effective_supply_b | 28.2 to 259 |  |  | ps | missed, pending |
 | effective_supply_difference | 92.8 to 251 |  |  | ps | missed, pending |
@@ -91,7 +97,7 @@ the temperatures that a row covers.
 | decision_time | 0.451 to 0.461 | 0.587 to 0.653 | 0.358 to 0.361 | ns | met |
 | decision_step | 0.0133 to 0.0217 | 0.00156 to 0.00318 | 0.00616 to 0.0463 | 1 | met |
 | preamp_gain_shift | 0.947 to 0.969 |  |  | % | met |
-| comparator_power | 0.287 |  |  | mW | met |
+| comparator_power | 0.269 to 0.303 |  |  | mW | met |
 | dtc_inl | 0.927 | 0.888 | 0.659 | step | missed, pending |
 | dtc_trim_room | -75.7 | -71.4 | -85.8 | % | missed, pending |
 | dtc_trim_step | 8.38 | 8.19 | 8.03 | ps | met |
@@ -108,10 +114,11 @@ the temperatures that a row covers.
 
 The model rows (trim_error, lock_time, relock_agreement), the jitter row, the
 logic bench, the reset test and the flow rows have no bench yet. The closed
-loop's rows lock_typical, lock_corners, power and spur have no figure from the
-sign-off run, because its loop bench stops after the target path, and
-supply_shift comes from `make supply`; signoff/pending gives each with its
-reason.
+loop's rows power and spur have no figure from the sign-off run, because the
+in-lock run runs from `make loop` only, and supply_shift comes from
+`make supply`; signoff/pending gives each with its reason. The kickback rows
+are new; the sampler's kick is measured with the target edge 1 ns ahead of
+each filter's crossing (doc/notes/frontend-kickback.md).
 
 ### 2.1 Cost of the run
 
@@ -121,59 +128,42 @@ decks print no CPU of their own.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (DCO tuning, crossings, probe, two path runs) | 2903 | 2915 | 3637 | 1200 |
-| ring | 959 | 972 | 934 | 480 |
-| selector | 796 | 795 | 543 | 420 with the comparator and preamp |
-| dtc | 566 | 529 | 548 | 480 |
-| frontend | 419, and 433 for the 4 supply samples | 328 | 335 | 720 |
-| band | 337, and 289 for the 24 carry samples | 312 | 440 | 600 |
+| loop (DCO tuning, crossings, two path runs, fit, two settling runs) | 6165 | 6071 | 6649 | 5400 |
+| ring | 769 | 813 | 765 | 480 |
+| selector | 666 | 593 | 569 | 420 with the comparator and preamp |
+| dtc | 516 | 470 | 498 | 480 |
+| frontend | 446, and 380 for the 4 supply samples | 403 | 397 | 720 |
+| band | 258, and 215 for the 24 carry samples | 239 | 339 | 600 |
 
-The wall time is within the 60 minutes set for the run, and the CPU fell
-from 437 minutes in the run of ae83aa6 to 317, but it is over the 250 minutes
-set for it, and so is every bench at tt, where the band and front-end
-samples run; signoff/pending lists this as ci-budget. Three recorded runs
-with changed bench code have been over that figure, and the loop's path pair
-at reltol 1e-4 with its probe run and the selector deck at reltol 1e-4 take
-146 of the 317 minutes (doc/notes/ci-cpu-budget.md). Against the run of ae83aa6 the DTC bench times
-its ring runs from a held ring state (doc/notes/dtc-bench-cost.md), the ring
-bench sizes its phase runs in ring cycles and starts the half-step run from
-the phase run's end state (doc/notes/ring-phase-window.md), the front-end
-bench starts each delay search near the previous result
-(doc/notes/frontend-bench-cost.md), the band bench ends its ring runs 4.25
-periods after release (doc/notes/dco-band-run-length.md), and the loop bench
-places theta_a by a short probe run and ends its path pair after the second
-drive cycle (doc/notes/loop-theta-a-offset.md).
-
-Two rows moved for reasons other than cost. The DTC deck had left the
-supply of the DAC's code inverters without a source, so the DAC ran at one
-fixed code; with the codes applied the DTC draws the current for 28 MHz,
-dtc_trim_step is met at every corner and dtc_trim_room, met at tt before, is
-missed at every corner (doc/notes/dtc-bench-dac-codes.md). The loop's timing
-check now counts the 6.9 ps cycle-to-cycle scatter measured on the present
-target-path deck in place of the 0.3 ps of an earlier deck, so loop_timing,
-met at ff in the run of ae83aa6 with 2.32 ps, is missed at every corner
-(doc/notes/loop-halving-scatter.md).
+The loop bench now runs its chain up to the settling pair in the sign-off
+run, so the run's CPU rose from 317 minutes (clean-clone run of 53ffa7c) to
+456 and its wall time from 49.6 to 67.5 minutes, within the 90 minutes set
+for the run. The two settling runs take 3612 to 3970 CPU s of each corner's
+loop bench, which with its path pair (1462 to 1537 s) is over the 90 minutes
+a corner budgeted. The probe run that placed theta_a was taken out (329 to
+1065 CPU s a corner), and the front-end bench gained its three kickback runs
+(125 to 130 CPU s a corner). signoff/pending lists the budget as ci-budget.
 
 ### 2.2 Closed loop
 
-The loop bench proves lock with runs that can fail: two settling starts, 8
-codes either side of the code that its own block runs predict, on a fitted
-stand-in of the ring, divider and selector; two in-lock runs of ten drive
-cycles on transistors, whose decisions are judged against the waveform; and a
-repeat of the transistor target path at half the step. Every transistor run
-takes at most 0.18 ns a step. The make loop figures further down come from
-runs at trtol 1 with three path runs (a probe code, its half-step repeat and
-theta_a), which the bench no longer makes. The closed-loop decks
-hold the preset's codes through their operating point, because the fine
-DAC's gate line settles with a time constant near 15 µs after a code step
-(doc/notes/dac-slow-start.md). In the sign-off run the bench stops after the
-target path; `make loop` adds the stand-in's fit, the settling runs and the
-in-lock runs. A probe run at ngspice's default reltol places theta_a, and the
-path pair at trtol 7 and reltol 1e-4 ends after its second drive cycle. The
-sign-off run of 53ffa7c printed the figures below (schematic). The pair's
-runs hold one steady drive cycle each, so the timing check counts the 6.9 ps
-scatter of fixed-code runs of the same deck at tt, which is over the limit by
-itself.
+The loop bench proves lock by the two-run method with runs that can fail.
+DCO tuning and the front end's effective crossings run side by side, then
+the target path on transistors at theta_a at 0.18 ns and 0.09 ns (trtol 7,
+reltol 1e-4), which gives the printed, ungated prediction and the row
+loop_timing. A stand-in of the ring, divider and selector is fitted to the
+path run, and two settling runs on it start 8 codes either side of the
+prediction in gear 8. Each must reach gear 1 with its last 8 A updates within
+2 codes, and the two must agree within 2 codes; the settled code is the
+rounded mean of both runs' last 8 codes. With `make loop` the in-lock run on
+transistors follows at the settled code: two preset cycles and ten drive
+cycles, with its checks of cycles, A updates, step signs, a first reversal by
+the fifth A update and one threshold fitted to its decisions
+(doc/notes/loop-proof-of-lock.md), beside its half-step twin over the first
+three drive cycles and a relock run on the settling deck. The stand-in's fit,
+the settling runs and the relock run integrate at reltol 1e-4, at which the
+settling deck's crossing-to-target time repeats within 0.2 ps
+(doc/notes/loop-settling-span.md). The sign-off run printed the figures below
+(schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -181,50 +171,46 @@ itself.
 | fine code for 28 MHz | 635.9 | 496.9 | 646.7 |
 | fine step at the crossing (ps) | 14.96 | 13.90 | 15.30 |
 | A's effective offset (ns) | 0.225 | 0.350 | 0.090 |
-| theta_a's distance from A's crossing (codes) | -0.75 | 1.70 | -11.55 |
-| target-path move on halving the step (ps) | 4.45 | 2.89 | 9.39 |
+| theta_a | 2186 | 2938 | 1527 |
+| theta_a's distance from A's crossing (codes) | -1.50 | 4.96 | 11.41 |
+| target-path move on halving the step (ps) | 6.68 | 4.09 | 0.59 |
 | scatter counted (ps) | 6.9 | 6.9 | 6.9 |
 | limit of move and scatter (ps) | 3.74 | 3.48 | 3.83 |
-| predicted lock code | 639.5 | 488.5 | 699.8 |
-| CPU: DCO tuning, crossings (s) | 284, 520 | 221, 543 | 725, 532 |
-| CPU: probe (s) | 413 | 392 | 1127 |
-| CPU: path at 0.18 and 0.09 ns (s) | 818, 867 | 856, 902 | 595, 658 |
-| CPU of the bench (s) | 2903 | 2915 | 3637 |
+| predicted lock code | 643.0 | 472.1 | 595.1 |
+| stand-in's fit against the path run (ps) | 1.12 | -0.14 | -4.21 |
+| settled code from above | 649.5 | 475.75 | 579.5 |
+| settled code from below | 651.5 | not held | 579.5 |
+| settling_ok | 1 | 0 | 1 |
+| settled code for the in-lock run | 651 | | 580 |
+| CPU: DCO tuning, crossings (s) | 209, 382 | 167, 404 | 557, 396 |
+| CPU: path at 0.18 and 0.09 ns (s) | 722, 772 | 743, 794 | 708, 754 |
+| CPU: fit rounds (s) | 138, 120, 126 | 121, 120, 111 | 137, 127 |
+| CPU: settling runs (s) | 1841, 1854 | 1798, 1814 | 1984, 1986 |
+| CPU of a settling run a simulated µs (s) | 44.7, 45.1 | 43.7, 44.1 | 48.2, 48.3 |
 
-At ff the probe's code and theta_a lie on either side of a selector step, so
-the pair stayed 11.6 codes from A's crossing
-(doc/notes/loop-theta-a-offset.md).
+At tt and ff both settling runs held their codes and agreed. At ss the run
+from below wandered over 475 to 478 in its last 8 updates while phase_b,
+preset about 14 codes above where B settles, walked down from 2903 to 2888;
+the run from above held 475 to 477 and the two means agree within a code.
+At tt the two runs held clean two-code limit cycles, 649/650 and 651/652,
+with phase_b alternating one code apart (2003/2004 and 2004/2005), so A's
+decision follows B's code. The prediction lies 8 codes below the settled code
+at tt and 15 above at ff and is printed only.
 
-The make loop bench was run at tt, ss and ff on commit c88b6b1 (the same
-schematics and deck; ss and ff from benches/loop-inlock.toml with
-`--corner`), with three path runs at trtol 1, where halving the step moved
-the target path 20.3, 2.27 and 14.2 ps and the predicted codes were 645.4,
-448.4 and 594.3. The next table gives the rest.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| stand-in fit residual at theta_a (ps) | -1.1 | 33.2 | 16.6 |
-| settled codes, from above and below | 652.25, 652.75 | not held | 576.75, 577.25 |
-| settling_ok | 0 | 0 | 0 |
-| CPU of each settling run (s) | 1936, 1935 | 1847, 1903 | 2050, 2049 |
-
-At tt the two settling runs agree with each other and lie 7 codes above the
-prediction. The two in-lock runs on transistors (4596 and 4684 CPU s, 384 CPU
-s a simulated µs) started at 652 and 658 and both ended in a bang-bang limit
-cycle between 653 and 656. Every decision whose margin exceeded its 36 ps
-uncertainty agreed with the waveform, and the DCO period held 35.654 to
-35.672 ns over the runs. The bench still reports locked = 0, because the run
-at the settled code stepped up three codes before it alternated and the run
-6 codes above reached the limit cycle after two steps instead of four. The
-first update of each run decided against a margin of about -0.9 ns, while
-filter A's first crossing after the operating point still came late
-(doc/notes/loop-inlock-settling.md). The transistor loop therefore agrees
-with the settling runs within one to three codes, and the prediction from
-the path runs is the figure that disagrees
-(doc/notes/loop-settling-prediction.md). At ss neither settling run held its
-code (doc/notes/loop-settling-corners.md), and the in-lock runs at ss and ff
-were stopped to leave the machine to the sign-off run. lock_transient.png
-shows the four runs at tt.
+The in-lock run itself costs 391 CPU s a simulated µs at tt (5196 CPU s for
+13.3 µs) against the 45 CPU minutes it may take, so it is not in the sign-off
+run, and `make loop` was not run on the final bench code. The in-lock run,
+its twin and the relock were run at tt through the bench's own functions,
+preset at code 647 from the settling runs of an earlier run of the bench at
+the default reltol (doc/notes/loop-inlock-tt.md). Every in-lock check passed:
+the code turned at the second A update and stayed in a 646/647 limit cycle,
+the fitted threshold lay 26.6 ps from the front-end offset, and the twin made
+the same decisions within 9.9 ps. Over its last eight drive cycles the loop
+drew 1.142 mW (power row 2.5 mW), its strongest sideband was -45.4 dBc (spur
+row 35 dB), the period deviated by 34.0 ps peak to peak (stretch goal 15 ps)
+and the output ran at 28.023 MHz. The relock run after a 0.2% step (24 codes)
+returned within one code after 23 A updates. lock_transient.png shows these
+runs.
 
 ### 2.3 Supply
 
@@ -241,16 +227,19 @@ corner (doc/notes/supply-bench.md).
 
 On a fresh machine with the tools of section 4, from the repository root:
 
-    make loop        # closed loop at tt with its settling and in-lock runs; writes doc/plots/lock_transient.png
+    make loop        # closed loop at tt with its in-lock run; writes doc/plots/lock_transient.png
     bash .ci/run     # the test command: builds, runs pytest and `signoff run`
 
 `make loop` netlists the schematics, builds the logic for d_cosim and runs the
-loop bench at the typical corner with its settling runs and its two in-lock
-runs on transistors, from the configuration benches/loop-inlock.toml. It
-prints the lock rows and exits non-zero only when the loop did not lock. The
-whole bench takes about three hours at tt (three runs at a time), so
-it is not part of the sign-off run. `make supply` runs the supply bench at the
-three corners. `.ci/run` installs the Python packages it needs in
+loop bench's whole chain at the typical corner from the configuration
+benches/loop-inlock.toml: the block runs and the settling pair of the
+sign-off run, then the in-lock run on transistors, its half-step twin and the
+relock run. It prints the lock rows and exits non-zero only when the loop did
+not lock. It takes about 2.5 hours at tt, three runs at a time. `make
+loop-approach` starts the in-lock run 6 codes above the settled code and
+`make loop-window32` runs it over 32 drive cycles for the drive rate's lower
+sub-multiples; neither has been run. `make supply` runs the supply bench at
+the three corners. `.ci/run` installs the Python packages it needs in
 build/venv, builds everything from source, runs the tests, then runs
 `signoff run signoff/luzrc.toml` whole and prints signoff/pending.
 
@@ -288,6 +277,7 @@ The PNG plots in doc/plots are generated by luzrc/plots.py (`make plots`)
 from the bench output of the runs named in their titles. dco_tuning.png
 holds the frequency at both fine-code ends of the reachable bands at -40 °C
 and 85 °C, from the band bench of the sign-off run of 61877de at tt.
-lock_transient.png holds the fine code at each A update of the settling and
-in-lock runs of the make loop bench at tt (commit c88b6b1) described in
-section 2.1.
+lock_transient.png holds the fine code at each A update of the settling runs
+of the loop bench at tt (commit 615d3d8, default reltol) and of the in-lock
+and relock runs preset from them (doc/notes/loop-inlock-tt.md), described in
+section 2.2.

@@ -24,3 +24,7 @@ logic.
 None yet. The fit and the settling runs need a finer step, which at
 0.18 ns costs about three times their 30 CPU minutes, and the coupling from
 phase_b to the A decision must be found.
+
+## Fit at reltol 1e-4
+
+With the fit rounds and the settling runs at reltol 1e-4 and the same 0.5 ns step, the clean-clone run of 2b35eb9 (schematic) fitted the stand-in within 1.12, -0.14 and -4.21 ps of the transistor path at tt, ss and ff, and both settling runs held their codes at tt (649.5, 651.5) and ff (579.5, 579.5). At ss the run from above held 475.75 and the run from below wandered over 475 to 478 while phase_b walked from 2903 to 2888, so the coupling from phase_b to the A decision is still open (settling-ss-drift in signoff/pending).
