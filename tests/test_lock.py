@@ -713,3 +713,94 @@ def test_relock_updates_too_few_fails(fine):
 def test_relock_updates_garbled(fine, code):
     with pytest.raises(ValueError):
         trace.relock_updates({"fine": fine}, code, 1, 4)
+
+
+# ------------------------------------------------------------------------------
+# The bench's own in-lock checks, with its twin
+# ------------------------------------------------------------------------------
+
+def bench_run(rows, crossings, targets, cycles=LOCK_CYCLES, uncertainty=UNCERTAINTY):
+    """What the bench's in_lock hands to lock_checks, from a made-up run."""
+    load = int(np.flatnonzero(rows["state"] == trace.TRACK)[0])
+    live = {key: values[:cycles] for key, values in trace.after_load(rows).items()}
+    a_index = load + 1 + np.flatnonzero(live["parity"] == 1)
+    a_rows = trace.a_updates(live)
+    crossings, targets = crossings[a_index], targets[a_index]
+    checks = trace.cycle_checks(live, [32] * cycles, [1] * cycles, cycles, cycles // 2)
+    threshold, sense = trace.fitted_threshold(a_rows["dec_a"], crossings, targets, uncertainty)
+    if sense:
+        agree, judged = trace.judge_decisions(a_rows["dec_a"], crossings, targets, threshold,
+                                              uncertainty)
+    else:
+        agree, judged = np.zeros(len(targets), bool), np.zeros(len(targets), bool)
+    return {"checks": checks, "a_rows": a_rows, "agree": agree, "judged": judged,
+            "threshold": threshold, "sense": sense, "times": targets - crossings,
+            "cpu_s": 1.0, "cpu_per_us": 1.0}
+
+
+def bench_checks(monkeypatch, capsys, lock, twin, offset=THRESHOLD, start=0):
+    """The bench's lock_checks on made-up runs: its result and every check it
+    printed. The window figures need a waveform, so they are left out."""
+    bench = load_bench("loop")
+    monkeypatch.setattr(bench, "window_figures", lambda run, vdd: {})
+    monkeypatch.setattr(bench, "LOCK_START", start)
+    monkeypatch.setattr(bench, "REVERSAL_BY", REVERSAL_BY + start)
+    capsys.readouterr()
+    passed = bench.lock_checks(lock, twin, offset, UNCERTAINTY, 1.8)
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.startswith("lock_") and value in ("0", "1") and \
+                not any(part in name for part in ("update", "cpu", "judged")):
+            printed[name[len("lock_"):]] = value == "1"
+    return passed, printed
+
+
+def healthy_pair(distance=1.5):
+    rows, crossings, targets = in_lock_run(START, START + distance)
+    twin_rows, twin_crossings, twin_targets = in_lock_run(START, START + distance)
+    return (bench_run(rows, crossings, targets),
+            bench_run(twin_rows, twin_crossings, twin_targets, cycles=3))
+
+
+def test_bench_checks_healthy(monkeypatch, capsys):
+    lock, twin = healthy_pair()
+    passed, printed = bench_checks(monkeypatch, capsys, lock, twin)
+    assert passed and all(printed.values())
+    assert {"reversal", "threshold_near", "waveform", "twin_decisions"} <= set(printed)
+
+
+def test_bench_checks_twin_decides_otherwise(monkeypatch, capsys):
+    lock, twin = healthy_pair()
+    twin["a_rows"] = dict(twin["a_rows"], dec_a=1 - twin["a_rows"]["dec_a"])
+    passed, printed = bench_checks(monkeypatch, capsys, lock, twin)
+    assert not passed and not printed["twin_decisions"]
+
+
+def test_bench_checks_threshold_far_from_offset(monkeypatch, capsys):
+    lock, twin = healthy_pair()
+    passed, printed = bench_checks(monkeypatch, capsys, lock, twin,
+                                   offset=THRESHOLD + THRESHOLD_NEAR + 10 * PS)
+    assert not passed and not printed["threshold_near"]
+
+
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_bench_checks_stuck(monkeypatch, capsys, stuck):
+    rows, crossings, targets = in_lock_run(START, START + 1.5, decide=lambda index, fine: stuck)
+    lock = bench_run(rows, crossings, targets)
+    _, twin = healthy_pair()
+    passed, printed = bench_checks(monkeypatch, capsys, lock, twin)
+    assert not passed and not printed["reversal"] and not printed["waveform"]
+
+
+def test_bench_checks_approach_must_step_down(monkeypatch, capsys):
+    # started below its lock point, the run steps up first: the approach
+    # run from above must fail its direction check
+    rows, crossings, targets = in_lock_run(START, START + 2.5)
+    lock = bench_run(rows, crossings, targets)
+    passed, printed = bench_checks(monkeypatch, capsys, lock, None, start=6)
+    assert not passed and not printed["toward"]
+    rows, crossings, targets = in_lock_run(START, START - 2.5)
+    lock = bench_run(rows, crossings, targets)
+    passed, printed = bench_checks(monkeypatch, capsys, lock, None, start=6)
+    assert passed and printed["toward"]
