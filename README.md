@@ -42,15 +42,14 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one clean-clone run of .ci/run on commit
-2b35eb9, with an empty HOME on 8 cores and no other work on the machine.
+73f10e4, with an empty HOME on 8 cores and no other work on the machine.
 Every block is its schematic; none comes from an extracted layout or from the
-model, which is not built yet. The run took 67.5 minutes of wall time and
-456 CPU minutes (27,341 s, user and system, from /usr/bin/time around
+model, which is not built yet. The run took 72.5 minutes of wall time and
+508 CPU minutes (30,486 s, user and system, from /usr/bin/time around
 .ci/run), and ended SIGNOFF OPEN: 36 of 63 spec items passed and every item
-that failed stands in signoff/pending. pytest passed 653 tests, and the fault
-preamp-pair-standard-vt was caught. The commits after 2b35eb9 change only
-this README, the notes, the lock-transient plot and signoff/pending's
-reasons and project keys.
+that failed stands in signoff/pending. pytest passed 659 tests, and the fault
+preamp-pair-standard-vt was caught. The commit after 73f10e4 changes only
+this README.
 
 Of the rows below, band_inside, band_overlap, band_hold, fine_step,
 lock_typical and lock_corners are the specification's; the others are the
@@ -122,13 +121,15 @@ each filter's crossing (doc/notes/frontend-kickback.md).
 
 ### 2.1 Cost of the run
 
-Each bench's CPU in that run is given below in seconds, as the benches
+Each bench's CPU is given below in seconds (the loop bench from the run of
+73f10e4; the other benches from the identical-figure clean-clone run of
+2b35eb9, 67.5 minutes and 456 CPU minutes), as the benches
 printed it (the rusage of their own ngspice runs). The comparator and preamp
 decks print no CPU of their own.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (DCO tuning, crossings, two path runs, fit, two settling runs) | 6165 | 6071 | 6649 | 5400 |
+| loop (DCO tuning, crossings, two path runs, fit, two settling runs) | 6852 | 6768 | 7224 | 5400 |
 | ring | 769 | 813 | 765 | 480 |
 | selector | 666 | 593 | 569 | 420 with the comparator and preamp |
 | dtc | 516 | 470 | 498 | 480 |
@@ -137,7 +138,7 @@ decks print no CPU of their own.
 
 The loop bench now runs its chain up to the settling pair in the sign-off
 run, so the run's CPU rose from 317 minutes (clean-clone run of 53ffa7c) to
-456 and its wall time from 49.6 to 67.5 minutes, within the 90 minutes set
+508 and its wall time from 49.6 to 72.5 minutes, within the 90 minutes set
 for the run. The two settling runs take 3612 to 3970 CPU s of each corner's
 loop bench, which with its path pair (1462 to 1537 s) is over the 90 minutes
 a corner budgeted. The probe run that placed theta_a was taken out (329 to
