@@ -10,17 +10,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from luzrc import dco, dtc  # noqa: E402
+from luzrc.dtcdeck import (HALF, LEAD, STEP, TOP, TRIM, Chain, dtc_text,  # noqa: E402
+                           end_chains, expected, pair_chain, read_pairs, trim_needed)
+from luzrc import dtcdeck  # noqa: E402
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck  # noqa: E402
 
 TEMPS      = (-40.0, 27.0, 85.0)
-STEP       = 0.18e-9
-PERIOD     = 60e-9
-HIGH       = 17.857e-9
-START      = 5e-9
-F_DRIVE    = 875e3
-EDGE_RISE  = 100e-12
-LOAD       = "40f"
-RELTOL     = 1e-5
 SECANT     = 32
 
 # ring windows: cycles before the counted one, from the ring nodes alone or
@@ -30,13 +25,10 @@ SETTLE     = 3
 SETTLE_ALL = 1
 SLACK      = 1.1
 
-# DTC windows: the target edge is expected from the trim ends, with this slack
-LATE_RATIO = 1.1
-LATE_S     = 0.5e-9
 
 # project limits the bench's own figures are judged against, for the halving check
 LIMITS = {"inl_step": (None, 0.15), "tracking_pct": (None, 0.3), "trim_room_pct": (4.0, None),
-          "trim_step_ps": (None, 14.0)}
+          "trim_step_ps": (None, 14.0), "memory_ps": (None, 5.0), "first_edge_ps": (None, 5.0)}
 
 cpu_total = 0.0
 
@@ -156,161 +148,127 @@ def loop_codes(corner):
     return band, fine, 1 / f_hz, states[1], change
 
 
+def dtc_chains(corner, band, fine, chains, name, step, expect=None, power_of=None):
+    found, power, cpu = dtcdeck.dtc_chains(corner, band, fine, chains, name, step, expect, power_of)
+    report(name, cpu)
+    return found, power
+
+
 # ------------------------------------------------------------------------------
-# DTC deck
+# Bias current
 # ------------------------------------------------------------------------------
 
-def level(bit, vdd):
-    """The DC level in front of a kit inverter, so that its output is BIT."""
-    return 0.0 if bit else vdd
+def idtc_codes(band, fine):
+    """The lock code, both ends of its fine range, and the next band."""
+    other = band + 1 if band + 1 < dco.BANDS else band - 1
+    return [(band, fine), (band, 0), (band, dco.FINE_CODES - 1),
+            (other, 0), (other, dco.FINE_CODES - 1)]
 
 
-def control_bits(code, cal, gain):
-    bits = {f"c{k}": (code >> k) & 1 for k in range(6)}
-    bits["cal"] = cal
-    bits.update({f"g{k}": (gain >> k) & 1 for k in range(7)})
-    return bits
-
-
-def dtc_text(corner, band, fine, first):
+def idtc_run(corner, band, fine, name):
+    """idtc from operating points at each temperature and code."""
     vdd = corner.vdd
-    lines = [".option method=trap",
-             f".option reltol={RELTOL:g}",
-             f"Vdd vdd 0 {vdd}",
-             f"Vdtc vdtc 0 {vdd}",
-             f"Vload vload 0 {vdd}",
-             "",
-             "* bias and DAC at the loop's codes",
-             dco.code_drivers(band, fine, vdd),
-             "Xbias ibias_dco ibias_cmpa ibias_cmpb vref vdd 0 luzrc_bias",
-             "Xdac band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 "
-             "fine1 fine0 ibias_dco ictl idtc vdd 0 luzrc_dac",
-             "* the ring's ictl diode and the comparator inputs",
-             "Xictl ictl ictl vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 "
-             "pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1",
-             *dco.port_load().split("\n")[:2],
-             "",
-             "* edge, code, cal and gain through kit inverters",
-             f"Vedge edge_n 0 pulse({vdd} 0 {START:.6g} {EDGE_RISE:.4g} {EDGE_RISE:.4g} "
-             f"{HIGH:.6g} {PERIOD:.6g})",
-             "Xedge edge_n 0 0 vdd vdd edge sky130_fd_sc_hd__inv_2"]
-    pins = {f"c{k}": f"code{k}" for k in range(6)}
-    pins["cal"] = "cal"
-    pins.update({f"g{k}": f"gain{k}" for k in range(7)})
-    for name, bit in control_bits(*first).items():
-        lines.append(f"V{name} {name}_n 0 {level(bit, vdd):.4g}")
-        lines.append(f"X{name} {name}_n 0 0 vdd vdd {pins[name]} sky130_fd_sc_hd__inv_2")
-    lines += ["",
-              "Xdtc edge code5 code4 code3 code2 code1 code0 cal gain6 gain5 gain4 gain3 gain2 "
-              "gain1 gain0 idtc target vdtc 0 luzrc_dtc",
-              "* two StrongARM clock inputs plus wire",
-              f"Cload target 0 {LOAD}"]
-    return "\n".join(lines)
-
-
-def dtc_delays(corner, band, fine, points, name, step, expect=None, power_at=None):
-    """Delay from edge to target for each (temp, code, cal, gain).
-
-    Every point is its own transient from the operating point, so each edge
-    finds the bias settled, as it is after a whole drive cycle in the loop.
-    EXPECT, when given, maps a point to its expected delay, and the run ends
-    shortly after it."""
-    vdd, half = corner.vdd, corner.vdd / 2
-    control, previous = [], control_bits(*points[0][1:])
-    for index, (temp, code, cal, gain) in enumerate(points):
+    control, previous = [], dco.code_bits(band, fine)
+    points = [(temp, b, f) for temp in TEMPS for b, f in idtc_codes(band, fine)]
+    for index, (temp, b, f) in enumerate(points):
         control.append(f"option temp={temp:g}")
-        bits = control_bits(code, cal, gain)
-        for bit, value in bits.items():
-            if previous[bit] != value:
-                control.append(f"alter v{bit} dc={level(value, vdd):.4g}")
+        bits = dco.code_bits(b, f)
+        control += [f"alter vc_{bit} dc={dco.drive_level(value, vdd):.4g}"
+                    for bit, value in bits.items() if previous.get(bit) != value]
         previous = bits
-        powered = index == power_at
-        if powered:
-            tstop = START + PERIOD
-        elif expect:
-            tstop = START + dtc.window(expect(code + cal, gain), HIGH, LATE_RATIO, LATE_S)
-        else:
-            tstop = START + HIGH
-        control += [f"tran 10p {tstop:.6g} 0 {step:.4g}",
-                    f"meas tran d trig v(edge) val={half:.4g} rise=1 "
-                    f"targ v(target) val={half:.4g} rise=1",
-                    f"echo delay_{index} = $&d"]
-        if powered:
-            control += [f"meas tran q_cycle integ i(vdtc) from=0 to={tstop:.6g}",
-                        "meas tran i_rest find i(vdtc) at=1n",
-                        f"let p_dtc = -{vdd} * (i_rest + (q_cycle - i_rest * {tstop:.6g}) * {F_DRIVE:.6g})",
-                        "echo power = $&p_dtc"]
-        control.append("destroy all")
-    body = "\n".join([dtc_text(corner, band, fine, points[0][1:]), "", ".control",
+        control += ["op", f"echo idtc_{index} = $&i(vidtc)", "destroy all"]
+    body = "\n".join([dtc_text(corner, band, fine, (0, 0, 64)), "", ".control",
                       "set num_threads=1", *control, ".endc"])
     run = run_deck(corner, name, body)
     report(name, run.cpu_s)
-    delays = {}
+    currents = {}
     for index, point in enumerate(points):
-        value = run.figures.get(f"delay_{index}")
-        if value is None or isinstance(value, list) or not value > 0:
-            raise SpiceError(f"{name}: no delay at {point} (see {run.deck.with_suffix('.log')})")
-        delays[point] = value
-    power = run.figures.get("power") if power_at is not None else None
-    if power_at is not None and (power is None or not power > 0):
-        raise SpiceError(f"{name}: no supply power (see {run.deck.with_suffix('.log')})")
-    return delays, power
+        value = run.figures.get(f"idtc_{index}")
+        if not isinstance(value, float) or not value > 0:
+            raise SpiceError(f"{name}: no idtc at {point} (see {run.deck.with_suffix('.log')})")
+        currents.setdefault(point[0], []).append(value)
+    return currents
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-TOP = dtc.CODES - 1
-HALF = 31
-TRIM = dtc.TRIM_TEMP
 # the trim step is read as the mean over this many codes above the trim, since
 # a single code's change is within the simulator's timing noise
 TRIM_SPAN = 8
+# code pairs alternated as A and B: one apart across the largest carry, and
+# the whole range apart
+PAIRS = ((HALF, HALF + 1), (0, TOP))
 
 
 def fullscale(first, last):
     return (last - first) * dtc.CODES / TOP
 
 
-def end_points():
-    # code 31 rather than 63, which at a trim end may come after edge falls
-    return [(TRIM, code, 0, gain) for gain in (0, dtc.GAINS - 1) for code in (0, HALF)]
 
 
-def frozen_points(temps, gain):
-    return [(temp, code, 0, g) for temp in temps for g in (gain, gain + TRIM_SPAN)
-            for code in (0, TOP)]
 
 
-def trim_needed(delays, eighth):
-    """Needed trim at the trim temperature on the line through both trim ends."""
-    ends = [delays[point] for point in end_points()]
-    scales = [(ends[1] - ends[0]) * dtc.CODES / HALF, (ends[3] - ends[2]) * dtc.CODES / HALF]
-    return dtc.trim_line([0, dtc.GAINS - 1], scales, eighth), scales
+def sweep_chain(gain):
+    """Every code once, each after a code half the range away as A follows B
+    in the loop, then the calibration unit after code 0, as calibration runs it."""
+    order = [code for low in range(dtc.CODES // 2) for code in (low, low + dtc.CODES // 2)]
+    return Chain(TRIM, gain, ((HALF, 0), (TOP, 0), *((code, 0) for code in order),
+                              (0, 0), (TOP, 1), (0, 0)))
 
 
-def expected(delays):
-    """Delay expected at (code, gain), linear in both between the trim ends."""
-    at = [delays[point] for point in end_points()]
-
-    def delay(code, gain):
-        share = gain / (dtc.GAINS - 1)
-        first = at[0] + (at[2] - at[0]) * share
-        middle = at[1] + (at[3] - at[1]) * share
-        return first + (middle - first) * code / HALF
-    return delay
+def frozen_chains(temps, gain):
+    return [pair_chain(temp, g, 0, TOP) for temp in temps for g in (gain, gain + TRIM_SPAN)]
 
 
-def trim_figures(delays, periods, gain):
+def alternating_chains(gain):
+    return [pair_chain(TRIM, gain, first, second, 3) for first, second in PAIRS]
+
+
+def static_chains(gain):
+    return [Chain(TRIM, gain, ((code, 0),) * (LEAD + 2)) for pair in PAIRS for code in pair]
+
+
+
+
+def read_sweep(chain, delays):
+    codes = {code: delay for (code, cal), delay in
+             list(zip(chain.codes, delays))[LEAD:LEAD + dtc.CODES]}
+    if sorted(codes) != list(range(dtc.CODES)):
+        raise SpiceError("the sweep chain did not time every code once")
+    return codes, delays[LEAD + dtc.CODES + 1]
+
+
+def read_memory(alternating, static, found):
+    """Read edges of each code in the alternating chains and in the static
+    ones, and the first two edges of each static chain."""
+    after, held, first = {}, {}, {}
+    for chain in alternating:
+        for (code, _), delay in list(zip(chain.codes, found[chain]))[LEAD:]:
+            after.setdefault(code, []).append(delay)
+    for chain in static:
+        code = chain.codes[0][0]
+        held[code] = found[chain][LEAD:]
+        first[code] = found[chain][:2]
+    return after, held, first
+
+
+
+
+
+
+
+
+def trim_figures(points, periods, gain):
     """Trim and tracking figures from the frozen points and ring periods,
     with the item that sets each of them."""
     eighth = {temp: periods[temp] / 8 for temp in TEMPS}
-    needed, scales = trim_needed(delays, eighth[TRIM])
+    needed, scales = trim_needed(points, eighth[TRIM])
     ratios, rooms, trims = {}, {}, {}
     for temp in TEMPS:
-        scale = fullscale(delays[temp, 0, 0, gain], delays[temp, TOP, 0, gain])
-        longer = fullscale(delays[temp, 0, 0, gain + TRIM_SPAN], delays[temp, TOP, 0, gain + TRIM_SPAN])
+        scale = fullscale(points[temp, 0, 0, gain], points[temp, TOP, 0, gain])
+        longer = fullscale(points[temp, 0, 0, gain + TRIM_SPAN], points[temp, TOP, 0, gain + TRIM_SPAN])
         trim = (longer - scale) / TRIM_SPAN
         if not trim > 0:
             raise SpiceError(f"gain code {gain + TRIM_SPAN} does not lengthen the full scale at {temp:g} C")
@@ -334,10 +292,9 @@ def trim_figures(delays, periods, gain):
     return figures, setters
 
 
-def bow(delays, codes, gain):
-    first, last = delays[TRIM, 0, 0, gain], delays[TRIM, TOP, 0, gain]
-    step = (last - first) / TOP
-    return {code: (delays[TRIM, code, 0, gain] - first) / step - code for code in codes}
+def bow(sweep, codes):
+    step = (sweep[TOP] - sweep[0]) / TOP
+    return {code: (sweep[code] - sweep[0]) / step - code for code in codes}
 
 
 # ------------------------------------------------------------------------------
@@ -349,6 +306,10 @@ def main():
     band, fine, period, state, settling = loop_codes(corner)
     others = [temp for temp in TEMPS if temp != TRIM]
 
+    # idtc over the fine range and a band step
+    currents = idtc_run(corner, band, fine, "dtc_idtc")
+    moves = {temp: dtc.idtc_move_pct(values) for temp, values in currents.items()}
+
     # ring at the other temperatures, from the state of the secant's upper code
     found, states, change = ring_run(corner, [dco.Point(band, fine, temp) for temp in others],
                                      "dtc_ring", STEP, SLACK / dco.TARGET_HZ, ring_only(state))
@@ -357,38 +318,54 @@ def main():
     starts = {TRIM: (ring_only(state), SETTLE), **{temp: (start, SETTLE_ALL)
                                                   for temp, start in zip(others, states)}}
 
-    # trim ends, then the code sweep at the trim and the frozen trim
-    delays, _ = dtc_delays(corner, band, fine, end_points(), "dtc_ends", STEP)
-    needed, _ = trim_needed(delays, periods[TRIM] / 8)
+    # trim ends, then the sweep, the frozen trim and the code memory at the trim
+    points = {}
+    ends = end_chains()
+    found, _ = dtc_chains(corner, band, fine, ends, "dtc_ends", STEP)
+    read_pairs(ends, found, points)
+    needed, _ = trim_needed(points, periods[TRIM] / 8)
     gain = min(max(int(round(needed)), 0), dtc.GAINS - 1 - TRIM_SPAN)
-    expect = expected(delays)
-    sweep = [(TRIM, code, 0, gain) for code in range(dtc.CODES)]
-    calibrated = (TRIM, TOP, 1, gain)
-    points = sweep + [calibrated] + [point for point in frozen_points(TEMPS, gain)
-                                     if point not in sweep]
-    found, power = dtc_delays(corner, band, fine, points, "dtc_codes", STEP, expect,
-                              power_at=points.index(calibrated))
-    delays.update(found)
+    expect = expected(points)
 
-    step_s = (delays[sweep[-1]] - delays[sweep[0]]) / TOP
-    line = dtc.transfer([delays[point] for point in sweep])
-    bows = bow(delays, range(dtc.CODES), gain)
+    sweep = sweep_chain(gain)
+    frozen = [chain for chain in frozen_chains(TEMPS, gain)
+              if (chain.temp, chain.gain) != (TRIM, gain)]
+    alternating, static = alternating_chains(gain), static_chains(gain)
+    chains = [sweep] + frozen + alternating + static
+    found, power = dtc_chains(corner, band, fine, chains, "dtc_codes", STEP, expect, power_of=0)
+    codes, calibrated = read_sweep(sweep, found[sweep])
+    # the (0, 63) alternation's first read edges are the frozen trim's own point
+    read_pairs(frozen + [alternating[-1]], found, points)
+    after, held, first = read_memory(alternating, static, found)
+
+    step_s = (codes[TOP] - codes[0]) / TOP
+    line = dtc.transfer([codes[code] for code in range(dtc.CODES)])
+    bows = bow(codes, range(dtc.CODES))
     worst = max(bows, key=lambda code: abs(bows[code]))
-    figures, setters = trim_figures(delays, periods, gain)
+    figures, setters = trim_figures(points, periods, gain)
+    memory = dtc.memory(after, held)
+    firsts = dtc.first_edge(first)
     figures.update({"step_ps": step_s * 1e12,
-                    "fullscale_ns": fullscale(delays[sweep[0]], delays[sweep[-1]]) * 1e9,
-                    "cal_step": (delays[calibrated] - delays[sweep[-1]]) / step_s,
+                    "fullscale_ns": fullscale(codes[0], codes[TOP]) * 1e9,
+                    "cal_step": (calibrated - codes[TOP]) / step_s,
                     "trim_gain": gain,
                     "t_dco_ns": periods[TRIM] * 1e9,
-                    "t_d0_ns": delays[sweep[0]] * 1e9,
-                    "latest_ns": delays[calibrated] * 1e9,
+                    "t_d0_ns": codes[0] * 1e9,
+                    "latest_ns": calibrated * 1e9,
                     "power_uw": power * 1e6,
                     "inl_step": line["inl"],
-                    "dnl_step": line["dnl"]})
+                    "dnl_step": line["dnl"],
+                    "memory_ps": memory["worst"] * 1e12,
+                    "first_edge_ps": firsts["worst"] * 1e12,
+                    "idtc_ua": currents[TRIM][0] * 1e6,
+                    "idtc_move_pct": max(moves.values())})
+    setters.update({"memory_ps": memory["code"], "first_edge_ps": firsts["code"]})
 
-    # Halving repeat of what sets each figure only: the worst INL code, the
-    # temperatures that set tracking, trim step and room, and the trim ends
-    # when the needed trim sets the room.
+    # Halving repeat of what sets each figure only: the worst INL code and
+    # the sweep's ends, each after the two codes before it in the sweep and
+    # at both steps, the temperatures that set tracking, trim step and room,
+    # the trim ends when the needed trim sets the room, and the chains that
+    # set the memory and first-edge figures.
     temps = sorted({TRIM, setters["tracking_pct"], setters["trim_step_ps"],
                     setters["trim_room_pct"]} - {"needed"})
     rings = sorted({TRIM, setters["tracking_pct"], setters["trim_room_pct"]} - {"needed"})
@@ -400,25 +377,50 @@ def main():
         halved_periods[temp] = found[0]
         settling = max(settling, change)
     figures["ring_settle_ppm"] = settling * 1e6
-    points = [(TRIM, code, 0, gain) for code in sorted({0, worst, TOP})] + frozen_points(temps, gain)
+
+    order = [code for code, _ in sweep.codes]
+    tails = [Chain(TRIM, gain, sweep.codes[order.index(code, LEAD) - LEAD:
+                                           order.index(code, LEAD) + 1])
+             for code in sorted({0, worst, TOP})]
+    pairs = frozen_chains(temps, gain)
     if setters["trim_room_pct"] == "needed":
-        points += end_points()
-    points = list(dict.fromkeys(points))
-    halved, _ = dtc_delays(corner, band, fine, points, "dtc_half", STEP / 2, expect)
-    halved = {**delays, **halved}
-    moved, _ = trim_figures(halved, halved_periods, gain)
-    figures["inl_halving_step"] = abs(bow(halved, [worst], gain)[worst] - bows[worst])
+        pairs += end_chains()
+    memory_pair = next(chain for chain in alternating if (memory["code"], 0) in chain.codes)
+    # both codes of the pair, since the figure compares each with its own
+    # static code
+    held_chains = [chain for chain in static if (chain.codes[0] in memory_pair.codes or
+                                                 chain.codes[0][0] == firsts["code"])]
+    repeats = list(dict.fromkeys(tails + pairs + [memory_pair] + held_chains))
+    found, _ = dtc_chains(corner, band, fine, repeats, "dtc_half", STEP / 2, expect)
+    # The short chains start two edges before the code they time, where the
+    # sweep had a long history, so they are compared with themselves at the
+    # full step rather than with the sweep.
+    tails_full, _ = dtc_chains(corner, band, fine, tails, "dtc_tails", STEP, expect)
+    tail_codes = {chain.codes[-1][0]: tails_full[chain][-1] for chain in tails}
+    halved_codes = {chain.codes[-1][0]: found[chain][-1] for chain in tails}
+    halved_points = dict(points)
+    read_pairs(pairs, found, halved_points)
+    halved_after, halved_held, halved_first = read_memory([memory_pair], held_chains, found)
+    moved, _ = trim_figures(halved_points, halved_periods, gain)
+    figures["inl_halving_step"] = abs(bow(halved_codes, [worst])[worst] -
+                                      bow(tail_codes, [worst])[worst])
     moved["inl_step"] = figures["inl_step"] + figures["inl_halving_step"]
+    moved["memory_ps"] = dtc.memory({**after, **halved_after}, {**held, **halved_held})["worst"] * 1e12
+    moved["first_edge_ps"] = dtc.first_edge({**first, **halved_first})["worst"] * 1e12
 
     sound = True
     for name, (low, high) in LIMITS.items():
         ok = dtc.halving_ok(figures[name], moved[name], low, high)
         where = setters.get(name, f"code {worst}")
         where = f"{where:g} C" if isinstance(where, float) else where
+        where = f"code {where}" if isinstance(where, int) else where
         print(f"* halving {name} (set at {where}): {figures[name]:.5g} "
               f"against {moved[name]:.5g}: {'within' if ok else 'beyond'} a tenth of the margin")
         sound = sound and ok
     figures["halving_ok"] = 1 if sound else 0
+    for temp, values in currents.items():
+        print(f"* idtc at {temp:g} C over band {band} and the next, fine 0 to 1023: "
+              + " ".join(f"{value * 1e6:.4f}" for value in values) + " uA")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"dco_band = {band}")

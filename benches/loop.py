@@ -4,12 +4,15 @@
 # ==============================================================================
 """Closed loop of luzrc at one corner by the specification's two-run method.
 
-Block runs first: DCO tuning, the effective crossings of the front end, a
-and the target path on transistors at the code of A's effective crossing
-(theta_a), at its step and at half of it, which predict the
-fine code of lock (printed, not gated). Two settling runs with the ring,
+Block runs first: DCO tuning, the effective crossings of the front end and
+the DTC's trim ends, which set the gain preset and place the code of A's
+effective crossing (theta_a). The target path on transistors at theta_a, at
+its step and at half of it, predicts the fine code of lock (printed, not
+gated); a path run that misses A's crossing by more than 16 codes places
+theta_a again. Two settling runs with the ring,
 divider and selector fitted to the transistor runs start 8 codes either side
-of it, and each must settle in gear 1, the two within 2 codes of each other.
+of the prediction, and each must settle in gear 1, the two within 2 codes of
+each other.
 With LUZRC_IN_LOCK=1 the in-lock run on transistors at the settled code, its
 half-step twin over the first three drive cycles and the relock run on the
 settling deck follow.
@@ -28,7 +31,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from luzrc import dco, measure, supply, trace  # noqa: E402
+from luzrc import dco, dtc, dtcdeck, measure, supply, trace  # noqa: E402
 from luzrc.loopdeck import (CODES, F_DCO, HOLD_RELEASE, LEVELS, SETTLING_LEVELS,  # noqa: E402
                            STEP, T_DRIVE, Preset, deck, path_deck, start_codes)
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck, stop_runs  # noqa: E402
@@ -41,7 +44,16 @@ K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x =
 
 PATH_CYCLES = 2.3
 FIRST_DRIVE = 0.12e-6     # latest first clk_drv rise from the divider start
-PATH_OFFSET = 6.6e-9      # target path delay beyond its code at tt
+PATH_OFFSET = 6.6e-9      # target path delay beyond its code at tt, first DTC
+# Selector and divider share of the path delay beyond the DTC's own delay,
+# from the ss path run of the DTC on the base current (11.50 ns beyond the
+# code at code 58, of which the DTC gave 11.97 ns in its own deck) and the tt
+# path runs of the first DTC (6.6 ns against its 7.55 ns fixed delay).
+SEL_OFFSET  = -0.7e-9
+# a first path run whose target misses A's crossing by more codes than this
+# places theta_a again and repeats the run
+PLACE_LIMIT = 16
+DTC_BAND, DTC_FINE = 9, 512  # any code: idtc does not follow the DAC
 PATH_MARGIN = 40e-9       # run on after the second cycle's events
 SETTLED_CYCLE = 1         # second drive cycle after the operating point
 
@@ -155,10 +167,10 @@ def dco_frequency(events, first, last):
 # ------------------------------------------------------------------------------
 
 def path_run(corner, name, band, fine, theta, step, stop=PATH_CYCLES * T_DRIVE,
-             reltol=PATH_RELTOL, behavioural=None):
+             reltol=PATH_RELTOL, behavioural=None, gain=64):
     """Fixed codes, every block in transistors (or the fitted stand-in)."""
     body = path_deck(band, fine, theta, stop / T_DRIVE, f"{name}.txt", probes=PROBES,
-                     maxstep=step, behavioural=behavioural,
+                     maxstep=step, behavioural=behavioural, gain=gain,
                      trtol=SETTLING_TRTOL if behavioural else PATH_TRTOL,
                      reltol=SETTLING_RELTOL if behavioural else reltol)
     run = run_deck(corner, name, body, levels=SETTLING_LEVELS if behavioural else LEVELS)
@@ -182,18 +194,19 @@ def path_run(corner, name, band, fine, theta, step, stop=PATH_CYCLES * T_DRIVE,
     return result
 
 
-def path_stop(theta_a, t_a):
+def path_stop(theta_a, t_a, offset=PATH_OFFSET):
     """Stop time of a path run at THETA_A: the second drive cycle's target
-    edge and A's crossing (T_A after d0, which lies half a cycle after
-    clk_drv), from the latest first clk_drv rise, and a margin."""
+    edge (OFFSET beyond its code) and A's crossing (T_A after d0, which lies
+    half a cycle after clk_drv), from the latest first clk_drv rise, and a
+    margin."""
     values = np.array([theta_a, t_a], float)
     if not np.all(np.isfinite(values)) or theta_a < 0 or t_a <= 0:
         raise ValueError(f"path stop needs a code and a crossing time, got {values}")
-    last = max(theta_a * CODE_TIME + PATH_OFFSET, t_a)
+    last = max(theta_a * CODE_TIME + offset, t_a)
     return FIRST_DRIVE + 1.5 * T_DRIVE + last + PATH_MARGIN
 
 
-def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
+def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu, gain):
     """luzrc_clock_beh fitted to the transistor DCO, divider and target path
     at the same codes: the DCO frequency at the path run's code, the tuning's
     slope, and the selector offset that gives the settled drive cycle the transistor run's
@@ -206,7 +219,7 @@ def fit_stand_in(corner, band, fine, theta, transistor, tuning, cpu):
     residual = math.inf
     for round_index in range(FIT_ROUNDS):
         result = path_run(corner, f"path_fit{round_index}", band, fine, theta, SETTLING_STEP,
-                          behavioural=fitted)
+                          behavioural=fitted, gain=gain)
         cpu[f"path_fit{round_index}"] = result["cpu_s"]
         residual = result["cross_to_target"] - transistor["cross_to_target"]
         if abs(residual) <= FIT_RESIDUAL:
@@ -342,14 +355,49 @@ def effective_crossings(corner):
     return supply.measure_crossings(corner, search, "crossing")
 
 
+def dtc_trim(corner):
+    """The DTC's gain trim for T_DCO/8 at 28 MHz and the DTC's delay by code
+    at that trim, from the trim ends timed as the loop drives the DTC. The
+    gain is held inside the trim's range, where calibration would leave it."""
+    chains = dtcdeck.end_chains()
+    found, _, cpu = dtcdeck.dtc_chains(corner, DTC_BAND, DTC_FINE, chains, "dtc_trim",
+                                       dtcdeck.STEP)
+    points = {}
+    dtcdeck.read_pairs(chains, found, points)
+    needed, _ = dtcdeck.trim_needed(points, 1 / F_DCO / 8)
+    gain = min(max(int(round(needed)), 0), 127)
+    expect = dtcdeck.expected(points)
+    return {"gain": gain, "needed": needed, "delay": lambda code: expect(code, gain), "cpu_s": cpu}
+
+
+def place_theta(t_a, delay, sel_offset=SEL_OFFSET):
+    """The target code whose edge lands nearest T_A: selector step
+    theta // 64 times T_DCO/8, the selector's offset, and the DTC's DELAY at
+    code theta % 64."""
+    if not (math.isfinite(t_a) and t_a > 0 and math.isfinite(sel_offset)):
+        raise ValueError(f"theta placement needs a crossing time, got {t_a!r}")
+    first = int(round((t_a - sel_offset - delay(0)) / CODE_TIME))
+    best, miss = None, math.inf
+    for theta in range(max(first - 2 * dtc.CODES, 0), first + 2 * dtc.CODES + 1):
+        edge = (theta // dtc.CODES) * dtc.CODES * CODE_TIME + sel_offset + delay(theta % dtc.CODES)
+        if not math.isfinite(edge):
+            raise ValueError(f"the DTC's delay at code {theta % dtc.CODES} is not finite")
+        if abs(edge - t_a) < miss:
+            best, miss = theta, abs(edge - t_a)
+    return best
+
+
 def main():
     corner = corner_from_env()
     pool = POOL
 
-    # DCO tuning and effective crossings
+    # DCO tuning, effective crossings and the DTC's trim
     tuning_job = pool.submit(dco.preset, corner, F_DCO)
     crossings_job = pool.submit(effective_crossings, corner)
-    tuning, crossings = tuning_job.result(), crossings_job.result()
+    trim_job = pool.submit(dtc_trim, corner)
+    tuning, crossings, trim = tuning_job.result(), crossings_job.result(), trim_job.result()
+    gain = trim["gain"]
+    show(cpu_dtc_trim_s=trim["cpu_s"], dtc_trim_needed=trim["needed"], dtc_gain=gain)
     band, fine = tuning.band, int(round(tuning.fine))
     fine_step_s = K_FILTER * T_DRIVE / (2 * math.pi) * tuning.hz_per_code / tuning.f_hz
     offset = crossings.t_a - crossings.filter_a
@@ -358,20 +406,34 @@ def main():
          crossing_a_ns=crossings.t_a * 1e9, crossing_b_ns=crossings.t_b * 1e9,
          effective_offset_ns=offset * 1e9, crossing_gap_ps=crossings.gap_a * 1e12)
 
-    # theta_a from A's effective crossing and the path's delay beyond its
-    # code at tt. The delay beyond the code differs by corner by a few codes,
-    # which moves the lock point by a few fine codes per code and is printed
-    # as theta_a_error_codes; a probe run to place it cost up to 18 CPU
-    # minutes at ff.
-    theta_a = int(round((crossings.t_a - PATH_OFFSET) / CODE_TIME))
-    stop = path_stop(theta_a, crossings.t_a)
+    # theta_a from A's effective crossing, the selector's offset and the
+    # DTC's own delay at the corner. A path run that misses A's crossing by
+    # more than PLACE_LIMIT codes places theta_a again from its own
+    # cross-to-target time, because the prediction extrapolates the fine code
+    # over the whole miss.
+    theta_a = place_theta(crossings.t_a, trim["delay"])
+    code = theta_a % dtc.CODES
+    path_offset = SEL_OFFSET + trim["delay"](code) - code * CODE_TIME
+    show(theta_a_placed=theta_a, path_offset_ns=path_offset * 1e9)
+    for attempt in range(2):
+        stop = path_stop(theta_a, crossings.t_a, path_offset)
+        path = path_run(corner, f"path_lock{'_again' * attempt}", band, fine, theta_a, STEP,
+                        stop, gain=gain)
+        miss = (offset - path["cross_to_target"]) / CODE_TIME
+        show(**{f"path_miss_codes{'_again' * attempt}": miss})
+        if attempt or abs(miss) <= PLACE_LIMIT:
+            break
+        show(cpu_path_first_s=path["cpu_s"])
+        theta_a += int(round(miss))
+        path_offset -= int(round(miss)) * CODE_TIME
+        show(theta_a_placed_again=theta_a)
     show(path_stop_ns=stop * 1e9)
 
-    # Target path at theta_a, at its step and at half of it. The stand-in is
-    # fitted at the same code, where the settling runs hold theta_a.
+    # The stand-in is fitted at theta_a, where the settling runs hold it, and
+    # the half-step path run goes beside the fit and the settling runs.
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
-    half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, STEP / 2, stop)
-    path = pool.submit(path_run, corner, "path_lock", band, fine, theta_a, STEP, stop).result()
+    half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, STEP / 2, stop,
+                           gain=gain)
 
     # A's effective crossing in the deck: its own filter crossing, which holds
     # the divider's quadrature timing, moved by the front-end run's offset
@@ -379,7 +441,7 @@ def main():
                                        path["cross_delay"] + offset, path["f_dco"],
                                        tuning.hz_per_code, K_FILTER)
     cpu = {}
-    fitted, fit_residual = fit_stand_in(corner, band, fine, theta_a, path, tuning, cpu)
+    fitted, fit_residual = fit_stand_in(corner, band, fine, theta_a, path, tuning, cpu, gain)
     show(cpu_path_lock_s=path["cpu_s"], fit_residual_ps=fit_residual * 1e12,
          fit_error_ps=abs(fit_residual) * 1e12,
          sel_offset_cycles=fitted["sel_offset"],
@@ -391,7 +453,7 @@ def main():
               "down": int(round(predicted)) - SETTLING_ERROR}
     jobs = {side: pool.submit(settling, corner, f"settling_{side}",
                               Preset(band=band, fine=code, theta_a=theta_a, phase_b=phase_b,
-                                     gear=SETTLING_GEAR), fitted)
+                                     gear=SETTLING_GEAR, gain=gain), fitted)
             for side, code in starts.items()}
     half = half_job.result()
     show(cpu_path_half_s=half["cpu_s"])
@@ -441,7 +503,7 @@ def main():
 
     # in-lock run, its half-step twin and the relock, side by side
     preset = Preset(band=band, fine=lock_code, theta_a=theta_a,
-                    phase_b=settled["up"]["phase_b"], gear=1)
+                    phase_b=settled["up"]["phase_b"], gear=1, gain=gain)
     uncertainty = crossings.gap_a + timing_move + scatter + PATH_OFFSET_ERROR
     lock_job = pool.submit(in_lock, corner, "lock", replace(preset, fine=lock_code + LOCK_START),
                            LOCK_CYCLES, offset, uncertainty)

@@ -483,3 +483,77 @@ plan's own figures and the kit's threshold spreads.
        A lock point exactly 4 codes below the start, where the code sitting
        on it decides 0, turns at the sixth update and fails; the tests keep
        that case and expect the failure.
+
+6. Review of the landings on lock and CI time
+=============================================
+
+The loop's settled codes lay 5 to 7 codes above the static-code prediction,
+and DTC-only runs with the code alternating as the loop drives it traced this
+to the DTC. The findings on the DTC are listed below.
+
+.. list-table:: Findings on the DTC after the lock landings
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A code-9 edge came 118 ps late after code 19 and 130 ps late after
+       code 20 against a static code 9, and the first edge after the
+       operating point 272 ps late, because an off unit's ramp-side plate
+       switched to vss floated near 0 V and was driven below vss by the
+       ramp.
+     - critical
+     - Ramp-side unit switches as pMOS to the DTC's rail, gated by the
+       inverted bit, so that an off plate floats near the rail
+       (doc/notes/dtc-code-memory.md). The DTC bench times every point with
+       the code changed at 180° of each drive cycle, from the third edge on.
+     - Rows dtc_memory and dtc_first_edge of the DTC bench at tt, ss and ff,
+       with chains that alternate codes 31 and 32 and codes 0 and 63, and
+       tests/test_dtc.py (known answers, both orders, garbled input, a
+       remembering plate and a late first edge that must fail, a missed or
+       swapped target edge that must be refused).
+   * - Y2
+     - idtc mirrored the DAC's sum node and moved 10.8% over the fine range
+       at tt and 3% more at a band step, about 370 ps of fixed delay
+       between the supply ends.
+     - serious
+     - idtc from the bias input current through its own 1:1 mirror and
+       diode, ahead of the band and fine currents
+       (doc/notes/dac-idtc-base-current.md).
+     - Row dtc_idtc of the DTC bench (operating points at the lock band's
+       fine codes 0, the lock code and 1023 and the next band's ends, at
+       -40, 27 and 85 °C) at tt, ss and ff, and tests/test_dtc.py.
+
+7. Review of the revision after the landings on lock and CI time
+================================================================
+
+The revision for Y1 and Y2 was read against the calibration in the plan.
+
+.. list-table:: Findings on the calibration after the DTC current moved
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z4
+     - With idtc no longer following the DCO, a gain calibrated with A on
+       one selector boundary, up to 1.5% off the tracking frequency,
+       misses T_DCO/8 in tracking by as much. A band-sum current would step
+       the fixed delay by 180 to 325 ps at a band handover.
+     - critical
+     - idtc from the bias input current (Y2). The gain is calibrated at the
+       two boundaries either side of θ_A and interpolated in θ to θ_A, with
+       a single-boundary fallback flagged in STATUS
+       (doc/notes/rtl-gain-two-boundaries.md, doc/registers.md section 8).
+     - The directed Icarus testbench tb_gain_two_boundaries with its
+       planted bug (results stored under the wrong boundary), and row
+       dtc_idtc. The model's error after trim with this calibration and the
+       logic bench's band handover case are pending (``model``,
+       ``logic-bench``).

@@ -102,6 +102,64 @@ def tracking_pct(ratios: dict, reference: float = TRIM_TEMP) -> float:
 
 
 # ------------------------------------------------------------------------------
+# Memory of earlier codes
+# ------------------------------------------------------------------------------
+
+def memory(after: dict, held: dict) -> dict:
+    """Largest distance of an edge, timed while its code alternated with
+    another, from the mean of the same code's edges at a static code.
+
+    AFTER and HELD map a code to its edge delays. Returns the distance and
+    the code that sets it."""
+    if not after:
+        raise ValueError("no alternating edges")
+    worst, code_of = -1.0, None
+    for code, delays in after.items():
+        if code not in held:
+            raise ValueError(f"code {code} has no static edges")
+        static = float(np.mean(_positive(held[code], f"static edges of code {code}")))
+        for delay in _positive(delays, f"alternating edges of code {code}"):
+            if abs(delay - static) > worst:
+                worst, code_of = float(abs(delay - static)), code
+    return {"worst": worst, "code": code_of}
+
+
+def first_edge(pairs: dict) -> dict:
+    """Largest distance between the first edge after an operating point and
+    the next at the same code. PAIRS maps a code to those two delays."""
+    if not pairs:
+        raise ValueError("no first edges")
+    worst, code_of = -1.0, None
+    for code, delays in pairs.items():
+        first, second = _positive(delays, f"first edges of code {code}", 2)
+        if abs(first - second) > worst:
+            worst, code_of = float(abs(first - second)), code
+    return {"worst": worst, "code": code_of}
+
+
+def _positive(values, name: str, count: int = 0) -> np.ndarray:
+    array = np.atleast_1d(np.asarray(values, dtype=object))
+    if array.ndim != 1 or array.size == 0 or (count and array.size != count):
+        raise ValueError(f"{name}: needs {count or 'at least one'} value(s), got {values!r}")
+    array = np.array([_number(value, name) for value in array])
+    if not np.all(array > 0):
+        raise ValueError(f"{name}: a delay is not positive")
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Bias current
+# ------------------------------------------------------------------------------
+
+def idtc_move_pct(currents) -> float:
+    """Spread of idtc over codes, in % of the mean."""
+    currents = _values(currents, "currents")
+    if not np.all(currents > 0):
+        raise ValueError("currents must be positive")
+    return float((currents.max() - currents.min()) / currents.mean() * 100)
+
+
+# ------------------------------------------------------------------------------
 # Run window
 # ------------------------------------------------------------------------------
 

@@ -108,12 +108,15 @@ module luzrc_logic (
 
   logic        cal_done;
   logic        cal_fail;
+  logic        cal_single;
   logic        band_fail;
   logic        timeout;
   logic        gain_timeout;
   logic        b_range;
   logic [9:0]  band_step;
   logic [21:0] average_b;
+  logic [6:0]  gain_lower;
+  logic [6:0]  gain_upper;
 
   luzrc_regs regs (
     .clk             (clk_drv),
@@ -131,6 +134,7 @@ module luzrc_logic (
     .locked          (locked),
     .cal_done        (cal_done),
     .cal_fail        (cal_fail),
+    .cal_single      (cal_single),
     .band_fail       (band_fail),
     .timeout         (timeout),
     .gain_timeout    (gain_timeout),
@@ -142,6 +146,8 @@ module luzrc_logic (
     .phase_b         (phase_b),
     .average_b       (average_b),
     .dtc_gain        (dtc_gain),
+    .gain_lower      (gain_lower),
+    .gain_upper      (gain_upper),
     .band_step       (band_step),
     .enable          (enable),
     .restart         (restart),
@@ -186,8 +192,13 @@ module luzrc_logic (
   logic        cal_target;
   logic        cal_compare;
   logic [7:0]  cal_boundary;
+  logic [7:0]  cal_base;
+  logic        cal_upper;
   logic        gain_start;
   logic        gain_abort;
+  logic        gain_finish;
+  logic        gain_keep_lower;
+  logic        gain_keep_upper;
   logic        gain_done;
   logic        gain_fail;
   logic        settled;
@@ -242,10 +253,16 @@ module luzrc_logic (
     .cal_target      (cal_target),
     .cal_compare     (cal_compare),
     .cal_boundary    (cal_boundary),
+    .cal_base        (cal_base),
+    .cal_upper       (cal_upper),
     .gain_start      (gain_start),
     .gain_abort      (gain_abort),
+    .gain_finish     (gain_finish),
+    .gain_keep_lower (gain_keep_lower),
+    .gain_keep_upper (gain_keep_upper),
     .cal_done        (cal_done),
     .cal_fail        (cal_fail),
+    .cal_single      (cal_single),
     .band_fail       (band_fail),
     .timeout         (timeout),
     .gain_timeout    (gain_timeout),
@@ -343,19 +360,29 @@ module luzrc_logic (
   // DTC gain
   // ---------------------------------------------------------------------------
 
+  // A DTC_GAIN write or a preset loads both boundary results, so the gain
+  // in use is the loaded value at every θ_A.
   luzrc_dtc_cal dtc_cal_loop (
-    .clk       (clk_drv),
-    .rst_n     (rst_sync_n),
-    .start     (gain_start),
-    .run       (cal_compare),
-    .update    (update_b),
-    .dec       (dec_a),
-    .abort     (gain_abort),
-    .load      (preset_load || write_gain),
-    .load_gain (preset_load ? preset_gain : write_data[6:0]),
-    .gain      (dtc_gain),
-    .done      (gain_done),
-    .fail      (gain_fail)
+    .clk            (clk_drv),
+    .rst_n          (rst_sync_n),
+    .start          (gain_start),
+    .run            (cal_compare),
+    .update         (update_b),
+    .dec            (dec_a),
+    .abort          (gain_abort),
+    .upper_boundary (cal_upper),
+    .finish         (gain_finish),
+    .keep_lower     (gain_keep_lower),
+    .keep_upper     (gain_keep_upper),
+    .base           (cal_base),
+    .theta          (theta_a),
+    .load           (preset_load || write_gain),
+    .load_gain      (preset_load ? preset_gain : write_data[6:0]),
+    .gain           (dtc_gain),
+    .gain_lower     (gain_lower),
+    .gain_upper     (gain_upper),
+    .done           (gain_done),
+    .fail           (gain_fail)
   );
 
   // ---------------------------------------------------------------------------

@@ -21,6 +21,7 @@ module luzrc_regs (
   input  logic        locked,
   input  logic        cal_done,
   input  logic        cal_fail,
+  input  logic        cal_single,
   input  logic        band_fail,
   input  logic        timeout,
   input  logic        gain_timeout,
@@ -32,6 +33,8 @@ module luzrc_regs (
   input  logic [13:0] phase_b,
   input  logic [21:0] average_b,
   input  logic [6:0]  dtc_gain,
+  input  logic [6:0]  gain_lower,
+  input  logic [6:0]  gain_upper,
   input  logic [9:0]  band_step,
 
   output logic        enable,
@@ -65,25 +68,27 @@ module luzrc_regs (
   // Address map
   // ---------------------------------------------------------------------------
 
-  localparam logic [5:0] CONTROL   = 6'h00;
-  localparam logic [5:0] STATUS    = 6'h01;
-  localparam logic [5:0] BAND      = 6'h02;
-  localparam logic [5:0] FINE      = 6'h03;
-  localparam logic [5:0] TARGET    = 6'h04;
-  localparam logic [5:0] B_PHASE   = 6'h05;
-  localparam logic [5:0] B_AVERAGE = 6'h06;
-  localparam logic [5:0] B_FRACT   = 6'h07;
-  localparam logic [5:0] DTC_GAIN  = 6'h08;
-  localparam logic [5:0] BAND_STEP = 6'h09;
-  localparam logic [5:0] TRIM_A0   = 6'h0a;
-  localparam logic [5:0] TRIM_A1   = 6'h0b;
-  localparam logic [5:0] TRIM_C0   = 6'h0c;
-  localparam logic [5:0] TRIM_C1   = 6'h0d;
-  localparam logic [5:0] GEARS     = 6'h0e;
-  localparam logic [5:0] LOCK      = 6'h0f;
-  localparam logic [5:0] LOSS      = 6'h10;
+  localparam logic [5:0] CONTROL        = 6'h00;
+  localparam logic [5:0] STATUS         = 6'h01;
+  localparam logic [5:0] BAND           = 6'h02;
+  localparam logic [5:0] FINE           = 6'h03;
+  localparam logic [5:0] TARGET         = 6'h04;
+  localparam logic [5:0] B_PHASE        = 6'h05;
+  localparam logic [5:0] B_AVERAGE      = 6'h06;
+  localparam logic [5:0] B_FRACT        = 6'h07;
+  localparam logic [5:0] DTC_GAIN       = 6'h08;
+  localparam logic [5:0] BAND_STEP      = 6'h09;
+  localparam logic [5:0] TRIM_A0        = 6'h0a;
+  localparam logic [5:0] TRIM_A1        = 6'h0b;
+  localparam logic [5:0] TRIM_C0        = 6'h0c;
+  localparam logic [5:0] TRIM_C1        = 6'h0d;
+  localparam logic [5:0] GEARS          = 6'h0e;
+  localparam logic [5:0] LOCK           = 6'h0f;
+  localparam logic [5:0] LOSS           = 6'h10;
+  localparam logic [5:0] DTC_GAIN_LOWER = 6'h11;
+  localparam logic [5:0] DTC_GAIN_UPPER = 6'h12;
 
-  localparam logic [2:0] GEAR_ONE  = 3'd5;
+  localparam logic [2:0] GEAR_ONE       = 3'd5;
 
   // ---------------------------------------------------------------------------
   // Handshake
@@ -111,25 +116,28 @@ module luzrc_regs (
 
   always_comb begin
     case (reg_addr)
-      CONTROL:   read_value = {9'd0, b_hold, cal_skip, band_hold, target_override, gear_hold, 1'b0, enable};
-      STATUS:    read_value = {2'd0, gain_timeout, b_range, timeout, gear, band_fail, cal_fail, cal_done,
-                               locked, state};
-      BAND:      read_value = {11'd0, band};
-      FINE:      read_value = {6'd0, fine};
-      TARGET:    read_value = {2'd0, theta};
-      B_PHASE:   read_value = {2'd0, phase_b};
-      B_AVERAGE: read_value = {2'd0, average_b[21:8]};
-      B_FRACT:   read_value = {8'd0, average_b[7:0]};
-      DTC_GAIN:  read_value = {9'd0, dtc_gain};
-      BAND_STEP: read_value = {6'd0, band_step};
-      TRIM_A0:   read_value = a0;
-      TRIM_A1:   read_value = a1;
-      TRIM_C0:   read_value = c0;
-      TRIM_C1:   read_value = c1;
-      GEARS:     read_value = {9'd0, relock_gear, 1'b0, start_gear};
-      LOCK:      read_value = {7'd0, lock_updates, lock_tolerance};
-      LOSS:      read_value = {1'b0, loss_updates, 2'd0, loss_threshold};
-      default:   read_value = 16'd0;
+      CONTROL:        read_value = {9'd0, b_hold, cal_skip, band_hold, target_override, gear_hold, 1'b0,
+                                    enable};
+      STATUS:         read_value = {1'b0, cal_single, gain_timeout, b_range, timeout, gear, band_fail,
+                                    cal_fail, cal_done, locked, state};
+      BAND:           read_value = {11'd0, band};
+      FINE:           read_value = {6'd0, fine};
+      TARGET:         read_value = {2'd0, theta};
+      B_PHASE:        read_value = {2'd0, phase_b};
+      B_AVERAGE:      read_value = {2'd0, average_b[21:8]};
+      B_FRACT:        read_value = {8'd0, average_b[7:0]};
+      DTC_GAIN:       read_value = {9'd0, dtc_gain};
+      BAND_STEP:      read_value = {6'd0, band_step};
+      TRIM_A0:        read_value = a0;
+      TRIM_A1:        read_value = a1;
+      TRIM_C0:        read_value = c0;
+      TRIM_C1:        read_value = c1;
+      GEARS:          read_value = {9'd0, relock_gear, 1'b0, start_gear};
+      LOCK:           read_value = {7'd0, lock_updates, lock_tolerance};
+      LOSS:           read_value = {1'b0, loss_updates, 2'd0, loss_threshold};
+      DTC_GAIN_LOWER: read_value = {9'd0, gain_lower};
+      DTC_GAIN_UPPER: read_value = {9'd0, gain_upper};
+      default:        read_value = 16'd0;
     endcase
   end
 

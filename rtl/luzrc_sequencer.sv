@@ -55,11 +55,17 @@ module luzrc_sequencer (
   output logic        cal_target,
   output logic        cal_compare,
   output logic [7:0]  cal_boundary,
+  output logic [7:0]  cal_base,
+  output logic        cal_upper,
   output logic        gain_start,
   output logic        gain_abort,
+  output logic        gain_finish,
+  output logic        gain_keep_lower,
+  output logic        gain_keep_upper,
 
   output logic        cal_done,
   output logic        cal_fail,
+  output logic        cal_single,
   output logic        band_fail,
   output logic        timeout,
   output logic        gain_timeout,
@@ -127,7 +133,8 @@ module luzrc_sequencer (
   logic [3:0] vote_count;
   logic       skip;
   logic [1:0] phase;
-  logic       second_try;
+  logic       second_boundary;
+  logic       first_found;
   logic       lock_seen;
   logic       pass_done;
   logic       pass_failed;
@@ -152,10 +159,16 @@ module luzrc_sequencer (
       b_coarse        <= 1'b0;
       cal_target      <= 1'b0;
       cal_boundary    <= 8'd0;
+      cal_base        <= 8'd0;
+      cal_upper       <= 1'b0;
       gain_start      <= 1'b0;
       gain_abort      <= 1'b0;
+      gain_finish     <= 1'b0;
+      gain_keep_lower <= 1'b0;
+      gain_keep_upper <= 1'b0;
       cal_done        <= 1'b0;
       cal_fail        <= 1'b0;
+      cal_single      <= 1'b0;
       band_fail       <= 1'b0;
       timeout         <= 1'b0;
       gain_timeout    <= 1'b0;
@@ -171,13 +184,15 @@ module luzrc_sequencer (
       vote_count      <= 4'd0;
       skip            <= 1'b0;
       phase           <= 2'd0;
-      second_try      <= 1'b0;
+      second_boundary <= 1'b0;
+      first_found     <= 1'b0;
     end else begin
-      fine_load  <= 1'b0;
-      b_restart  <= 1'b0;
-      b_coarse   <= 1'b0;
-      gain_start <= 1'b0;
-      gain_abort <= 1'b0;
+      fine_load   <= 1'b0;
+      b_restart   <= 1'b0;
+      b_coarse    <= 1'b0;
+      gain_start  <= 1'b0;
+      gain_abort  <= 1'b0;
+      gain_finish <= 1'b0;
 
       // drive cycles since the last load
       if (fine_load)
@@ -196,6 +211,7 @@ module luzrc_sequencer (
         band         <= load_band;
         cal_done     <= 1'b1;
         cal_fail     <= 1'b0;
+        cal_single   <= 1'b0;
         band_fail    <= 1'b0;
         timeout      <= 1'b0;
         gain_timeout <= 1'b0;
@@ -210,6 +226,7 @@ module luzrc_sequencer (
         cycles       <= 9'd0;
         cal_done     <= 1'b0;
         cal_fail     <= 1'b0;
+        cal_single   <= 1'b0;
         band_fail    <= 1'b0;
         timeout      <= 1'b0;
         gain_timeout <= 1'b0;
@@ -333,16 +350,7 @@ module luzrc_sequencer (
             end else if (timed_out || (lock_seen && update_a)) begin
               if (timed_out)
                 timeout <= 1'b1;
-              if (!second_try) begin
-                second_try   <= 1'b1;
-                cal_boundary <= theta_upper ? theta_sel : theta_sel + 8'd1;
-                load_fine(fine, start_gear);
-              end else begin
-                cal_fail   <= 1'b1;
-                cal_done   <= 1'b1;
-                gain_abort <= 1'b1;
-                start_reacquire();
-              end
+              end_boundary(1'b0);
             end
           end
 
@@ -350,15 +358,11 @@ module luzrc_sequencer (
           CAL_GAIN: begin
             gain_cycles <= gain_cycles + 15'd1;
             if (gain_done) begin
-              cal_done <= 1'b1;
-              cal_fail <= gain_fail;
-              start_reacquire();
+              end_boundary(!gain_fail);
             end else if (gain_cycles == GAIN_CYCLES) begin
               gain_timeout <= 1'b1;
-              cal_done     <= 1'b1;
-              cal_fail     <= 1'b1;
               gain_abort   <= 1'b1;
-              start_reacquire();
+              end_boundary(1'b0);
             end else if (!fine_in_range) begin
               gain_abort <= 1'b1;
             end
@@ -431,11 +435,34 @@ module luzrc_sequencer (
     if (cal_skip || cal_done) begin
       start_reacquire();
     end else begin
-      state        <= CAL_LOCK;
-      second_try   <= 1'b0;
-      cal_target   <= 1'b1;
-      cal_boundary <= theta_upper ? theta_sel + 8'd1 : theta_sel;
+      state           <= CAL_LOCK;
+      second_boundary <= 1'b0;
+      cal_target      <= 1'b1;
+      cal_base        <= theta_sel;
+      cal_upper       <= theta_upper;
+      cal_boundary    <= theta_upper ? theta_sel + 8'd1 : theta_sel;
       load_fine(fine, start_gear);
+    end
+  endtask
+
+  // The boundaries are taken from θ_A at the start of the calibration,
+  // because θ_A can still move with the end of a pass in CAL_LOCK.
+  task automatic end_boundary(input logic found);
+    if (!second_boundary) begin
+      state           <= CAL_LOCK;
+      second_boundary <= 1'b1;
+      first_found     <= found;
+      cal_upper       <= !cal_upper;
+      cal_boundary    <= cal_upper ? cal_base : cal_base + 8'd1;
+      load_fine(fine, start_gear);
+    end else begin
+      cal_done        <= 1'b1;
+      cal_fail        <= !found && !first_found;
+      cal_single      <= found != first_found;
+      gain_finish     <= 1'b1;
+      gain_keep_lower <= cal_upper ? first_found : found;
+      gain_keep_upper <= cal_upper ? found : first_found;
+      start_reacquire();
     end
   endtask
 

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from bench_loader import load_bench
-from luzrc import dtc
+from luzrc import dtc, dtcdeck
+from luzrc.ngspice import SpiceError
 
 STEP = 70e-12
 D0   = 6e-9
@@ -111,6 +112,83 @@ def test_tracking_without_the_trim_temperature_fails():
 
 
 # ------------------------------------------------------------------------------
+# Memory of earlier codes
+# ------------------------------------------------------------------------------
+
+def test_memory_of_a_known_late_edge():
+    after = {31: [7.4010e-9, 7.4012e-9], 32: [7.4700e-9, 7.4699e-9]}
+    held = {31: [7.4000e-9, 7.4000e-9], 32: [7.4700e-9, 7.4702e-9]}
+    found = dtc.memory(after, held)
+    assert found["worst"] == pytest.approx(1.2e-12, rel=1e-6)
+    assert found["code"] == 31
+
+
+def test_memory_in_both_orders_and_both_signs():
+    early = dtc.memory({0: [6.0e-9], 63: [10.0e-9 - 6e-12]}, {0: [6.0e-9], 63: [10.0e-9]})
+    swapped = dtc.memory({63: [10.0e-9 - 6e-12], 0: [6.0e-9]}, {63: [10.0e-9], 0: [6.0e-9]})
+    assert early == swapped
+    assert early["worst"] == pytest.approx(6e-12) and early["code"] == 63
+
+
+def test_memory_of_a_plate_that_remembers_fails_the_limit():
+    # code 9 after code 19, with each freshly-off unit loading the ramp
+    found = dtc.memory({9: [7.518e-9, 7.519e-9]}, {9: [7.400e-9, 7.400e-9]})
+    assert found["worst"] * 1e12 > 5
+
+
+def test_memory_of_codes_that_never_alternate_is_zero():
+    assert dtc.memory({5: [7e-9, 7e-9]}, {5: [7e-9, 7e-9]})["worst"] == 0
+
+
+@pytest.mark.parametrize("after, held", [({}, {1: [1e-9]}), ({1: [1e-9]}, {}), ({1: []}, {1: [1e-9]}),
+                                         ({1: [math.nan]}, {1: [1e-9]}), ({1: ["late"]}, {1: [1e-9]}),
+                                         ({1: [-1e-9]}, {1: [1e-9]}), ({1: [1e-9]}, {1: [None]})])
+def test_memory_rejects_garbled_input(after, held):
+    with pytest.raises(ValueError):
+        dtc.memory(after, held)
+
+
+def test_first_edge_takes_the_worst_code_in_both_orders():
+    pairs = {0: [8.1464e-9, 8.1494e-9], 63: [12.3121e-9, 12.3121e-9]}
+    found = dtc.first_edge(pairs)
+    assert found["worst"] == pytest.approx(3e-12, rel=1e-6) and found["code"] == 0
+    assert dtc.first_edge({code: pairs[code] for code in (63, 0)}) == found
+    assert dtc.first_edge({0: [8.1494e-9, 8.1464e-9]})["worst"] == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_first_edge_of_floating_plates_fails_the_limit():
+    # 272 ps late after the operating point
+    assert dtc.first_edge({9: [7.672e-9, 7.400e-9]})["worst"] * 1e12 > 5
+
+
+@pytest.mark.parametrize("pairs", [{}, {0: [1e-9]}, {0: [1e-9, 1e-9, 1e-9]}, {0: [1e-9, math.inf]},
+                                   {0: "late"}, {0: [0.0, 1e-9]}])
+def test_first_edge_rejects_garbled_input(pairs):
+    with pytest.raises(ValueError):
+        dtc.first_edge(pairs)
+
+
+# ------------------------------------------------------------------------------
+# Bias current
+# ------------------------------------------------------------------------------
+
+def test_idtc_move_of_a_known_spread():
+    assert dtc.idtc_move_pct([10.0e-6, 10.0e-6, 10.01e-6]) == pytest.approx(0.1 / 1.0003333, rel=1e-4)
+    assert dtc.idtc_move_pct([10.01e-6, 10.0e-6]) == dtc.idtc_move_pct([10.0e-6, 10.01e-6])
+
+
+def test_idtc_that_follows_the_fine_code_fails_the_limit():
+    # 10.02 uA at fine 404 and 10.52 uA at 876
+    assert dtc.idtc_move_pct([10.02e-6, 10.52e-6]) > 0.1
+
+
+@pytest.mark.parametrize("currents", [[10e-6], [10e-6, math.nan], [10e-6, -10e-6], [10e-6, 0.0], "x", None])
+def test_idtc_move_rejects_garbled_input(currents):
+    with pytest.raises(ValueError):
+        dtc.idtc_move_pct(currents)
+
+
+# ------------------------------------------------------------------------------
 # Time step
 # ------------------------------------------------------------------------------
 
@@ -176,14 +254,87 @@ def _unsourced_rails(text):
 
 def test_every_inverter_rail_of_the_deck_has_a_source():
     from types import SimpleNamespace
-    bench = _bench()
-    text = bench.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
+    text = dtcdeck.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
     assert _unsourced_rails(text) == set()
 
 
 def test_a_deck_without_the_code_rail_source_is_found():
     from types import SimpleNamespace
-    bench = _bench()
-    text = bench.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
+    text = dtcdeck.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
     broken = "\n".join(line for line in text.splitlines() if not line.startswith("Vload"))
     assert _unsourced_rails(broken) == {"vload"}
+
+
+# ------------------------------------------------------------------------------
+# Chains of edges
+# ------------------------------------------------------------------------------
+
+def test_sweep_times_every_code_once_after_a_code_half_the_range_away():
+    bench = _bench()
+    chain = bench.sweep_chain(64)
+    read = chain.codes[dtcdeck.LEAD:dtcdeck.LEAD + dtc.CODES]
+    assert sorted(code for code, _ in read) == list(range(dtc.CODES))
+    assert all(cal == 0 for _, cal in read)
+    before = [code for code, _ in chain.codes[dtcdeck.LEAD - 1:dtcdeck.LEAD + dtc.CODES - 1]]
+    assert all(abs(code - previous) >= 31 for (code, _), previous in zip(read, before))
+    assert chain.codes[dtcdeck.LEAD + dtc.CODES:] == ((0, 0), (dtc.CODES - 1, 1), (0, 0))
+
+
+def test_codes_change_at_180_degrees_between_edges():
+    points = dtcdeck.bit_wave([0.0, 1.8, 1.8, 0.0])
+    changes = [t for t, _ in points[1::2]]
+    edges = dtcdeck.edge_times(4)
+    assert len(changes) == 2
+    for change, (before, after) in zip(changes, [(edges[0], edges[1]), (edges[2], edges[3])]):
+        assert before < change < after
+        assert (change % dtcdeck.CYCLE) == pytest.approx(dtcdeck.CYCLE / 2)
+
+
+def test_fine_marks_hold_the_step_over_each_window():
+    ends = [10e-9, 12e-9]
+    points = dtcdeck.fine_marks(ends, dtcdeck.STEP)
+    times = np.array([t for t, _ in points[1:]])
+    for at, end in zip(dtcdeck.edge_times(2), ends):
+        inside = times[(times >= at - dtcdeck.BEFORE_EDGE) & (times <= at + end)]
+        assert inside[0] <= at and inside[-1] + dtcdeck.STEP >= at + end
+        assert np.max(np.diff(inside)) <= dtcdeck.STEP * (1 + 1e-9)
+
+
+def _figures(delays):
+    return {f"delay_0_{k}": value for k, value in enumerate(delays)}
+
+
+def test_edge_delays_read_a_whole_chain():
+    chain = dtcdeck.pair_chain(27.0, 64, 0, 63)
+    delays = [8.1e-9, 12.3e-9, 8.1e-9, 12.3e-9]
+    assert dtcdeck.edge_delays(_figures(delays), 0, chain) == delays
+
+
+@pytest.mark.parametrize("broken", ["missing", "late", "swapped", "garbled"])
+def test_edge_delays_refuse_a_missed_or_swapped_target_edge(broken):
+    chain = dtcdeck.pair_chain(27.0, 64, 0, 63)
+    figures = _figures([8.1e-9, 12.3e-9, 8.1e-9, 12.3e-9])
+    if broken == "missing":
+        del figures["delay_0_3"]
+    elif broken == "late":
+        # the target of edge 2 missed, so edge 3 is paired with the next one's target
+        figures["delay_0_2"] = dtcdeck.CYCLE + 12.3e-9
+    elif broken == "swapped":
+        figures["delay_0_1"] = -5e-9
+    else:
+        figures["delay_0_0"] = [8.1e-9]
+    with pytest.raises(SpiceError):
+        dtcdeck.edge_delays(figures, 0, chain)
+
+
+def test_memory_reads_only_edges_after_the_lead():
+    bench = _bench()
+    alternating = dtcdeck.pair_chain(27.0, 64, 31, 32, 3)
+    static = [dtcdeck.Chain(27.0, 64, ((code, 0),) * 4) for code in (31, 32)]
+    found = {alternating: [9e-9, 9.1e-9, 7.0e-9, 7.07e-9, 7.0e-9, 7.07e-9],
+             static[0]: [8e-9, 7.0e-9, 7.0e-9, 7.0e-9],
+             static[1]: [7.07e-9, 7.07e-9, 7.07e-9, 7.07e-9]}
+    after, held, first = bench.read_memory([alternating], static, found)
+    assert after == {31: [7.0e-9, 7.0e-9], 32: [7.07e-9, 7.07e-9]}
+    assert dtc.memory(after, held)["worst"] == pytest.approx(0, abs=1e-18)
+    assert dtc.first_edge(first)["worst"] == pytest.approx(1e-9)

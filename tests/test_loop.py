@@ -2,6 +2,7 @@
 # test_loop.py     checks of the closed-loop bench on made-up traces
 # ==============================================================================
 
+import math
 import shutil
 import subprocess
 
@@ -467,3 +468,32 @@ def test_path_cycles_stop_before_second_target_fails():
     stop = 385e-9 + 1.5 * T + 159.0e-9
     with pytest.raises(ngspice.SpiceError):
         bench.path_cycles(path_events(stop), stop)
+
+
+# ------------------------------------------------------------------------------
+# Placing theta_a
+# ------------------------------------------------------------------------------
+
+def test_theta_placed_on_an_ideal_dtc():
+    bench = loop_bench()
+    delay = lambda code: 8.5e-9 + code * bench.CODE_TIME  # noqa: E731
+    t_a = 2938 * bench.CODE_TIME + bench.SEL_OFFSET + 8.5e-9 + 0.2 * bench.CODE_TIME
+    assert bench.place_theta(t_a, delay) == 2938
+
+
+def test_theta_placed_on_a_long_dtc_lands_nearest():
+    bench = loop_bench()
+    delay = lambda code: 10.8e-9 + code * 1.28 * bench.CODE_TIME  # noqa: E731
+    t_a = 211.559e-9
+    theta = bench.place_theta(t_a, delay)
+    edge = lambda th: (th // 64) * 64 * bench.CODE_TIME + bench.SEL_OFFSET + delay(th % 64)  # noqa: E731
+    assert abs(edge(theta) - t_a) <= 1.28 * bench.CODE_TIME / 2
+    for other in range(theta - 100, theta + 100):
+        assert abs(edge(other) - t_a) >= abs(edge(theta) - t_a)
+
+
+@pytest.mark.parametrize("t_a, delay", [(math.nan, lambda code: 8e-9), (-1e-9, lambda code: 8e-9),
+                                        (200e-9, lambda code: math.nan)])
+def test_theta_placement_refuses_garbled_input(t_a, delay):
+    with pytest.raises(ValueError):
+        loop_bench().place_theta(t_a, delay)

@@ -30,6 +30,7 @@ module tb_gain_bound;
   // One calibration from reset
   // ---------------------------------------------------------------------------
 
+  // Both boundaries see the same model gain, so the line is flat.
   task automatic calibrate(input string name, input int gain, input logic wandering,
                            input logic expect_fail);
     int          start;
@@ -39,30 +40,37 @@ module tb_gain_bound;
     cal_gain = gain;
     wander   = wandering;
     reset(1'b0);
-    wait_for_state(CAL_GAIN, START_LIMIT, count);
-    if (state != CAL_GAIN) begin
-      fail($sformatf("%s: CAL_GAIN not reached", name));
-      return;
+
+    for (int boundary = 1; boundary <= 2; boundary++) begin
+      wait_for_state(CAL_GAIN, START_LIMIT, count);
+      if (state != CAL_GAIN) begin
+        fail($sformatf("%s: CAL_GAIN not reached for boundary %0d", name, boundary));
+        return;
+      end
+
+      start = drive_cycle;
+      while (state == CAL_GAIN && drive_cycle - start < GAIN_LIMIT)
+        @(negedge clk_drv);
+      spent = drive_cycle - start;
+
+      $display("INFO: %s: boundary %0d in CAL_GAIN for %0d drive cycles", name, boundary, spent);
+      if (state == CAL_GAIN) begin
+        fail($sformatf("%s: boundary %0d still trimming after %0d drive cycles", name, boundary, spent));
+        return;
+      end
+      if (spent > GAIN_BOUND + 4)
+        fail($sformatf("%s: boundary %0d took %0d drive cycles, bound %0d", name, boundary, spent,
+                       GAIN_BOUND));
     end
 
-    start = drive_cycle;
-    while (state == CAL_GAIN && drive_cycle - start < GAIN_LIMIT)
-      @(negedge clk_drv);
-    spent = drive_cycle - start;
     reg_read(STATUS, status);
-
-    $display("INFO: %s: CAL_GAIN for %0d drive cycles, trim %0d, STATUS 0x%04h",
-             name, spent, dtc_gain, status);
-    if (state == CAL_GAIN)
-      fail($sformatf("%s: still trimming after %0d drive cycles", name, spent));
-    else if (spent > GAIN_BOUND + 4)
-      fail($sformatf("%s: trim took %0d drive cycles, bound %0d", name, spent, GAIN_BOUND));
+    $display("INFO: %s: gain %0d, STATUS 0x%04h", name, dtc_gain, status);
     if (!status[CAL_DONE_BIT])
       fail($sformatf("%s: cal_done clear", name));
     if (status[CAL_FAIL] != expect_fail)
       fail($sformatf("%s: cal_fail is %0d", name, status[CAL_FAIL]));
     if (!expect_fail && (int'(dtc_gain) < gain - 1 || int'(dtc_gain) > gain + 1))
-      fail($sformatf("%s: trim %0d, expected %0d", name, dtc_gain, gain));
+      fail($sformatf("%s: gain %0d, expected %0d", name, dtc_gain, gain));
   endtask
 
   // ---------------------------------------------------------------------------

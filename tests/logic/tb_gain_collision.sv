@@ -68,31 +68,43 @@ module tb_gain_collision;
   endtask
 
   // ---------------------------------------------------------------------------
-  // End of the trim
+  // End of the calibration
   // ---------------------------------------------------------------------------
 
-  // A trim that ends on its own must have trimmed to the model's gain with
-  // no flag, and one that the sequencer gave up on must show gain_timeout
-  // with cal_fail.
+  // Trims that end on their own must have trimmed to the model's gain with
+  // no flag, and trims that the sequencer gave up on at both boundaries
+  // must show gain_timeout with cal_fail.
   task automatic check_end(input string name, input logic expect_timeout);
     int          start;
     int          spent;
     logic [15:0] status;
 
-    start = drive_cycle;
-    while (state == CAL_GAIN && drive_cycle - start < GAIN_LIMIT + 16)
-      @(negedge clk_drv);
-    spent = drive_cycle - start;
-    reg_read(STATUS, status);
+    for (int boundary = 1; boundary <= 2; boundary++) begin
+      if (boundary == 2)
+        wait_for_state(CAL_GAIN, START_LIMIT, count);
+      if (state != CAL_GAIN) begin
+        fail($sformatf("%s: CAL_GAIN not reached for boundary %0d", name, boundary));
+        return;
+      end
 
-    $display("INFO: %s: CAL_GAIN for %0d drive cycles, trim %0d, STATUS 0x%04h",
-             name, spent, dtc_gain, status);
-    if (state == CAL_GAIN) begin
-      fail($sformatf("%s: still in CAL_GAIN after %0d drive cycles", name, spent));
-      return;
+      start = drive_cycle;
+      while (state == CAL_GAIN && drive_cycle - start < GAIN_LIMIT + 16)
+        @(negedge clk_drv);
+      spent = drive_cycle - start;
+
+      $display("INFO: %s: boundary %0d in CAL_GAIN for %0d drive cycles", name, boundary, spent);
+      if (state == CAL_GAIN) begin
+        fail($sformatf("%s: boundary %0d still in CAL_GAIN after %0d drive cycles", name, boundary,
+                       spent));
+        return;
+      end
+      if (spent > GAIN_LIMIT + 2)
+        fail($sformatf("%s: boundary %0d took %0d drive cycles, bound %0d", name, boundary, spent,
+                       GAIN_LIMIT));
     end
-    if (spent > GAIN_LIMIT + 2)
-      fail($sformatf("%s: CAL_GAIN took %0d drive cycles, bound %0d", name, spent, GAIN_LIMIT));
+
+    reg_read(STATUS, status);
+    $display("INFO: %s: gain %0d, STATUS 0x%04h", name, dtc_gain, status);
     if (!status[CAL_DONE_BIT])
       fail($sformatf("%s: cal_done clear", name));
     if (status[GAIN_TIMEOUT_BIT] != expect_timeout)
@@ -103,13 +115,13 @@ module tb_gain_collision;
       fail($sformatf("%s: pass timeout set", name));
 
     if (expect_timeout && int'(dtc_gain) != GAIN_RESET)
-      fail($sformatf("%s: trim %0d after the time-out, expected %0d", name, dtc_gain, GAIN_RESET));
+      fail($sformatf("%s: gain %0d after the time-outs, expected %0d", name, dtc_gain, GAIN_RESET));
     if (!expect_timeout && (int'(dtc_gain) < cal_gain - 1 || int'(dtc_gain) > cal_gain + 1))
-      fail($sformatf("%s: trim %0d, expected %0d", name, dtc_gain, cal_gain));
+      fail($sformatf("%s: gain %0d, expected %0d", name, dtc_gain, cal_gain));
 
     wait_for_state(TRACK, TRACK_LIMIT, count);
     if (state != TRACK)
-      fail($sformatf("%s: TRACK not reached after the trim", name));
+      fail($sformatf("%s: TRACK not reached after the calibration", name));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -135,7 +147,7 @@ module tb_gain_collision;
                      ack_edge, start_edge, start));
     check_end("colliding write", 1'b0);
 
-    // A trim that never reports done is given up after the bound, and a
+    // Trims that never report done are given up after the bound, and a
     // restart clears the flag with the others.
     reset(1'b0);
     force dut.gain_done = 1'b0;

@@ -8,9 +8,9 @@ The DTC delays the rising edge from the phase selector by t_d0 + (code + cal)·�
 - The code stage is the measured stage. Its outputs cp and ramp each carry half a ring node fixed, plus the code units. On the measured edge cp rises and ramp falls, so both transitions of a ring stage are made, with the latch between them.
 - The threshold stage takes cp and ramp as a ring stage takes its inputs, so the code stage is judged at the ring's own inverter threshold. Its output dp drives a copy of the ring's phase buffer, which drives target.
 
-Each code unit is a 64th of four ring nodes, built of the ring node's own kinds: a 2.29 µm MIM square with its bottom plate switched to vss, and a gate pair (pMOS 4/0.3, nMOS 2/0.3) whose channels are driven to vdd and vss when the unit is on and to the opposite rails when it is off. The code bits switch 1 to 32 units on each side, and cal switches one more unit. The mix of MIM and gate capacitance sets the temperature coefficient of the full scale (see the note on the unit temperature coefficient).
+Each code unit is a 64th of four ring nodes, built of the ring node's own kinds: a 2.29 µm MIM square whose bottom plate is switched by the unit's bit, and a gate pair (pMOS 4/0.3, nMOS 2/0.3) whose channels are driven to vdd and vss when the unit is on and to the opposite rails when it is off. The code bits switch 1 to 32 units on each side, and cal switches one more unit. On the ramp side an on unit's plate is held at vdd through a pMOS (4/0.15) gated by the inverted bit, and an off unit's plate floats near vdd, so the falling ramp never drives it below vss. On the cp side an on unit's plate is held at vss through an nMOS (2/0.15). A ramp-side plate switched to vss remembered the previous cycle's code (see the note on the code memory). The mix of MIM and gate capacitance sets the temperature coefficient of the full scale (see the note on the unit temperature coefficient).
 
-The idtc pin is the drain of a pMOS diode of W/L 1/2 units. 262 units are always on, and gain6 to gain0 add 64 to 1 units through drain-side switches. A copy of 179 units feeds the replica bias, a vbn diode and a copy of the ring's ictl diode, each at the ring's current density. With idtc at 73/40 of ictl, as the DAC supplies it, the replica's starve current at gain 64 is 4·10·ictl·(179/326)·(73/40), which is 4.0 times a ring stage's. The full scale rises with the gain code.
+The idtc pin is the drain of a pMOS diode of W/L 1/2 units. 262 units are always on, and gain6 to gain0 add 64 to 1 units through drain-side switches. A copy of 179 units feeds the replica bias, a vbn diode and a copy of the ring's ictl diode, each at the ring's current density. idtc comes from the bias input current through its own mirror in luzrc_dac, so neither the band nor the fine code moves it (see the note on the DTC current). The replica's starve current therefore no longer follows the ring's, and the gain trim takes up the process spread. The full scale rises with the gain code.
 
 ## 2. Ports
 
@@ -22,15 +22,15 @@ The port order of the subcircuit is given in the table.
 | code5 to code0 | input | delay code, MSB first |
 | cal | input | adds one unit, the 64th step used by the gain calibration |
 | gain6 to gain0 | input | full-scale trim, MSB first. The full scale rises with the code |
-| idtc | current input | copy of the ring current from luzrc_dac, sunk from the cell's pMOS diode, about 10 µA at 28 MHz. The pin sits near 0.9 V at tt |
+| idtc | current input | copy of the bias input current from luzrc_dac, sunk from the cell's pMOS diode, 7.7 µA at tt and 27 °C |
 | target | output | delayed rising edge into both sampler clocks. It falls after edge falls |
 | vdd, vss | supply | |
 
-The code, cal and gain inputs must be static while edge is high. The net ramp is the falling output of the code stage, which the loop bench probes.
+The code, cal and gain inputs must be static while edge is high. The loop changes code and cal at 180° of the drive cycle. The net ramp is the falling output of the code stage, which the loop bench probes.
 
 ## 3. Performance
 
-The figures below come from benches/dtc.py (signoff sim, dtc bench, schematic) at each corner. The bench finds the band and fine codes that give 28 MHz at 27 °C with the real bias and DAC, loads ictl with the ring's diode and target with 40 fF, and measures T_DCO with the ring at those codes at -40, 27 and 85 °C. Every DTC edge starts from its own operating point, so the bias is settled as it is after a drive cycle in the loop. The trim is the gain code whose full scale equals T_DCO/8 at 27 °C, found on the line through gain 0 and gain 127, and frozen at the other temperatures. Where the needed code lies outside the range, the trim is held at the nearer end. The runs use a 0.18 ns maximum step, the DTC points at reltol 1e-5, and the points and ring periods that set each figure are repeated at 0.09 ns. The DAC's code inputs in the DTC deck are unpowered, so the DTC side of every figure is at one fixed DAC code (see the note on the DAC codes in the DTC deck).
+The figures below come from benches/dtc.py (signoff sim, dtc bench, schematic) at each corner. The bench finds the band and fine codes that give 28 MHz at 27 °C with the real bias and DAC, loads ictl with the ring's diode and target with 40 fF, and measures T_DCO with the ring at those codes at -40, 27 and 85 °C. Every point is timed as the loop drives the DTC: a chain of edges one drive cycle (1.1429 µs) apart, the code changed at 180° of each cycle, and the first two edges after the operating point never read. The code sweep times each code after one half the range away, as A follows B, and the calibration unit after code 0. The trim is the gain code whose full scale equals T_DCO/8 at 27 °C, found on the line through gain 0 and gain 127, and frozen at the other temperatures. Where the needed code lies outside the range, the trim is held at the nearer end. The ring runs use a 0.18 ns maximum step. The DTC chains use reltol 1e-6 and a step held to 0.18 ns by breakpoints from 0.5 ns before each edge to the end of its window, with up to 5 ns in the idle rest of the cycle, and the chains and ring periods that set each figure are repeated at half of both. The DAC's code inputs in the DTC deck are unpowered, so the DTC side of every figure is at one fixed DAC code (see the note on the DAC codes in the DTC deck).
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
