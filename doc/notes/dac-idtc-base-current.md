@@ -12,7 +12,7 @@ idtc was taken after the base, band and fine currents had joined, so it followed
 
 Mpd (34 units of W 2, L 2) copies the bias input current ibias_dco 1:1 into its own nMOS diode Mnd (40 units of W 1, L 2, as the sum diode), and Midtc mirrors that diode. Neither the band switches nor the fine DAC reach it. Midtc was cut from 73 to 54 units so that the trim's middle meets T_DCO/8 at tt: at 57 units a code 0 to 63 chain at gain 64 gave a full scale 5.6% short of T_DCO/8.
 
-Single-corner run of the DTC bench at tt (schematic): idtc was 7.696 µA at 27 °C and did not move in its printed digits (0.1 nA) over fine codes 0, 636 and 1023 of band 9 and codes 0 and 1023 of band 10, at -40, 27 and 85 °C. The trim needed for T_DCO/8 was 67.6 of 127.
+Clean-clone sign-off run of 7cfb075 (DTC bench, schematic): idtc was 7.696, 6.864 and 8.861 µA at 27 °C at tt, ss and ff, and did not move in its printed digits (0.1 nA) over fine codes 0, the lock code and 1023 of the lock band and codes 0 and 1023 of the next band, at -40, 27 and 85 °C. The trim needed for T_DCO/8 was 67.6 of 127 at tt, -22.3 at ss and 193.2 at ff, so the trim's range no longer covers the process spread that the ring used to cancel.
 
 ## 4. Consequence
 

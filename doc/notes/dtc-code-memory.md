@@ -12,9 +12,9 @@ The ramp-side bottom plate of each unit was switched to vss by an nMOS. A unit s
 
 The ramp-side switches MUn0 to MUn5 and MUnc are pMOS (W 4, L 0.15, same multiplicity) to the DTC's rail, gated by the inverted bit. An on unit's plate is held at the rail, and an off unit's plate floats near it, so the falling ramp pulls it down only to about 0.4 V and no junction conducts. The cp-side switches stay nMOS to vss.
 
-The DTC bench now times every point as the loop drives the DTC. Each chain is one transient from the operating point with one edge a drive cycle, the code changed at 180°, and the first two edges are never read. The step is held to 0.18 ns from 0.5 ns before each edge to the end of its window by breakpoints, and the idle rest of the cycle runs at up to 5 ns.
+The DTC bench now times every point as the loop drives the DTC. Each chain is one transient from the operating point with one edge a drive cycle, the code changed at 180°, and the first two edges are never read. The step is held to 0.18 ns from 0.5 ns before each edge to the end of its window by breakpoints, and the idle rest of the cycle runs at up to 5 ns (see the note on the bench's timing).
 
-Single-corner run of the DTC bench at tt (schematic, idtc from the base current, gain 68): an edge whose code alternated with another lay at most 3.0 ps from the same code held (code 32 against 31, and 2.6 ps for code 0 against 63), the first edge after the operating point lay 0.1 ps from the next, INL was 0.127 step, and the trim needed was 67.6 of 127.
+Clean-clone sign-off run of 7cfb075 (DTC bench, schematic, reltol 1e-6): an edge whose code alternated with another lay at most 2.79, 2.78 and 2.27 ps from the same code held at tt, ss and ff (code 31 against 32 at tt, 2.41 ps for code 0 against 63), the first edge after the operating point lay 0.008, 0.010 and 0.103 ps from the next, and the INL was 0.121, 0.219 and 0.058 step. Before the fix the bench timed each point from its operating point and gave INL 0.93, 0.89 and 0.66 step (clean-clone run of 73f10e4).
 
 ## 4. Residue
 

@@ -32,31 +32,33 @@ The code, cal and gain inputs must be static while edge is high. The loop change
 
 The figures below come from benches/dtc.py (signoff sim, dtc bench, schematic) at each corner. The bench finds the band and fine codes that give 28 MHz at 27 °C with the real bias and DAC, loads ictl with the ring's diode and target with 40 fF, and measures T_DCO with the ring at those codes at -40, 27 and 85 °C. Every point is timed as the loop drives the DTC: a chain of edges one drive cycle (1.1429 µs) apart, the code changed at 180° of each cycle, and the first two edges after the operating point never read. The code sweep times each code after one half the range away, as A follows B, and the calibration unit after code 0. The trim is the gain code whose full scale equals T_DCO/8 at 27 °C, found on the line through gain 0 and gain 127, and frozen at the other temperatures. Where the needed code lies outside the range, the trim is held at the nearer end. The ring runs use a 0.18 ns maximum step. The DTC chains use reltol 1e-6 and a step held to 0.18 ns by breakpoints from 0.5 ns before each edge to the end of its window, with up to 5 ns in the idle rest of the cycle, and the chains and ring periods that set each figure are repeated at half of both. The DAC's code inputs in the DTC deck are unpowered, so the DTC side of every figure is at one fixed DAC code (see the note on the DAC codes in the DTC deck).
 
+The figures below come from the clean-clone sign-off run of 7cfb075.
+
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| band, fine code at 28 MHz and 27 °C | 11, 277 | 22, 470 | 1, 628 | |
-| step_ps (mean Δ at the trim) | 67.97 | 76.17 | 62.42 | ps |
-| fullscale_ns | 4.350 | 4.875 | 3.995 | ns |
-| inl_step | 1.01 | 1.13 | 0.63 | step |
-| dnl_step | 0.083 | 0.087 | 0.069 | step |
-| cal_step (at code 63) | 0.96 | 0.95 | 0.99 | step |
-| trim_needed (gain code at 27 °C) | 45 | -35 | 165 | code |
-| trim_room_pct | 35.7 | -27.6 | -44.6 | % |
-| trim_min_pct, trim_max_pct (gain 0 and 127 over T_DCO/8) | 87.5, 122.6 | 112.9, 159.6 | 66.7, 92.3 | % |
-| trim_step_ps | 12.18 | 16.20 | 8.82 | ps |
-| tracking_pct | 0.77 | 0.58 | 1.05 | % |
-| full scale over T_DCO/8 at -40 °C and 85 °C, against 27 °C | -0.77, -0.41 | -0.58, +0.22 | -0.58, -1.05 | % |
-| t_d0_ns | 9.17 | 10.61 | 8.18 | ns |
-| latest_ns (code 63 with cal) | 13.52 | 15.48 | 12.17 | ns |
-| power_uw (at 875 kHz, idtc included) | 45.0 | 41.2 | 50.9 | µW |
-| CPU time of the run | 424 | 438 | 437 | s |
+| band, fine code at 28 MHz and 27 °C | 9, 636 | 20, 567 | 1, 438 | |
+| idtc at 27 °C (at -40 °C and 85 °C) | 7.696 (7.920, 7.428) | 6.864 (7.010, 6.644) | 8.861 (9.164, 8.543) | µA |
+| idtc_move_pct (fine 0 to 1023, band step) | 0 | 0 | 0 | % |
+| step_ps (mean Δ at the trim) | 69.77 | 74.32 | 60.21 | ps |
+| fullscale_ns | 4.465 | 4.756 | 3.854 | ns |
+| inl_step | 0.121 | 0.219 | 0.058 | step |
+| dnl_step | 0.024 | 0.029 | 0.013 | step |
+| cal_step (at code 63, after code 0) | 0.99 | 0.99 | 1.00 | step |
+| trim_needed (gain code at 27 °C) | 67.6 | -22.3 | 193.2 | code |
+| trim_room_pct | 43.9 | -17.6 | -59.4 | % |
+| trim_min_pct, trim_max_pct (gain 0 and 127 over T_DCO/8) | 83.3, 114.7 | 107.2, 148.0 | 63.9, 87.6 | % |
+| trim_step_ps | 11.06 | 14.74 | 8.36 | ps |
+| tracking_pct | 0.81 | 0.78 | 0.75 | % |
+| full scale over T_DCO/8 at -40 °C and 85 °C, against 27 °C | -0.81, -0.42 | -0.78, -0.33 | -0.56, -0.75 | % |
+| memory_ps (31 and 32 alternated, 0 and 63 alternated) | 2.79 | 2.78 | 2.27 | ps |
+| first_edge_ps | 0.008 | 0.010 | 0.103 | ps |
+| t_d0_ns | 8.53 | 9.37 | 7.23 | ns |
+| latest_ns (code 63 with cal) | 12.99 | 14.12 | 11.09 | ns |
+| power_uw (two drive cycles, idtc included) | 47.5 | 44.7 | 54.2 | µW |
+| CPU time of the run | 1350 | 1457 | 1344 | s |
 
-The trim ends are read at code 31, so that code 63 at a trim end cannot fall after edge falls, and the trim step is the mean over the 8 codes above the trim, because one code's change lies within the simulator's noise at the halved step. Because the code sweep bows, the full scale read from code 31 is about 3% long, so the trim found on that line leaves the full scale at 97% of T_DCO/8 at tt (4.350 ns against 4.471 ns). Halving the step moved the tracking figure at ss by 0.03%, beyond a tenth of its distance to the limit.
-
-Of the 45.0 µW at tt, 18 µW is idtc itself and 20 µW the replica bias. The transitions cost about 6 µW at 875 kHz.
+The trim ends are read at code 31, so that code 63 at a trim end cannot fall after edge falls, and the trim step is the mean over the 8 codes above the trim, because one code's change lies within the simulator's noise at the halved step. At ss and ff the trim needed lies outside the range, so the frozen trim is held at 0 and at 119 (the top less the 8 codes of the trim step). Halving the step moved every figure by less than a tenth of its distance to its limit at every corner. The INL's halving repeat times the worst code and both ends each after the two codes before it in the sweep, at both steps, because a chain that starts two edges earlier lies up to 2 ps from the same code late in the sweep at tt (code 34 after codes 33 and 2: 10907.78 ps against 10909.80 ps).
 
 ## 4. Open points
 
-The DTC is not yet ratiometric across process: the trim needed lies far outside the range at ss and ff (see the note on process tracking). The code sweep bows, with a step of 76 ps at code 0 falling to 67 ps at code 63 at tt, so the INL is about 1 step against 0.15 (see the note on the bias kick). Full scale over T_DCO/8 moves by up to 0.8% at tt, 0.6% at ss and 1.05% at ff from -40 °C to 85 °C against ±0.3%, so the gain must be calibrated at both trim temperatures and interpolated by the B reading. The figures are from a schematic without mismatch.
-
-The ring node is now a 9.5 µm MIM square, while the shaping stage's loads and the code stage's fixed half node are still 10 µm squares, so the figures above, taken with the 10 µm ring node, must be measured again on the present ring. A quiet starve bias for the code stage was tried and not kept, because it worsened the INL (see the note on the recorded DTC attempts).
+The trim does not reach the corners: with idtc from the bias input current the trim needed is -22 at ss and 193 at ff against 0 to 127, so the trim's range must widen, and the step per gain code reaches 14.7 ps at ss. The INL is 0.22 step at ss, worst at code 32 (the largest carry). Full scale over T_DCO/8 moves by up to 0.81% from -40 °C to 85 °C at a frozen trim against ±0.3%, so the gain must be calibrated at both trim temperatures and interpolated by the B reading. An edge whose code alternates with another lies up to 2.8 ps from the same code held (see the note on the code memory). The figures are from a schematic without mismatch.

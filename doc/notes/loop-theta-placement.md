@@ -12,4 +12,17 @@ theta_a was placed from A's effective crossing with a fixed delay of 6.6 ns beyo
 
 Beside the DCO tuning and the effective crossings, the loop bench times the DTC's trim ends as the DTC bench does (benches share luzrc/dtcdeck.py). The gain preset is the trim for T_DCO/8 at 28 MHz, held inside 0 to 127 where calibration would leave it, and theta_a is the code whose edge lands nearest A's crossing, from the DTC's delay at that gain and a selector offset of -0.7 ns. A path run that still misses A's crossing by more than 16 codes places theta_a again from its own cross-to-target time and is repeated once.
 
-Single-corner run of the loop bench at ss after the fix: gain 0 (trim needed -22.2), theta_a 2907, the path run missed by -4.3 codes, the prediction was 518.6, and both settling runs held 512.5 (lock code 513, 5.6 codes below the prediction). The settling runs cost 16.3 CPU s a simulated µs against 43.7 and 44.1 before, and the bench 2,446 CPU s against 6,768.
+The clean-clone sign-off run of 7cfb075 gave the figures below (schematic). No corner needed theta_a placed again.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim needed, gain preset | 67.7, 68 | -22.4, 0 | 193.2, 127 |
+| theta_a | 2168 | 2907 | 1534 |
+| path run's miss of A's crossing (codes) | -7.2 | -4.3 | -6.9 |
+| predicted lock code | 669.6 | 518.6 | 678.2 |
+| settled code from above and below | 670.5, 670.5 | 512.5, 512.5 | 690.5, 690.5 |
+| settled code less the prediction (codes) | 1.4 | -5.6 | 12.8 |
+| CPU of a settling run a simulated µs (s) | 19.2, 19.1 | 18.2, 18.5 | 20.1, 19.7 |
+| CPU of the bench (s) | 2837 | 2828 | 3082 |
+
+The settling runs cost 43.7 to 48.3 CPU s a simulated µs in the run of 73f10e4, with the ramp-side plates switched to vss, and the bench 6768 to 7224 CPU s.
