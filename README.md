@@ -42,14 +42,15 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one clean-clone run of .ci/run on commit
-73f10e4, with an empty HOME on 8 cores and no other work on the machine.
+53b2f8a, with an empty HOME on 8 cores and no other work on the machine.
 Every block is its schematic; none comes from an extracted layout or from the
-model, which is not built yet. The run took 72.5 minutes of wall time and
-508 CPU minutes (30,486 s, user and system, from /usr/bin/time around
-.ci/run), and ended SIGNOFF OPEN: 36 of 63 spec items passed and every item
-that failed stands in signoff/pending. pytest passed 659 tests, and the fault
-preamp-pair-standard-vt was caught. The commit after 73f10e4 changes only
-this README.
+model, which is not built yet. The run took 38.4 minutes of wall time and
+259 CPU minutes (15,514 s, user and system, from /usr/bin/time around
+.ci/run), and ended SIGNOFF OPEN: 38 of 66 spec items passed and every item
+that failed stands in signoff/pending. pytest passed 703 tests, among them
+the planted RTL bug gain-results-swapped, which tb_gain_two_boundaries caught,
+and signoff caught the fault preamp-pair-standard-vt. The commit after
+53b2f8a changes only this README.
 
 Of the rows below, band_inside, band_overlap, band_hold, fine_step,
 lock_typical and lock_corners are the specification's; the others are the
@@ -61,18 +62,18 @@ covers, and a row judged at tt alone has no ss or ff figure.
 |---|---|---|---|---|---|
 | band_inside | 3.61 | 3.74 | 3.41 | % | met |
 | band_overlap | 68.8 | 75.6 | 58.8 | % | met |
-| band_hold | 1.06 | 2 | 1.71 | % | met |
-| fine_step | 82.5 to 83.8 | 74.5 to 78.8 | 84.6 to 86.3 | ppm | met |
+| band_hold | 1.06 | 2.01 | 1.71 | % | met |
+| fine_step | 82.5 to 83.8 | 74.5 to 78.8 | 84.6 to 86.4 | ppm | met |
 | lock_typical | 0 |  |  |  | missed, pending |
 | lock_corners | 0 | 0 | 0 |  | missed, pending |
 | loop_timing | 0 | 0 | 0 |  | missed, pending |
-| band_carry | -0.288 to -0.02 |  |  | step | met |
+| band_carry | -0.303 to -0.0399 |  |  | step | met |
 | ring_start_op | 8 | 6 | 10 | cycles | met |
 | ring_start_latch | 8 | 6 | 10 | cycles | met |
-| ring_start_ramp | 6 | 2 | 10 | cycles | missed at ss, pending |
-| ring_phase_error | 3.49 | 3.57 | 3.75 | ps | met |
-| ring_phase_step | 0.0655 | 0.0198 | 0.0314 | share | met |
-| ring_power | 0.41 |  |  | mW | missed, pending |
+| ring_start_ramp | 5 | 2 | 9 | cycles | missed at ss, pending |
+| ring_phase_error | 3.49 | 3.6 | 3.72 | ps | met |
+| ring_phase_step | 0.0575 | 0.0051 | 0.0446 | share | met |
+| ring_power | 0.42 |  |  | mW | missed, pending |
 | filter_node_low | 0.117 | 0.143 | 0.0884 | V | met |
 | filter_node_high | 0.315 | 0.343 | 0.287 | V | met |
 | comparator_device_v | 1.01 | 0.976 | 1.06 | V | met |
@@ -96,54 +97,61 @@ covers, and a row judged at tt alone has no ss or ff figure.
 | decision_time | 0.451 to 0.461 | 0.587 to 0.653 | 0.358 to 0.361 | ns | met |
 | decision_step | 0.0133 to 0.0217 | 0.00156 to 0.00318 | 0.00616 to 0.0463 | 1 | met |
 | preamp_gain_shift | 0.947 to 0.969 |  |  | % | met |
-| comparator_power | 0.269 to 0.303 |  |  | mW | met |
-| dtc_inl | 0.927 | 0.888 | 0.659 | step | missed, pending |
-| dtc_trim_room | -75.7 | -71.4 | -85.8 | % | missed, pending |
-| dtc_trim_step | 8.38 | 8.19 | 8.03 | ps | met |
-| dtc_tracking | 1.77 | 0.964 | 2.25 | % | missed, pending |
+| comparator_power | 0.287 |  |  | mW | met |
+| dtc_inl | 0.121 | 0.219 | 0.0577 | step | missed at ss, pending |
+| dtc_trim_room | 43.9 | -17.6 | -59.4 | % | missed at ss and ff, pending |
+| dtc_trim_step | 11.1 | 14.7 | 8.36 | ps | missed at ss, pending |
+| dtc_tracking | 0.815 | 0.779 | 0.752 | % | missed, pending |
 | dtc_halving | 1 | 1 | 1 |  | met |
-| selector_mismatch | 1.26 | 1.63 | 1.07 | ps | met |
-| selector_code_spread | 1.27 | 1.61 | 1.07 | ps | met |
+| dtc_memory | 2.79 | 2.78 | 2.27 | ps | met |
+| dtc_first_edge | 0.008 | 0.01 | 0.103 | ps | met |
+| dtc_idtc | 0 | 0 | 0 | % | met |
+| selector_mismatch | 1.26 | 1.63 | 1.08 | ps | met |
+| selector_code_spread | 1.27 | 1.62 | 1.07 | ps | met |
 | selector_edges_min | 1 | 1 | 1 |  | met |
 | selector_edges_max | 1 | 1 | 1 |  | met |
-| divider_quadrature | 6.97 | 4.4 | 10.4 | ps | met |
-| selector_mismatch_step | 0.174 | 0.206 | 0.062 |  | met |
-| selector_code_spread_step | 0.148 | 0.122 | 0.000779 |  | met |
-| divider_quadrature_step | 0.0279 | 0.0503 | 0.0138 |  | met |
+| divider_quadrature | 6.97 | 4.55 | 10.4 | ps | met |
+| selector_mismatch_step | 0.174 | 0.158 | 0.0621 |  | met |
+| selector_code_spread_step | 0.148 | 0.148 | 0.0289 |  | met |
+| divider_quadrature_step | 0.0279 | 0.0382 | 0.0208 |  | met |
 
 The model rows (trim_error, lock_time, relock_agreement), the jitter row, the
 logic bench, the reset test and the flow rows have no bench yet. The closed
 loop's rows power and spur have no figure from the sign-off run, because the
 in-lock run runs from `make loop` only, and supply_shift comes from
 `make supply`; signoff/pending gives each with its reason. The kickback rows
-are new; the sampler's kick is measured with the target edge 1 ns ahead of
-each filter's crossing (doc/notes/frontend-kickback.md).
+measure the sampler's kick with the target edge 1 ns ahead of each filter's
+crossing (doc/notes/frontend-kickback.md). The DTC rows dtc_memory,
+dtc_first_edge and dtc_idtc are new: the DTC bench times every point in
+chains of edges one drive cycle apart, with the code changed at 180° as the
+loop changes it, and reads idtc at the lock code, both ends of the fine range
+and across a band step (doc/notes/dtc-code-memory.md,
+doc/notes/dac-idtc-base-current.md).
 
 ### 2.1 Cost of the run
 
-Each bench's CPU is given below in seconds (the loop bench from the run of
-73f10e4; the other benches from the identical-figure clean-clone run of
-2b35eb9, 67.5 minutes and 456 CPU minutes), as the benches
-printed it (the rusage of their own ngspice runs). The comparator and preamp
+Each bench's CPU is given below in seconds, from the same run, as the benches
+printed it (the rusage of their own ngspice runs). The run of 7cfb075, whose
+bench code is the same, printed every figure of section 2 identically and
+took 40.5 minutes and 275 CPU minutes. The comparator and preamp
 decks print no CPU of their own.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (DCO tuning, crossings, two path runs, fit, two settling runs) | 6852 | 6768 | 7224 | 5400 |
-| ring | 769 | 813 | 765 | 480 |
-| selector | 666 | 593 | 569 | 420 with the comparator and preamp |
-| dtc | 516 | 470 | 498 | 480 |
-| frontend | 446, and 380 for the 4 supply samples | 403 | 397 | 720 |
-| band | 258, and 215 for the 24 carry samples | 239 | 339 | 600 |
+| loop (DCO tuning, crossings, DTC trim, two path runs, fit, two settling runs) | 2674 | 2636 | 2907 | 5400 |
+| ring | 285 | 290 | 286 | 480 |
+| selector | 352 | 464 | 481 | 420 with the comparator and preamp |
+| dtc | 1364 | 1434 | 1314 | 480 |
+| frontend | 251, and 224 for the 4 supply samples | 223 | 219 | 720 |
+| band | 98, and 108 for the 24 carry samples | 93 | 128 | 600 |
 
-The loop bench now runs its chain up to the settling pair in the sign-off
-run, so the run's CPU rose from 317 minutes (clean-clone run of 53ffa7c) to
-508 and its wall time from 49.6 to 72.5 minutes, within the 90 minutes set
-for the run. The two settling runs take 3612 to 3970 CPU s of each corner's
-loop bench, which with its path pair (1462 to 1537 s) is over the 90 minutes
-a corner budgeted. The probe run that placed theta_a was taken out (329 to
-1065 CPU s a corner), and the front-end bench gained its three kickback runs
-(125 to 130 CPU s a corner). signoff/pending lists the budget as ci-budget.
+The settling runs now cost 17.5 to 20.7 CPU s a simulated µs against 44 to 48 in
+the run of 73f10e4, and the run's wall time fell from 72.5 to 38.4
+minutes. The DTC's unit switches and the DAC's idtc mirror are the circuit
+changes in the settling deck; which of them saves the time was not traced. The DTC bench, which now times its 124 edges one
+drive cycle apart at reltol 1e-6 (doc/notes/dtc-bench-loop-timing.md), and
+the selector are over their budgets. signoff/pending lists the budget as
+ci-budget.
 
 ### 2.2 Closed loop
 
@@ -169,41 +177,44 @@ settling deck's crossing-to-target time repeats within 0.2 ps
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | preset band | 9 | 21 | 0 |
-| fine code for 28 MHz | 635.9 | 496.9 | 646.7 |
-| fine step at the crossing (ps) | 14.96 | 13.90 | 15.30 |
+| fine code for 28 MHz | 635.9 | 496.9 | 646.6 |
+| fine step at the crossing (ps) | 15.01 | 13.90 | 15.37 |
 | A's effective offset (ns) | 0.225 | 0.350 | 0.090 |
-| theta_a | 2186 | 2938 | 1527 |
-| theta_a's distance from A's crossing (codes) | -1.50 | 4.96 | 11.41 |
-| target-path move on halving the step (ps) | 6.68 | 4.09 | 0.59 |
+| DTC trim needed, gain preset | 67.7, 68 | -22.4, 0 | 193.2, 127 |
+| theta_a | 2168 | 2907 | 1534 |
+| theta_a's distance from A's crossing (codes) | -7.23 | -4.29 | -6.87 |
+| target-path move on halving the step (ps) | 10.42 | 5.20 | 10.05 |
 | scatter counted (ps) | 6.9 | 6.9 | 6.9 |
-| limit of move and scatter (ps) | 3.74 | 3.48 | 3.83 |
-| predicted lock code | 643.0 | 472.1 | 595.1 |
-| stand-in's fit against the path run (ps) | 1.12 | -0.14 | -4.21 |
-| settled code from above | 649.5 | 475.75 | 579.5 |
-| settled code from below | 651.5 | not held | 579.5 |
-| settling_ok | 1 | 0 | 1 |
-| settled code for the in-lock run | 651 | | 580 |
-| CPU: DCO tuning, crossings (s) | 209, 382 | 167, 404 | 557, 396 |
-| CPU: path at 0.18 and 0.09 ns (s) | 722, 772 | 743, 794 | 708, 754 |
-| CPU: fit rounds (s) | 138, 120, 126 | 121, 120, 111 | 137, 127 |
-| CPU: settling runs (s) | 1841, 1854 | 1798, 1814 | 1984, 1986 |
-| CPU of a settling run a simulated µs (s) | 44.7, 45.1 | 43.7, 44.1 | 48.2, 48.3 |
+| limit of move and scatter (ps) | 3.75 | 3.48 | 3.84 |
+| predicted lock code | 669.6 | 518.6 | 678.2 |
+| stand-in's fit against the path run (ps) | 0.67 | 0.43 | -0.09 |
+| settled code from above | 670.5 | 512.5 | 690.5 |
+| settled code from below | 670.5 | 512.5 | 690.5 |
+| settled code less the prediction (codes) | 1.4 | -5.6 | 12.8 |
+| settling_ok | 1 | 1 | 1 |
+| settled code for the in-lock run | 671 | 513 | 691 |
+| CPU: DTC trim, DCO tuning, crossings (s) | 59, 72, 194 | 59, 70, 201 | 62, 198, 199 |
+| CPU: path at 0.18 and 0.09 ns (s) | 296, 411 | 309, 420 | 288, 381 |
+| CPU: fit rounds (s) | 50, 49 | 48, 51 | 51, 50 |
+| CPU: settling runs (s) | 770, 773 | 721, 759 | 850, 828 |
+| CPU of a settling run a simulated µs (s) | 18.7, 18.8 | 17.5, 18.5 | 20.7, 20.1 |
 
-At tt and ff both settling runs held their codes and agreed. At ss the run
-from below wandered over 475 to 478 in its last 8 updates while phase_b,
-preset about 14 codes above where B settles, walked down from 2903 to 2888;
-the run from above held 475 to 477 and the two means agree within a code.
-At tt the two runs held clean two-code limit cycles, 649/650 and 651/652,
-with phase_b alternating one code apart (2003/2004 and 2004/2005), so A's
-decision follows B's code. The prediction lies 8 codes below the settled code
-at tt and 15 above at ff and is printed only.
+Both settling runs held the same code at every corner. The loop bench now
+presets the DTC gain that the trim needs for T_DCO/8 at 28 MHz, held inside
+0 to 127, and places theta_a from the DTC's own delay at that gain, because
+the DTC's current no longer follows the ring (doc/notes/loop-theta-placement.md).
+The prediction lies 1.4 codes from the settled code at tt, 5.6 at ss and
+12.8 at ff and is printed only. Before the DTC's plates were held at the
+rail, the run from below did not hold at ss and A's decision followed B's
+code at tt (doc/notes/dtc-code-memory.md).
 
 The in-lock run itself costs 391 CPU s a simulated µs at tt (5196 CPU s for
-13.3 µs) against the 45 CPU minutes it may take, so it is not in the sign-off
-run, and `make loop` was not run on the final bench code. The in-lock run,
+13.3 µs, measured with the DTC before its plates were held at the rail)
+against the 45 CPU minutes it may take, so it is not in the sign-off run, and
+`make loop` was not run on the present DTC and bench code. The in-lock run,
 its twin and the relock were run at tt through the bench's own functions,
-preset at code 647 from the settling runs of an earlier run of the bench at
-the default reltol (doc/notes/loop-inlock-tt.md). Every in-lock check passed:
+with the earlier DTC, preset at code 647 from the settling runs of an earlier
+run of the bench at the default reltol (doc/notes/loop-inlock-tt.md). Every in-lock check passed:
 the code turned at the second A update and stayed in a 646/647 limit cycle,
 the fitted threshold lay 26.6 ps from the front-end offset, and the twin made
 the same decisions within 9.9 ps. Over its last eight drive cycles the loop
@@ -236,7 +247,8 @@ loop bench's whole chain at the typical corner from the configuration
 benches/loop-inlock.toml: the block runs and the settling pair of the
 sign-off run, then the in-lock run on transistors, its half-step twin and the
 relock run. It prints the lock rows and exits non-zero only when the loop did
-not lock. It takes about 2.5 hours at tt, three runs at a time. `make
+not lock. It took about 2.5 hours at tt, three runs at a time, with the DTC
+before its plates were held at the rail. `make
 loop-approach` starts the in-lock run 6 codes above the settled code and
 `make loop-window32` runs it over 32 drive cycles for the drive rate's lower
 sub-multiples; neither has been run. `make supply` runs the supply bench at
@@ -255,6 +267,7 @@ The tools below are needed.
 | xschem | netlists the leaf schematics |
 | Verilator, Yosys | builds the logic for d_cosim, lint and a synthesis check |
 | Icarus Verilog | directed testbenches of the logic |
+| patch | applies the deliberate test bugs of tests/faults to a copy |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | bench scripts, measurements, plots, tests |
 
 The kit is sky130A under $PDK_ROOT.
