@@ -344,7 +344,7 @@ def main():
     worst = max(bows, key=lambda code: abs(bows[code]))
     figures, setters = trim_figures(points, periods, gain)
     memory = dtc.memory(after, held)
-    firsts = dtc.first_edge(first)
+    firsts = dtc.first_edge(first, held)
     figures.update({"step_ps": step_s * 1e12,
                     "fullscale_ns": fullscale(codes[0], codes[TOP]) * 1e9,
                     "cal_step": (calibrated - codes[TOP]) / step_s,
@@ -406,7 +406,8 @@ def main():
                                       bow(tail_codes, [worst])[worst])
     moved["inl_step"] = figures["inl_step"] + figures["inl_halving_step"]
     moved["memory_ps"] = dtc.memory({**after, **halved_after}, {**held, **halved_held})["worst"] * 1e12
-    moved["first_edge_ps"] = dtc.first_edge({**first, **halved_first})["worst"] * 1e12
+    moved["first_edge_ps"] = dtc.first_edge({**first, **halved_first},
+                                            {**held, **halved_held})["worst"] * 1e12
 
     sound = True
     for name, (low, high) in LIMITS.items():

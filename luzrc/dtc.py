@@ -107,7 +107,9 @@ def tracking_pct(ratios: dict, reference: float = TRIM_TEMP) -> float:
 
 def memory(after: dict, held: dict) -> dict:
     """Largest distance of an edge, timed while its code alternated with
-    another, from the mean of the same code's edges at a static code.
+    another, from the mean of the same code's edges at a static code, plus
+    the static edges' own cycle-to-cycle spread, which the distance cannot
+    resolve below.
 
     AFTER and HELD map a code to its edge delays. Returns the distance and
     the code that sets it."""
@@ -117,23 +119,29 @@ def memory(after: dict, held: dict) -> dict:
     for code, delays in after.items():
         if code not in held:
             raise ValueError(f"code {code} has no static edges")
-        static = float(np.mean(_positive(held[code], f"static edges of code {code}")))
+        static = _positive(held[code], f"static edges of code {code}")
         for delay in _positive(delays, f"alternating edges of code {code}"):
-            if abs(delay - static) > worst:
-                worst, code_of = float(abs(delay - static)), code
+            distance = float(abs(delay - static.mean()) + np.ptp(static))
+            if distance > worst:
+                worst, code_of = distance, code
     return {"worst": worst, "code": code_of}
 
 
-def first_edge(pairs: dict) -> dict:
+def first_edge(pairs: dict, held: dict) -> dict:
     """Largest distance between the first edge after an operating point and
-    the next at the same code. PAIRS maps a code to those two delays."""
+    the next at the same code, plus the spread of that code's later edges.
+    PAIRS maps a code to those two delays, HELD to its later edges."""
     if not pairs:
         raise ValueError("no first edges")
     worst, code_of = -1.0, None
     for code, delays in pairs.items():
+        if code not in held:
+            raise ValueError(f"code {code} has no later edges")
         first, second = _positive(delays, f"first edges of code {code}", 2)
-        if abs(first - second) > worst:
-            worst, code_of = float(abs(first - second)), code
+        later = _positive(held[code], f"later edges of code {code}")
+        distance = float(abs(first - second) + np.ptp(later))
+        if distance > worst:
+            worst, code_of = distance, code
     return {"worst": worst, "code": code_of}
 
 

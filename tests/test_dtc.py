@@ -140,6 +140,13 @@ def test_memory_of_codes_that_never_alternate_is_zero():
     assert dtc.memory({5: [7e-9, 7e-9]}, {5: [7e-9, 7e-9]})["worst"] == 0
 
 
+def test_memory_counts_the_spread_of_the_static_edges():
+    # a static code that wanders 3 ps from cycle to cycle cannot show a 2.5 ps memory as met
+    found = dtc.memory({5: [7.0025e-9]}, {5: [6.9985e-9, 7.0015e-9]})
+    assert found["worst"] == pytest.approx(2.5e-12 + 3e-12, rel=1e-6)
+    assert found["worst"] * 1e12 > 5
+
+
 @pytest.mark.parametrize("after, held", [({}, {1: [1e-9]}), ({1: [1e-9]}, {}), ({1: []}, {1: [1e-9]}),
                                          ({1: [math.nan]}, {1: [1e-9]}), ({1: ["late"]}, {1: [1e-9]}),
                                          ({1: [-1e-9]}, {1: [1e-9]}), ({1: [1e-9]}, {1: [None]})])
@@ -150,22 +157,32 @@ def test_memory_rejects_garbled_input(after, held):
 
 def test_first_edge_takes_the_worst_code_in_both_orders():
     pairs = {0: [8.1464e-9, 8.1494e-9], 63: [12.3121e-9, 12.3121e-9]}
-    found = dtc.first_edge(pairs)
+    held = {0: [8.1494e-9, 8.1494e-9], 63: [12.3121e-9, 12.3121e-9]}
+    found = dtc.first_edge(pairs, held)
     assert found["worst"] == pytest.approx(3e-12, rel=1e-6) and found["code"] == 0
-    assert dtc.first_edge({code: pairs[code] for code in (63, 0)}) == found
-    assert dtc.first_edge({0: [8.1494e-9, 8.1464e-9]})["worst"] == pytest.approx(3e-12, rel=1e-6)
+    assert dtc.first_edge({code: pairs[code] for code in (63, 0)}, held) == found
+    assert dtc.first_edge({0: [8.1494e-9, 8.1464e-9]}, held)["worst"] == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_first_edge_counts_the_spread_of_later_edges():
+    pairs = {5: [7.0e-9, 7.0e-9]}
+    found = dtc.first_edge(pairs, {5: [7.0e-9, 7.0004e-9, 6.9998e-9]})
+    assert found["worst"] == pytest.approx(0.6e-12, rel=1e-6)
 
 
 def test_first_edge_of_floating_plates_fails_the_limit():
     # 272 ps late after the operating point
-    assert dtc.first_edge({9: [7.672e-9, 7.400e-9]})["worst"] * 1e12 > 5
+    assert dtc.first_edge({9: [7.672e-9, 7.400e-9]}, {9: [7.400e-9]})["worst"] * 1e12 > 5
 
 
-@pytest.mark.parametrize("pairs", [{}, {0: [1e-9]}, {0: [1e-9, 1e-9, 1e-9]}, {0: [1e-9, math.inf]},
-                                   {0: "late"}, {0: [0.0, 1e-9]}])
-def test_first_edge_rejects_garbled_input(pairs):
+@pytest.mark.parametrize("pairs, held", [({}, {}), ({0: [1e-9]}, {0: [1e-9]}),
+                                         ({0: [1e-9, 1e-9, 1e-9]}, {0: [1e-9]}),
+                                         ({0: [1e-9, math.inf]}, {0: [1e-9]}), ({0: "late"}, {0: [1e-9]}),
+                                         ({0: [0.0, 1e-9]}, {0: [1e-9]}), ({0: [1e-9, 1e-9]}, {}),
+                                         ({0: [1e-9, 1e-9]}, {0: [math.nan]})])
+def test_first_edge_rejects_garbled_input(pairs, held):
     with pytest.raises(ValueError):
-        dtc.first_edge(pairs)
+        dtc.first_edge(pairs, held)
 
 
 # ------------------------------------------------------------------------------
@@ -337,4 +354,4 @@ def test_memory_reads_only_edges_after_the_lead():
     after, held, first = bench.read_memory([alternating], static, found)
     assert after == {31: [7.0e-9, 7.0e-9], 32: [7.07e-9, 7.07e-9]}
     assert dtc.memory(after, held)["worst"] == pytest.approx(0, abs=1e-18)
-    assert dtc.first_edge(first)["worst"] == pytest.approx(1e-9)
+    assert dtc.first_edge(first, held)["worst"] == pytest.approx(1e-9)
