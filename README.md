@@ -42,15 +42,15 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one clean-clone run of .ci/run on commit
-53b2f8a, with an empty HOME on 8 cores and no other work on the machine.
+7c9edde, with an empty HOME on 8 cores and no other work on the machine.
 Every block is its schematic; none comes from an extracted layout or from the
-model, which is not built yet. The run took 38.4 minutes of wall time and
-259 CPU minutes (15,514 s, user and system, from /usr/bin/time around
+model, which is not built yet. The run took 38.8 minutes of wall time and
+266 CPU minutes (15,939 s, user and system, from /usr/bin/time around
 .ci/run), and ended SIGNOFF OPEN: 38 of 66 spec items passed and every item
-that failed stands in signoff/pending. pytest passed 703 tests, among them
+that failed stands in signoff/pending. pytest passed 707 tests, among them
 the planted RTL bug gain-results-swapped, which tb_gain_two_boundaries caught,
 and signoff caught the fault preamp-pair-standard-vt. The commit after
-53b2f8a changes only this README.
+7c9edde changes only this README.
 
 Of the rows below, band_inside, band_overlap, band_hold, fine_step,
 lock_typical and lock_corners are the specification's; the others are the
@@ -103,8 +103,8 @@ covers, and a row judged at tt alone has no ss or ff figure.
 | dtc_trim_step | 11.1 | 14.7 | 8.36 | ps | missed at ss, pending |
 | dtc_tracking | 0.815 | 0.779 | 0.752 | % | missed, pending |
 | dtc_halving | 1 | 1 | 1 |  | met |
-| dtc_memory | 2.79 | 2.78 | 2.27 | ps | met |
-| dtc_first_edge | 0.008 | 0.01 | 0.103 | ps | met |
+| dtc_memory | 2.79 | 2.78 | 2.28 | ps | met |
+| dtc_first_edge | 0.014 | 0.01 | 0.2 | ps | met |
 | dtc_idtc | 0 | 0 | 0 | % | met |
 | selector_mismatch | 1.26 | 1.63 | 1.08 | ps | met |
 | selector_code_spread | 1.27 | 1.62 | 1.07 | ps | met |
@@ -131,22 +131,24 @@ doc/notes/dac-idtc-base-current.md).
 ### 2.1 Cost of the run
 
 Each bench's CPU is given below in seconds, from the same run, as the benches
-printed it (the rusage of their own ngspice runs). The run of 7cfb075, whose
-bench code is the same, printed every figure of section 2 identically and
-took 40.5 minutes and 275 CPU minutes. The comparator and preamp
+printed it (the rusage of their own ngspice runs). The runs of 7cfb075 (40.5
+minutes, 275 CPU minutes) and 53b2f8a (38.4 minutes, 259 CPU minutes) printed
+every figure of section 2 identically, except dtc_memory at ff (2.27 ps) and
+dtc_first_edge at tt and ff (0.008 and 0.103 ps), which since 7c9edde add
+the spread of their static chain's later edges. The comparator and preamp
 decks print no CPU of their own.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (DCO tuning, crossings, DTC trim, two path runs, fit, two settling runs) | 2674 | 2636 | 2907 | 5400 |
-| ring | 285 | 290 | 286 | 480 |
-| selector | 352 | 464 | 481 | 420 with the comparator and preamp |
-| dtc | 1364 | 1434 | 1314 | 480 |
-| frontend | 251, and 224 for the 4 supply samples | 223 | 219 | 720 |
-| band | 98, and 108 for the 24 carry samples | 93 | 128 | 600 |
+| loop (DCO tuning, crossings, DTC trim, two path runs, fit, two settling runs) | 2801 | 2801 | 2975 | 5400 |
+| ring | 268 | 280 | 280 | 480 |
+| selector | 397 | 476 | 508 | 420 with the comparator and preamp |
+| dtc | 1366 | 1447 | 1328 | 480 |
+| frontend | 246, and 217 for the 4 supply samples | 230 | 226 | 720 |
+| band | 103, and 114 for the 24 carry samples | 94 | 125 | 600 |
 
-The settling runs now cost 17.5 to 20.7 CPU s a simulated µs against 44 to 48 in
-the run of 73f10e4, and the run's wall time fell from 72.5 to 38.4
+The settling runs now cost 19.5 to 20.7 CPU s a simulated µs against 44 to 48 in
+the run of 73f10e4, and the run's wall time fell from 72.5 to 38.8
 minutes. The DTC's unit switches and the DAC's idtc mirror are the circuit
 changes in the settling deck; which of them saves the time was not traced. The DTC bench, which now times its 124 edges one
 drive cycle apart at reltol 1e-6 (doc/notes/dtc-bench-loop-timing.md), and
@@ -193,11 +195,11 @@ settling deck's crossing-to-target time repeats within 0.2 ps
 | settled code less the prediction (codes) | 1.4 | -5.6 | 12.8 |
 | settling_ok | 1 | 1 | 1 |
 | settled code for the in-lock run | 671 | 513 | 691 |
-| CPU: DTC trim, DCO tuning, crossings (s) | 59, 72, 194 | 59, 70, 201 | 62, 198, 199 |
-| CPU: path at 0.18 and 0.09 ns (s) | 296, 411 | 309, 420 | 288, 381 |
-| CPU: fit rounds (s) | 50, 49 | 48, 51 | 51, 50 |
-| CPU: settling runs (s) | 770, 773 | 721, 759 | 850, 828 |
-| CPU of a settling run a simulated µs (s) | 18.7, 18.8 | 17.5, 18.5 | 20.7, 20.1 |
+| CPU: DTC trim, DCO tuning, crossings (s) | 61, 69, 182 | 59, 66, 193 | 61, 190, 203 |
+| CPU: path at 0.18 and 0.09 ns (s) | 301, 439 | 316, 449 | 303, 427 |
+| CPU: fit rounds (s) | 49, 46 | 52, 52 | 57, 50 |
+| CPU: settling runs (s) | 827, 827 | 804, 812 | 852, 833 |
+| CPU of a settling run a simulated µs (s) | 20.1, 20.1 | 19.5, 19.7 | 20.7, 20.2 |
 
 Both settling runs held the same code at every corner. The loop bench now
 presets the DTC gain that the trim needs for T_DCO/8 at 28 MHz, held inside
