@@ -51,18 +51,24 @@ $(PYTHON): requirements.txt
 	@touch $@
 
 # signoff sim exits 1 when any row misses (spur, relock and the stretch row
-# among them), so the target judges the lock rows from the values it wrote.
-INLOCK      := $(BUILD)/signoff/inlock
-LOOP_VALUES := $(INLOCK)/spec/values.csv
+# among them), so the targets judge the lock rows from the values they wrote.
+# The sign-off run holds the in-lock run at tt; make loop runs the chain
+# with it at ss and ff.
+LOOP_CORNERS := ss ff
 
 loop: netlist rtl $(PYTHON)
-	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt --out $(INLOCK) || true
-	$(PYTHON) -m luzrc.plots $(INLOCK)/spec/loop/tt $(SIMDIR).band/spec/band/tt doc/plots --only lock
-	@$(PYTHON) -m luzrc.values $(LOOP_VALUES) lock_typical "loop.locked at tt" 1
+	@for corner in $(LOOP_CORNERS); do \
+	  $(RUN) signoff sim benches/loop-inlock.toml loop --corner $$corner -D in_lock=$$corner \
+	    --out $(BUILD)/signoff/inlock-$$corner || true; \
+	done
+	@failed=0; for corner in $(LOOP_CORNERS); do \
+	  $(PYTHON) -m luzrc.values $(BUILD)/signoff/inlock-$$corner/spec/values.csv lock_corners \
+	    "loop.locked at $$corner" 1 || failed=1; \
+	done; exit $$failed
 
-# The in-lock run 6 codes above the settled code, which must step toward it
-# into the limit cycle, and a 32-cycle in-lock run for the drive rate's lower
-# sub-multiples, each at tt with the whole chain before it.
+# The in-lock run 6 codes above its reference code, which must step toward
+# it into the limit cycle, and a 32-cycle in-lock run for the drive rate's
+# lower sub-multiples, each at tt with the whole chain before it.
 loop-approach: netlist rtl $(PYTHON)
 	$(RUN) signoff sim benches/loop-inlock.toml loop --corner tt \
 	  -D lock_start=6 --out $(BUILD)/signoff/approach || true

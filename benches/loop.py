@@ -6,18 +6,18 @@
 
 Block runs first: DCO tuning, the effective crossings of the front end and
 the DTC's trim ends, which set the gain preset and place the code of A's
-effective crossing (theta_a). The target path on transistors at theta_a, at
-its step and at half of it, predicts the fine code of lock (printed, not
-gated); a path run that misses A's crossing by more than 16 codes places
-theta_a again. Two settling runs with the ring,
-divider and selector fitted to the transistor runs start 8 codes either side
-of the prediction, and each must settle in gear 1, the two within 2 codes of
-each other.
-With LUZRC_IN_LOCK=1 the in-lock run on transistors at the settled code, its
-half-step twin over the first three drive cycles and the relock run on the
-settling deck follow.
-Independent runs go three at a time. The path pair and the in-lock run are
-integrated at trtol 7 and reltol 1e-4."""
+effective crossing (theta_a). The target path on transistors at theta_a
+predicts the fine code of lock; a path run that misses A's crossing by more
+than half a code places theta_a again and runs once more, beside its
+half-step twin. Two settling runs with the ring, divider and selector
+fitted to the transistor runs start 8 codes either side of the prediction,
+and each must settle in gear 1, the two within 2 codes of each other; the
+prediction's distance from their settled code is printed.
+At the corners named in LUZRC_IN_LOCK the in-lock run on transistors, its
+half-step twin over the first three drive cycles and the relock on the
+settling deck start from the prediction beside the settling pair, and the
+in-lock run fails where the prediction misses the settled code by more than
+2 codes."""
 
 import csv
 import math
@@ -36,8 +36,9 @@ from luzrc.loopdeck import (CODES, F_DCO, HOLD_RELEASE, LEVELS, SETTLING_LEVELS,
                            STEP, T_DRIVE, Preset, deck, path_deck, start_codes)
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck, stop_runs  # noqa: E402
 
-PARALLEL_RUNS = 3
-IN_LOCK = os.environ.get("LUZRC_IN_LOCK") == "1"
+PARALLEL_RUNS = 6
+# corners whose chain ends in the in-lock run, its twin and the relock
+IN_LOCK = [name for name in os.environ.get("LUZRC_IN_LOCK", "").split(",") if name]
 POOL = ThreadPoolExecutor(max_workers=PARALLEL_RUNS)
 CODE_TIME = T_DRIVE / CODES
 K_FILTER = 0.98           # d phi / d ln RC of the square-driven filter near x = 1
@@ -52,18 +53,22 @@ PATH_OFFSET = 6.6e-9      # target path delay beyond its code at tt, first DTC
 SEL_OFFSET  = -0.7e-9
 # a first path run whose target misses A's crossing by more codes than this
 # places theta_a again and repeats the run
-PLACE_LIMIT = 16
+PLACE_LIMIT = 0.5
 DTC_BAND, DTC_FINE = 9, 512  # any code: idtc does not follow the DAC
 PATH_MARGIN = 40e-9       # run on after the second cycle's events
 SETTLED_CYCLE = 1         # second drive cycle after the operating point
 
-# path deck integration, from fixed-code runs at tt (cycles 2 to 4). The
-# scatter is that of the present deck at code 2187; the offset was measured
-# on an earlier deck and has not been repeated.
+# Path and in-lock integration, from fixed-code path runs at tt (code 671,
+# theta_a 2168, cycles 2 to 5, side by side): trtol 7 at 0.09 ns spread the
+# crossing-to-target time by 1.9 ps and lay 0.3 ps from trtol 1 at 0.18 ns
+# for 134 CPU s a simulated us, while trtol 7 and 5 at 0.18 ns spread it by
+# 14 and 11 ps and trtol 3 by 2.5 ps at 166 s (doc/notes/loop-deck-cuts.md).
+LOCK_STEP    = STEP / 2
 PATH_TRTOL   = 7
 PATH_RELTOL  = 1e-4
-PATH_SCATTER = 6.9e-12    # cycle-to-cycle scatter of crossing to target
-PATH_OFFSET_ERROR = 10e-12  # against trtol 1 at reltol 1e-4
+PATH_SCATTER = 1.9e-12    # cycle-to-cycle scatter of crossing to target
+LOCK_SCATTER = PATH_SCATTER
+PATH_OFFSET_ERROR = 0.3e-12  # against trtol 1 at 0.18 ns
 
 # effective crossings, about each filter crossing
 CROSSING_WINDOW = supply.Window(-16e-9, 4e-9)
@@ -92,17 +97,26 @@ def _setting(name, default, allowed):
     return value
 
 
-# The in-lock run starts LOCK_START codes above the settled code and judges
-# its last WINDOW_CYCLES drive cycles; make targets run it 6 codes above and
-# over 32 cycles.
-LOCK_START = _setting("LUZRC_LOCK_START", 0, range(0, 7))
+# The in-lock run starts LOCK_START fine codes above its reference code and
+# B_START codes above B's, and takes its window figures from its last
+# WINDOW_CYCLES drive cycles; make targets start it 6 codes above and run a
+# 32-cycle window. A lock point up to LOCK_START codes below the start turns
+# by update LOCK_START + 1, so a start of 6 needs 14 drive cycles.
+LOCK_START = _setting("LUZRC_LOCK_START", 4, range(0, 7))
+B_START = 2
 WINDOW_CYCLES = _setting("LUZRC_LOCK_WINDOW", 8, (8, 32))
 PRESET_CYCLES = 2
-LOCK_CYCLES = WINDOW_CYCLES + 2 + 2 * LOCK_START
-REVERSAL_BY = 5 + LOCK_START
+REVERSAL_BY = max(5, LOCK_START + 1)
 REVERSAL_WITHIN = 1
-THRESHOLD_NEAR = 50e-12   # fitted threshold against the front-end bench's offset
+LOCK_CYCLES = 2 * REVERSAL_BY + WINDOW_CYCLES - 8
+THRESHOLD_NEAR   = 50e-12  # fitted threshold against the front-end bench's offset
+JUDGED_A         = 1       # fewest judged decisions of A
+JUDGED_TOTAL     = 3       # fewest judged decisions of A and B together
+REFERENCE_WITHIN = 2       # reference code's largest distance from the settled code
 TWIN_CYCLES = 3
+# The stand-in builds no output clock (its buffer's input sits on vss), so a
+# settling run counts its DCO periods on the stand-in's drive phase.
+STAND_IN_PHASE = "xana.xclk.phase"
 RELOCK_STEP = 0.002       # frequency step of the relock run
 RELOCK_WITHIN = 1
 RELOCK_HOLD = 4
@@ -111,8 +125,9 @@ EDGES_PER_CYCLE = 32
 END_MARGIN = 0.15e-6
 SUBMULTIPLES = tuple(2 ** k for k in range(WINDOW_CYCLES.bit_length()))
 
-PROBES = ("xana.target", "xana.xfe.da0", "xana.xfe.vdrv_hi", "xana.xfe.vdrv_lo",
-          "xana.xfe.fa_p", "xana.xfe.fa_n")
+PROBES = ("xana.target", "xana.xfe.da0", "xana.xfe.db0", "xana.xfe.vdrv_hi",
+          "xana.xfe.vdrv_lo", "xana.xfe.fa_p", "xana.xfe.fa_n", "xana.xfe.fb_p",
+          "xana.xfe.fb_n")
 
 
 # ------------------------------------------------------------------------------
@@ -124,15 +139,21 @@ def rising(wave, name, level):
 
 
 def waveform_events(wave, vdd):
-    """Rising edges of the drive, output, target and drive edge d0, and filter
-    A's rising zero crossings."""
+    """Rising edges of the drive, output and target, and for each filter its
+    drive edge d0 and its differential's rising zero crossings. A's are also
+    d0 and cross, as the path runs read them."""
+    time = wave["time"]
     rails = (wave["v(xana.xfe.vdrv_hi)"] + wave["v(xana.xfe.vdrv_lo)"]) / 2
-    return {"drive": rising(wave, "v(clk_drv)", vdd / 2),
-            "out": rising(wave, "v(clk_out)", vdd / 2),
-            "target": rising(wave, "v(xana.target)", vdd / 2),
-            "d0": measure.edge_times(wave["time"], wave["v(xana.xfe.da0)"] - rails, 0.0),
-            "cross": measure.edge_times(wave["time"],
-                                        wave["v(xana.xfe.fa_p)"] - wave["v(xana.xfe.fa_n)"], 0.0)}
+    events = {"drive": rising(wave, "v(clk_drv)", vdd / 2),
+              "out": rising(wave, "v(clk_out)", vdd / 2),
+              "target": rising(wave, "v(xana.target)", vdd / 2)}
+    for channel in "ab":
+        events[f"d0_{channel}"] = measure.edge_times(
+            time, wave[f"v(xana.xfe.d{channel}0)"] - rails, 0.0)
+        events[f"cross_{channel}"] = measure.edge_times(
+            time, wave[f"v(xana.xfe.f{channel}_p)"] - wave[f"v(xana.xfe.f{channel}_n)"], 0.0)
+    events["d0"], events["cross"] = events["d0_a"], events["cross_a"]
+    return events
 
 
 def path_cycles(events, stop):
@@ -236,7 +257,8 @@ def closed_run(corner, name, preset, tstop_cycles, behavioural=None, step=None,
                preset_cycles=1):
     transistors = behavioural is None
     body = deck(preset, tstop_cycles, f"{name}.vcd", f"{name}.txt",
-                behavioural=behavioural, probes=PROBES,
+                behavioural=behavioural,
+                probes=PROBES + ((STAND_IN_PHASE,) if behavioural else ()),
                 maxstep=step or (STEP if transistors else SETTLING_STEP),
                 trtol=PATH_TRTOL if transistors else SETTLING_TRTOL,
                 reltol=PATH_RELTOL if transistors else SETTLING_RELTOL,
@@ -260,66 +282,199 @@ def closed_run(corner, name, preset, tstop_cycles, behavioural=None, step=None,
     return rows, wave, run.cpu_s
 
 
+def stand_in_periods(wave):
+    """Mid-period times of the stand-in's DCO: its drive phase, in cycles of
+    f/32, passing each odd multiple of 1/64."""
+    key = f"v({STAND_IN_PHASE})"
+    if key not in wave:
+        raise SpiceError(f"the settling run wrote no {key}")
+    return measure.edge_times(wave["time"], (32 * np.asarray(wave[key])) % 1.0 - 0.5, 0.0)
+
+
 def settling(corner, name, preset, fitted, cycles=SETTLING_CYCLES):
-    rows, _, cpu = closed_run(corner, name, preset, cycles, fitted)
+    """A settling run on the fitted stand-in and its settled code. Every
+    drive cycle from the load must hold EDGES_PER_CYCLE DCO periods and one
+    target edge (edges_ok), and the codes must move only as the logic moves
+    them (codes_ok); the reasons are printed and kept."""
+    rows, wave, cpu = closed_run(corner, name, preset, cycles, fitted)
     a_rows = trace.a_updates(trace.after_load(rows))
     held, first = trace.settled_window(a_rows, SETTLING_HOLD, SETTLING_SPAN)
     code = trace.settled_code(a_rows, SETTLING_HOLD) if held else math.nan
+
+    # edges and code moves in every drive cycle
+    loaded = trace.from_load(rows)
+    bounds = loaded["time"]
+    dco_counts = measure.counts_per_cycle(stand_in_periods(wave), bounds)
+    target_counts = measure.counts_per_cycle(rising(wave, "v(xana.target)", corner.vdd / 2),
+                                             bounds)
+    checks, reasons = trace.cycle_checks(loaded, dco_counts, target_counts, len(bounds) - 1,
+                                         EDGES_PER_CYCLE)
+    edges_ok = checks.pop("cycles")
+    for reason in reasons:
+        print(f"note: {name}: {reason}", flush=True)
     return {"held": held, "first": first, "code": code, "a_rows": a_rows,
-            "phase_b": int(a_rows["phase_b"][-1]), "updates": len(a_rows["fine"]), "cpu_s": cpu,
+            "phase_b": int(a_rows["phase_b"][-1]), "updates": len(a_rows["fine"]),
+            "edges_ok": edges_ok, "codes_ok": all(checks.values()), "reasons": reasons,
+            "dco_counts": dco_counts, "target_counts": target_counts, "cpu_s": cpu,
             "cpu_per_us": cpu / (cycles * T_DRIVE * 1e6)}
 
 
-def a_cycle_times(rows, events, cycles):
-    """Filter A's crossing and the target edge in each A cycle among the first
-    CYCLES live drive cycles, and the cycle bounds from the preset load on."""
-    live = trace.after_load(rows)
-    if len(live["time"]) < cycles:
-        raise SpiceError(f"{len(live['time'])} drive edges after the preset load, needs {cycles}")
-    live = {key: values[:cycles] for key, values in live.items()}
-    load = rows["time"][np.flatnonzero(rows["state"] == trace.TRACK)[0]]
-    bounds = np.concatenate(([load], live["time"]))
-    index = np.flatnonzero(live["parity"] == 1)
-    starts, ends = bounds[index], bounds[index + 1]
-    # filter A's difference can pass zero more than once a cycle near the
-    # drive edges, so A's crossing is the first rising one after d0
-    crossings = np.array([measure.first_after(events["cross"],
-                                              measure.event_in_cycle(events["d0"], a, b), b)
-                          for a, b in zip(starts, ends)])
-    targets = np.array([measure.event_in_cycle(events["target"], a, b)
-                        for a, b in zip(starts, ends)])
-    return live, bounds, crossings, targets
+def _inside(events, first, last):
+    events = np.sort(np.asarray(events, float))
+    return events[(events >= first) & (events < last)]
 
 
-def in_lock(corner, name, preset, cycles, offset, uncertainty, step=STEP):
-    """Checks of the in-lock run on transistors: the cycles, the A updates and
-    their signs, the first reversal, and each decision against one threshold
-    fitted inside the run."""
-    tstop = (T_DRIVE / 2 + (PRESET_CYCLES - 1 + cycles) * T_DRIVE + END_MARGIN) / T_DRIVE
-    rows, wave, cpu = closed_run(corner, name, preset, tstop, step=step,
-                                 preset_cycles=PRESET_CYCLES)
-    events = waveform_events(wave, corner.vdd)
-    live, bounds, crossings, targets = a_cycle_times(rows, events, cycles)
+def drive_cycles(rows, events, cycles):
+    """The first CYCLES drive cycles from the preset load. Returns the rows
+    from the load edge on, per cycle each filter's d0 and its first rising
+    crossing after d0 and the target edge (NaN where a cycle lacks one), the
+    counts of DCO and target edges, and the reasons for what is missing."""
+    try:
+        loaded = trace.from_load(rows)
+    except ValueError as err:
+        raise SpiceError(str(err)) from None
+    if len(loaded["time"]) < cycles + 1:
+        raise SpiceError(f"{len(loaded['time']) - 1} drive cycles after the preset load, "
+                         f"needs {cycles}")
+    loaded = {key: np.asarray(values)[:cycles + 1] for key, values in loaded.items()}
+    bounds = loaded["time"]
+
+    # A filter's difference can pass zero more than once a cycle near the
+    # drive edges, so its crossing is the first rising one after its d0.
+    times = {key: np.full(cycles, np.nan)
+             for key in ("d0_a", "cross_a", "d0_b", "cross_b", "target")}
+    reasons = []
+    for k, (first, last) in enumerate(zip(bounds[:-1], bounds[1:])):
+        for channel in "ab":
+            d0 = _inside(events[f"d0_{channel}"], first, last)
+            if len(d0) != 1:
+                reasons.append(f"cycle {k} holds {len(d0)} drive edges d0 of filter "
+                               f"{channel.upper()}, not 1")
+                continue
+            crossings = _inside(events[f"cross_{channel}"], d0[0], last)
+            if not len(crossings):
+                reasons.append(f"cycle {k} holds no rising crossing of filter "
+                               f"{channel.upper()} after its d0")
+                continue
+            times[f"d0_{channel}"][k], times[f"cross_{channel}"][k] = d0[0], crossings[0]
+        target = _inside(events["target"], first, last)
+        if len(target) == 1:
+            times["target"][k] = target[0]
+
     dco_counts = measure.counts_per_cycle(events["out"], bounds)
     target_counts = measure.counts_per_cycle(events["target"], bounds)
-    a_rows = trace.a_updates(live)
-    checks = trace.cycle_checks(live, dco_counts, target_counts, cycles, cycles // 2,
-                                EDGES_PER_CYCLE)
-    threshold, sense = trace.fitted_threshold(a_rows["dec_a"], crossings, targets, uncertainty)
-    if sense:
-        agree, judged = trace.judge_decisions(a_rows["dec_a"], crossings, targets, threshold,
-                                              uncertainty)
-    else:
-        agree, judged = np.zeros(len(targets), bool), np.zeros(len(targets), bool)
-    margins = targets - crossings - (threshold if sense else offset)
-    write_trace(corner.workdir / f"{name}_decisions.csv",
-                {"time": a_rows["time"], "fine": a_rows["fine"], "dec_a": a_rows["dec_a"],
-                 "cross_to_target_s": targets - crossings, "margin_s": margins,
-                 "judged": judged.astype(int), "agree": agree.astype(int)})
-    return {"checks": checks, "a_rows": a_rows, "agree": agree, "judged": judged,
-            "threshold": threshold, "sense": sense, "times": targets - crossings,
-            "margins": margins, "bounds": bounds, "wave": wave, "events": events, "cpu_s": cpu,
+    return loaded, times, dco_counts, target_counts, reasons
+
+
+def a_cycle_times(rows, events, cycles):
+    """Filter A's crossing and the target edge in each A cycle (the even
+    ones) among the first CYCLES drive cycles from the preset load, NaN
+    where one is missing; with the live rows and the cycle bounds."""
+    loaded, times, _, _, _ = drive_cycles(rows, events, cycles)
+    live = {key: values[1:] for key, values in loaded.items()}
+    return live, loaded["time"], times["cross_a"][::2], times["target"][::2]
+
+
+def start_rests(loaded, times):
+    """The rest of each filter's start in its channel's first cycle: the move
+    of its crossing after its d0 from that cycle to the next, A's from the
+    first drive cycle after the load to the second, B's from the second to
+    the third. Returns (rest_a, rest_b, reasons)."""
+    reasons = []
+    rests = {}
+    for channel, first in (("a", 0), ("b", 1)):
+        after = times[f"cross_{channel}"] - times[f"d0_{channel}"]
+        rests[channel] = float(abs(after[first] - after[first + 1]))
+        if not math.isfinite(rests[channel]):
+            reasons.append(f"filter {channel.upper()}'s start rest is not measured: a crossing "
+                           f"or d0 is missing in cycle {first} or {first + 1}")
+
+    # B's two cycles share one fine code, while the first A update acts
+    # between A's two. That one step moves a crossing after d0 by about
+    # (k - phi) / k of a fine step, a seventh, which the scatter covers. Any
+    # other move of the codes would spoil the rest.
+    fine, before = np.asarray(loaded["fine"], int), np.asarray(loaded["fine_before"], int)
+    gear = int(loaded["gear"][0])
+    step = gear if int(loaded["dec_a"][1]) == 1 else -gear
+    if before[1] != fine[0] or fine[1] - fine[0] != step:
+        reasons.append(f"the fine code went from {fine[0]} to {fine[1]} between the first two "
+                       f"drive cycles, not by the first A update's {step:+d}")
+        rests["a"] = math.nan
+    if before[2] != fine[1] or fine[2] != fine[1]:
+        reasons.append(f"the fine code went from {fine[1]} to {fine[2]} between the second and "
+                       "third drive cycles, across a B update")
+        rests["b"] = math.nan
+    if np.any(np.asarray(loaded["band"][:3]) != loaded["band"][0]):
+        reasons.append("the band moved in the first three drive cycles")
+        rests = dict.fromkeys(rests, math.nan)
+    return rests["a"], rests["b"], reasons
+
+
+def in_lock(corner, name, preset, cycles, scatter, walk, step=LOCK_STEP,
+            preset_cycles=PRESET_CYCLES):
+    """In-lock run on transistors from PRESET, which holds the start codes:
+    the reference code plus LOCK_START and B's reference code plus B_START.
+    After PRESET_CYCLES preset cycles it runs CYCLES drive cycles, checks
+    their edges and code moves, and judges each A and B decision against its
+    channel's threshold fitted inside the run where the margin exceeds the
+    cycle's uncertainty: the fixed-code SCATTER, the front end's WALK step
+    and, in each channel's first cycle, the rest of its filter's start. The
+    decision table goes to <name>_decisions.csv in the run folder."""
+    if cycles < 3:
+        raise ValueError(f"an in-lock run needs 3 drive cycles or more, got {cycles}")
+    tstop = (T_DRIVE / 2 + (preset_cycles - 1 + cycles) * T_DRIVE + END_MARGIN) / T_DRIVE
+    rows, wave, cpu = closed_run(corner, name, preset, tstop, step=step,
+                                 preset_cycles=preset_cycles)
+    events = waveform_events(wave, corner.vdd)
+    loaded, times, dco_counts, target_counts, reasons = drive_cycles(rows, events, cycles)
+    checks, found = trace.cycle_checks(loaded, dco_counts, target_counts, cycles,
+                                       EDGES_PER_CYCLE)
+    checks["crossings"] = not reasons
+    reasons += found
+    rest_a, rest_b, found = start_rests(loaded, times)
+    checks["rest"] = not found
+    reasons += found
+
+    # each channel's decisions against its own threshold
+    uncertainty = np.full(cycles, scatter + walk)
+    uncertainty[:2] += (rest_a, rest_b)
+    live = {key: values[1:] for key, values in loaded.items()}
+    fits = {}
+    for channel, first, code in (("a", 0, "fine"), ("b", 1, "phase_b")):
+        index = np.arange(first, cycles, 2)
+        decisions = live[f"dec_{channel}"][index].astype(int)
+        cross_to_target = times["target"][index] - times[f"cross_{channel}"][index]
+        threshold, sense = trace.fitted_threshold(decisions, cross_to_target,
+                                                  uncertainty[index])
+        margins, judged, agree = trace.judge(decisions, cross_to_target, threshold,
+                                             uncertainty[index])
+        fits[channel] = {"cycle": index, "code": loaded[code][index], "decision": decisions,
+                         "time": cross_to_target, "margin": margins,
+                         "uncertainty": uncertainty[index], "judged": judged, "agree": agree,
+                         "threshold": threshold, "sense": sense}
+    write_decisions(corner.workdir / f"{name}_decisions.csv", fits)
+    return {"checks": checks, "reasons": reasons, "a_rows": trace.a_updates(live),
+            "a": fits["a"], "b": fits["b"], "rest_a": rest_a, "rest_b": rest_b,
+            "scatter": scatter, "walk": walk, "cycles": cycles, "bounds": loaded["time"],
+            "wave": wave, "events": events, "cpu_s": cpu,
             "cpu_per_us": cpu / (tstop * T_DRIVE * 1e6)}
+
+
+def write_decisions(path, fits):
+    """One row per decision, in cycle order, times in ps."""
+    table = []
+    for channel, fit in fits.items():
+        for values in zip(fit["cycle"], fit["code"], fit["decision"], fit["time"],
+                          fit["margin"], fit["uncertainty"], fit["judged"], fit["agree"]):
+            cycle, code, decision, time, margin, uncertainty, judged, agree = values
+            table.append([int(cycle), channel, int(code), int(decision), f"{time * 1e12:.3f}",
+                          f"{margin * 1e12:.3f}", f"{uncertainty * 1e12:.3f}", int(judged),
+                          int(agree)])
+    with open(path, "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["cycle", "channel", "code", "decision", "cross_to_target_ps",
+                         "margin_ps", "uncertainty_ps", "judged", "agree"])
+        writer.writerows(sorted(table))
 
 
 def write_trace(path, rows):
@@ -408,16 +563,23 @@ def main():
 
     # theta_a from A's effective crossing, the selector's offset and the
     # DTC's own delay at the corner. A path run that misses A's crossing by
-    # more than PLACE_LIMIT codes places theta_a again from its own
-    # cross-to-target time, because the prediction extrapolates the fine code
-    # over the whole miss.
+    # more than half a code places theta_a again from its own
+    # cross-to-target time and runs once more beside its half-step twin, so
+    # that the prediction extrapolates the fine code over less than a DTC
+    # code rather than over the whole miss.
     theta_a = place_theta(crossings.t_a, trim["delay"])
     code = theta_a % dtc.CODES
     path_offset = SEL_OFFSET + trim["delay"](code) - code * CODE_TIME
     show(theta_a_placed=theta_a, path_offset_ns=path_offset * 1e9)
+    half_job = None
     for attempt in range(2):
         stop = path_stop(theta_a, crossings.t_a, path_offset)
-        path = path_run(corner, f"path_lock{'_again' * attempt}", band, fine, theta_a, STEP,
+        if attempt:
+            half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a,
+                                   LOCK_STEP / 2,
+                                   stop, gain=gain)
+        path = path_run(corner, f"path_lock{'_again' * attempt}", band, fine, theta_a,
+                        LOCK_STEP,
                         stop, gain=gain)
         miss = (offset - path["cross_to_target"]) / CODE_TIME
         show(**{f"path_miss_codes{'_again' * attempt}": miss})
@@ -432,29 +594,49 @@ def main():
     # The stand-in is fitted at theta_a, where the settling runs hold it, and
     # the half-step path run goes beside the fit and the settling runs.
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
-    half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, STEP / 2, stop,
-                           gain=gain)
+    if half_job is None:
+        half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a,
+                               LOCK_STEP / 2,
+                               stop, gain=gain)
 
     # A's effective crossing in the deck: its own filter crossing, which holds
     # the divider's quadrature timing, moved by the front-end run's offset
     predicted = measure.predicted_fine(fine, path["f_dco"], path["target_delay"],
                                        path["cross_delay"] + offset, path["f_dco"],
                                        tuning.hz_per_code, K_FILTER)
+    reference = int(round(predicted))
+    show(predicted_code=predicted, cpu_path_lock_s=path["cpu_s"])
+
+    # In-lock run and its half-step twin from the prediction, beside the fit
+    # and the settling pair; the settled code judges the prediction after.
+    in_lock_here = corner.name in IN_LOCK
+    walk = max(crossings.gap_a, crossings.gap_b)
+    preset = Preset(band=band, fine=reference + LOCK_START, theta_a=theta_a,
+                    phase_b=phase_b + B_START, gear=1, gain=gain)
+    if in_lock_here:
+        lock_job = pool.submit(in_lock, corner, "lock", preset, LOCK_CYCLES, LOCK_SCATTER, walk)
+        twin_job = pool.submit(in_lock, corner, "lock_half", preset, TWIN_CYCLES, LOCK_SCATTER,
+                               walk, LOCK_STEP / 2)
+
     cpu = {}
     fitted, fit_residual = fit_stand_in(corner, band, fine, theta_a, path, tuning, cpu, gain)
-    show(cpu_path_lock_s=path["cpu_s"], fit_residual_ps=fit_residual * 1e12,
-         fit_error_ps=abs(fit_residual) * 1e12,
+    show(fit_residual_ps=fit_residual * 1e12, fit_error_ps=abs(fit_residual) * 1e12,
          sel_offset_cycles=fitted["sel_offset"],
          **{f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
 
-    # settling runs on the fitted stand-in, from either side, beside the
-    # half-step path run
-    starts = {"up": int(round(predicted)) + SETTLING_ERROR,
-              "down": int(round(predicted)) - SETTLING_ERROR}
+    # settling runs on the fitted stand-in from either side, and the relock
+    # from the reference plus a 0.2% step with the gear held at 1
+    starts = {"up": reference + SETTLING_ERROR, "down": reference - SETTLING_ERROR}
     jobs = {side: pool.submit(settling, corner, f"settling_{side}",
                               Preset(band=band, fine=code, theta_a=theta_a, phase_b=phase_b,
                                      gear=SETTLING_GEAR, gain=gain), fitted)
             for side, code in starts.items()}
+    relock_codes = int(round(RELOCK_STEP / (tuning.hz_per_code / tuning.f_hz)))
+    if in_lock_here:
+        relock_job = pool.submit(settling, corner, "relock",
+                                 replace(preset, fine=reference + relock_codes, phase_b=phase_b,
+                                         gear_hold=True),
+                                 fitted, 2 * (relock_codes + RELOCK_MARGIN) + 2)
     half = half_job.result()
     show(cpu_path_half_s=half["cpu_s"])
 
@@ -473,100 +655,182 @@ def main():
          f_path_mhz=path["f_dco"] / 1e6, theta_a_code=theta_a, phase_b_code=phase_b,
          target_delay_ns=path["target_delay"] * 1e9, cross_delay_ns=path["cross_delay"] * 1e9,
          cross_to_target_ps=path["cross_to_target"] * 1e12,
-         theta_a_error_codes=(offset - path["cross_to_target"]) / CODE_TIME,
-         predicted_code=predicted)
+         theta_a_error_codes=(offset - path["cross_to_target"]) / CODE_TIME)
 
     settled = {side: job.result() for side, job in jobs.items()}
     for side, result in settled.items():
         show(**{f"cpu_settling_{side}_s": result["cpu_s"],
                 f"settling_{side}_cpu_per_us_s": result["cpu_per_us"],
                 f"settled_code_{side}": result["code"] if result["held"] else -1,
-                f"settled_lock_update_{side}": result["first"] if result["held"] else -1})
+                f"settled_lock_update_{side}": result["first"] if result["held"] else -1,
+                f"settling_{side}_edges_ok": int(result["edges_ok"]),
+                f"settling_{side}_codes_ok": int(result["codes_ok"])})
     held = all(result["held"] for result in settled.values())
-    settled_ok = held and trace.settling_pair(settled["up"]["code"], settled["down"]["code"],
-                                              AGREEMENT)
+    settled_ok = bool(held and all(result["edges_ok"] and result["codes_ok"]
+                                   for result in settled.values())
+                      and trace.settling_pair(settled["up"]["code"], settled["down"]["code"],
+                                              AGREEMENT))
     show(settling_ok=int(settled_ok))
-    if not held:
-        show(locked=0)
-        print("note: a settling run did not settle, so the in-lock and relock runs are not run")
-        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
-        return
-    lock_code = trace.lock_code(settled["up"]["a_rows"], settled["down"]["a_rows"], SETTLING_HOLD)
-    show(lock_code=lock_code, lock_code_from_prediction=lock_code - predicted)
+    distance = math.nan
+    if held:
+        settled_code = (settled["up"]["code"] + settled["down"]["code"]) / 2
+        distance = settled_code - reference
+        show(settled_code=settled_code, lock_code=trace.lock_code(
+                 settled["up"]["a_rows"], settled["down"]["a_rows"], SETTLING_HOLD),
+             prediction_from_settled_codes=predicted - settled_code,
+             prediction_distance_codes=abs(predicted - settled_code))
+    else:
+        print("note: a settling run did not settle, so the prediction has no settled code "
+              "to meet")
 
-    if not IN_LOCK:
-        print("note: in-lock, half-step twin and relock runs not run; "
-              "set LUZRC_IN_LOCK=1 (make loop) to run them")
+    if not in_lock_here:
+        print(f"note: in-lock, half-step twin and relock runs not run at {corner.name}; "
+              f"they run where LUZRC_IN_LOCK names the corner (make loop for ss and ff)")
         show(locked=0)
         print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
         return
 
-    # in-lock run, its half-step twin and the relock, side by side
-    preset = Preset(band=band, fine=lock_code, theta_a=theta_a,
-                    phase_b=settled["up"]["phase_b"], gear=1, gain=gain)
-    uncertainty = crossings.gap_a + timing_move + scatter + PATH_OFFSET_ERROR
-    lock_job = pool.submit(in_lock, corner, "lock", replace(preset, fine=lock_code + LOCK_START),
-                           LOCK_CYCLES, offset, uncertainty)
-    if LOCK_START or WINDOW_CYCLES != 8:
-        lock = lock_job.result()
-        lock_ok = lock_checks(lock, None, offset, uncertainty, corner.vdd)
-        show(locked=int(settled_ok and lock_ok))
-        print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
-        return
-    relock_codes = int(round(RELOCK_STEP / (tuning.hz_per_code / tuning.f_hz)))
-    relock_cycles = 2 * (relock_codes + RELOCK_MARGIN) + 2
-    relock_job = pool.submit(settling, corner, "relock",
-                             replace(preset, fine=lock_code + relock_codes, gear_hold=True),
-                             fitted, relock_cycles)
-    twin_job = pool.submit(in_lock, corner, "lock_half", preset, TWIN_CYCLES, offset,
-                           uncertainty, STEP / 2)
     lock, twin, relock = lock_job.result(), twin_job.result(), relock_job.result()
-    lock_ok = lock_checks(lock, twin, offset, uncertainty, corner.vdd)
-
-    updates = trace.relock_updates(relock["a_rows"], lock_code, RELOCK_WITHIN, RELOCK_HOLD)
+    common = PATH_OFFSET_ERROR + timing_move
+    lock_ok = lock_checks(lock, twin, crossings.t_a - crossings.filter_a,
+                          crossings.t_b - crossings.filter_b, common, distance, corner.vdd)
     show(cpu_relock_s=relock["cpu_s"], relock_cpu_per_us_s=relock["cpu_per_us"],
-         relock_step_codes=relock_codes, relock_updates=updates if updates else -1)
+         relock_step_codes=relock_codes, relock_edges_ok=int(relock["edges_ok"]),
+         relock_codes_ok=int(relock["codes_ok"]))
+    if relock["updates"] >= RELOCK_HOLD:
+        end = trace.settled_code(relock["a_rows"], RELOCK_HOLD)
+        updates = trace.relock_updates(relock["a_rows"], end, RELOCK_WITHIN, RELOCK_HOLD)
+        show(relock_end_code=end, relock_updates=updates if updates else -1)
     show(locked=int(settled_ok and lock_ok))
     print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
 
 
-def lock_checks(lock, twin, offset, uncertainty, vdd):
-    """The in-lock run's checks and its twin's figures; the window figures
-    where the run holds lock."""
+def bracket_distance(decisions, times, offset, uncertainty=0.0):
+    """Distance of OFFSET from the bracket between the latest time decided 0
+    and the earliest decided 1, each widened by its own UNCERTAINTY as the
+    threshold's fit does; zero inside it."""
+    decisions, times = np.asarray(decisions, int), np.asarray(times, float)
+    uncertainty = np.broadcast_to(np.asarray(uncertainty, float), times.shape)
+    known = np.isfinite(times) & np.isfinite(uncertainty)
+    low = float(np.max((times - uncertainty)[known & (decisions == 0)]))
+    high = float(np.min((times + uncertainty)[known & (decisions == 1)]))
+    low, high = min(low, high), max(low, high)
+    return max(low - offset, offset - high, 0.0)
+
+
+def lock_checks(lock, twin, offset_a, offset_b, common, distance, vdd):
+    """The in-lock run's checks, its twin's and the reference's, with the
+    window figures where all pass. Each channel's fitted threshold must have
+    its sense and lie within THRESHOLD_NEAR of the front-end bench's
+    effective offset (OFFSET_A, OFFSET_B) once the terms COMMON to the run
+    are added. DISTANCE is the reference code's distance from the settled
+    code in codes, or None where the reference is the settled code."""
     show(cpu_lock_s=lock["cpu_s"], lock_cpu_per_us_s=lock["cpu_per_us"],
-         uncertainty_ps=uncertainty * 1e12)
-    reversal = trace.reversal_check(lock["a_rows"], REVERSAL_BY, REVERSAL_WITHIN)
-    threshold_near = lock["sense"] and abs(lock["threshold"] - offset) <= THRESHOLD_NEAR
-    judged = lock["judged"]
-    waveform = bool(lock["sense"] and np.all(lock["agree"][judged]))
+         lock_scatter_ps=lock["scatter"] * 1e12, lock_walk_ps=lock["walk"] * 1e12,
+         lock_common_ps=common * 1e12, lock_rest_a_ps=lock["rest_a"] * 1e12,
+         lock_rest_b_ps=lock["rest_b"] * 1e12)
+    checks, reasons = dict(lock["checks"]), list(lock["reasons"])
 
-    checks = dict(lock["checks"], **reversal, threshold_near=threshold_near,
-                  waveform=waveform)
-    if LOCK_START:
-        steps = lock["a_rows"]["fine"] - lock["a_rows"]["fine_before"]
-        checks["toward"] = bool(len(steps) and steps[0] < 0)
+    # first reversal, approached from above
+    try:
+        checks.update(trace.reversal_check(lock["a_rows"], REVERSAL_BY, REVERSAL_WITHIN,
+                                           toward=-1 if LOCK_START else 0))
+    except ValueError as err:
+        checks.update(dict.fromkeys(("reversal", "one_direction", "after_within"), False))
+        reasons.append(str(err))
+    if not checks["reversal"]:
+        reasons.append(f"A's decision does not reverse by update {REVERSAL_BY}")
+    elif not checks["one_direction"]:
+        reasons.append("the A steps before the first reversal do not all go "
+                       + ("down" if LOCK_START else "one way"))
+    if checks["reversal"] and not checks["after_within"]:
+        reasons.append(f"a fine code after the first reversal lies more than {REVERSAL_WITHIN} "
+                       "from the code it turned at")
 
-    # twin: the same decisions over its cycles, and the halving move of the
-    # crossing-to-target time in each of them
+    # each channel's threshold against the front end's offset. B's code is
+    # 70 ps, so its threshold is known only to the bracket between its last
+    # decision 0 and first decision 1, and the bracket's nearest point counts.
+    for channel, offset in (("a", offset_a), ("b", offset_b)):
+        fit = lock[channel]
+        away = abs(fit["threshold"] - offset)
+        if channel == "b" and fit["sense"]:
+            away = bracket_distance(fit["decision"], fit["time"], offset, fit["uncertainty"])
+        away += common
+        checks[f"sense_{channel}"] = fit["sense"]
+        checks[f"threshold_near_{channel}"] = bool(fit["sense"] and away <= THRESHOLD_NEAR)
+        if not fit["sense"]:
+            reasons.append(f"{channel.upper()}'s decisions are of one kind, or overlap beyond "
+                           "their uncertainty")
+        else:
+            show(**{f"lock_threshold_{channel}_ps": fit["threshold"] * 1e12,
+                    f"lock_threshold_{channel}_from_offset_ps": (fit["threshold"] - offset) * 1e12,
+                    f"lock_threshold_{channel}_away_ps": away * 1e12})
+            if away > THRESHOLD_NEAR:
+                reasons.append(f"{channel.upper()}'s threshold lies {away * 1e12:.1f} ps from "
+                               "the front end's offset with the common terms, over "
+                               f"{THRESHOLD_NEAR * 1e12:.0f} ps")
+
+    # judged decisions, every one agreeing
+    judged = {channel: int(np.count_nonzero(lock[channel]["judged"])) for channel in "ab"}
+    checks["judged_count"] = (judged["a"] >= JUDGED_A
+                              and judged["a"] + judged["b"] >= JUDGED_TOTAL)
+    show(lock_judged_a=judged["a"], lock_judged_b=judged["b"],
+         lock_judged=judged["a"] + judged["b"])
+    if not checks["judged_count"]:
+        reasons.append(f"{judged['a']} of A's and {judged['b']} of B's decisions are judged, "
+                       f"needs {JUDGED_A} of A's and {JUDGED_TOTAL} in all")
+    wrong = sorted(int(cycle) for channel in "ab"
+                   for cycle in lock[channel]["cycle"][lock[channel]["judged"]
+                                                       & ~lock[channel]["agree"]])
+    checks["waveform"] = not wrong
+    if wrong:
+        reasons.append("judged decisions disagree with the waveform in cycles "
+                       + ", ".join(map(str, wrong)))
+
+    # reference code against the settled code
+    checks["reference"] = distance is None or bool(math.isfinite(distance)
+                                                   and abs(distance) <= REFERENCE_WITHIN)
+    if distance is not None:
+        show(lock_reference_distance_codes=distance)
+        if not checks["reference"]:
+            reasons.append(f"the reference code lies {distance:.3g} codes from the settled "
+                           f"code, over {REFERENCE_WITHIN}")
+
+    # twin at half the step over the first drive cycles
     if twin is not None:
-        common = min(len(twin["times"]), len(lock["times"]))
-        checks["twin_decisions"] = bool(
-            common >= 1 and np.array_equal(twin["a_rows"]["dec_a"][:common],
-                                           lock["a_rows"]["dec_a"][:common]))
+        checks.update({f"twin_{name}": check for name, check in twin["checks"].items()})
+        reasons += [f"twin: {reason}" for reason in twin["reasons"]]
+        moves, differ = [], []
+        for channel in "ab":
+            count = min(len(twin[channel]["cycle"]), len(lock[channel]["cycle"]))
+            moves.append(twin[channel]["time"][:count] - lock[channel]["time"][:count])
+            # A decision that either run holds inside its uncertainty of the
+            # run's threshold may go either way at half the step.
+            twin_margin = twin[channel]["time"][:count] - lock[channel]["threshold"]
+            sure = (lock[channel]["judged"][:count]
+                    & (np.abs(twin_margin) > twin[channel]["uncertainty"][:count]))
+            differ += [int(cycle) for cycle, same, judged in zip(
+                lock[channel]["cycle"][:count],
+                twin[channel]["decision"][:count] == lock[channel]["decision"][:count], sure)
+                if judged and not same]
+        checks["twin_decisions"] = len(twin["a"]["cycle"]) >= 1 and not differ
+        if differ:
+            reasons.append("the twin decided otherwise in cycles " + ", ".join(map(str, differ)))
         show(cpu_lock_half_s=twin["cpu_s"], lock_half_cpu_per_us_s=twin["cpu_per_us"],
-             twin_move_ps=float(np.max(np.abs(twin["times"][:common]
-                                                - lock["times"][:common]))) * 1e12)
+             lock_half_a_updates=len(twin["a_rows"]["fine"]),
+             twin_move_ps=float(np.max(np.abs(np.concatenate(moves)))) * 1e12)
+
     show(**{f"lock_{name}": int(check) for name, check in checks.items()})
-    if lock["sense"]:
-        show(lock_threshold_ps=lock["threshold"] * 1e12,
-             lock_threshold_from_offset_ps=(lock["threshold"] - offset) * 1e12)
-    show(lock_judged=int(np.count_nonzero(judged)))
-    for index, (time, fine, decision, is_judged, agree) in enumerate(zip(
-            lock["times"], lock["a_rows"]["fine"], lock["a_rows"]["dec_a"], judged,
-            lock["agree"])):
-        show(**{f"lock_update{index}_fine": fine, f"lock_update{index}_dec": decision,
-                f"lock_update{index}_cross_to_target_ps": time * 1e12,
-                f"lock_update{index}_agree": int(agree) if is_judged else -1})
+    for reason in reasons:
+        print(f"note: lock: {reason}")
+    for channel in "ab":
+        fit = lock[channel]
+        for cycle, code, decision, margin, is_judged, agree in zip(
+                fit["cycle"], fit["code"], fit["decision"], fit["margin"], fit["judged"],
+                fit["agree"]):
+            show(**{f"lock_cycle{cycle}_code": code, f"lock_cycle{cycle}_dec": decision,
+                    f"lock_cycle{cycle}_margin_ps": margin * 1e12,
+                    f"lock_cycle{cycle}_agree": int(agree) if is_judged else -1})
     lock_ok = all(checks.values())
 
     print(f"note: {WINDOW_CYCLES} drive cycles resolve sidebands at 875 kHz and its "

@@ -32,9 +32,10 @@ OUTPUTS = (CONTROL[:37]
 
 GEARS = {32: 0, 16: 1, 8: 2, 4: 3, 2: 4, 1: 5}
 
-LEVELS = ("luzrc_dco.spice", "luzrc_frontend.spice", "luzrc_analog.spice")
-SETTLING_LEVELS = ("behavioural/luzrc_clock_beh.spice", "behavioural/luzrc_analog_beh.spice",
-                   "luzrc_frontend.spice")
+LEVELS = ("kit_inv2_merged.spice", "luzrc_dco.spice", "luzrc_frontend.spice",
+          "luzrc_analog.spice")
+SETTLING_LEVELS = ("kit_inv2_merged.spice", "behavioural/luzrc_clock_beh.spice",
+                   "behavioural/luzrc_analog_beh.spice", "luzrc_frontend.spice")
 
 # Boot pulses clock the logic through reset and its synchroniser before the
 # first drive edge, so that edge loads the preset (see rtl/luzrc_cosim.sv).
@@ -151,14 +152,14 @@ def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes
               maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = 64,
               reltol: float = None) -> str:
     """Every analog block at fixed codes, each bit from a DC level through a
-    kit inverter, for CYCLES drive cycles; no logic in the deck. The
+    kit inverter (pairs merged), for CYCLES drive cycles; no logic in the deck. The
     transistor divider starts from DIVIDER_START."""
     values = code_values(band, fine, theta, gain)
     lines = _analog(behavioural) + ["* fixed codes through kit inverters"]
     for name in CONTROL:
         level = "0" if values[name] else "{vdd}"
         lines.append(f"Vc_{name} c_{name} 0 {level}")
-        lines.append(f"Xc_{name} c_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__inv_2")
+        lines.append(f"Xc_{name} c_{name} 0 0 vdd vdd {name} kit_inv2_merged")
     if not behavioural:
         lines += _divider_start()
     saves = ["clk_out", "clk_drv", "dec_a", "vdd#branch"] + list(probes)
@@ -180,7 +181,8 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
 
     With BEHAVIOURAL (the fitted parameters of luzrc_clock_beh), the ring,
     divider and selector are the fitted stand-in, for the settling runs.
-    The logic's outputs reach the analog blocks through a kit inverter each;
+    The logic's outputs reach the analog blocks through a kit inverter each
+    (pairs merged);
     the digital side inverts first, so each bit arrives in its true sense.
     Until HOLD_RELEASE each bit is held at the preset's code instead, so the
     operating point is the preset's. With PRESET_CYCLES 2 the last boot pulse
@@ -226,7 +228,7 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
         lines += [f"Anor_{n} [d_hold d_{n}] m_{n} gate_nor",
                   f"Aand_{n} [d_hold {start}] k_{n} gate_and",
                   f"Aor_{n} [m_{n} k_{n}] n_{n} gate_or"]
-    lines += [f"Xi_{n} a_{n} 0 0 vdd vdd {n} sky130_fd_sc_hd__inv_2" for n in CONTROL]
+    lines += [f"Xi_{n} a_{n} 0 0 vdd vdd {n} kit_inv2_merged" for n in CONTROL]
     if not behavioural:
         lines += _divider_start()
 

@@ -156,6 +156,18 @@ def after_load(rows) -> dict:
     return _rows(rows, keep)
 
 
+def from_load(rows) -> dict:
+    """The rows from the edge that loaded the preset (the first in TRACK) on,
+    that edge first, so that drive cycle k runs from row k to row k + 1."""
+    state = np.asarray(rows["state"])
+    loaded = np.flatnonzero(state == TRACK)
+    if not len(loaded):
+        raise ValueError("the logic never loaded its preset (no edge in TRACK)")
+    keep = np.zeros(len(state), bool)
+    keep[loaded[0]:] = True
+    return _rows(rows, keep)
+
+
 def a_updates(rows) -> dict:
     """The A updates among live rows: the edges that ended an even cycle, after
     which B's code is applied (parity 1)."""
@@ -239,88 +251,157 @@ def lock_code(a_up, a_down, hold) -> int:
     return int(np.floor(np.mean(tails) + 0.5))
 
 
-def judge_decisions(decisions, crossings, targets, offset, uncertainty) -> tuple:
-    """Each decision against the waveform: 1 where filter A's crossing, moved by
-    the effective offset, comes before the target edge. Returns (agree,
-    judged); only decisions whose margin exceeds UNCERTAINTY are judged."""
+def judge(decisions, times, threshold, uncertainty) -> tuple:
+    """Each decision against a threshold in crossing-to-target time: 1 where
+    the target edge comes more than THRESHOLD after the crossing. Returns
+    (margins, judged, agree); a decision is judged where its margin exceeds
+    its UNCERTAINTY, and a missing time or uncertainty judges nothing."""
     decisions = np.asarray(decisions, int)
-    crossings = np.asarray(crossings, float)
-    targets = np.asarray(targets, float)
-    if not (len(decisions) == len(crossings) == len(targets)):
-        raise ValueError("decisions, crossings and targets differ in length")
-    if not np.all(np.isfinite(crossings)) or not np.all(np.isfinite(targets)):
-        raise ValueError("a crossing or target edge is missing")
-    if uncertainty < 0:
-        raise ValueError(f"uncertainty must not be negative, got {uncertainty}")
-    margin = targets - (crossings + offset)
-    expected = (margin > 0).astype(int)
-    return decisions == expected, np.abs(margin) > uncertainty
+    times = np.asarray(times, float)
+    uncertainty = np.broadcast_to(np.asarray(uncertainty, float), times.shape)
+    if len(decisions) != len(times) or np.any((decisions != 0) & (decisions != 1)):
+        raise ValueError("decisions and times differ in length or are garbled")
+    if np.any(uncertainty < 0):
+        raise ValueError("an uncertainty is negative")
+    margins = times - threshold
+    with np.errstate(invalid="ignore"):
+        judged = np.isfinite(margins) & np.isfinite(uncertainty) & (np.abs(margins) > uncertainty)
+        agree = np.isfinite(margins) & ((margins > 0) == (decisions == 1))
+    return margins, judged, agree
 
 
 # ------------------------------------------------------------------------------
 # In-lock runs
 # ------------------------------------------------------------------------------
 
-def cycle_checks(live, dco_counts, target_counts, cycles, a_count, edges_per_cycle=32) -> dict:
-    """Checks common to both in-lock runs, on the rows after the preset load:
-    CYCLES drive cycles of EDGES_PER_CYCLE DCO edges and one target edge,
-    parity alternating on every edge, the fine code moving only at the
-    A_COUNT A updates, each by its gear in its decision's sense."""
-    dco_counts = np.asarray(dco_counts, int)
-    target_counts = np.asarray(target_counts, int)
-    parity = np.asarray(live["parity"], int)
-    moved = np.asarray(live["fine"]) != np.asarray(live["fine_before"])
-    a_rows = a_updates(live)
-    return {"cycles": (len(dco_counts) >= cycles and len(target_counts) >= cycles
-                       and bool(np.all(dco_counts == edges_per_cycle))
-                       and bool(np.all(target_counts == 1))),
-            "a_updates": (len(a_rows["fine"]) == a_count and len(parity) >= 2
-                          and bool(np.all(np.diff(parity) != 0))
-                          and not bool(np.any(moved & (parity == 0)))),
-            "signs": len(a_rows["fine"]) > 0 and bool(np.all(step_signs(a_rows)))}
+def cycle_checks(loaded, dco_counts, target_counts, cycles, edges_per_cycle=32) -> tuple:
+    """(checks, reasons) of a closed-loop run over its first CYCLES drive
+    cycles, on LOADED, the rows from the preset load on. Cycle k runs from
+    row k to row k + 1 at the codes of row k. Even cycles carry A's target
+    and end in an A update (parity 1 after the edge), odd ones B's."""
+    reasons = []
+    rows = {name: np.asarray(values) for name, values in loaded.items()}
+    count = min(len(rows["time"]) - 1, cycles)
+    if count < cycles:
+        reasons.append(f"{max(count, 0)} drive cycles after the preset load, needs {cycles}")
+    if count < 1:
+        return dict.fromkeys(("cycles", "a_updates", "signs", "b_updates", "targets",
+                              "band"), False), reasons
+    rows = {name: values[:count + 1] for name, values in rows.items()}
+
+    # edges in each cycle
+    dco = np.asarray(dco_counts, int)[:count]
+    target = np.asarray(target_counts, int)[:count]
+    for k in np.flatnonzero(dco != edges_per_cycle):
+        reasons.append(f"cycle {k} holds {dco[k]} DCO edges, not {edges_per_cycle}")
+    for k in np.flatnonzero(target != 1):
+        reasons.append(f"cycle {k} holds {target[k]} target edges, not 1")
+    edges = (count == cycles and len(dco) == count and len(target) == count
+             and bool(np.all(dco == edges_per_cycle)) and bool(np.all(target == 1)))
+
+    # A updates after even cycles only, the fine code moving nowhere else
+    a_edge = np.arange(count) % 2 == 0
+    parity = rows["parity"][1:]
+    fine, before = rows["fine"].astype(int), rows["fine_before"].astype(int)
+    wrong = np.flatnonzero(parity != a_edge)
+    gaps = np.flatnonzero(before[1:] != fine[:-1])
+    b_moves = np.flatnonzero(~a_edge & (fine[1:] != before[1:]))
+    for k in wrong:
+        reasons.append(f"the edge ending cycle {k} left parity {parity[k]}, "
+                       f"not {int(a_edge[k])}")
+    for k in gaps:
+        reasons.append(f"the fine code changed from {fine[k]} to {before[k + 1]} "
+                       f"between edges, in cycle {k}")
+    for k in b_moves:
+        reasons.append(f"the fine code moved from {before[k + 1]} to {fine[k + 1]} "
+                       f"at the B update ending cycle {k}")
+    a_ok = not len(wrong) and not len(gaps) and not len(b_moves)
+
+    # each A update by the gear it found, in its decision's sense
+    gear = rows["gear"][:-1].astype(int)
+    sense = np.where(rows["dec_a"][1:] == 1, 1, -1)
+    steps = fine[1:] - before[1:]
+    bad_steps = np.flatnonzero(a_edge & (steps != sense * gear))
+    for k in bad_steps:
+        reasons.append(f"the A update ending cycle {k} stepped the fine code by {steps[k]} "
+                       f"on decision {rows['dec_a'][k + 1]} in gear {gear[k]}")
+    signs = bool(np.any(a_edge)) and not len(bad_steps)
+
+    # phase_b by one code against each B decision, at B updates only
+    phase = rows["phase_b"].astype(int)
+    moves = np.diff(phase)
+    expected = np.where(a_edge, 0, np.where(rows["dec_b"][1:] == 1, -1, 1))
+    bad_moves = np.flatnonzero(moves != expected)
+    for k in bad_moves:
+        reasons.append(f"phase_b moved by {moves[k]} at the edge ending cycle {k}, "
+                       f"not {expected[k]}")
+
+    # each cycle's target code is its channel's
+    code, theta = rows["code"][:-1].astype(int), rows["theta_a"].astype(int)
+    want = np.where(a_edge, theta[:-1], phase[:-1])
+    bad_codes = np.flatnonzero(code != want)
+    moved_theta = np.flatnonzero(theta != theta[0])
+    for k in bad_codes:
+        reasons.append(f"cycle {k} ran at target code {code[k]}, not "
+                       f"{'theta_a' if a_edge[k] else 'phase_b'} {want[k]}")
+    for k in moved_theta:
+        reasons.append(f"theta_a moved from {theta[0]} to {theta[k]} at row {k}")
+    band = rows["band"].astype(int)
+    if np.any(band != band[0]):
+        reasons.append(f"the band moved from {band[0]} during the run")
+
+    return {"cycles": edges, "a_updates": a_ok, "signs": signs,
+            "b_updates": not len(bad_moves),
+            "targets": not len(bad_codes) and not len(moved_theta),
+            "band": bool(np.all(band == band[0]))}, reasons
 
 
-def reversal_check(a_rows, by=5, within=1) -> dict:
-    """In-lock run from the settled code: the first reversal of the A
-    decision comes by update BY, every code step before it goes one way, and
-    every code after it lies within WITHIN of the code it turned at."""
+def reversal_check(a_rows, by=5, within=1, toward=0) -> dict:
+    """The first reversal of the A decision comes by update BY, every code
+    step before it goes one way (down for TOWARD -1, up for +1, either for
+    0), and every code after it lies within WITHIN of the code it turned at."""
     if not all(np.all(np.isfinite(np.asarray(a_rows[name], float)))
                for name in ("dec_a", "fine", "fine_before")):
         raise ValueError("A updates are garbled")
     decisions = np.asarray(a_rows["dec_a"], int)
     fine = np.asarray(a_rows["fine"], int)
     before = np.asarray(a_rows["fine_before"], int)
-    if not (len(decisions) == len(fine) == len(before)) or np.any((decisions != 0) & (decisions != 1)):
+    if not (len(decisions) == len(fine) == len(before)) or \
+            np.any((decisions != 0) & (decisions != 1)):
         raise ValueError("A updates are garbled")
     turns = np.flatnonzero(np.diff(decisions) != 0) + 1
     if not len(turns) or turns[0] > by - 1:
         return {"reversal": False, "one_direction": False, "after_within": False}
     first = int(turns[0])
     steps = np.sign(fine[:first] - before[:first])
+    way = steps[0] if toward == 0 else np.sign(toward)
     turned_at = before[first]
     return {"reversal": True,
-            "one_direction": bool(np.all(steps == steps[0]) and steps[0] != 0),
+            "one_direction": bool(way != 0 and np.all(steps == way)),
             "after_within": bool(np.all(np.abs(fine[first:] - turned_at) <= within))}
 
 
-def fitted_threshold(decisions, crossings, targets, uncertainty) -> tuple:
-    """One threshold in crossing-to-target time fitted to the decisions of a
-    run: decision 1 where the target edge comes more than the threshold after
-    filter A's crossing. Returns (threshold, sense); SENSE holds where the
-    decisions of each kind overlap by no more than twice UNCERTAINTY, and
-    fails for decisions of one kind only."""
+def fitted_threshold(decisions, times, uncertainty) -> tuple:
+    """One threshold in crossing-to-target time fitted to a channel's
+    decisions: the midpoint between the latest time decided 0 and the
+    earliest decided 1, each first moved toward the other kind by its own
+    uncertainty, so that a cycle known less well pulls the threshold less.
+    With one uncertainty for all this is the plain midpoint. Returns
+    (threshold, sense); SENSE holds with decisions of both kinds whose moved
+    times do not overlap. Decisions with a missing time or uncertainty are
+    left out."""
     decisions = np.asarray(decisions, int)
-    crossings, targets = np.asarray(crossings, float), np.asarray(targets, float)
-    if not (len(decisions) == len(crossings) == len(targets)) or \
-            np.any((decisions != 0) & (decisions != 1)):
-        raise ValueError("decisions and edge times differ in length or are garbled")
-    times = targets - crossings
-    if not np.all(np.isfinite(times)):
-        raise ValueError("a crossing or target edge is missing")
-    if not np.any(decisions == 0) or not np.any(decisions == 1):
+    times = np.asarray(times, float)
+    uncertainty = np.broadcast_to(np.asarray(uncertainty, float), times.shape)
+    if len(decisions) != len(times) or np.any((decisions != 0) & (decisions != 1)):
+        raise ValueError("decisions and times differ in length or are garbled")
+    known = np.isfinite(times) & np.isfinite(uncertainty)
+    low, high = known & (decisions == 0), known & (decisions == 1)
+    if not np.any(low) or not np.any(high):
         return np.nan, False
-    low, high = times[decisions == 0].max(), times[decisions == 1].min()
-    return float((low + high) / 2), bool(low - high <= 2 * uncertainty)
+    latest = float(np.max(times[low] - uncertainty[low]))
+    earliest = float(np.min(times[high] + uncertainty[high]))
+    return (latest + earliest) / 2, bool(latest <= earliest)
 
 
 def relock_updates(a_rows, code, within=1, hold=4):

@@ -14,38 +14,37 @@ from luzrc import measure, ngspice, trace
 
 T = 1.142857e-6
 PS = 1e-12
-OFFSET = -4e-9           # effective crossing minus filter crossing
 
 
 # ------------------------------------------------------------------------------
 # Made-up runs
 # ------------------------------------------------------------------------------
 
-def live_rows(decisions, start=600, gear=1, skip_b=False):
-    """Rows after the preset load: an A update, then a B update, and so on,
-    each A update stepping the fine code by GEAR in its decision's sense."""
+def live_rows(decisions, start=600, gear=1, skip_b=False, load=False):
+    """Rows after the preset load (from it with LOAD): an A update, then a B
+    update, and so on. Each A update steps the fine code by GEAR in its
+    decision's sense, each B update steps phase_b up on a 0."""
     rows = {key: [] for key in ("time", "fine_before", "fine", "dec_a", "dec_b", "parity",
                                 "gear", "locked", "state", "band", "theta_a", "phase_b", "code")}
-    fine = start
-    for index, decision in enumerate(decisions):
-        for parity in (1, 0):
-            if parity == 0 and skip_b:
-                continue
-            after = fine + (gear if decision else -gear) if parity == 1 else fine
-            rows["time"].append((len(rows["time"]) + 1) * T)
-            rows["fine_before"].append(fine)
-            rows["fine"].append(after)
-            rows["dec_a"].append(decision if parity == 1 else 0)
-            rows["dec_b"].append(0)
-            rows["parity"].append(parity)
-            rows["gear"].append(gear)
-            rows["locked"].append(0)
-            rows["state"].append(trace.TRACK)
-            rows["band"].append(12)
-            rows["theta_a"].append(2000)
-            rows["phase_b"].append(2100)
-            rows["code"].append(2000)
-            fine = after
+    fine, phase = start, 2100
+
+    def row(before, after, dec_a, parity, code):
+        for key, value in (("time", (len(rows["time"]) + 1) * T), ("fine_before", before),
+                           ("fine", after), ("dec_a", dec_a), ("dec_b", 0), ("parity", parity),
+                           ("gear", gear), ("locked", 0), ("state", trace.TRACK),
+                           ("band", 12), ("theta_a", 2000), ("phase_b", phase),
+                           ("code", code)):
+            rows[key].append(value)
+
+    if load:
+        row(fine, fine, 0, 0, 2000)
+    for decision in decisions:
+        after = fine + (gear if decision else -gear)
+        row(fine, after, decision, 1, phase)
+        fine = after
+        if not skip_b:
+            phase += 1
+            row(fine, fine, 0, 0, 2000)
     return {key: np.array(values) for key, values in rows.items()}
 
 
@@ -69,11 +68,21 @@ def test_after_load_drops_edges_before_track():
     assert live["time"][0] == rows["time"][2]
 
 
+def test_from_load_keeps_the_load_edge():
+    rows = live_rows([1, 0])
+    rows["state"][:2] = [0, trace.TRACK]
+    loaded = trace.from_load(rows)
+    assert len(loaded["time"]) == len(rows["time"]) - 1
+    assert loaded["time"][0] == rows["time"][1]
+
+
 def test_after_load_never_loaded():
     rows = live_rows([1, 0])
     rows["state"][:] = 3
     with pytest.raises(ValueError):
         trace.after_load(rows)
+    with pytest.raises(ValueError):
+        trace.from_load(rows)
 
 
 def test_step_signs():
@@ -146,72 +155,84 @@ def test_settled_code_mean_of_tail():
 
 
 # ------------------------------------------------------------------------------
-# Decisions against the waveform
-# ------------------------------------------------------------------------------
-
-def test_judge_decisions_known_answer():
-    crossings = np.array([0.0, 0.0, 0.0])
-    targets = np.array([-3.95e-9, -4.05e-9, -4.001e-9])
-    agree, judged = trace.judge_decisions([1, 0, 1], crossings, targets, OFFSET, 10 * PS)
-    assert list(agree) == [True, True, False]
-    assert list(judged) == [True, True, False]
-
-
-def test_judge_decisions_uses_offset():
-    # right against the effective crossing, wrong against the filter's own
-    crossings, targets = np.zeros(2), np.array([-3.9e-9, -4.1e-9])
-    agree, _ = trace.judge_decisions([1, 0], crossings, targets, OFFSET, 0)
-    assert np.all(agree)
-    agree, _ = trace.judge_decisions([1, 0], crossings, targets, 0.0, 0)
-    assert not np.all(agree)
-
-
-def test_judge_decisions_garbled():
-    with pytest.raises(ValueError):
-        trace.judge_decisions([1, 0], [0.0], [1.0, 2.0], 0, 0)
-    with pytest.raises(ValueError):
-        trace.judge_decisions([1], [float("nan")], [1.0], 0, 0)
-    with pytest.raises(ValueError):
-        trace.judge_decisions([1], [0.0], [1.0], 0, -1)
-
-
-# ------------------------------------------------------------------------------
-# Cycle checks of the in-lock run
+# Cycle checks of the closed-loop runs
 # ------------------------------------------------------------------------------
 
 def test_cycle_checks_healthy():
-    live = live_rows([1, 0, 1, 0, 1])
-    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
-    assert all(checks.values())
+    loaded = live_rows([1, 0, 1, 0, 1], load=True)
+    checks, reasons = trace.cycle_checks(loaded, [32] * 10, [1] * 10, 10)
+    assert all(checks.values()) and reasons == []
 
 
-@pytest.mark.parametrize("dco, target", [([32] * 9 + [31], [1] * 10), ([32] * 10, [1] * 9 + [2]),
-                                         ([32] * 9, [1] * 9)])
-def test_cycle_checks_counts_fail(dco, target):
-    checks = trace.cycle_checks(live_rows([1, 0, 1, 0, 1]), dco, target, 10, 5)
-    assert not checks["cycles"]
+def test_cycle_checks_gear_before_the_update():
+    """A reversal changes the gear after its step, so each step is judged by
+    the gear its edge found."""
+    loaded = live_rows([0, 0], gear=8, load=True)
+    loaded["gear"][3:] = 4
+    checks, _ = trace.cycle_checks(loaded, [32] * 4, [1] * 4, 4)
+    assert checks["signs"]
+    loaded["gear"][2] = 4
+    checks, _ = trace.cycle_checks(loaded, [32] * 4, [1] * 4, 4)
+    assert not checks["signs"]
+
+
+@pytest.mark.parametrize("dco, target, reason", [
+    ([32] * 9 + [31], [1] * 10, "cycle 9 holds 31 DCO edges, not 32"),
+    ([32] * 10, [1] * 9 + [2], "cycle 9 holds 2 target edges, not 1"),
+    ([32] * 10, [0] + [1] * 9, "cycle 0 holds 0 target edges, not 1"),
+])
+def test_cycle_checks_counts_fail(dco, target, reason):
+    checks, reasons = trace.cycle_checks(live_rows([1, 0, 1, 0, 1], load=True), dco, target, 10)
+    assert not checks["cycles"] and reason in reasons
+    assert all(check for name, check in checks.items() if name != "cycles")
+
+
+def test_cycle_checks_too_few_cycles_fail():
+    checks, reasons = trace.cycle_checks(live_rows([1, 0, 1, 0], load=True), [32] * 8,
+                                         [1] * 8, 10)
+    assert not checks["cycles"] and "8 drive cycles after the preset load, needs 10" in reasons
 
 
 def test_cycle_checks_a_update_every_cycle_fails():
-    live = live_rows([1, 0, 1, 0, 1, 0, 1, 0, 1, 0], skip_b=True)
-    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
+    live = live_rows([1, 0, 1, 0, 1, 0, 1, 0, 1, 0], skip_b=True, load=True)
+    checks, _ = trace.cycle_checks(live, [32] * 10, [1] * 10, 10)
     assert not checks["a_updates"]
 
 
 def test_cycle_checks_move_on_b_update_fails():
-    live = live_rows([1, 0, 1, 0, 1])
-    live["fine"][1] += 1
-    live["fine_before"][2:] += 1
-    live["fine"][2:] += 1
-    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
-    assert not checks["a_updates"]
+    live = live_rows([1, 0, 1, 0, 1], load=True)
+    live["fine"][2] += 1
+    live["fine_before"][3:] += 1
+    live["fine"][3:] += 1
+    checks, reasons = trace.cycle_checks(live, [32] * 10, [1] * 10, 10)
+    assert not checks["a_updates"] and checks["signs"]
+    assert "the fine code moved from 601 to 602 at the B update ending cycle 1" in reasons
 
 
 def test_cycle_checks_wrong_sign_fails():
-    live = live_rows([1, 0, 1, 0, 1])
-    live["dec_a"][2] = 1
-    checks = trace.cycle_checks(live, [32] * 10, [1] * 10, 10, 5)
+    live = live_rows([1, 0, 1, 0, 1], load=True)
+    live["dec_a"][3] = 1
+    checks, _ = trace.cycle_checks(live, [32] * 10, [1] * 10, 10)
     assert not checks["signs"]
+
+
+def test_cycle_checks_phase_b_fails():
+    live = live_rows([1, 0, 1, 0, 1], load=True)
+    live["dec_b"][4] = 1
+    checks, reasons = trace.cycle_checks(live, [32] * 10, [1] * 10, 10)
+    assert not checks["b_updates"]
+    assert "phase_b moved by 1 at the edge ending cycle 3, not -1" in reasons
+
+
+def test_cycle_checks_target_codes_fail():
+    live = live_rows([1, 0, 1, 0, 1], load=True)
+    live["code"][1] = 2000
+    checks, _ = trace.cycle_checks(live, [32] * 10, [1] * 10, 10)
+    assert not checks["targets"]
+    live = live_rows([1, 0, 1, 0, 1], load=True)
+    live["theta_a"][6:] = 2001
+    checks, _ = trace.cycle_checks(live, [32] * 10, [1] * 10, 10)
+    assert not checks["targets"]
 
 
 # ------------------------------------------------------------------------------

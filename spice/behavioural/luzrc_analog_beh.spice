@@ -28,5 +28,5 @@ Xdtc edge dtc_code5 dtc_code4 dtc_code3 dtc_code2 dtc_code1 dtc_code0 dtc_cal
 Xfe i q clk_drv qb target ibias_cmpa ibias_cmpb vref dec_a dec_b vdd vss luzrc_frontend
 
 * no output clock in the settling run
-Xout vss vss vss vdd vdd clk_out sky130_fd_sc_hd__inv_2
+Xout vss vss vss vdd vdd clk_out kit_inv2_merged
 .ends luzrc_analog_beh

@@ -45,17 +45,17 @@ Bedge redge vss V = v(vdd,vss) * 0.25
 + * (1 + tanh(sharp * sin(6.283185307 * (v(phase,vss) - sel_offset - v(code,vss) / 256))))
 + * (1 - tanh(sharp * sin(6.283185307 * (v(phase,vss) - sel_offset - v(code,vss) / 256 - 1 / 64))))
 
-* kit inverters give the edges a real source
-Xi1 ri  vss vss vdd vdd ni  sky130_fd_sc_hd__inv_2
-Xi2 ni  vss vss vdd vdd i   sky130_fd_sc_hd__inv_2
-Xq1 rq  vss vss vdd vdd nq  sky130_fd_sc_hd__inv_2
-Xq2 nq  vss vss vdd vdd q   sky130_fd_sc_hd__inv_2
-Xb1 rib vss vss vdd vdd nib sky130_fd_sc_hd__inv_2
-Xb2 nib vss vss vdd vdd ib  sky130_fd_sc_hd__inv_2
-Xc1 rqb vss vss vdd vdd nqb sky130_fd_sc_hd__inv_2
-Xc2 nqb vss vss vdd vdd qb  sky130_fd_sc_hd__inv_2
-Xe1 redge vss vss vdd vdd nedge sky130_fd_sc_hd__inv_2
-Xe2 nedge vss vss vdd vdd edge  sky130_fd_sc_hd__inv_2
+* kit inverters (pairs merged) give the edges a real source
+Xi1 ri  vss vss vdd vdd ni  kit_inv2_merged
+Xi2 ni  vss vss vdd vdd i   kit_inv2_merged
+Xq1 rq  vss vss vdd vdd nq  kit_inv2_merged
+Xq2 nq  vss vss vdd vdd q   kit_inv2_merged
+Xb1 rib vss vss vdd vdd nib kit_inv2_merged
+Xb2 nib vss vss vdd vdd ib  kit_inv2_merged
+Xc1 rqb vss vss vdd vdd nqb kit_inv2_merged
+Xc2 nqb vss vss vdd vdd qb  kit_inv2_merged
+Xe1 redge vss vss vdd vdd nedge kit_inv2_merged
+Xe2 nedge vss vss vdd vdd edge  kit_inv2_merged
 
 * bias and DAC in transistors; the ring's input diode loads ictl
 Xbias ibias_dco ibias_cmpa ibias_cmpb vref vdd vss luzrc_bias
