@@ -705,6 +705,18 @@ def main():
     print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
 
 
+def limit_cycle_centre(a_rows):
+    """Midpoint of the fine codes from A's first reversal on (the code it
+    turned at and every code after it); NaN without a reversal."""
+    decisions = np.asarray(a_rows["dec_a"], int)
+    turns = np.flatnonzero(np.diff(decisions) != 0) + 1
+    if not len(turns):
+        return math.nan
+    codes = np.concatenate((np.asarray(a_rows["fine_before"][turns[0]:], float),
+                            np.asarray(a_rows["fine"][turns[0]:], float)))
+    return float((codes.min() + codes.max()) / 2)
+
+
 def bracket_distance(decisions, times, offset, uncertainty=0.0):
     """Distance of OFFSET from the bracket between the latest time decided 0
     and the earliest decided 1, each widened by its own UNCERTAINTY as the
@@ -787,7 +799,7 @@ def lock_checks(lock, twin, offset_a, offset_b, common, distance, vdd):
         reasons.append("judged decisions disagree with the waveform in cycles "
                        + ", ".join(map(str, wrong)))
 
-    # reference code against the settled code
+    # reference code and the limit cycle's centre against the settled code
     checks["reference"] = distance is None or bool(math.isfinite(distance)
                                                    and abs(distance) <= REFERENCE_WITHIN)
     if distance is not None:
@@ -795,6 +807,14 @@ def lock_checks(lock, twin, offset_a, offset_b, common, distance, vdd):
         if not checks["reference"]:
             reasons.append(f"the reference code lies {distance:.3g} codes from the settled "
                            f"code, over {REFERENCE_WITHIN}")
+        centre = limit_cycle_centre(lock["a_rows"])
+        settled = lock["a_rows"]["fine_before"][0] - LOCK_START + distance
+        checks["centre"] = bool(math.isfinite(centre) and math.isfinite(settled)
+                                and abs(centre - settled) <= REFERENCE_WITHIN)
+        show(lock_centre_code=centre, lock_centre_from_settled_codes=centre - settled)
+        if not checks["centre"]:
+            reasons.append(f"the limit cycle's centre {centre:.4g} lies more than "
+                           f"{REFERENCE_WITHIN} codes from the settled code {settled:.4g}")
 
     # twin at half the step over the first drive cycles
     if twin is not None:

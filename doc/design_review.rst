@@ -528,6 +528,56 @@ to the DTC. The findings on the DTC are listed below.
        fine codes 0, the lock code and 1023 and the next band's ends, at
        -40, 27 and 85 °C) at tt, ss and ff, and tests/test_dtc.py.
 
+The lock proof was read against made-up traces fed through the loop bench's
+own functions and against the CI time. Its findings are listed below.
+
+.. list-table:: Findings on the proof of lock after the lock landings
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y3
+     - The in-lock run passed with no judged decision, because each
+       decision was judged against a threshold fitted to the same decisions
+       with an uncertainty that held every disagreeing one. Random decisions
+       passed 12.6% of in-lock runs, and a healthy loop 0.5 to 3 codes above
+       its start failed on the 130 ps rest of filter A's start.
+     - critical
+     - The run starts 4 fine codes above its reference code and B 2 codes
+       above its own. Each channel is judged against its own fitted
+       threshold with the uncertainty that varies from cycle to cycle, at
+       least three decisions are judged with one of A's, the twin and the
+       settling runs are checked for cycles and edges, and a malformed trace
+       fails with its reason (doc/notes/loop-inlock-judging.md).
+     - tests/test_lock.py through in_lock, a_cycle_times, lock_checks and
+       settling, with the random pass fractions printed by the test run
+       (0.50% for the in-lock run with its twin, 0.10% for settling pairs).
+       The run alone passes 1.55% and stands as a listed miss.
+   * - Y4
+     - Stuck, inverted, random, missing-edge and transient traces ran
+       through copies of the checks in the tests, and a missing target edge
+       in an A cycle raised ValueError in a_cycle_times.
+     - serious
+     - The tests replace closed_run with made-up rows and waveforms and
+       call the bench's functions.
+     - tests/test_lock.py.
+   * - Y5
+     - The in-lock run could only start after the settling pair, about 60
+       minutes into a corner's chain, and cost 391 CPU s a simulated µs, so
+       the chain ending in it did not fit CI.
+     - critical
+     - The in-lock run, its twin and the relock start from the static-code
+       prediction beside the settling pair, and the run fails where the
+       prediction misses the settled code by more than 2 codes. θ_A is
+       placed again from the path run whenever it misses A's crossing by
+       more than half a code.
+     - Row loop_prediction at tt, ss and ff, and row lock_typical from the
+       in-lock run in the sign-off run at tt.
+
 7. Review of the revision after the landings on lock and CI time
 ================================================================
 
@@ -557,3 +607,58 @@ The revision for Y1 and Y2 was read against the calibration in the plan.
        dtc_idtc. The model's error after trim with this calibration and the
        logic bench's band handover case are pending (``model``,
        ``logic-bench``).
+
+The revision for Y3 to Y5 was read against the recorded figures. Its
+findings on the lock proof are listed below.
+
+.. list-table:: Findings on the lock proof after the revision
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - With one threshold between the last decision 0 and the first
+       decision 1, a run started 4 codes above has margins of at best 52,
+       37, 22, 7 and 7 ps at tt against an uncertainty of 22.4 ps, so one
+       decision is judged.
+     - critical
+     - The per-cycle uncertainty holds the fixed-code scatter, the walk
+       step and the start's rest only. The offset against the reference
+       setting and the halving move are added where A's threshold is
+       compared with the offset. B's decisions are judged against their
+       own threshold.
+     - Healthy made-up loops 0 to 3.99 codes off at the fine steps of tt,
+       ss and ff pass with at least three judged decisions
+       (tests/test_lock.py). A lock point exactly 4 codes off turns at the
+       sixth update and stands as a listed miss.
+   * - Z2
+     - The cost cut planned for the in-lock run needed the default reltol,
+       where the deck scatters 14 to 59 ps a cycle.
+     - critical
+     - The in-lock run keeps reltol 1e-4 and trtol 7 with a 0.09 ns step,
+       whose fixed-code scatter was 1.9 ps at tt. The code inverters stay
+       kit inverters with merged pairs, because XSPICE bridges moved the
+       fixed-code time by 14 ps (doc/notes/loop-deck-cuts.md).
+     - The in-lock run prints its setting's scatter and its CPU a simulated
+       µs.
+   * - Z3
+     - The clean-clone run of 73f10e4 used 508 CPU minutes without the
+       in-lock, twin and relock runs.
+     - critical
+     - The relock is preset from the in-lock run's reference code and runs
+       beside it. The in-lock run is in the sign-off run at tt, and at ss
+       and ff it runs from make loop.
+     - The CPU of each bench in the README from the clean-clone run.
+   * - Z5
+     - A start from the prediction had no defined outcome where the
+       prediction missed the settled code.
+     - serious
+     - The in-lock run's lock check fails where its reference code lies
+       more than 2 codes from the settled code, and the sign-off run never
+       reruns.
+     - tests/test_lock.py (a settled code 3 codes from the reference fails
+       check reference).

@@ -308,7 +308,8 @@ def run_in_lock(bench, where, loop, twin=None, preset=PRESET, offset_a=OFFSET_A,
 def checks_of(printed, prefix="lock_"):
     names = ("cycles", "a_updates", "signs", "b_updates", "targets", "band", "crossings",
              "rest", "reversal", "one_direction", "after_within", "sense_a", "sense_b",
-             "threshold_near_a", "threshold_near_b", "judged_count", "waveform", "reference")
+             "threshold_near_a", "threshold_near_b", "judged_count", "waveform", "reference",
+             "centre")
     found = {name: printed[prefix + name] == 1 for name in names if prefix + name in printed}
     found.update({name[len(prefix):]: value == 1 for name, value in printed.items()
                   if name.startswith(prefix + "twin_") and value in (0, 1)})
@@ -872,7 +873,10 @@ def test_reference_distance(bench, monkeypatch, capsys, tmp_path, distance, pass
     replace_runs(monkeypatch, bench, {"lock": loop})
     passed, printed, _ = run_in_lock(bench, corner(tmp_path), loop, distance=distance,
                                      capsys=capsys)
-    assert passed == passes and checks_of(printed)["reference"] == passes
+    # the limit cycle's centre lies half a code above the reference
+    centred = distance is None or abs(0.5 - distance) <= 2
+    assert checks_of(printed)["reference"] == passes
+    assert passed == (passes and centred)
     if distance is None:
         assert "lock_reference_distance_codes" not in printed
     elif not np.isnan(distance):
@@ -1126,3 +1130,30 @@ def test_relock_updates_too_few_fails(fine):
 def test_relock_updates_garbled(fine, code):
     with pytest.raises(ValueError):
         trace.relock_updates({"fine": fine}, code, 1, 4)
+
+
+@pytest.mark.parametrize("decisions, centre", [
+    ((0, 0, 0, 1, 0), 639.5), ((0, 1, 0, 1, 0), 641.5), ((0, 0, 0, 0, 0), None)])
+def test_limit_cycle_centre_known_answer(bench, decisions, centre):
+    fine_before, fine = [], []
+    code = 642
+    for decision in decisions:
+        fine_before.append(code)
+        code += 1 if decision else -1
+        fine.append(code)
+    rows = {"dec_a": np.array(decisions), "fine_before": np.array(fine_before),
+            "fine": np.array(fine)}
+    found = bench.limit_cycle_centre(rows)
+    assert (np.isnan(found) if centre is None else found == centre)
+
+
+@pytest.mark.parametrize("distance, passes", [(-1.5, True), (-3.5, False)])
+def test_limit_cycle_centre_against_settled(bench, monkeypatch, capsys, tmp_path, distance,
+                                            passes):
+    """A limit cycle whose centre lies more than 2 codes from the settled
+    code fails check centre, with the reference itself within 2 codes."""
+    loop = Loop(lock_a=2.5)
+    replace_runs(monkeypatch, bench, {"lock": loop})
+    passed, printed, _ = run_in_lock(bench, corner(tmp_path), loop, capsys=capsys,
+                                     distance=distance + 1.5)
+    assert checks_of(printed)["centre"] == passes

@@ -27,4 +27,4 @@ The next table gives the fixed-code path runs on the merged deck at reltol 1e-4.
 | trtol 1, 0.18 ns | 241.8, 240.9, 242.0, 241.4 | 1.1 | 220.0 |
 | trtol 7, 0.09 ns | 241.1, 243.0, 241.2, 241.8 | 1.9 | 134.2 |
 
-At 0.18 ns the accepted step follows trtol, and at trtol 5 and 7 single cycles jump by 10 to 14 ps. At 0.09 ns the step limit holds the step below trtol's choice, so trtol 7 there scatters by 1.9 ps and lies 0.3 ps from the mean of trtol 1 at 0.18 ns, for 8% more CPU than trtol 7 at 0.18 ns. The path pair and the in-lock run therefore run at 0.09 ns and trtol 7 (their twins at 0.045 ns), and the bench counts 1.9 ps of fixed-code scatter and 0.3 ps of offset. An in-lock run of 13.3 µs at that setting is about 134 to 148 CPU s a simulated µs, near 32 CPU minutes on this machine.
+At 0.18 ns the accepted step follows trtol, and at trtol 5 and 7 single cycles jump by 10 to 14 ps. At 0.09 ns the step limit holds the step below trtol's choice, so trtol 7 there scatters by 1.9 ps and lies 0.3 ps from the mean of trtol 1 at 0.18 ns, for 8% more CPU than trtol 7 at 0.18 ns. The path pair and the in-lock run therefore run at 0.09 ns and trtol 7 (their twins at 0.045 ns), and the bench counts 1.9 ps of fixed-code scatter and 0.3 ps of offset. In the clean-clone run of f00e39e the in-lock run at that setting cost 164.9 CPU s a simulated µs at tt (2192 s for 13.3 µs) and its twin at 0.045 ns 229.4 s, with the rest of CI sharing the machine.

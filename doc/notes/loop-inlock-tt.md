@@ -1,27 +1,30 @@
-# In-lock run at tt after two preset cycles
+# In-lock run at tt in the sign-off run
 
 ## 1. Run
 
-The in-lock run, its half-step twin and the relock run were run at tt through the loop bench's own functions (in_lock, lock_checks, settling) from a throwaway driver, preset from the two settling runs of the loop bench's run of commit 615d3d8 (settling deck at ngspice's default reltol, which wandered over three codes in one run, see the note on the settling run's wander). Their rounded mean gave lock code 647, with band 9, theta_a 2185 and phase_b 2004 (schematic). The uncertainty of a decision was 22.4 ps (front-end walk step 1 ps, halving move 4.45 ps, fixed-code scatter 6.9 ps, offset against trtol 1 10 ps).
+The clean-clone run of f00e39e ran the in-lock run at tt in the sign-off run (schematic). Its reference code was the prediction 638 (637.97), with theta_a 2161, B's reference code 1977 from the crossings, band 9 and gain 68. The run was preset 4 codes above at fine code 642 and B 2 codes above at 1979, in gear 1, with two preset cycles and ten drive cycles at 0.09 ns, trtol 7 and reltol 1e-4. A decision was judged where its margin from its channel's fitted threshold exceeded 1.9 ps of fixed-code scatter and a 1 ps walk step, with the start's rest (4.3 ps for A, 0.2 ps for B) added in each channel's first cycle.
 
-The following table gives the A updates of the in-lock run.
+The following table gives the decisions of the run.
 
-| A update | Code after | Decision | Crossing to target (ps) | Judged |
-|---|---|---|---|---|
-| 0 | 646 | 0 | 104.3 | yes, agrees |
-| 1 | 647 | 1 | 270.2 | no |
-| 2 | 646 | 0 | 232.7 | no |
-| 3 | 647 | 1 | 270.8 | no |
-| 4 | 646 | 0 | 231.1 | no |
+| Cycle | Channel | Code | Decision | Crossing to target (ps) | Margin (ps) | Uncertainty (ps) | Judged, agrees |
+|---|---|---|---|---|---|---|---|
+| 0 | A | 642 | 0 | 167.6 | -61.1 | 7.2 | yes, yes |
+| 1 | B | 1979 | 1 | 347.2 | 152.8 | 3.1 | yes, yes |
+| 2 | A | 641 | 0 | 192.8 | -35.9 | 2.9 | yes, yes |
+| 3 | B | 1978 | 1 | 300.1 | 105.7 | 2.9 | yes, yes |
+| 4 | A | 640 | 0 | 215.0 | -13.7 | 2.9 | yes, yes |
+| 5 | B | 1977 | 1 | 273.4 | 79.0 | 2.9 | yes, yes |
+| 6 | A | 639 | 1 | 239.9 | 11.3 | 2.9 | yes, yes |
+| 7 | B | 1976 | 0 | 115.5 | -79.0 | 2.9 | yes, yes |
+| 8 | A | 640 | 0 | 217.4 | -11.3 | 2.9 | yes, yes |
+| 9 | B | 1977 | 1 | 276.9 | 82.5 | 2.9 | yes, yes |
 
-Every check of the in-lock run passed: 32 DCO edges and one target edge in each of the ten drive cycles, A updates in even cycles only, each by one code in its decision's sense, the first reversal at the second update with every code after it within one code of the turn, and a threshold of 251.4 ps fitted to the decisions, 26.6 ps from the front-end bench's effective offset of 224.8 ps. The twin over the first three drive cycles at 0.09 ns made the same two decisions, and its crossing-to-target times lay within 9.9 ps of the run's. Over the last eight drive cycles the loop drew 1.142 mW, its strongest sideband was -45.4 dBc at 875/4 kHz, the period deviated by 34.0 ps peak to peak and the output ran at 28.023 MHz. The relock run, preset 24 codes (0.2%) above the lock code with the gear held at 1, stepped down one code an update and stayed within one code of 647 after 23 A updates.
+Every check passed and loop.locked was 1. All ten decisions were judged and agreed. A's code stepped down by one an update, turned at the fourth update and held a 639/640 limit cycle, whose centre lies 2.0 codes from the settled code of 637.5. A's threshold of 228.7 ps lay 3.9 ps from the front-end bench's effective offset (12.1 ps with the common terms), and the twin over the first three drive cycles at 0.045 ns made the same decisions. A's crossing-to-target time stepped by 22 to 25 ps a code, against the fine step's 15 ps.
+
+Over the last eight drive cycles the loop drew 1.145 mW, the output ran at 28.026 MHz, and the strongest sideband was -24.0 dBc at 875/8 kHz with 745.5 ps of period deviation. Those cycles hold the approach from code 641 to 639, so they are not a locked window (see signoff/pending, spur). The relock run on the settling deck, preset 24 codes (0.2%) above the reference with the gear held at 1, returned within one code of its 637.5 limit cycle after 26 A updates.
 
 | Run | CPU (s) | CPU a simulated µs (s) |
 |---|---|---|
-| in-lock, 13.3 µs | 5196 | 391 |
-| twin, 5.3 µs at 0.09 ns | 2404 | 454 |
-| relock, 75 µs on the settling deck at the default reltol | 2888 | 38 |
-
-## 2. Open points
-
-The first judged A cycle still put the crossing-to-target time about 130 ps below the later ones, a rest of filter A's start from the operating point; its decision agreed with the waveform. In the limit cycle the crossing-to-target time stepped by about 38 ps between codes 646 and 647 instead of the fine step's 15 ps, and phase_b alternated between 2003 and 2004 with it. The settling runs at reltol 1e-4 of the run of commit a59ad75 (tt) held limit cycles 649/650 and 651/652 with phase_b at 2003/2004 and 2004/2005, two codes of A for one code of B, so A's decision follows B's code (see settling-ss-drift in signoff/pending). The in-lock run costs about 87 CPU minutes at tt against 45, so it runs from `make loop` and not in the sign-off run; `make loop` with the final bench code was not run.
+| in-lock, 13.3 µs | 2192 | 164.9 |
+| twin, 5.3 µs at 0.045 ns | 1214 | 229.4 |
+| relock, 75 µs on the settling deck | 1147 | 15.2 |
