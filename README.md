@@ -42,18 +42,21 @@ and its repairs are tested by directed Icarus testbenches in tests/logic/.
 ## 2. Results
 
 The figures below come from one clean-clone run of .ci/run on commit
-7c9edde, with an empty HOME on 8 cores and no other work on the machine.
+b18f583, with an empty HOME on 8 cores and no other work on the machine.
 Every block is its schematic; none comes from an extracted layout or from the
-model, which is not built yet. The run took 38.8 minutes of wall time and
-266 CPU minutes (15,939 s, user and system, from /usr/bin/time around
-.ci/run), and ended SIGNOFF OPEN: 38 of 66 spec items passed and every item
-that failed stands in signoff/pending. pytest passed 707 tests, among them
-the planted RTL bug gain-results-swapped, which tb_gain_two_boundaries caught,
-and signoff caught the fault preamp-pair-standard-vt. The commit after
-7c9edde changes only this README.
+model, which is not built yet. The run took 64.2 minutes of wall time and
+381 CPU minutes (22,869 s, user and system, from /usr/bin/time around
+.ci/run), and ended SIGNOFF OPEN: 40 of 67 spec items passed and every item
+that failed stands in signoff/pending. pytest passed 725 tests and listed 5
+strict expected failures (the lock checks' misses of signoff/pending row
+lock-check-misses), and printed the pass fractions of the lock checks on
+made-up random decisions. Among the tests the planted RTL bug
+gain-results-swapped was caught by tb_gain_two_boundaries, and signoff
+caught the fault preamp-pair-standard-vt. The commit after b18f583 changes
+only this README.
 
-Of the rows below, band_inside, band_overlap, band_hold, fine_step,
-lock_typical and lock_corners are the specification's; the others are the
+Of the rows below, band_inside, band_overlap, band_hold, fine_step, power,
+spur, lock_typical and lock_corners are the specification's; the others are the
 project's own rows from the design review and the architecture's block
 budgets. Ranges are over the mismatch samples or the temperatures that a row
 covers, and a row judged at tt alone has no ss or ff figure.
@@ -64,8 +67,11 @@ covers, and a row judged at tt alone has no ss or ff figure.
 | band_overlap | 68.8 | 75.6 | 58.8 | % | met |
 | band_hold | 1.06 | 2.01 | 1.71 | % | met |
 | fine_step | 82.5 to 83.8 | 74.5 to 78.8 | 84.6 to 86.4 | ppm | met |
-| lock_typical | 0 |  |  |  | missed, pending |
-| lock_corners | 0 | 0 | 0 |  | missed, pending |
+| power | 1.15 |  |  | mW | met |
+| spur | 24 |  |  | dB | missed, pending |
+| lock_typical | 1 |  |  |  | met |
+| lock_corners | 1 | 0 | 0 |  | met at tt, missed at ss and ff, pending |
+| loop_prediction | 0.465 | 2.46 | 0.885 | codes | missed at ss, pending |
 | loop_timing | 0 | 0 | 0 |  | missed, pending |
 | band_carry | -0.303 to -0.0399 |  |  | step | met |
 | ring_start_op | 8 | 6 | 10 | cycles | met |
@@ -116,115 +122,95 @@ covers, and a row judged at tt alone has no ss or ff figure.
 | divider_quadrature_step | 0.0279 | 0.0382 | 0.0208 |  | met |
 
 The model rows (trim_error, lock_time, relock_agreement), the jitter row, the
-logic bench, the reset test and the flow rows have no bench yet. The closed
-loop's rows power and spur have no figure from the sign-off run, because the
-in-lock run runs from `make loop` only, and supply_shift comes from
-`make supply`; signoff/pending gives each with its reason. The kickback rows
-measure the sampler's kick with the target edge 1 ns ahead of each filter's
-crossing (doc/notes/frontend-kickback.md). The DTC rows dtc_memory,
-dtc_first_edge and dtc_idtc are new: the DTC bench times every point in
-chains of edges one drive cycle apart, with the code changed at 180° as the
-loop changes it, and reads idtc at the lock code, both ends of the fine range
-and across a band step (doc/notes/dtc-code-memory.md,
-doc/notes/dac-idtc-base-current.md).
+logic bench, the reset test and the flow rows have no bench yet, and
+supply_shift comes from `make supply`; signoff/pending gives each with its
+reason. The in-lock run now runs in the sign-off run at tt, so lock_typical,
+power and spur have figures there, and lock_corners is met at tt only
+(section 2.2). The kickback rows measure the sampler's kick with the target
+edge 1 ns ahead of each filter's crossing (doc/notes/frontend-kickback.md).
 
 ### 2.1 Cost of the run
 
 Each bench's CPU is given below in seconds, from the same run, as the benches
-printed it (the rusage of their own ngspice runs). The runs of 7cfb075 (40.5
-minutes, 275 CPU minutes) and 53b2f8a (38.4 minutes, 259 CPU minutes) printed
-every figure of section 2 identically, except dtc_memory at ff (2.27 ps) and
-dtc_first_edge at tt and ff (0.008 and 0.103 ps), which since 7c9edde add
-the spread of their static chain's later edges. The comparator and preamp
-decks print no CPU of their own.
+printed it (the rusage of their own ngspice runs). The run of f00e39e (68.5
+minutes, 395 CPU minutes) printed every figure of section 2 identically. The
+comparator and preamp decks print no CPU of their own.
 
 | Bench | tt | ss | ff | Budget a corner |
 |---|---|---|---|---|
-| loop (DCO tuning, crossings, DTC trim, two path runs, fit, two settling runs) | 2801 | 2801 | 2975 | 5400 |
-| ring | 268 | 280 | 280 | 480 |
-| selector | 397 | 476 | 508 | 420 with the comparator and preamp |
-| dtc | 1366 | 1447 | 1328 | 480 |
-| frontend | 246, and 217 for the 4 supply samples | 230 | 226 | 720 |
-| band | 103, and 114 for the 24 carry samples | 94 | 125 | 600 |
+| loop, chain to the settled code | 3348 | 3328 | 3471 | 4200 |
+| loop, in-lock run, twin and relock | 2109, 1304, 1149 | | | 6600 at tt |
+| ring | 312 | 335 | 313 | 480 |
+| selector | 368 | 363 | 452 | 420 with the comparator and preamp |
+| dtc | 1537 | 1619 | 1512 | 480 |
+| frontend | 258, and 216 for the 4 supply samples | 239 | 244 | 720 |
+| band | 121, and 123 for the 24 carry samples | 115 | 149 | 600 |
 
-The settling runs now cost 19.5 to 20.7 CPU s a simulated µs against 44 to 48 in
-the run of 73f10e4, and the run's wall time fell from 72.5 to 38.8
-minutes. The DTC's unit switches and the DAC's idtc mirror are the circuit
-changes in the settling deck; which of them saves the time was not traced. The DTC bench, which now times its 124 edges one
-drive cycle apart at reltol 1e-6 (doc/notes/dtc-bench-loop-timing.md), and
-the selector are over their budgets. signoff/pending lists the budget as
-ci-budget.
+The loop bench at tt took 7910 CPU s in all. Its chain now repeats the path
+run at the placed theta_a, and the path pair runs at 0.09 and 0.045 ns, so
+each path run costs about 475 and 600 CPU s against 300 and 440 before. The
+in-lock run ran at 158.6 CPU s a simulated µs and ended about 60 minutes into
+the run, the last bench to finish. The DTC bench and the selector at ff are
+over their budgets; signoff/pending lists the budget as ci-budget.
 
 ### 2.2 Closed loop
 
 The loop bench proves lock by the two-run method with runs that can fail.
-DCO tuning and the front end's effective crossings run side by side, then
-the target path on transistors at theta_a at 0.18 ns and 0.09 ns (trtol 7,
-reltol 1e-4), which gives the printed, ungated prediction and the row
-loop_timing. A stand-in of the ring, divider and selector is fitted to the
-path run, and two settling runs on it start 8 codes either side of the
-prediction in gear 8. Each must reach gear 1 with its last 8 A updates within
-2 codes, and the two must agree within 2 codes; the settled code is the
-rounded mean of both runs' last 8 codes. With `make loop` the in-lock run on
-transistors follows at the settled code: two preset cycles and ten drive
-cycles, with its checks of cycles, A updates, step signs, a first reversal by
-the fifth A update and one threshold fitted to its decisions
-(doc/notes/loop-proof-of-lock.md), beside its half-step twin over the first
-three drive cycles and a relock run on the settling deck. The stand-in's fit,
-the settling runs and the relock run integrate at reltol 1e-4, at which the
-settling deck's crossing-to-target time repeats within 0.2 ps
-(doc/notes/loop-settling-span.md). The sign-off run printed the figures below
-(schematic).
+DCO tuning, the front end's effective crossings and the DTC's trim ends run
+side by side, and theta_a is placed from A's crossing and the DTC's own
+delay. The target path on transistors at theta_a (0.09 ns, trtol 7, reltol
+1e-4) places theta_a again where it misses A's crossing by more than half a
+code and then runs once more, beside its twin at 0.045 ns that gives the row
+loop_timing. Its crossing-to-target time gives the static-code prediction. A
+stand-in of the ring, divider and selector is fitted to the path run, and
+two settling runs on it start 8 codes either side of the prediction in gear
+8. Each must reach gear 1 with its last 8 A updates within 2 codes and show
+32 DCO periods and one target edge in every drive cycle, and the two must
+agree within 2 codes. The prediction's distance from their settled code is
+the row loop_prediction (doc/notes/loop-prediction.md).
+
+At tt the in-lock run on transistors starts from the prediction right after
+the path run, beside the settling pair: A 4 codes above the prediction, B 2
+codes above its code from the crossings, two preset cycles and ten drive
+cycles. Each A and B decision is judged against its channel's threshold
+fitted inside the run, where its margin exceeds the fixed-code scatter, the
+walk step and, in the first cycle, the rest of the filter's start. At least
+three decisions must be judged, one of them A's, every judged one must
+agree, A's threshold must lie within 50 ps of the front-end offset with the
+terms common to the run, and the reference code and the limit cycle's centre
+must lie within 2 codes of the settled code
+(doc/notes/loop-inlock-judging.md). Its half-step twin over the first three
+drive cycles and a relock run on the settling deck run beside it. At ss and
+ff the in-lock run comes from `make loop`. The sign-off run printed the
+figures below (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| preset band | 9 | 21 | 0 |
+| preset band, DTC gain | 9, 68 | 21, 0 | 0, 127 |
 | fine code for 28 MHz | 635.9 | 496.9 | 646.6 |
 | fine step at the crossing (ps) | 15.01 | 13.90 | 15.37 |
-| A's effective offset (ns) | 0.225 | 0.350 | 0.090 |
-| DTC trim needed, gain preset | 67.7, 68 | -22.4, 0 | 193.2, 127 |
-| theta_a | 2168 | 2907 | 1534 |
-| theta_a's distance from A's crossing (codes) | -7.23 | -4.29 | -6.87 |
-| target-path move on halving the step (ps) | 10.42 | 5.20 | 10.05 |
-| scatter counted (ps) | 6.9 | 6.9 | 6.9 |
-| limit of move and scatter (ps) | 3.75 | 3.48 | 3.84 |
-| predicted lock code | 669.6 | 518.6 | 678.2 |
-| stand-in's fit against the path run (ps) | 0.67 | 0.43 | -0.09 |
-| settled code from above | 670.5 | 512.5 | 690.5 |
-| settled code from below | 670.5 | 512.5 | 690.5 |
-| settled code less the prediction (codes) | 1.4 | -5.6 | 12.8 |
-| settling_ok | 1 | 1 | 1 |
-| settled code for the in-lock run | 671 | 513 | 691 |
-| CPU: DTC trim, DCO tuning, crossings (s) | 61, 69, 182 | 59, 66, 193 | 61, 190, 203 |
-| CPU: path at 0.18 and 0.09 ns (s) | 301, 439 | 316, 449 | 303, 427 |
-| CPU: fit rounds (s) | 49, 46 | 52, 52 | 57, 50 |
-| CPU: settling runs (s) | 827, 827 | 804, 812 | 852, 833 |
-| CPU of a settling run a simulated µs (s) | 20.1, 20.1 | 19.5, 19.7 | 20.7, 20.2 |
+| theta_a placed, placed again | 2168, 2161 | 2907, 2903 | 1534, 1527 |
+| path run's miss of A's crossing, again (codes) | -0.42 | 0.01 | -1.02 |
+| target-path move on halving the step (ps) | 7.93 | 2.29 | 12.94 |
+| predicted lock code | 637.97 | 496.96 | 651.62 |
+| settled code from above and below | 637.5, 637.5 | 494.5, 494.5 | 652.5, 652.5 |
+| prediction's distance (codes) | 0.46 | 2.46 | 0.89 |
+| judged decisions of A and B, agreeing | 5 and 5, all | | |
+| A's threshold from the front-end offset (ps) | 3.9 | | |
+| limit cycle, its centre from the settled code | 639/640, 2.0 | | |
+| power, output frequency over the last 8 cycles | 1.145 mW, 28.026 MHz | | |
+| strongest sideband, period deviation | -24.0 dBc, 745.5 ps | | |
+| relock after 24 codes (0.2%) | 26 A updates | | |
+| loop.locked | 1 | 0 | 0 |
 
-Both settling runs held the same code at every corner. The loop bench now
-presets the DTC gain that the trim needs for T_DCO/8 at 28 MHz, held inside
-0 to 127, and places theta_a from the DTC's own delay at that gain, because
-the DTC's current no longer follows the ring (doc/notes/loop-theta-placement.md).
-The prediction lies 1.4 codes from the settled code at tt, 5.6 at ss and
-12.8 at ff and is printed only. Before the DTC's plates were held at the
-rail, the run from below did not hold at ss and A's decision followed B's
-code at tt (doc/notes/dtc-code-memory.md).
-
-The in-lock run itself costs 391 CPU s a simulated µs at tt (5196 CPU s for
-13.3 µs, measured with the DTC before its plates were held at the rail)
-against the 45 CPU minutes it may take, so it is not in the sign-off run, and
-`make loop` was not run on the present DTC and bench code. The in-lock run,
-its twin and the relock were run at tt through the bench's own functions,
-with the earlier DTC, preset at code 647 from the settling runs of an earlier
-run of the bench at the default reltol (doc/notes/loop-inlock-tt.md). Every in-lock check passed:
-the code turned at the second A update and stayed in a 646/647 limit cycle,
-the fitted threshold lay 26.6 ps from the front-end offset, and the twin made
-the same decisions within 9.9 ps. Over its last eight drive cycles the loop
-drew 1.142 mW (power row 2.5 mW), its strongest sideband was -45.4 dBc (spur
-row 35 dB), the period deviated by 34.0 ps peak to peak (stretch goal 15 ps)
-and the output ran at 28.023 MHz. The relock run after a 0.2% step (24 codes)
-returned within one code after 23 A updates. lock_transient.png shows these
-runs.
+The in-lock run's decision table is in doc/notes/loop-inlock-tt.md. Its last
+eight drive cycles hold the approach from code 641 to 639, so the spur and
+period figures are not those of a locked window, and the row spur stands in
+signoff/pending. The path pair and the in-lock run integrate at 0.09 ns,
+where a fixed-code run at tt scattered 1.9 ps and lay 0.3 ps from trtol 1 at
+0.18 ns; at 0.18 ns single cycles jumped by 14 ps. The code inverters stay
+kit inverters with their equal pairs merged, because XSPICE bridges in their
+place moved the fixed-code time by 14 ps (doc/notes/loop-deck-cuts.md).
 
 ### 2.3 Supply
 
@@ -241,21 +227,19 @@ corner (doc/notes/supply-bench.md).
 
 On a fresh machine with the tools of section 4, from the repository root:
 
-    make loop        # closed loop at tt with its in-lock run; writes doc/plots/lock_transient.png
+    make loop        # closed loop with its in-lock run at ss and ff
     bash .ci/run     # the test command: builds, runs pytest and `signoff run`
 
 `make loop` netlists the schematics, builds the logic for d_cosim and runs the
-loop bench's whole chain at the typical corner from the configuration
-benches/loop-inlock.toml: the block runs and the settling pair of the
-sign-off run, then the in-lock run on transistors, its half-step twin and the
-relock run. It prints the lock rows and exits non-zero only when the loop did
-not lock. It took about 2.5 hours at tt, three runs at a time, with the DTC
-before its plates were held at the rail. `make
-loop-approach` starts the in-lock run 6 codes above the settled code and
-`make loop-window32` runs it over 32 drive cycles for the drive rate's lower
-sub-multiples; neither has been run. `make supply` runs the supply bench at
-the three corners. `.ci/run` installs the Python packages it needs in
-build/venv, builds everything from source, runs the tests, then runs
+loop bench's whole chain at ss and ff from benches/loop-inlock.toml, with the
+in-lock run, its twin and the relock beside the settling pair as the sign-off
+run has them at tt. It prints loop.locked at each corner and exits non-zero
+where a corner did not lock; it has not been run on the present design.
+`make loop-approach` starts the in-lock run 6 codes above its reference code
+and `make loop-window32` runs it over 32 drive cycles for the drive rate's
+lower sub-multiples; neither has been run. `make supply` runs the supply
+bench at the three corners. `.ci/run` installs the Python packages it needs
+in build/venv, builds everything from source, runs the tests, then runs
 `signoff run signoff/luzrc.toml` whole and prints signoff/pending.
 
 ## 4. Tools
