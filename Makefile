@@ -12,11 +12,11 @@ RUN      := PATH=$(abspath $(VENV))/bin:$$PATH
 
 LEAVES := luzrc_bias luzrc_dac luzrc_ring luzrc_div32 luzrc_drvref luzrc_drv \
           luzrc_ppf_a luzrc_ppf_b luzrc_zcd luzrc_sampler luzrc_selector \
-          luzrc_dtc luzrc_outbuf
+          luzrc_dtc luzrc_outbuf luzrc_ldo
 
 NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist rtl test loop loop-approach loop-window32 supply band plots signoff clean
+.PHONY: all netlist rtl test loop loop-approach loop-window32 supply supply-mismatch band plots signoff clean
 
 all: netlist rtl
 
@@ -81,19 +81,28 @@ loop-window32: netlist rtl $(PYTHON)
 	@$(PYTHON) -m luzrc.values $(BUILD)/signoff/window32/spec/values.csv spur \
 	  "loop.spur_rejection_db over 32 cycles at tt"
 
-# Every corner runs whatever the one before it gave, and the target fails only
-# when a corner left no supply_shift value.
+# The supply bench runs in the sign-off run; make supply runs it alone from the
+# same configuration. Every corner runs whatever the one before it gave, and
+# the target fails only when a corner left no supply_shift value. The row on
+# mismatch samples at tt has no room in the sign-off run, so it runs from
+# benches/supply.toml.
 SUPPLY_CORNERS := tt ss ff
 
 supply: netlist rtl $(PYTHON)
 	@for corner in $(SUPPLY_CORNERS); do \
-	  $(RUN) signoff sim benches/supply.toml supply --corner $$corner \
+	  $(RUN) signoff sim signoff/luzrc.toml supply --corner $$corner \
 	    --out $(BUILD)/signoff/supply-$$corner || true; \
 	done
 	@missing=0; for corner in $(SUPPLY_CORNERS); do \
 	  $(PYTHON) -m luzrc.values $(BUILD)/signoff/supply-$$corner/spec/values.csv supply_shift \
 	    "supply.shift_ppm at $$corner" || missing=1; \
 	done; exit $$missing
+
+supply-mismatch: netlist rtl $(PYTHON)
+	$(RUN) signoff sim benches/supply.toml supply --corner tt \
+	  --out $(BUILD)/signoff/supply-mismatch || true
+	@$(PYTHON) -m luzrc.values $(BUILD)/signoff/supply-mismatch/spec/values.csv \
+	  supply_shift_mismatch "supply.shift_ppm on mismatch samples at tt"
 
 band: netlist $(PYTHON)
 	$(RUN) signoff sim signoff/luzrc.toml band --corner tt

@@ -3,6 +3,7 @@
 # dtc.py     DTC linearity, trim and ring tracking at the loop's current
 # ==============================================================================
 
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -10,13 +11,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from luzrc import dco, dtc  # noqa: E402
-from luzrc.dtcdeck import (HALF, LEAD, STEP, TOP, TRIM, Chain, dtc_text,  # noqa: E402
-                           end_chains, expected, pair_chain, read_pairs, trim_needed)
+from luzrc.dtcdeck import (HALF, LEAD, STEP, TOP, TRIM, TRIM_ENDS, Chain,  # noqa: E402
+                           dtc_text, end_chains, expected, pair_chain, read_pairs,
+                           trim_needed)
 from luzrc import dtcdeck  # noqa: E402
 from luzrc.ngspice import SpiceError, corner_from_env, run_deck  # noqa: E402
 
 TEMPS      = (-40.0, 27.0, 85.0)
 SECANT     = 32
+SUPPLIES   = (1.71, 1.89)
+COLD       = -40.0
 
 # ring windows: cycles before the counted one, from the ring nodes alone or
 # from a whole state at the same code and temperature, and the longest period
@@ -28,7 +32,8 @@ SLACK      = 1.1
 
 # project limits the bench's own figures are judged against, for the halving check
 LIMITS = {"inl_step": (None, 0.15), "tracking_pct": (None, 0.3), "trim_room_pct": (4.0, None),
-          "trim_step_ps": (None, 14.0), "memory_ps": (None, 5.0), "first_edge_ps": (None, 5.0)}
+          "trim_step_ps": (None, 14.0), "memory_ps": (None, 5.0), "first_edge_ps": (None, 5.0),
+          "supply_delay_ps": (None, 40.0)}
 
 cpu_total = 0.0
 
@@ -232,6 +237,23 @@ def static_chains(gain):
 
 
 
+def supply_chain(temp, gain):
+    return Chain(temp, gain, ((0, 0),) * (LEAD + 2))
+
+
+def supply_runs(corner, band, fine, chains, name, step, expect):
+    """Code-0 delays of each chain at both supply ends, the regulator fed
+    from the bias reference at the same supply, by temperature."""
+    found = {chain.temp: [] for chain in chains}
+    for vdd in SUPPLIES:
+        at = dataclasses.replace(corner, vdd=vdd)
+        label = f"{vdd:.2f}".replace(".", "v")
+        delays, _ = dtc_chains(at, band, fine, chains, f"{name}_{label}", step, expect)
+        for chain in chains:
+            found[chain.temp].append(delays[chain][LEAD:])
+    return found
+
+
 def read_sweep(chain, delays):
     codes = {code: delay for (code, cal), delay in
              list(zip(chain.codes, delays))[LEAD:LEAD + dtc.CODES]}
@@ -278,11 +300,12 @@ def trim_figures(points, periods, gain):
         rooms[temp] = dtc.trim_room_pct(gain + (eighth[temp] - scale) / trim)
     rooms["needed"] = dtc.trim_room_pct(needed)
     drift = {temp: abs(ratios[temp] / ratios[TRIM] - 1) for temp in TEMPS if temp != TRIM}
+    top = scales[0] + (scales[1] - scales[0]) * (dtc.GAINS - 1 - TRIM_ENDS[0]) / (TRIM_ENDS[1] - TRIM_ENDS[0])
     figures = {"trim_needed": needed,
                "trim_room_pct": min(rooms.values()),
                "trim_step_ps": max(trims.values()) * 1e12,
                "trim_min_pct": scales[0] / eighth[TRIM] * 100,
-               "trim_max_pct": scales[1] / eighth[TRIM] * 100,
+               "trim_max_pct": top / eighth[TRIM] * 100,
                "tracking_pct": dtc.tracking_pct(ratios),
                "ratio_cold": ratios[TEMPS[0]] / ratios[TRIM],
                "ratio_hot": ratios[TEMPS[-1]] / ratios[TRIM]}
@@ -308,7 +331,7 @@ def main():
 
     # idtc over the fine range and a band step
     currents = idtc_run(corner, band, fine, "dtc_idtc")
-    moves = {temp: dtc.idtc_move_pct(values) for temp, values in currents.items()}
+    drifts = {temp: dtc.idtc_move_pct(values) for temp, values in currents.items()}
 
     # ring at the other temperatures, from the state of the secant's upper code
     found, states, change = ring_run(corner, [dco.Point(band, fine, temp) for temp in others],
@@ -338,6 +361,13 @@ def main():
     read_pairs(frozen + [alternating[-1]], found, points)
     after, held, first = read_memory(alternating, static, found)
 
+    # fixed delay at both supply ends, at the corner's temperature and at
+    # -40 C in the ss run
+    supply_temps = sorted({float(corner.temp)} | ({COLD} if corner.process == "ss" else set()))
+    supply = [supply_chain(temp, gain) for temp in supply_temps]
+    moves = supply_runs(corner, band, fine, supply, "dtc_supply", STEP, expect)
+    shift = dtc.supply_move(moves)
+
     step_s = (codes[TOP] - codes[0]) / TOP
     line = dtc.transfer([codes[code] for code in range(dtc.CODES)])
     bows = bow(codes, range(dtc.CODES))
@@ -358,8 +388,13 @@ def main():
                     "memory_ps": memory["worst"] * 1e12,
                     "first_edge_ps": firsts["worst"] * 1e12,
                     "idtc_ua": currents[TRIM][0] * 1e6,
-                    "idtc_move_pct": max(moves.values())})
-    setters.update({"memory_ps": memory["code"], "first_edge_ps": firsts["code"]})
+                    "idtc_move_pct": max(drifts.values()),
+                    "supply_delay_ps": shift["worst"] * 1e12})
+    for temp, (low, high) in moves.items():
+        figures[f"supply_delay_{LABELS.get(temp, 'corner')}_ps"] = \
+            dtc.supply_move({temp: (low, high)})["worst"] * 1e12
+    setters.update({"memory_ps": memory["code"], "first_edge_ps": firsts["code"],
+                    "supply_delay_ps": shift["case"]})
 
     # Halving repeat of what sets each figure only: the worst INL code and
     # the sweep's ends, each after the two codes before it in the sweep and
@@ -408,6 +443,9 @@ def main():
     moved["memory_ps"] = dtc.memory({**after, **halved_after}, {**held, **halved_held})["worst"] * 1e12
     moved["first_edge_ps"] = dtc.first_edge({**first, **halved_first},
                                             {**held, **halved_held})["worst"] * 1e12
+    supply_half = [chain for chain in supply if chain.temp == shift["case"]]
+    halved_moves = supply_runs(corner, band, fine, supply_half, "dtc_supply_half", STEP / 2, expect)
+    moved["supply_delay_ps"] = dtc.supply_move({**moves, **halved_moves})["worst"] * 1e12
 
     sound = True
     for name, (low, high) in LIMITS.items():

@@ -178,6 +178,40 @@ def supply_bench(corner):
     show_cpu(cpu, "supply_cpu_s")
 
 
+def pieces_bench(corner):
+    cpu = {}
+    results, runs = fb.piece_runs(corner, "pieces", (fb.STEP, fb.STEP / 2))
+    cpu["pieces_ideal"], cpu["pieces_level"] = runs[0].cpu_s, runs[1].cpu_s
+    by_step = {}
+    for vdd, step, high, low, crossing in results:
+        by_step.setdefault(step, {})[round(vdd, 3)] = crossing
+        show(f"rail_high_{vdd:.2f}_v".replace(".", "p", 1), high)
+        show(f"rail_low_{vdd:.2f}_v".replace(".", "p", 1), low)
+    slopes = {side: np.mean([crossing[side]["slope"] for *_, crossing in results]) for side in "ab"}
+    ends = [(vdd, corner.temp, DELAY_STEP) for vdd in fb.SUPPLY_ENDS]
+    delays, run = fb.delay_runs(corner, "pieces_delay", slopes,
+                                ends + [(vdd, temp, step / 2) for vdd, temp, step in ends])
+    cpu["pieces_delay"] = run.cpu_s
+
+    found = {}
+    for index, step in enumerate((fb.STEP, fb.STEP / 2)):
+        low, high = (by_step[step][round(vdd, 3)] for vdd in fb.SUPPLY_ENDS)
+        comparator = [delays[2 * index + 1][k] - delays[2 * index][k] for k in range(2)]
+        for k, side in enumerate("ab"):
+            moves = fb.piece_moves(low[side], high[side])
+            moves["sampler"] = comparator[k] - moves["preamp"]
+            moves["effective"] = high[side]["real"] - low[side]["real"] + comparator[k]
+            found[step, side] = moves
+    for side in "ab":
+        for name, move in found[fb.STEP, side].items():
+            show(f"piece_{name}_{side}_ps", move * 1e12)
+    show("piece_a_less_b_ps", (found[fb.STEP, "a"]["effective"] - found[fb.STEP, "b"]["effective"]) * 1e12)
+    change = max(abs(found[fb.STEP, side][name] - found[fb.STEP / 2, side][name])
+                 for side in "ab" for name in found[fb.STEP, side])
+    show("piece_halving_ps", change * 1e12)
+    show_cpu(cpu, "pieces_cpu_s")
+
+
 def nodes_bench(corner):
     drives, run = fb.supply_runs(corner, "nodes_drive", [fb.Condition(corner.vdd, fb.STEP, nodes=True)])
     for name in ("node_min_v", "node_margin_v", "max_device_v", "max_gate_bulk_v", "frontend_ma"):
@@ -199,6 +233,8 @@ def main():
         supply_bench(corner)
     elif mode == "nodes":
         nodes_bench(corner)
+    elif mode == "pieces":
+        pieces_bench(corner)
     else:
         raise SystemExit(f"unknown mode {mode}")
 

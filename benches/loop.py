@@ -7,9 +7,9 @@
 Block runs first: DCO tuning, the effective crossings of the front end and
 the DTC's trim ends, which set the gain preset and place the code of A's
 effective crossing (theta_a). The target path on transistors at theta_a
-predicts the fine code of lock; a path run that misses A's crossing by more
-than half a code places theta_a again and runs once more, beside its
-half-step twin. Two settling runs with the ring, divider and selector
+predicts the fine code of lock; a probe at twice the step first places
+theta_a again from its own cross-to-target time, and the path run and its
+half-step twin then run side by side at that code. Two settling runs with the ring, divider and selector
 fitted to the transistor runs start 8 codes either side of the prediction,
 and each must settle in gear 1, the two within 2 codes of each other; the
 prediction's distance from their settled code is printed.
@@ -51,9 +51,6 @@ PATH_OFFSET = 6.6e-9      # target path delay beyond its code at tt, first DTC
 # code at code 58, of which the DTC gave 11.97 ns in its own deck) and the tt
 # path runs of the first DTC (6.6 ns against its 7.55 ns fixed delay).
 SEL_OFFSET  = -0.7e-9
-# a first path run whose target misses A's crossing by more codes than this
-# places theta_a again and repeats the run
-PLACE_LIMIT = 0.5
 DTC_BAND, DTC_FINE = 9, 512  # any code: idtc does not follow the DAC
 PATH_MARGIN = 40e-9       # run on after the second cycle's events
 SETTLED_CYCLE = 1         # second drive cycle after the operating point
@@ -64,6 +61,7 @@ SETTLED_CYCLE = 1         # second drive cycle after the operating point
 # for 134 CPU s a simulated us, while trtol 7 and 5 at 0.18 ns spread it by
 # 14 and 11 ps and trtol 3 by 2.5 ps at 166 s (doc/notes/loop-deck-cuts.md).
 LOCK_STEP    = STEP / 2
+PROBE_STEP   = STEP        # placement probe only, 14 ps of scatter at 0.18 ns
 PATH_TRTOL   = 7
 PATH_RELTOL  = 1e-4
 PATH_SCATTER = 1.9e-12    # cycle-to-cycle scatter of crossing to target
@@ -188,7 +186,7 @@ def dco_frequency(events, first, last):
 # ------------------------------------------------------------------------------
 
 def path_run(corner, name, band, fine, theta, step, stop=PATH_CYCLES * T_DRIVE,
-             reltol=PATH_RELTOL, behavioural=None, gain=64):
+             reltol=PATH_RELTOL, behavioural=None, gain=dtc.GAINS // 2):
     """Fixed codes, every block in transistors (or the fitted stand-in)."""
     body = path_deck(band, fine, theta, stop / T_DRIVE, f"{name}.txt", probes=PROBES,
                      maxstep=step, behavioural=behavioural, gain=gain,
@@ -520,7 +518,7 @@ def dtc_trim(corner):
     points = {}
     dtcdeck.read_pairs(chains, found, points)
     needed, _ = dtcdeck.trim_needed(points, 1 / F_DCO / 8)
-    gain = min(max(int(round(needed)), 0), 127)
+    gain = min(max(int(round(needed)), 0), dtc.GAINS - 1)
     expect = dtcdeck.expected(points)
     return {"gain": gain, "needed": needed, "delay": lambda code: expect(code, gain), "cpu_s": cpu}
 
@@ -571,33 +569,26 @@ def main():
     code = theta_a % dtc.CODES
     path_offset = SEL_OFFSET + trim["delay"](code) - code * CODE_TIME
     show(theta_a_placed=theta_a, path_offset_ns=path_offset * 1e9)
-    half_job = None
-    for attempt in range(2):
-        stop = path_stop(theta_a, crossings.t_a, path_offset)
-        if attempt:
-            half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a,
-                                   LOCK_STEP / 2,
-                                   stop, gain=gain)
-        path = path_run(corner, f"path_lock{'_again' * attempt}", band, fine, theta_a,
-                        LOCK_STEP,
-                        stop, gain=gain)
-        miss = (offset - path["cross_to_target"]) / CODE_TIME
-        show(**{f"path_miss_codes{'_again' * attempt}": miss})
-        if attempt or abs(miss) <= PLACE_LIMIT:
-            break
-        show(cpu_path_first_s=path["cpu_s"])
-        theta_a += int(round(miss))
-        path_offset -= int(round(miss)) * CODE_TIME
-        show(theta_a_placed_again=theta_a)
+    # A probe at twice the step places theta_a again from its own
+    # cross-to-target time, because a placement from the crossings alone
+    # missed by 4 to 7 codes. The pair at LOCK_STEP and its half then runs
+    # at the new code.
+    stop = path_stop(theta_a, crossings.t_a, path_offset)
+    probe = path_run(corner, "path_probe", band, fine, theta_a, PROBE_STEP, stop, gain=gain)
+    miss = (offset - probe["cross_to_target"]) / CODE_TIME
+    show(path_miss_codes_probe=miss, cpu_path_probe_s=probe["cpu_s"])
+    theta_a += int(round(miss))
+    path_offset -= int(round(miss)) * CODE_TIME
+    show(theta_a_placed_again=theta_a)
+    stop = path_stop(theta_a, crossings.t_a, path_offset)
+    half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a, LOCK_STEP / 2,
+                           stop, gain=gain)
+    path = path_run(corner, "path_lock", band, fine, theta_a, LOCK_STEP, stop, gain=gain)
+    show(path_miss_codes=(offset - path["cross_to_target"]) / CODE_TIME)
     show(path_stop_ns=stop * 1e9)
 
-    # The stand-in is fitted at theta_a, where the settling runs hold it, and
-    # the half-step path run goes beside the fit and the settling runs.
+    # The stand-in is fitted at theta_a, where the settling runs hold it
     phase_b = theta_a + int(round((crossings.t_b - crossings.t_a) / CODE_TIME))
-    if half_job is None:
-        half_job = pool.submit(path_run, corner, "path_half", band, fine, theta_a,
-                               LOCK_STEP / 2,
-                               stop, gain=gain)
 
     # A's effective crossing in the deck: its own filter crossing, which holds
     # the divider's quadrature timing, moved by the front-end run's offset
@@ -673,12 +664,12 @@ def main():
     show(settling_ok=int(settled_ok))
     distance = math.nan
     if held:
-        settled_code = (settled["up"]["code"] + settled["down"]["code"]) / 2
+        settled_code, miss = prediction_miss(predicted, settled["up"]["code"],
+                                             settled["down"]["code"])
         distance = settled_code - reference
         show(settled_code=settled_code, lock_code=trace.lock_code(
                  settled["up"]["a_rows"], settled["down"]["a_rows"], SETTLING_HOLD),
-             prediction_from_settled_codes=predicted - settled_code,
-             prediction_distance_codes=abs(predicted - settled_code))
+             prediction_from_settled_codes=miss, prediction_distance_codes=abs(miss))
     else:
         print("note: a settling run did not settle, so the prediction has no settled code "
               "to meet")
@@ -705,6 +696,16 @@ def main():
     print(f"cpu_total_s = {sum(CPU_SPENT):.6g}")
 
 
+def prediction_miss(predicted, code_up, code_down):
+    """The settled code (mean of both settling runs' codes) and the
+    prediction's signed miss from it, in fine codes."""
+    values = np.array([predicted, code_up, code_down], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"prediction and settled codes must be finite, got {values}")
+    settled_code = (code_up + code_down) / 2
+    return settled_code, predicted - settled_code
+
+
 def limit_cycle_centre(a_rows):
     """Midpoint of the fine codes from A's first reversal on (the code it
     turned at and every code after it); NaN without a reversal."""
@@ -718,15 +719,11 @@ def limit_cycle_centre(a_rows):
 
 
 def bracket_distance(decisions, times, offset, uncertainty=0.0):
-    """Distance of OFFSET from the bracket between the latest time decided 0
-    and the earliest decided 1, each widened by its own UNCERTAINTY as the
-    threshold's fit does; zero inside it."""
-    decisions, times = np.asarray(decisions, int), np.asarray(times, float)
-    uncertainty = np.broadcast_to(np.asarray(uncertainty, float), times.shape)
-    known = np.isfinite(times) & np.isfinite(uncertainty)
-    low = float(np.max((times - uncertainty)[known & (decisions == 0)]))
-    high = float(np.min((times + uncertainty)[known & (decisions == 1)]))
-    low, high = min(low, high), max(low, high)
+    """Distance of OFFSET from the threshold's bracket (trace.threshold_bracket);
+    zero inside it."""
+    low, high = sorted(trace.threshold_bracket(decisions, times, uncertainty))
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise ValueError("the bracket needs decisions of both kinds")
     return max(low - offset, offset - high, 0.0)
 
 

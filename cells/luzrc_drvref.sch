@@ -189,15 +189,15 @@ C {lab_pin.sym} 1940 1400 0 0 {name=l127 lab=nv}
 C {lab_pin.sym} 1980 1430 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 1980 1400 0 1 {name=l129 lab=vss}
 T {about 100 uA sink, 2.5 times the stack current} 2000 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1680 0 0 {name=CDD model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1680 0 0 {name=CDD model=cap_mim_m3_1 W=164 L=164 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1650 0 1 {name=l130 lab=vdrv_hi}
 C {lab_pin.sym} 0 1710 0 1 {name=l131 lab=vdrv_lo}
-T {20 pF across the rails} 40 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1680 0 0 {name=CDH model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+T {54 pF across the rails: sized so the ripple after each driver edge moves the crossings by the same time at 1.71 V and 1.89 V} 40 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1680 0 0 {name=CDH model=cap_mim_m3_1 W=115 L=115 MF=1 spiceprefix=X}
 C {lab_pin.sym} 280 1650 0 1 {name=l132 lab=vdrv_hi}
 C {lab_pin.sym} 280 1710 0 1 {name=l133 lab=vss}
-T {10 pF to vss each} 320 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1680 0 0 {name=CDL model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+T {26 pF to vss each} 320 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1680 0 0 {name=CDL model=cap_mim_m3_1 W=115 L=115 MF=1 spiceprefix=X}
 C {lab_pin.sym} 560 1650 0 1 {name=l134 lab=vdrv_lo}
 C {lab_pin.sym} 560 1710 0 1 {name=l135 lab=vss}
 C {capa.sym} 0 1960 0 0 {name=Cw_nb m=1 value=1f}

@@ -382,8 +382,13 @@ listed below.
      - critical
      - The DTC on its own regulated rail (luzrc_ldo), its fixed-delay move at
        most 40 ps between the supply ends.
-     - Not built yet: the regulator, its rows and the DTC's fixed-delay row
-       with the regulator in its deck (``luzrc:spec:supply_shift``).
+     - The DTC runs on vdtc from luzrc_ldo in every deck. The regulator's
+       line row (ldo_line) and the DTC bench's dtc_supply_delay, with the
+       regulator in its deck, at every corner and at slow-cold; the supply
+       bench's common shift beside shift_ppm. Not met: the rail moves
+       2.1 mV at tt, but idtc from the bias reference's base current moves
+       2.37% over supply, so the fixed delay still moves 137 to 242 ps
+       (``luzrc:spec:dtc_supply_delay``, ``luzrc:spec:supply_shift``).
    * - W2
      - Path runs timed the DTC's first edge after the operating point, which
        came 341 ps later than one drive cycle on.
@@ -445,21 +450,27 @@ plan's own figures and the kit's threshold spreads.
      - The rail as high as the regulator's headroom allows at 1.71 V, ss and
        85 °C; the DTC's fixed-delay row at 40 ps with the regulator in its
        deck, at every corner and at slow-cold.
-     - Not built yet (the regulator and its rows).
+     - The rail is 1.61 V at tt and 1.623 V at 1.71 V, ss and 85 °C, with
+       87 mV across the pass device (row ldo_level); dtc_supply_delay at
+       every corner and at ss, -40 °C.
    * - X2
      - Nothing bounded the rail over temperature, while the DTC's full scale
        moves 0.1 to 0.3% for each mV of its rail.
      - serious
      - The regulator's bow after the line through -30 °C and 40 °C at most
        2 mV; the rail's bow in the trim allocation.
-     - Not built yet (the regulator's temperature row, dtc_tracking with the
-       regulator in the deck).
+     - Row ldo_bow and dtc_tracking with the regulator in the deck. Not met:
+       vref bows 2.2 mV at tt and the rail 3.2 to 8.1 mV
+       (``luzrc:spec:ldo_bow``).
    * - X3
      - The supply allocation did not close on the measured figures.
      - serious
      - The common 100 ps split among the blocks, the regulator's line row at
        4 mV, A against B broken down piece by piece.
-     - Not built yet (the supply bench's parts beside shift_ppm).
+     - The supply bench in the sign-off run prints the parts of A, B and the
+       path, the common shift, A against B and the rounding beside shift_ppm.
+       A against B is 6 to 10 ps; the common shift 147 to 186 ps, set by the
+       DTC's current.
    * - X4
      - At 360 to 390 CPU s a simulated µs the in-lock run alone is 82 to 89
        minutes against 45, and its twin as long again.

@@ -7,7 +7,8 @@ import math
 import numpy as np
 
 CODES     = 64
-GAINS     = 128
+GAIN_BITS = 9
+GAINS     = 512
 TRIM_TEMP = 27.0
 
 
@@ -153,6 +154,30 @@ def _positive(values, name: str, count: int = 0) -> np.ndarray:
     if not np.all(array > 0):
         raise ValueError(f"{name}: a delay is not positive")
     return array
+
+
+# ------------------------------------------------------------------------------
+# Fixed delay against the supply
+# ------------------------------------------------------------------------------
+
+def supply_move(cases: dict) -> dict:
+    """Largest move of the mean delay between the supply ends, and the case
+    that sets it. CASES maps a case (a temperature, say) to the delays timed
+    at the low and at the high supply."""
+    if not cases:
+        raise ValueError("no supply cases")
+    worst, case_of = -1.0, None
+    for case, pair in cases.items():
+        try:
+            low, high = pair
+        except (TypeError, ValueError):
+            raise ValueError(f"case {case!r} needs delays at both supply ends, got {pair!r}") from None
+        low = _positive(low, f"delays of {case!r} at the low supply")
+        high = _positive(high, f"delays of {case!r} at the high supply")
+        move = float(abs(low.mean() - high.mean()))
+        if move > worst:
+            worst, case_of = move, case
+    return {"worst": worst, "case": case_of}
 
 
 # ------------------------------------------------------------------------------

@@ -33,6 +33,9 @@ LEAD        = 2
 TOP  = dtc.CODES - 1
 HALF = 31
 TRIM = dtc.TRIM_TEMP
+# The trim line is read at gain 0 and three eighths of the range. At the top
+# of the range the delay at ss outlasts the selector edge.
+TRIM_ENDS = (0, dtc.GAINS * 3 // 8)
 
 
 # ------------------------------------------------------------------------------
@@ -47,7 +50,7 @@ def level(bit, vdd):
 def control_bits(code, cal, gain):
     bits = {f"c{k}": (code >> k) & 1 for k in range(6)}
     bits["cal"] = cal
-    bits.update({f"g{k}": (gain >> k) & 1 for k in range(7)})
+    bits.update({f"g{k}": (gain >> k) & 1 for k in range(dtc.GAIN_BITS)})
     return bits
 
 
@@ -72,12 +75,14 @@ def dtc_text(corner, band, fine, first, waves=None):
     lines = [".option method=trap",
              f".option reltol={RELTOL:g}",
              f"Vdd vdd 0 {vdd}",
-             f"Vdtc vdtc 0 {vdd}",
              f"Vload vload 0 {vdd}",
              "",
              "* bias and DAC at the loop's codes, idtc through a sense source",
              dco.code_drivers(band, fine, vdd),
              "Xbias ibias_dco ibias_cmpa ibias_cmpb vref vdd 0 luzrc_bias",
+             "* DTC rail from the regulator on the bias reference, its current through a sense source",
+             "Xldo vref vdtc_ldo vdd vdd 0 luzrc_ldo",
+             "Vdtc vdtc_ldo vdtc 0",
              "Xdac band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 "
              "fine1 fine0 ibias_dco ictl idtc_dac vdd 0 luzrc_dac",
              "Vidtc idtc idtc_dac 0",
@@ -91,13 +96,13 @@ def dtc_text(corner, band, fine, first, waves=None):
              "Xedge edge_n 0 0 vdd vdd edge sky130_fd_sc_hd__inv_2"]
     pins = {f"c{k}": f"code{k}" for k in range(6)}
     pins["cal"] = "cal"
-    pins.update({f"g{k}": f"gain{k}" for k in range(7)})
+    pins.update({f"g{k}": f"gain{k}" for k in range(dtc.GAIN_BITS)})
     for name, bit in control_bits(*first).items():
         lines.append(source(name, f"{name}_n", waves.get(name, level(bit, vdd))))
         lines.append(f"X{name} {name}_n 0 0 vdd vdd {pins[name]} sky130_fd_sc_hd__inv_2")
     lines += ["",
-              "Xdtc edge code5 code4 code3 code2 code1 code0 cal gain6 gain5 gain4 gain3 gain2 "
-              "gain1 gain0 idtc target vdtc 0 luzrc_dtc",
+              "Xdtc edge code5 code4 code3 code2 code1 code0 cal gain8 gain7 gain6 gain5 gain4 "
+              "gain3 gain2 gain1 gain0 idtc target vdtc 0 luzrc_dtc",
               "* two StrongARM clock inputs plus wire",
               f"Cload target 0 {LOAD}",
               "* time marks that hold the step near each edge (see fine_marks)",
@@ -207,7 +212,7 @@ def dtc_chains(corner, band, fine, chains, name, step, expect=None, power_of=Non
         if number == power_of:
             first, last = times[-3], times[-1]
             control += [f"meas tran q_cycles integ i(vdtc) from={first:.9g} to={last:.9g}",
-                        f"let p_dtc = -{vdd} * q_cycles / {last - first:.9g}",
+                        f"let p_dtc = {vdd} * q_cycles / {last - first:.9g}",
                         "echo power = $&p_dtc"]
         text = dtc_text(corner, band, fine, (0, 0, chain.gain), chain_waves(chain, ends, step, vdd))
         # print, unlike echo, gives the delays to numdgt digits
@@ -236,7 +241,7 @@ def pair_chain(temp, gain, first, second, repeats=2):
 
 def end_chains():
     # code 31 rather than 63, which at a trim end may come after edge falls
-    return [pair_chain(TRIM, gain, 0, HALF) for gain in (0, dtc.GAINS - 1)]
+    return [pair_chain(TRIM, gain, 0, HALF) for gain in TRIM_ENDS]
 
 
 def read_pairs(chains, found, points):
@@ -247,14 +252,14 @@ def read_pairs(chains, found, points):
 
 
 def end_delays(points):
-    return [points[TRIM, code, 0, gain] for gain in (0, dtc.GAINS - 1) for code in (0, HALF)]
+    return [points[TRIM, code, 0, gain] for gain in TRIM_ENDS for code in (0, HALF)]
 
 
 def trim_needed(points, eighth):
     """Needed trim at the trim temperature on the line through both trim ends."""
     ends = end_delays(points)
     scales = [(ends[1] - ends[0]) * dtc.CODES / HALF, (ends[3] - ends[2]) * dtc.CODES / HALF]
-    return dtc.trim_line([0, dtc.GAINS - 1], scales, eighth), scales
+    return dtc.trim_line(list(TRIM_ENDS), scales, eighth), scales
 
 
 def expected(points):
@@ -262,7 +267,7 @@ def expected(points):
     at = end_delays(points)
 
     def delay(code, gain):
-        share = gain / (dtc.GAINS - 1)
+        share = (gain - TRIM_ENDS[0]) / (TRIM_ENDS[1] - TRIM_ENDS[0])
         first = at[0] + (at[2] - at[0]) * share
         middle = at[1] + (at[3] - at[1]) * share
         return first + (middle - first) * code / HALF

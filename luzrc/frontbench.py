@@ -30,9 +30,13 @@ SUPPLY_ENDS = (1.71, 1.89)
 # because trtol 3 moved its flips by up to 0.06 ps.
 OPTIONS = ".option method=trap trtol=3 reltol=1e-4"
 DELAY_OPTIONS = ".option method=trap trtol=1 reltol=1e-5"
+# The kick of a 77 kohm filter A moves its crossing by about 1 ps at ss, and
+# at trtol 3 and reltol 1e-4 halving the step changed that by 0.5 ps, so the
+# kick runs take the delay search's setting.
+KICK_OPTIONS = DELAY_OPTIONS
 
 # Filter stand-ins of the delay run: resistor and capacitor of each filter
-STAND_IN = {"a": (180e3, 1.0e-12), "b": (80e3, 2.0e-12)}
+STAND_IN = {"a": (77e3, 2.3e-12), "b": (80e3, 2.0e-12)}
 RAMP_ZERO = 20e-9
 RESET_AT = 5e-9
 SEARCH_SPAN = (-0.3e-9, 0.9e-9)
@@ -129,7 +133,7 @@ def _square(start, rises, high, low, t_drv):
                  (start + t_drv / 2, second), (start + t_drv / 2 + RISE, first), (t_drv, first)])
 
 
-def _circuit(t_drv, target_delays, reference=True):
+def _circuit(t_drv, target_delays, reference=True, options=OPTIONS):
     high, low = f"{{vdd/2+{SWING}}}", f"{{vdd/2-{SWING}}}"
     vdd, zero = "{vdd}", "0"
     drive = "\n".join([
@@ -137,7 +141,7 @@ def _circuit(t_drv, target_delays, reference=True):
         f"vsib sib 0 pwl({_square(EDGE, True, vdd, zero, t_drv)}) r=0",
         f"vsq  sq  0 pwl({_square(EDGE + t_drv / 4, False, vdd, zero, t_drv)}) r=0",
         f"vsqb sqb 0 pwl({_square(EDGE + t_drv / 4, True, vdd, zero, t_drv)}) r=0"])
-    circuit = stimulus(drive, _target(t_drv, target_delays)) + f"{OPTIONS}\n"
+    circuit = stimulus(drive, _target(t_drv, target_delays)) + f"{options}\n"
     if not reference:
         return circuit
     return circuit + f"""* reference: identical filters on ideal rails, loaded by identical preamplifiers
@@ -459,7 +463,7 @@ def _kick_run(corner, name, vdd, delay, stop, steps):
                   f"tran 0.1n {stop:.6e} {KICK_CYCLE * T_DRV:.6e} {step:.4e}", _KICK_VECTORS,
                   f"wrdata {name}_{index}.txt {' '.join(KICK_WAVES[1:])}",
                   f"echo kick_done = {index}"]
-    body = (level + _circuit(T_DRV, target, reference=False) + ".control\n"
+    body = (level + _circuit(T_DRV, target, reference=False, options=KICK_OPTIONS) + ".control\n"
             + "\n".join(lines) + "\n.endc\n")
     run = run_deck(corner, name, body)
     done = run.figures.get("kick_done")
@@ -736,3 +740,146 @@ def delay_runs(corner, name, slopes, conditions, span=SEARCH_SPAN, near=SEARCH_N
             + "\n.endc\n")
     run = run_deck(corner, name, body)
     return read_delays(run.figures, len(conditions), name), run
+
+
+# ------------------------------------------------------------------------------
+# Supply move of the crossings, piece by piece
+# ------------------------------------------------------------------------------
+
+RAIL_LINE = "xref  vref vdrv_hi vdrv_lo vdd vss luzrc_drvref"
+PIECE_CASES = ("bare", "reference", "ideal", "level", "real")
+PIECES = (("filter", None, "bare"),
+          ("load", "bare", "reference"),
+          ("drivers", "reference", "ideal"),
+          ("rail_level", "ideal", "level"),
+          ("ripple", "level", "real"))
+
+
+def ideal_rail_level(text, name, high, low):
+    """The front-end level renamed NAME, with its drive rails replaced by
+    ideal sources at HIGH and LOW (expressions)."""
+    if text.count(RAIL_LINE) != 1 or text.count(".subckt luzrc_frontend ") != 1:
+        raise SpiceError("the front-end level has no single drive-rail instance")
+    body = text[text.index(".subckt luzrc_frontend "):text.index(".ends luzrc_frontend")]
+    body = body.replace(".subckt luzrc_frontend ", f".subckt {name} ")
+    body = body.replace(RAIL_LINE, f"vhi vdrv_hi vss {{{high}}}\nvlo vdrv_lo vss {{{low}}}")
+    return body + f".ends {name}\n"
+
+
+def piece_moves(low, high):
+    """Move of each piece of PIECES between two supplies, from the crossing
+    times of every case of PIECE_CASES at LOW and HIGH, and the preamplifier's
+    move from 'preamp' (its output crossing less its input crossing)."""
+    moves = {}
+    for name, before, after in PIECES:
+        try:
+            ends = [crossing[after] - (crossing[before] if before else 0.0)
+                    for crossing in (low, high)]
+        except KeyError as error:
+            raise SpiceError(f"no crossing for {error} at one supply end") from error
+        moves[name] = ends[1] - ends[0]
+    if "preamp" not in low or "preamp" not in high:
+        raise SpiceError("no preamplifier crossing at one supply end")
+    moves["preamp"] = high["preamp"] - low["preamp"]
+    if not all(np.isfinite(value) for value in moves.values()):
+        raise SpiceError("a piece has no finite move")
+    return moves
+
+
+def _piece_instance(tag, level):
+    return f"""
+xdi{tag}  si  0 0 vstim vstim i{tag}  sky130_fd_sc_hd__inv_2
+xdib{tag} sib 0 0 vstim vstim ib{tag} sky130_fd_sc_hd__inv_2
+xdq{tag}  sq  0 0 vstim vstim q{tag}  sky130_fd_sc_hd__inv_2
+xdqb{tag} sqb 0 0 vstim vstim qb{tag} sky130_fd_sc_hd__inv_2
+xb{tag} ibd{tag} iba{tag} ibb{tag} vr{tag} vfe 0 luzrc_bias
+xd{tag} ibd{tag} ibd{tag} 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1
+xf{tag} i{tag} q{tag} ib{tag} qb{tag} target iba{tag} ibb{tag} vr{tag} dec{tag}_a dec{tag}_b vfe 0 {level}
+"""
+
+
+def _piece_vectors(tag):
+    x = f"xf{tag}" if tag else "xfe"
+    vectors = {f"{tag}hi": f"v({x}.vdrv_hi)", f"{tag}lo": f"v({x}.vdrv_lo)"}
+    for side in "ab":
+        vectors[f"{tag}mid_{side}"] = f"v({x}.d{side}0) - (v({x}.vdrv_hi) + v({x}.vdrv_lo))/2"
+        vectors[f"{tag}diff_{side}"] = f"v({x}.f{side}_p) - v({x}.f{side}_n)"
+        vectors[f"{tag}out_{side}"] = f"v({x}.z{side}_p) - v({x}.z{side}_n)"
+    return vectors
+
+
+BARE_FILTERS = """
+xbppfa rd0 rd1 rd2 rd3 bfa_p bfa_n 0 luzrc_ppf_a
+xbppfb rd0 rd1 rd2 rd3 bfb_p bfb_n 0 luzrc_ppf_b
+xbsubb rd0 rd2 bfb_p bfb_n 0 luzrc_ppf_b_substrate
+"""
+
+
+def _piece_run(corner, name, tag, level, conditions, levels_text):
+    """One run over CONDITIONS (vdd, step, rail high, rail low) with the
+    bench's front end, its reference, bare filters and one front end on the
+    ideal rails of LEVEL."""
+    vectors = {"rmid": "v(rd0) - v(vfe)/2"}
+    for side in "ab":
+        vectors[f"ref_{side}"] = f"v(rf{side}_p) - v(rf{side}_n)"
+        vectors[f"bare_{side}"] = f"v(bf{side}_p) - v(bf{side}_n)"
+    vectors.update(_piece_vectors(""))
+    vectors.update(_piece_vectors(tag))
+    names = ["time"] + list(vectors)
+    lines = []
+    for index, (vdd, step, high, low) in enumerate(conditions):
+        lines += [f"alterparam vdd = {vdd}", f"alterparam rail_high = {high:.6f}",
+                  f"alterparam rail_low = {low:.6f}", "reset",
+                  f"tran 0.1n {(SETTLE + 0.5) * T_DRV:.6e} {SETTLE * T_DRV:.6e} {step:.4e}"]
+        lines += [f"let {key} = {value}" for key, value in vectors.items()]
+        lines += ["set wr_singlescale", f"wrdata {name}_{index}.txt {' '.join(names[1:])}",
+                  f"echo condition_done = {index}"]
+    body = (_circuit(T_DRV, [IDLE_DEG / 360 * T_DRV] * (SETTLE + 1)) + BARE_FILTERS
+            + levels_text + _piece_instance(tag, level)
+            + ".param rail_high = 1.23 rail_low = 0.57\n.control\n" + "\n".join(lines) + "\n.endc\n")
+    run = run_deck(corner, name, body, levels=LEVELS)
+    done = run.figures.get("condition_done")
+    done = done if isinstance(done, list) else [done]
+    if len(done) != len(conditions):
+        raise SpiceError(f"{name}: {len(done)} of {len(conditions)} conditions finished")
+    return [load_table(corner.workdir / f"{name}_{index}.txt", names)
+            for index in range(len(conditions))], run
+
+
+def _piece_crossings(wave, tag, side, start):
+    time = wave["time"]
+    _, real, slope = crossing_after_d0(time, wave[f"mid_{side}"], wave[f"diff_{side}"], start)
+    _, out, _ = crossing_after_d0(time, wave[f"mid_{side}"], wave[f"out_{side}"], start)
+    _, ideal, _ = crossing_after_d0(time, wave[f"{tag}mid_{side}"], wave[f"{tag}diff_{side}"], start)
+    _, reference, _ = crossing_after_d0(time, wave["rmid"], wave[f"ref_{side}"], start)
+    _, bare, _ = crossing_after_d0(time, wave["rmid"], wave[f"bare_{side}"], start)
+    return {"real": real, "preamp": out - real, "ideal": ideal, "reference": reference,
+            "bare": bare, "slope": slope}
+
+
+def piece_runs(corner, name, steps):
+    """Crossings of every case of PIECE_CASES at both supply ends, at each
+    step of STEPS: a first run with rails at VDD/2 +- SWING, a second with
+    rails at the mean levels that luzrc_drvref gave in the first."""
+    text = (LEVELS_DIR / LEVELS[0]).read_text()
+    start = SETTLE * T_DRV
+    conditions = [(vdd, step) for step in steps for vdd in SUPPLY_ENDS]
+    nominal = [(vdd, step, vdd / 2 + SWING, vdd / 2 - SWING) for vdd, step in conditions]
+    ideal = ideal_rail_level(text, "luzrc_frontend_ideal", "rail_high", "rail_low")
+    first, run_ideal = _piece_run(corner, f"{name}_ideal", "i", "luzrc_frontend_ideal",
+                                  nominal, ideal)
+    sel = [wave["time"] >= start for wave in first]
+    levels = [(vdd, step, time_mean(wave["time"][keep], wave["hi"][keep]),
+               time_mean(wave["time"][keep], wave["lo"][keep]))
+              for (vdd, step), wave, keep in zip(conditions, first, sel)]
+    second, run_level = _piece_run(corner, f"{name}_level", "l", "luzrc_frontend_ideal",
+                                   levels, ideal)
+    results = []
+    for index, (vdd, step) in enumerate(conditions):
+        crossing = {}
+        for side in "ab":
+            found = _piece_crossings(first[index], "i", side, start)
+            found["level"] = _piece_crossings(second[index], "l", side, start)["ideal"]
+            crossing[side] = found
+        results.append((vdd, step, levels[index][2], levels[index][3], crossing))
+    return results, (run_ideal, run_level)

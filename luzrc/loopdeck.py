@@ -2,15 +2,19 @@
 # loopdeck.py     closed-loop and target-path decks of luzrc
 # ==============================================================================
 
+import re
 from dataclasses import dataclass
 
+from luzrc import dtc
 from luzrc.ngspice import ROOT
 
 COSIM = ROOT / "build" / "rtl" / "luzrc_cosim.so"
+COSIM_PORTS = ROOT / "rtl" / "rtl.mk"
 F_DCO = 28e6
 T_DRIVE = 32 / F_DCO
 CODES = 16384
 STEP = 0.18e-9
+GAIN_BITS = (dtc.GAINS - 1).bit_length()
 
 # analog control bits in luzrc_analog's port order
 CONTROL = ([f"band{b}" for b in range(4, -1, -1)]
@@ -19,10 +23,10 @@ CONTROL = ([f"band{b}" for b in range(4, -1, -1)]
            + [f"sel_ph{b}" for b in range(2, -1, -1)]
            + [f"dtc_code{b}" for b in range(5, -1, -1)]
            + ["dtc_cal"]
-           + [f"dtc_gain{b}" for b in range(6, -1, -1)])
+           + [f"dtc_gain{b}" for b in range(GAIN_BITS - 1, -1, -1)])
 
 # d_cosim outputs, in the wrapper's order (see rtl/luzrc_cosim.sv)
-OUTPUTS = (CONTROL[:37]
+OUTPUTS = (CONTROL
            + ["locked", "reg_ack"] + [f"reg_rdata{b}" for b in range(15, -1, -1)]
            + [f"gear{b}" for b in range(2, -1, -1)] + ["parity"]
            + [f"state{b}" for b in range(3, -1, -1)]
@@ -67,19 +71,43 @@ class Preset:
     fine: int
     theta_a: int
     phase_b: int
-    gain: int = 64
+    gain: int = dtc.GAINS // 2
     gear: int = 8
     gear_hold: bool = False
 
     def check(self):
         limits = {"band": (self.band, 31), "fine": (self.fine, 1023),
                   "theta_a": (self.theta_a, CODES - 1), "phase_b": (self.phase_b, CODES - 1),
-                  "gain": (self.gain, 127)}
+                  "gain": (self.gain, dtc.GAINS - 1)}
         for name, (value, top) in limits.items():
             if not 0 <= value <= top:
                 raise ValueError(f"preset {name} = {value} lies outside 0..{top}")
         if self.gear not in GEARS:
             raise ValueError(f"preset gear {self.gear} is not one of {sorted(GEARS)}")
+
+
+def cosim_widths(makefile=COSIM_PORTS) -> tuple:
+    """The d_cosim input and output bit counts that rtl.mk documents for the
+    wrapper."""
+    text = makefile.read_text()
+    counts = []
+    for name in ("RTL_COSIM_INPUTS", "RTL_COSIM_OUTPUTS"):
+        match = re.search(rf"^{name}\s*:=(.*)$", text, re.M)
+        ports = re.findall(r"\w+:(\d+)", match.group(1)) if match else []
+        if not ports:
+            raise ValueError(f"no {name} list in {makefile}")
+        counts.append(sum(int(top) + 1 for top in ports))
+    return tuple(counts)
+
+
+# d_cosim maps bits by position and does not compare counts, so a list of
+# the wrong length shifts every later port without an error.
+def check_ports(inputs, outputs, makefile=COSIM_PORTS):
+    """Raise unless the bit lists match the wrapper's port widths."""
+    wanted = cosim_widths(makefile)
+    if (len(inputs), len(outputs)) != wanted:
+        raise ValueError(f"d_cosim lists of {len(inputs)} inputs and {len(outputs)} outputs, "
+                         f"the wrapper has {wanted[0]} and {wanted[1]} (dtc.GAINS = {dtc.GAINS})")
 
 
 def _bits(value, width):
@@ -93,11 +121,11 @@ def logic_inputs(preset: Preset):
             + ["d_lo"] * 6 + ["d_lo"] * 16
             + ["d_hi", "d_hi" if preset.gear_hold else "d_lo"]
             + _bits(GEARS[preset.gear], 3) + _bits(preset.band, 5)
-            + _bits(preset.fine, 10) + _bits(preset.gain, 7)
+            + _bits(preset.fine, 10) + _bits(preset.gain, GAIN_BITS)
             + _bits(preset.theta_a, 14) + _bits(preset.phase_b, 14))
 
 
-def code_values(band: int, fine: int, theta: int, gain: int = 64) -> dict:
+def code_values(band: int, fine: int, theta: int, gain: int = dtc.GAINS // 2) -> dict:
     """Each analog control bit for fixed codes; the calibration unit off."""
     Preset(band, fine, theta, theta, gain).check()
     values = {f"band{b}": (band >> b) & 1 for b in range(5)}
@@ -105,7 +133,7 @@ def code_values(band: int, fine: int, theta: int, gain: int = 64) -> dict:
     values.update({f"sel_st{b}": (theta >> (9 + b)) & 1 for b in range(5)})
     values.update({f"sel_ph{b}": (theta >> (6 + b)) & 1 for b in range(3)})
     values.update({f"dtc_code{b}": (theta >> b) & 1 for b in range(6)})
-    values.update({f"dtc_gain{b}": (gain >> b) & 1 for b in range(7)})
+    values.update({f"dtc_gain{b}": (gain >> b) & 1 for b in range(GAIN_BITS)})
     values["dtc_cal"] = 0
     return values
 
@@ -149,7 +177,7 @@ def _divider_start():
 
 
 def path_deck(band: int, fine: int, theta: int, cycles: float, wave: str, probes=(),
-              maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = 64,
+              maxstep: float = STEP, trtol: float = 1, behavioural=None, gain: int = dtc.GAINS // 2,
               reltol: float = None) -> str:
     """Every analog block at fixed codes, each bit from a DC level through a
     kit inverter (pairs merged), for CYCLES drive cycles; no logic in the deck. The
@@ -195,6 +223,7 @@ def deck(preset: Preset, cycles: float, vcd: str, wave: str, behavioural=None,
         raise ValueError("a closed-loop run needs at least 2 drive cycles")
     if preset_cycles not in (1, 2):
         raise ValueError(f"preset_cycles must be 1 or 2, got {preset_cycles}")
+    check_ports(logic_inputs(preset), OUTPUTS)
     boot = ["0 0"]
     for start in BOOT_PULSES[:len(BOOT_PULSES) + 1 - preset_cycles]:
         boot += [f"{start:.4g} 0", f"{start + 0.1e-9:.4g} {{vdd}}",

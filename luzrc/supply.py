@@ -544,6 +544,8 @@ class Shift:
     path_ppm: float
     log_f_low: float
     log_f_high: float
+    rounding_low_ppm: float = float("nan")
+    rounding_high_ppm: float = float("nan")
 
     @property
     def shift_ppm(self) -> float:
@@ -578,17 +580,18 @@ def supply_shift(low: Point, high: Point, slope: float, f0: float = F_DCO) -> Sh
         point = Point(**{**low.__dict__, **changes})
         return _ppm(lock_log_f(point, slope, c0, f0) - log_low)
 
-    spread = 0.0
+    spreads = []
     for point, log_f in ((low, log_low), (high, log_high)):
         gain_a, gain_b = point.gains(log_f, f0)
         loop = 1 - slope * gain_b / gain_a
         if gain_a <= 0 or loop <= 0:
             raise ValueError("the target follows B faster than A moves: no stable lock")
-        spread += 0.5 / (loop * gain_a)
-    return Shift(continuous_ppm=continuous, rounding_ppm=spread * 1e6,
+        spreads.append(0.5 / (loop * gain_a) * 1e6)
+    return Shift(continuous_ppm=continuous, rounding_ppm=sum(spreads),
                  a_ppm=moved(t_a=high.t_a), b_ppm=moved(t_b=high.t_b),
                  path_ppm=moved(offset=high.offset),
-                 log_f_low=log_low, log_f_high=log_high)
+                 log_f_low=log_low, log_f_high=log_high,
+                 rounding_low_ppm=spreads[0], rounding_high_ppm=spreads[1])
 
 
 def crossing_bound(low: Point, high: Point, slope: float, moves: dict,
@@ -624,3 +627,106 @@ def halving_check(shift_ppm: float, halved_ppm: float, limit_ppm: float) -> tupl
         raise SpiceError(f"halving the time step moved shift_ppm by {moved:.1f} ppm, "
                          f"over a tenth of its margin ({allowed:.1f} ppm)")
     return moved, allowed
+
+
+# ------------------------------------------------------------------------------
+# Accounting of the shift
+# ------------------------------------------------------------------------------
+
+# The parts are each computed with one input moved alone, so their sum
+# misses the continuous move by the small cross terms only.
+SUM_SHARE = 0.02
+SUM_FLOOR = 2.0
+
+
+def accounting(low: Point, high: Point, shift: Shift) -> dict:
+    """Every part of the shift: the moves of A, B and the path in ps, the
+    common shift (the crossings' common move against the target, positive
+    when the crossings move later) and A against B, with the lock point's
+    parts in ppm."""
+    moves = {name: (getattr(high, key) - getattr(low, key)) * 1e12
+             for name, key in (("a", "t_a"), ("b", "t_b"), ("path", "offset"))}
+    return {"shift_ppm": shift.shift_ppm,
+            "continuous_ppm": shift.continuous_ppm,
+            "a_part_ppm": shift.a_ppm,
+            "b_part_ppm": shift.b_ppm,
+            "path_part_ppm": shift.path_ppm,
+            "rounding_ppm": shift.rounding_ppm,
+            "rounding_low_ppm": shift.rounding_low_ppm,
+            "rounding_high_ppm": shift.rounding_high_ppm,
+            "a_move_ps": moves["a"],
+            "b_move_ps": moves["b"],
+            "path_move_ps": moves["path"],
+            "common_ps": (moves["a"] + moves["b"]) / 2 - moves["path"],
+            "a_against_b_ps": moves["a"] - moves["b"]}
+
+
+def accounting_check(parts: dict) -> None:
+    """Raise unless the parts add up: A, B and the path to the continuous
+    move, that and both roundings to the shift, the moves to the common
+    shift and to A against B, and each part in the sense of its move (a
+    later A crossing lowers the lock point, a later B crossing or target
+    path raises it)."""
+    need = ["shift_ppm", "continuous_ppm", "a_part_ppm", "b_part_ppm", "path_part_ppm",
+            "rounding_ppm", "rounding_low_ppm", "rounding_high_ppm", "a_move_ps", "b_move_ps",
+            "path_move_ps", "common_ps", "a_against_b_ps"]
+    missing = [name for name in need if name not in parts]
+    if missing:
+        raise ValueError("accounting lacks " + ", ".join(missing))
+    values = {name: float(parts[name]) for name in need}
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError("accounting figures are not finite: " + ", ".join(bad))
+
+    ppm = [values[f"{name}_part_ppm"] for name in ("a", "b", "path")]
+    if abs(sum(ppm) - values["continuous_ppm"]) > SUM_SHARE * sum(map(abs, ppm)) + SUM_FLOOR:
+        raise ValueError(f"the parts add to {sum(ppm):.1f} ppm, the continuous move is "
+                         f"{values['continuous_ppm']:.1f} ppm")
+    if values["rounding_low_ppm"] < 0 or values["rounding_high_ppm"] < 0:
+        raise ValueError("a rounding is negative")
+    rounding = values["rounding_low_ppm"] + values["rounding_high_ppm"]
+    if abs(rounding - values["rounding_ppm"]) > 0.01:
+        raise ValueError(f"the roundings add to {rounding:.2f} ppm, not "
+                         f"{values['rounding_ppm']:.2f} ppm")
+    total = abs(values["continuous_ppm"]) + rounding
+    if abs(total - values["shift_ppm"]) > 0.01:
+        raise ValueError(f"continuous move and roundings give {total:.2f} ppm, the shift is "
+                         f"{values['shift_ppm']:.2f} ppm")
+    common = (values["a_move_ps"] + values["b_move_ps"]) / 2 - values["path_move_ps"]
+    if abs(common - values["common_ps"]) > 0.01:
+        raise ValueError(f"the moves give a common shift of {common:.2f} ps, not "
+                         f"{values['common_ps']:.2f} ps")
+    if abs(values["a_move_ps"] - values["b_move_ps"] - values["a_against_b_ps"]) > 0.01:
+        raise ValueError("A against B is not A's move less B's")
+    for name, sense in (("a", -1), ("b", 1), ("path", 1)):
+        move, part = values[f"{name}_move_ps"], values[f"{name}_part_ppm"]
+        if abs(move) > 0.5 and abs(part) > 1 and math.copysign(1, part) != sense * math.copysign(1, move):
+            raise ValueError(f"{name}'s part of {part:.1f} ppm has the wrong sense for its move "
+                             f"of {move:.2f} ps")
+
+
+# ------------------------------------------------------------------------------
+# Target code of A
+# ------------------------------------------------------------------------------
+
+def place_code(t_a: float, delay, selector_offset: float, f_dco: float = F_DCO,
+               dtc_codes: int = 64) -> int:
+    """The target code whose edge lands nearest T_A after d0: selector steps
+    of T_DCO/8 each, the selector's offset, and DELAY(code) of the DTC."""
+    values = (t_a, selector_offset, f_dco)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values) \
+            or not t_a > 0 or not f_dco > 0:
+        raise ValueError(f"code placement needs a crossing time, got {values}")
+    code_time = DIVIDE / f_dco / CODES
+    first = int(round((t_a - selector_offset - delay(0)) / code_time))
+    best, miss = None, math.inf
+    for code in range(max(first - 2 * dtc_codes, 0), min(first + 2 * dtc_codes, CODES - 1) + 1):
+        edge = ((code // dtc_codes) * dtc_codes * code_time + selector_offset
+                + delay(code % dtc_codes))
+        if not math.isfinite(edge):
+            raise ValueError(f"the DTC's delay at code {code % dtc_codes} is not finite")
+        if abs(edge - t_a) < miss:
+            best, miss = code, abs(edge - t_a)
+    if best is None:
+        raise ValueError(f"no target code lies near {t_a:.4g} s")
+    return best

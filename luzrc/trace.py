@@ -145,17 +145,6 @@ def _rows(rows, keep) -> dict:
     return {name: np.asarray(values)[keep] for name, values in rows.items()}
 
 
-def after_load(rows) -> dict:
-    """The rows after the edge that loaded the preset (the first in TRACK)."""
-    state = np.asarray(rows["state"])
-    loaded = np.flatnonzero(state == TRACK)
-    if not len(loaded):
-        raise ValueError("the logic never loaded its preset (no edge in TRACK)")
-    keep = np.zeros(len(state), bool)
-    keep[loaded[0] + 1:] = True
-    return _rows(rows, keep)
-
-
 def from_load(rows) -> dict:
     """The rows from the edge that loaded the preset (the first in TRACK) on,
     that edge first, so that drive cycle k runs from row k to row k + 1."""
@@ -166,6 +155,12 @@ def from_load(rows) -> dict:
     keep = np.zeros(len(state), bool)
     keep[loaded[0]:] = True
     return _rows(rows, keep)
+
+
+def after_load(rows) -> dict:
+    """The rows after the edge that loaded the preset (the first in TRACK)."""
+    loaded = from_load(rows)
+    return {name: values[1:] for name, values in loaded.items()}
 
 
 def a_updates(rows) -> dict:
@@ -381,15 +376,10 @@ def reversal_check(a_rows, by=5, within=1, toward=0) -> dict:
             "after_within": bool(np.all(np.abs(fine[first:] - turned_at) <= within))}
 
 
-def fitted_threshold(decisions, times, uncertainty) -> tuple:
-    """One threshold in crossing-to-target time fitted to a channel's
-    decisions: the midpoint between the latest time decided 0 and the
-    earliest decided 1, each first moved toward the other kind by its own
-    uncertainty, so that a cycle known less well pulls the threshold less.
-    With one uncertainty for all this is the plain midpoint. Returns
-    (threshold, sense); SENSE holds with decisions of both kinds whose moved
-    times do not overlap. Decisions with a missing time or uncertainty are
-    left out."""
+def threshold_bracket(decisions, times, uncertainty) -> tuple:
+    """The latest time decided 0 and the earliest decided 1, each moved away
+    from the other kind by its own uncertainty; (NaN, NaN) without decisions
+    of both kinds. Decisions with a missing time or uncertainty are left out."""
     decisions = np.asarray(decisions, int)
     times = np.asarray(times, float)
     uncertainty = np.broadcast_to(np.asarray(uncertainty, float), times.shape)
@@ -398,9 +388,20 @@ def fitted_threshold(decisions, times, uncertainty) -> tuple:
     known = np.isfinite(times) & np.isfinite(uncertainty)
     low, high = known & (decisions == 0), known & (decisions == 1)
     if not np.any(low) or not np.any(high):
+        return np.nan, np.nan
+    return (float(np.max(times[low] - uncertainty[low])),
+            float(np.min(times[high] + uncertainty[high])))
+
+
+def fitted_threshold(decisions, times, uncertainty) -> tuple:
+    """One threshold in crossing-to-target time fitted to a channel's
+    decisions: the midpoint of threshold_bracket, so that a cycle known less
+    well pulls the threshold less. With one uncertainty for all this is the
+    plain midpoint. Returns (threshold, sense); SENSE holds with decisions of
+    both kinds whose moved times do not overlap."""
+    latest, earliest = threshold_bracket(decisions, times, uncertainty)
+    if not (np.isfinite(latest) and np.isfinite(earliest)):
         return np.nan, False
-    latest = float(np.max(times[low] - uncertainty[low]))
-    earliest = float(np.min(times[high] + uncertainty[high]))
     return (latest + earliest) / 2, bool(latest <= earliest)
 
 

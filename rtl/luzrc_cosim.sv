@@ -23,9 +23,9 @@
 //   31     3       preset_gear[2:0]        gear index, 0 for 32 steps to 5 for 1
 //   34     5       preset_band[4:0]
 //   39     10      preset_fine[9:0]
-//   49     7       preset_gain[6:0]
-//   56     14      preset_theta[13:0]
-//   70     14      preset_phase_b[13:0]
+//   49     9       preset_gain[8:0]
+//   58     14      preset_theta[13:0]
+//   72     14      preset_phase_b[13:0]
 //
 //   d_out  bits    signal
 //   0      5       band[4:0]
@@ -34,16 +34,16 @@
 //   20     3       sel_ph[2:0]
 //   23     6       dtc_code[5:0]
 //   29     1       dtc_cal
-//   30     7       dtc_gain[6:0]
-//   37     1       locked
-//   38     1       reg_ack
-//   39     16      reg_rdata[15:0]
-//   55     3       gear[2:0]
-//   58     1       parity                  1 while B's code is applied
-//   59     4       state[3:0]
-//   63     14      theta_a[13:0]
-//   77     14      phase_b[13:0]
-//   91     14      phase_b_average[13:0]
+//   30     9       dtc_gain[8:0]
+//   39     1       locked
+//   40     1       reg_ack
+//   41     16      reg_rdata[15:0]
+//   57     3       gear[2:0]
+//   60     1       parity                  1 while B's code is applied
+//   61     4       state[3:0]
+//   65     14      theta_a[13:0]
+//   79     14      phase_b[13:0]
+//   93     14      phase_b_average[13:0]
 //
 // The logic is clocked by clk_drv XOR boot, so each boot pulse gives one
 // rising edge whatever level clk_drv holds. The model starts with every flop
@@ -55,10 +55,10 @@
 
 module luzrc_cosim (
   input  logic [28:0] control_in,
-  input  logic [26:0] preset_in,
+  input  logic [28:0] preset_in,
   input  logic [27:0] preset_codes_in,
   output logic [28:0] codes_out,
-  output logic [25:0] status_out,
+  output logic [27:0] status_out,
   output logic [21:0] loop_out,
   output logic [27:0] phase_out
 );
@@ -82,7 +82,7 @@ module luzrc_cosim (
   logic [2:0]  preset_gear;
   logic [4:0]  preset_band;
   logic [9:0]  preset_fine;
-  logic [6:0]  preset_gain;
+  logic [8:0]  preset_gain;
   logic [13:0] preset_theta;
   logic [13:0] preset_phase_b;
 
@@ -101,7 +101,7 @@ module luzrc_cosim (
   logic [2:0]  sel_ph;
   logic [5:0]  dtc_code;
   logic        dtc_cal;
-  logic [6:0]  dtc_gain;
+  logic [8:0]  dtc_gain;
   logic        locked;
   logic        reg_ack;
   logic [15:0] reg_rdata;

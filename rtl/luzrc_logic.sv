@@ -20,7 +20,7 @@ module luzrc_logic (
   input  logic [2:0]  preset_gear,
   input  logic [4:0]  preset_band,
   input  logic [9:0]  preset_fine,
-  input  logic [6:0]  preset_gain,
+  input  logic [8:0]  preset_gain,
   input  logic [13:0] preset_theta,
   input  logic [13:0] preset_phase_b,
 
@@ -30,7 +30,7 @@ module luzrc_logic (
   output logic [2:0]  sel_ph,
   output logic [5:0]  dtc_code,
   output logic        dtc_cal,
-  output logic [6:0]  dtc_gain,
+  output logic [8:0]  dtc_gain,
   output logic        locked,
 
   output logic [2:0]  gear,
@@ -115,8 +115,10 @@ module luzrc_logic (
   logic        b_range;
   logic [9:0]  band_step;
   logic [21:0] average_b;
-  logic [6:0]  gain_lower;
-  logic [6:0]  gain_upper;
+  logic [8:0]  gain_lower;
+  logic [8:0]  gain_upper;
+  logic [13:0] gain_reading;
+  logic [15:0] drift_slope;
 
   luzrc_regs regs (
     .clk             (clk_drv),
@@ -148,6 +150,7 @@ module luzrc_logic (
     .dtc_gain        (dtc_gain),
     .gain_lower      (gain_lower),
     .gain_upper      (gain_upper),
+    .gain_reading    (gain_reading),
     .band_step       (band_step),
     .enable          (enable),
     .restart         (restart),
@@ -161,6 +164,7 @@ module luzrc_logic (
     .a1              (a1),
     .c0              (c0),
     .c1              (c1),
+    .drift_slope     (drift_slope),
     .start_gear      (start_gear),
     .relock_gear     (relock_gear),
     .lock_tolerance  (lock_tolerance),
@@ -361,7 +365,7 @@ module luzrc_logic (
   // ---------------------------------------------------------------------------
 
   // A DTC_GAIN write or a preset loads both boundary results, so the gain
-  // in use is the loaded value at every θ_A.
+  // in use is the loaded value at every θ_A until the B reading moves.
   luzrc_dtc_cal dtc_cal_loop (
     .clk            (clk_drv),
     .rst_n          (rst_sync_n),
@@ -376,11 +380,15 @@ module luzrc_logic (
     .keep_upper     (gain_keep_upper),
     .base           (cal_base),
     .theta          (theta_a),
+    .reading        (phase_b_average),
+    .drift_slope    (drift_slope),
     .load           (preset_load || write_gain),
-    .load_gain      (preset_load ? preset_gain : write_data[6:0]),
+    .load_gain      (preset_load ? preset_gain : write_data[8:0]),
+    .load_reading   (preset_load ? preset_phase_b : phase_b_average),
     .gain           (dtc_gain),
     .gain_lower     (gain_lower),
     .gain_upper     (gain_upper),
+    .cal_reading    (gain_reading),
     .done           (gain_done),
     .fail           (gain_fail)
   );

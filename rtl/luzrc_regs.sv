@@ -32,9 +32,10 @@ module luzrc_regs (
   input  logic [13:0] theta,
   input  logic [13:0] phase_b,
   input  logic [21:0] average_b,
-  input  logic [6:0]  dtc_gain,
-  input  logic [6:0]  gain_lower,
-  input  logic [6:0]  gain_upper,
+  input  logic [8:0]  dtc_gain,
+  input  logic [8:0]  gain_lower,
+  input  logic [8:0]  gain_upper,
+  input  logic [13:0] gain_reading,
   input  logic [9:0]  band_step,
 
   output logic        enable,
@@ -49,6 +50,7 @@ module luzrc_regs (
   output logic [15:0] a1,
   output logic [15:0] c0,
   output logic [15:0] c1,
+  output logic [15:0] drift_slope,
   output logic [2:0]  start_gear,
   output logic [2:0]  relock_gear,
   output logic [3:0]  lock_tolerance,
@@ -87,6 +89,8 @@ module luzrc_regs (
   localparam logic [5:0] LOSS           = 6'h10;
   localparam logic [5:0] DTC_GAIN_LOWER = 6'h11;
   localparam logic [5:0] DTC_GAIN_UPPER = 6'h12;
+  localparam logic [5:0] DTC_GAIN_SLOPE = 6'h13;
+  localparam logic [5:0] DTC_GAIN_B     = 6'h14;
 
   localparam logic [2:0] GEAR_ONE       = 3'd5;
 
@@ -126,7 +130,7 @@ module luzrc_regs (
       B_PHASE:        read_value = {2'd0, phase_b};
       B_AVERAGE:      read_value = {2'd0, average_b[21:8]};
       B_FRACT:        read_value = {8'd0, average_b[7:0]};
-      DTC_GAIN:       read_value = {9'd0, dtc_gain};
+      DTC_GAIN:       read_value = {7'd0, dtc_gain};
       BAND_STEP:      read_value = {6'd0, band_step};
       TRIM_A0:        read_value = a0;
       TRIM_A1:        read_value = a1;
@@ -135,8 +139,10 @@ module luzrc_regs (
       GEARS:          read_value = {9'd0, relock_gear, 1'b0, start_gear};
       LOCK:           read_value = {7'd0, lock_updates, lock_tolerance};
       LOSS:           read_value = {1'b0, loss_updates, 2'd0, loss_threshold};
-      DTC_GAIN_LOWER: read_value = {9'd0, gain_lower};
-      DTC_GAIN_UPPER: read_value = {9'd0, gain_upper};
+      DTC_GAIN_LOWER: read_value = {7'd0, gain_lower};
+      DTC_GAIN_UPPER: read_value = {7'd0, gain_upper};
+      DTC_GAIN_SLOPE: read_value = drift_slope;
+      DTC_GAIN_B:     read_value = {2'd0, gain_reading};
       default:        read_value = 16'd0;
     endcase
   end
@@ -165,6 +171,7 @@ module luzrc_regs (
       a1              <= 16'h4000;
       c0              <= 16'h0000;
       c1              <= 16'h4000;
+      drift_slope     <= 16'h0000;
       start_gear      <= 3'd0;
       relock_gear     <= 3'd2;
       lock_tolerance  <= 4'd6;
@@ -223,6 +230,7 @@ module luzrc_regs (
           TRIM_A1: begin a1 <= reg_wdata; trim_written <= 1'b1; end
           TRIM_C0: begin c0 <= reg_wdata; trim_written <= 1'b1; end
           TRIM_C1: begin c1 <= reg_wdata; trim_written <= 1'b1; end
+          DTC_GAIN_SLOPE: drift_slope <= reg_wdata;
           // an index above gear 1 would give a zero step, so such a write
           // is refused whole
           GEARS: begin

@@ -22,8 +22,8 @@ RTL_CORE := $(addprefix $(RTL_DIR)/, \
 RTL_COSIM := $(RTL_CORE) $(RTL_DIR)/luzrc_cosim.sv
 
 # Port order that the d_cosim bit lists in the benches rely on
-RTL_COSIM_INPUTS  := control_in:28 preset_in:26 preset_codes_in:27
-RTL_COSIM_OUTPUTS := codes_out:28 status_out:25 loop_out:21 phase_out:27
+RTL_COSIM_INPUTS  := control_in:28 preset_in:28 preset_codes_in:27
+RTL_COSIM_OUTPUTS := codes_out:28 status_out:27 loop_out:21 phase_out:27
 
 .PHONY: rtl rtl-lint
 

@@ -65,15 +65,15 @@ def test_transfer_rejects_garbled_input(delays):
 # ------------------------------------------------------------------------------
 
 def test_trim_room_from_either_end():
-    assert dtc.trim_room_pct(63.5) == pytest.approx(50)
-    assert dtc.trim_room_pct(5) == pytest.approx(5 / 127 * 100)
-    assert dtc.trim_room_pct(122) == pytest.approx(5 / 127 * 100)
-    assert dtc.trim_room_pct(4) < 4
+    assert dtc.trim_room_pct(255.5) == pytest.approx(50)
+    assert dtc.trim_room_pct(5) == pytest.approx(5 / 511 * 100)
+    assert dtc.trim_room_pct(506) == pytest.approx(5 / 511 * 100)
+    assert dtc.trim_room_pct(20) < 4 < dtc.trim_room_pct(21)
 
 
 def test_trim_room_outside_the_range_is_negative():
-    assert dtc.trim_room_pct(-12.7) == pytest.approx(-10)
-    assert dtc.trim_room_pct(139.7) == pytest.approx(-10)
+    assert dtc.trim_room_pct(-51.1) == pytest.approx(-10)
+    assert dtc.trim_room_pct(562.1) == pytest.approx(-10)
     with pytest.raises(ValueError):
         dtc.trim_room_pct("x")
 
@@ -186,6 +186,38 @@ def test_first_edge_rejects_garbled_input(pairs, held):
 
 
 # ------------------------------------------------------------------------------
+# Fixed delay against the supply
+# ------------------------------------------------------------------------------
+
+def test_supply_move_of_a_known_shift():
+    cases = {27.0: ([7.551e-9, 7.553e-9], [7.530e-9, 7.532e-9])}
+    result = dtc.supply_move(cases)
+    assert result["worst"] == pytest.approx(21e-12, rel=1e-6)
+    assert result["case"] == 27.0
+
+
+def test_supply_move_picks_the_worse_case_in_either_order():
+    small = ([8.000e-9], [8.010e-9])
+    large = ([9.050e-9], [9.000e-9])
+    assert dtc.supply_move({85.0: small, -40.0: large}) == {"worst": pytest.approx(50e-12), "case": -40.0}
+    assert dtc.supply_move({-40.0: large, 85.0: small}) == {"worst": pytest.approx(50e-12), "case": -40.0}
+    assert dtc.supply_move({85.0: large[::-1], -40.0: small})["case"] == 85.0
+
+
+def test_supply_move_of_the_unregulated_dtc_fails_the_limit():
+    # 7,551 ps at 1.71 V and 7,046 ps at 1.89 V on the supply itself
+    assert dtc.supply_move({27.0: ([7.551e-9], [7.046e-9])})["worst"] * 1e12 > 40
+
+
+@pytest.mark.parametrize("cases", [{}, {27.0: ([8e-9],)}, {27.0: ([8e-9], [])},
+                                   {27.0: ([8e-9], [math.nan])}, {27.0: ([8e-9], [-8e-9])},
+                                   {27.0: ([8e-9], "x")}, {27.0: None}])
+def test_supply_move_rejects_garbled_input(cases):
+    with pytest.raises(ValueError):
+        dtc.supply_move(cases)
+
+
+# ------------------------------------------------------------------------------
 # Bias current
 # ------------------------------------------------------------------------------
 
@@ -275,6 +307,24 @@ def test_every_inverter_rail_of_the_deck_has_a_source():
     assert _unsourced_rails(text) == set()
 
 
+def test_dtc_rail_comes_from_the_regulator_on_the_bias_reference():
+    from types import SimpleNamespace
+    text = dtcdeck.dtc_text(SimpleNamespace(vdd=1.71), 9, 636, (0, 0, 64))
+    regulator = [line.split() for line in text.splitlines() if line.startswith("Xldo")]
+    assert regulator == [["Xldo", "vref", "vdtc_ldo", "vdd", "vdd", "0", "luzrc_ldo"]]
+    assert "Vdtc vdtc_ldo vdtc 0" in text.splitlines()
+    assert not any(line.split()[:3] == ["Vdtc", "vdtc", "0"] for line in text.splitlines())
+    dtc_line = next(line for line in text.splitlines() if line.startswith("Xdtc"))
+    assert dtc_line.split()[-3:] == ["vdtc", "0", "luzrc_dtc"]
+    assert len(dtc_line.split()) == 1 + 8 + dtc.GAIN_BITS + 4 + 1
+
+
+def test_gain_bits_reach_every_gain_pin():
+    bits = dtcdeck.control_bits(5, 1, dtc.GAINS - 2)
+    assert [bits[f"g{k}"] for k in range(dtc.GAIN_BITS)] == [0] + [1] * (dtc.GAIN_BITS - 1)
+    assert sum(bits[f"c{k}"] << k for k in range(6)) == 5 and bits["cal"] == 1
+
+
 def test_a_deck_without_the_code_rail_source_is_found():
     from types import SimpleNamespace
     text = dtcdeck.dtc_text(SimpleNamespace(vdd=1.8), 9, 636, (0, 0, 64))
@@ -342,6 +392,33 @@ def test_edge_delays_refuse_a_missed_or_swapped_target_edge(broken):
         figures["delay_0_0"] = [8.1e-9]
     with pytest.raises(SpiceError):
         dtcdeck.edge_delays(figures, 0, chain)
+
+
+def test_supply_chains_hold_code_zero_and_read_from_the_third_edge():
+    bench = _bench()
+    chain = bench.supply_chain(-40.0, 83)
+    assert chain.codes == ((0, 0),) * (dtcdeck.LEAD + 2) and chain.gain == 83
+    assert dtcdeck.LEAD == 2
+    assert bench.SUPPLIES == (1.71, 1.89)
+
+
+def test_supply_delay_is_judged_in_the_halving_check():
+    bench = _bench()
+    assert bench.LIMITS["supply_delay_ps"] == (None, 40.0)
+    assert dtc.halving_ok(22.0, 22.5, *bench.LIMITS["supply_delay_ps"])
+    assert not dtc.halving_ok(22.0, 24.0, *bench.LIMITS["supply_delay_ps"])
+
+
+def test_trim_line_ends_keep_the_ss_delay_inside_the_edge():
+    assert dtcdeck.TRIM_ENDS == (0, 192)
+    points = {(27.0, code, 0, gain): 8e-9 + gain * 20e-12 + code * (60e-12 + gain * 0.1e-12)
+              for gain in dtcdeck.TRIM_ENDS for code in (0, dtcdeck.HALF)}
+    needed, scales = dtcdeck.trim_needed(points, 64 * (60e-12 + 100 * 0.1e-12))
+    assert needed == pytest.approx(100)
+    assert scales[1] > scales[0]
+    delay = dtcdeck.expected(points)
+    assert delay(0, 96) == pytest.approx(8e-9 + 96 * 20e-12)
+    assert delay(dtcdeck.HALF, 384) == pytest.approx(8e-9 + 384 * 20e-12 + 31 * (60e-12 + 38.4e-12))
 
 
 def test_memory_reads_only_edges_after_the_lead():

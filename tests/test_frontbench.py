@@ -425,3 +425,74 @@ def test_kickback_rows_hold_moves_to_5_ps():
     figure = abs(move) * 1e12
     assert figure > limits["frontend.kickback_a_ps"]
     assert fb.step_ratio(figure, figure, None, 5.0) == np.inf
+
+
+def test_kick_runs_use_the_delay_search_setting(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(corner, name, body, levels=(), title=None):
+        decks.append(body)
+        raise SpiceError("stop after the deck")
+
+    monkeypatch.setattr(fb, "run_deck", fake_run)
+    with pytest.raises(SpiceError):
+        fb._kick_run(None, "kick", 1.8, 100e-9, 2e-6, (fb.STEP,))
+    assert fb.KICK_OPTIONS in decks[0] and fb.OPTIONS not in decks[0]
+    assert fb.OPTIONS in fb._circuit(T_DRV, [100e-9], reference=False)
+
+
+# ------------------------------------------------------------------------------
+# Supply pieces
+# ------------------------------------------------------------------------------
+
+PIECE_LOW = {"bare": 150e-9, "reference": 157e-9, "ideal": 157.2e-9, "level": 157.3e-9,
+             "real": 159e-9, "preamp": 0.29e-9}
+PIECE_HIGH = {"bare": 150e-9, "reference": 156.9e-9, "ideal": 157.05e-9, "level": 157.17e-9,
+              "real": 158.96e-9, "preamp": 0.28e-9}
+
+
+def test_piece_moves_known_answer():
+    moves = fb.piece_moves(PIECE_LOW, PIECE_HIGH)
+    expected = {"filter": 0.0, "load": -100e-12, "drivers": -50e-12, "rail_level": 20e-12,
+                "ripple": 90e-12, "preamp": -10e-12}
+    assert set(moves) == set(expected)
+    for name, value in expected.items():
+        assert moves[name] == pytest.approx(value, abs=1e-15), name
+    total = sum(moves[name] for name, *_ in fb.PIECES)
+    assert total == pytest.approx(PIECE_HIGH["real"] - PIECE_LOW["real"], abs=1e-15)
+
+
+def test_piece_moves_change_sign_with_the_supply_ends_swapped():
+    forward = fb.piece_moves(PIECE_LOW, PIECE_HIGH)
+    backward = fb.piece_moves(PIECE_HIGH, PIECE_LOW)
+    for name in forward:
+        assert backward[name] == pytest.approx(-forward[name], abs=1e-15)
+
+
+@pytest.mark.parametrize("case", ["bare", "reference", "ideal", "level", "real", "preamp"])
+def test_piece_moves_missing_case_fails(case):
+    high = {key: value for key, value in PIECE_HIGH.items() if key != case}
+    with pytest.raises(SpiceError):
+        fb.piece_moves(PIECE_LOW, high)
+
+
+def test_piece_moves_not_finite_fails():
+    with pytest.raises(SpiceError):
+        fb.piece_moves(PIECE_LOW, dict(PIECE_HIGH, level=np.nan))
+
+
+def test_ideal_rail_level_replaces_only_the_rails():
+    text = fb.ideal_rail_level(LEVEL, "fe_ideal", "rail_high", "rail_low")
+    assert text.startswith(".subckt fe_ideal ") and text.rstrip().endswith(".ends fe_ideal")
+    assert "vhi vdrv_hi vss {rail_high}" in text and "vlo vdrv_lo vss {rail_low}" in text
+    assert "luzrc_drvref" not in text and ".subckt luzrc_ppf_b_substrate" not in text
+    assert text.count("luzrc_drv\n") == 2 and "xzcda fa_p fa_n" in text
+
+
+@pytest.mark.parametrize("swap", [
+    ("xref  vref vdrv_hi vdrv_lo vdd vss luzrc_drvref", "* rails gone"),
+    (".subckt luzrc_frontend ", ".subckt luzrc_other "),
+])
+def test_ideal_rail_level_refuses_another_level(swap):
+    with pytest.raises(SpiceError):
+        fb.ideal_rail_level(LEVEL.replace(*swap), "fe_ideal", "rail_high", "rail_low")

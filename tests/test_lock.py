@@ -864,6 +864,41 @@ def test_bracket_distance_known_answer(bench, decisions, times, offset, distance
     assert bench.bracket_distance(decisions, times, offset) == pytest.approx(distance)
 
 
+def test_bracket_distance_one_kind_fails(bench):
+    with pytest.raises(ValueError):
+        bench.bracket_distance((1, 1, 1), (10, 20, 30), 5)
+
+
+def test_judged_count_alone(bench, monkeypatch, capsys, tmp_path):
+    """A run whose scatter leaves every decision inside its uncertainty
+    judges none, and fails on the count alone."""
+    loop = Loop(lock_a=3.5)
+    replace_runs(monkeypatch, bench, {"lock": loop})
+    lock = bench.in_lock(corner(tmp_path), "lock", PRESET, bench.LOCK_CYCLES, 1e-9, WALK)
+    capsys.readouterr()
+    passed = bench.lock_checks(lock, None, OFFSET_A, OFFSET_B, COMMON, None, VDD)
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, found, value = line.partition(" = ")
+        if found:
+            printed[name] = float(value)
+    assert not passed
+    assert printed["lock_judged"] == 0
+    assert failed(printed) == ["judged_count"]
+
+
+@pytest.mark.parametrize("predicted, up, down, settled, miss", [
+    (640.0, 637.0, 638.0, 637.5, 2.5), (635.0, 638.0, 637.0, 637.5, -2.5)])
+def test_prediction_miss_known_answer(bench, predicted, up, down, settled, miss):
+    assert bench.prediction_miss(predicted, up, down) == pytest.approx((settled, miss))
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 637, 638), (640, None, 638)])
+def test_prediction_miss_garbled(bench, values):
+    with pytest.raises((ValueError, TypeError)):
+        bench.prediction_miss(*values)
+
+
 @pytest.mark.parametrize("distance, passes", [(None, True), (1.5, True), (-2.0, True),
                                               (3.0, False), (-3.0, False),
                                               (float("nan"), False)])
@@ -1022,6 +1057,14 @@ def test_reversal_check_too_few_updates_fails(decisions):
 # ------------------------------------------------------------------------------
 # fitted_threshold and judge
 # ------------------------------------------------------------------------------
+
+def test_threshold_bracket_moves_apart():
+    """Each side moves away from the other kind by its own uncertainty."""
+    low, high = trace.threshold_bracket([0, 1, 0, 1], [10 * PS, 30 * PS, 12 * PS, 28 * PS],
+                                        [1 * PS, 2 * PS, 3 * PS, 4 * PS])
+    assert (low, high) == (pytest.approx(9 * PS), pytest.approx(32 * PS))
+    assert np.all(np.isnan(trace.threshold_bracket([1, 1], [1.0, 2.0], 0)))
+
 
 def test_fitted_threshold_known_answer():
     times = np.array([240, 225, 240, 225, 240]) * PS

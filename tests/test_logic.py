@@ -19,10 +19,22 @@ RTL_DIR = Path(os.environ.get("LUZRC_RTL_DIR", ROOT / "rtl"))
 
 NAMES = ["tb_pass_timeout", "tb_gear_index", "tb_fine_write", "tb_loss_at_end",
          "tb_settled_loss", "tb_b_range", "tb_trim_restart", "tb_gain_bound",
-         "tb_gain_collision", "tb_write_with_load", "tb_gain_two_boundaries"]
+         "tb_gain_collision", "tb_write_with_load", "tb_gain_two_boundaries", "tb_gain_drift"]
 
-# Deliberate test bugs in the RTL, each with the bench that must catch it
-RTL_FAULTS = [("gain-results-swapped", "tb_gain_two_boundaries")]
+# Deliberate test bugs in the RTL, each with the bench that must catch it,
+# kept beside the other faults or beside the benches
+FAULT_DIRS = [FAULTS, BENCHES]
+RTL_FAULTS = [("gain-results-swapped", "tb_gain_two_boundaries"),
+              ("drift-slope-swapped",  "tb_gain_drift")]
+
+
+def fault_patch(fault):
+    """The patch file of one planted bug, which must exist exactly once."""
+    found = [folder / f"{fault}.patch" for folder in FAULT_DIRS
+             if (folder / f"{fault}.patch").is_file()]
+    if len(found) != 1:
+        raise FileNotFoundError(f"{len(found)} patch files for {fault}")
+    return found[0]
 
 
 def rtl_sources(makefile=ROOT / "rtl" / "rtl.mk", rtl_dir=RTL_DIR):
@@ -85,7 +97,8 @@ def test_bench(tmp_path, name):
 # ------------------------------------------------------------------------------
 
 def test_every_rtl_fault_is_listed():
-    patches = [path for path in FAULTS.glob("*.patch") if "\n--- a/rtl/" in path.read_text()]
+    patches = [path for folder in FAULT_DIRS for path in folder.glob("*.patch")
+               if "\n--- a/rtl/" in path.read_text()]
     assert sorted(path.stem for path in patches) == sorted(fault for fault, _ in RTL_FAULTS)
     for path in patches:
         assert path.read_text().startswith("Deliberate test bug"), path.name
@@ -101,7 +114,7 @@ def test_rtl_fault_caught(tmp_path, fault, name):
     shutil.copytree(RTL_DIR, copy)
     applied = subprocess.run(
         ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(tmp_path),
-         "-i", str(FAULTS / f"{fault}.patch")],
+         "-i", str(fault_patch(fault))],
         capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
 
@@ -145,3 +158,57 @@ def test_judge_pass():
 ])
 def test_judge_fail(returncode, output):
     assert judge(returncode, output) != []
+
+
+def test_fault_patch_missing():
+    with pytest.raises(FileNotFoundError):
+        fault_patch("no-such-fault")
+
+
+# ------------------------------------------------------------------------------
+# Co-simulation bit lists against the wrapper
+# ------------------------------------------------------------------------------
+
+def test_cosim_widths_known_answer():
+    from luzrc import loopdeck
+    assert loopdeck.cosim_widths() == (86, 107)
+
+
+def test_cosim_bit_lists_match_the_wrapper():
+    from luzrc import loopdeck
+    preset = loopdeck.Preset(band=9, fine=650, theta_a=2187, phase_b=2004, gain=0b100000011)
+    inputs = loopdeck.logic_inputs(preset)
+    loopdeck.check_ports(inputs, loopdeck.OUTPUTS)
+    # preset_gain[8:0] at d_in 49, MSB first, and dtc_gain[8:0] at d_out 30
+    assert inputs[49:58] == ["d_hi"] + ["d_lo"] * 6 + ["d_hi", "d_hi"]
+    assert inputs[48] == "d_lo" and inputs[58] == "d_lo"
+    assert loopdeck.OUTPUTS[30:39] == [f"dtc_gain{bit}" for bit in range(8, -1, -1)]
+    assert loopdeck.OUTPUTS[39] == "locked"
+
+
+def test_cosim_bit_lists_wrong_length():
+    from luzrc import loopdeck
+    preset = loopdeck.Preset(band=9, fine=650, theta_a=2187, phase_b=2004)
+    inputs = loopdeck.logic_inputs(preset)
+    with pytest.raises(ValueError):
+        loopdeck.check_ports(inputs[:-2], loopdeck.OUTPUTS)
+    with pytest.raises(ValueError):
+        loopdeck.check_ports(inputs, loopdeck.OUTPUTS + ["spare"])
+
+
+@pytest.mark.parametrize("text", ["", "RTL_COSIM_INPUTS := \nRTL_COSIM_OUTPUTS := a:3\n",
+                                  "RTL_COSIM_INPUTS := a:3\n"])
+def test_cosim_widths_garbled(tmp_path, text):
+    from luzrc import loopdeck
+    makefile = tmp_path / "rtl.mk"
+    makefile.write_text(text)
+    with pytest.raises(ValueError):
+        loopdeck.cosim_widths(makefile)
+
+
+def test_preset_gain_range():
+    from luzrc import dtc, loopdeck
+    loopdeck.Preset(band=9, fine=650, theta_a=2187, phase_b=2004, gain=dtc.GAINS - 1).check()
+    for gain in (-1, dtc.GAINS):
+        with pytest.raises(ValueError):
+            loopdeck.Preset(band=9, fine=650, theta_a=2187, phase_b=2004, gain=gain).check()

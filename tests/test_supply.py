@@ -310,7 +310,7 @@ def test_code_bits_known_answer():
     assert sum(bits[f"sel_st{k}"] << k for k in range(5)) == 3
     assert sum(bits[f"sel_ph{k}"] << k for k in range(3)) == 7
     assert sum(bits[f"dtc_code{k}"] << k for k in range(6)) == 41
-    assert bits["dtc_cal"] == 0 and bits["dtc_gain6"] == 1
+    assert bits["dtc_cal"] == 0 and bits["dtc_gain8"] == 1
 
 
 def test_code_bits_out_of_range_fail():
@@ -399,3 +399,173 @@ def test_paused_run_that_does_not_finish_fails(tmp_path):
     with pytest.raises(SpiceError):
         supply.run_paused(tiny_corner(tmp_path), "broken",
                           PAUSED.format(finish="echo run_done = 1").replace("r1 a b", "x1 a b nokit"))
+
+
+# ------------------------------------------------------------------------------
+# Steady target path
+# ------------------------------------------------------------------------------
+
+def steady_wave(delays=(48e-9, 48.1e-9), d2=(200e-9, 1343e-9), dtc=9e-9, f_dco=28e6,
+                stop=1.5e-6):
+    step = 0.02e-9
+    time = np.arange(0, stop, step)
+    ph0 = np.where((time * f_dco) % 1.0 < 0.5, 1.8, 0.0)
+    drive = np.full_like(time, -0.3)
+    target = np.zeros_like(time)
+    edge = np.zeros_like(time)
+    for start, delay in zip(d2, delays):
+        drive[(time >= start) & (time < start + T_DRV / 2)] = 0.3
+        target[(time >= start + delay) & (time < start + delay + 20e-9)] = 1.8
+        edge[(time >= start + delay - dtc) & (time < start + delay + 20e-9)] = 1.8
+    return {"time": time, "v(xana.xfe.da2)": drive, "v(xana.xfe.vdrv_hi)": np.full_like(time, 1.2),
+            "v(xana.xfe.vdrv_lo)": np.full_like(time, -1.2), "v(xana.target)": target,
+            "v(xana.edge)": edge, "v(xana.ph0)": ph0}
+
+
+def test_steady_times_known_answer():
+    found = targetpath.steady_times(steady_wave(), 1.8, 2, 300)
+    assert found.delay == pytest.approx(48.1e-9, abs=1e-12)
+    assert found.dtc == pytest.approx(9e-9, abs=1e-12)
+    assert found.f_dco == pytest.approx(28e6, rel=1e-4)
+    assert found.code == 300
+
+
+def test_steady_times_wrong_edge_count_fails():
+    with pytest.raises(SpiceError, match="target edges"):
+        targetpath.steady_times(steady_wave(), 1.8, 1, 300)
+    wave = steady_wave()
+    wave["v(xana.target)"] = np.zeros_like(wave["time"])
+    with pytest.raises(SpiceError):
+        targetpath.steady_times(wave, 1.8, 2, 300)
+
+
+def test_steady_times_without_drive_or_selector_fails():
+    wave = steady_wave()
+    wave["v(xana.xfe.da2)"] = np.full_like(wave["time"], -0.3)
+    with pytest.raises(SpiceError, match="d2"):
+        targetpath.steady_times(wave, 1.8, 2, 300)
+    wave = steady_wave()
+    wave["v(xana.edge)"] = np.zeros_like(wave["time"])
+    with pytest.raises(SpiceError, match="selector"):
+        targetpath.steady_times(wave, 1.8, 2, 300)
+    with pytest.raises(SpiceError, match="ring"):
+        targetpath.steady_times(steady_wave(d2=(20e-9,), delays=(30e-9,)), 1.8, 1, 300)
+
+
+def test_steady_offset_moves_with_the_dtc_share_only():
+    path = targetpath.SteadyPath(code=2025, delay=152e-9, dtc=9e-9, f_dco=28e6)
+    assert path.offset(28e6) == pytest.approx(152e-9 - 2025 * T_DRV / 16384)
+    fast = targetpath.SteadyPath(code=2025, delay=152e-9, dtc=9e-9, f_dco=28e6 * 1.01)
+    own = 2025 * 32 / (28e6 * 1.01) / 16384
+    dtc_part = 41 * 32 * (1 / (28e6 * 1.01) - 1 / 28e6) / 16384
+    assert fast.offset(28e6) == pytest.approx(152e-9 - own + dtc_part)
+    assert dtc_part < 0
+    with pytest.raises(ValueError):
+        path.offset(0.0)
+
+
+# ------------------------------------------------------------------------------
+# Accounting
+# ------------------------------------------------------------------------------
+
+def accounted(**changes):
+    low = point()
+    high = point(t_a=150.03e-9, t_b=145.01e-9, offset=5.9e-9)
+    high = supply.Point(**{**high.__dict__, **changes})
+    return low, high, supply.accounting(low, high, supply.supply_shift(low, high, 0.576))
+
+
+def test_accounting_known_answer():
+    _, _, parts = accounted()
+    assert parts["a_move_ps"] == pytest.approx(30.0)
+    assert parts["b_move_ps"] == pytest.approx(10.0)
+    assert parts["path_move_ps"] == pytest.approx(-100.0)
+    assert parts["common_ps"] == pytest.approx(120.0)
+    assert parts["a_against_b_ps"] == pytest.approx(20.0)
+    assert parts["rounding_ppm"] == pytest.approx(parts["rounding_low_ppm"]
+                                                  + parts["rounding_high_ppm"])
+    assert parts["a_part_ppm"] < 0 < parts["b_part_ppm"] and parts["path_part_ppm"] < 0
+    supply.accounting_check(parts)
+
+
+def test_accounting_in_either_supply_order():
+    low, high, forward = accounted()
+    backward = supply.accounting(high, low, supply.supply_shift(high, low, 0.576))
+    assert backward["common_ps"] == pytest.approx(-forward["common_ps"])
+    assert backward["a_against_b_ps"] == pytest.approx(-forward["a_against_b_ps"])
+    assert backward["shift_ppm"] == pytest.approx(forward["shift_ppm"], rel=1e-3)
+    supply.accounting_check(backward)
+
+
+@pytest.mark.parametrize("name", ["a_part_ppm", "b_part_ppm", "path_part_ppm"])
+def test_accounting_with_a_part_of_the_wrong_sign_fails(name):
+    _, _, parts = accounted()
+    parts[name] = -parts[name]
+    with pytest.raises(ValueError):
+        supply.accounting_check(parts)
+
+
+@pytest.mark.parametrize("left_out", ["rounding_low_ppm", "rounding_high_ppm"])
+def test_accounting_with_a_rounding_left_out_fails(left_out):
+    _, _, parts = accounted()
+    parts["shift_ppm"] -= parts[left_out]
+    with pytest.raises(ValueError):
+        supply.accounting_check(parts)
+    _, _, parts = accounted()
+    parts[left_out] = 0.0
+    with pytest.raises(ValueError):
+        supply.accounting_check(parts)
+
+
+def test_accounting_with_wrong_or_missing_moves_fails():
+    _, _, parts = accounted()
+    parts["common_ps"] = parts["path_move_ps"]
+    with pytest.raises(ValueError, match="common"):
+        supply.accounting_check(parts)
+    _, _, parts = accounted()
+    parts["a_against_b_ps"] = -parts["a_against_b_ps"]
+    with pytest.raises(ValueError):
+        supply.accounting_check(parts)
+    _, _, parts = accounted()
+    del parts["b_move_ps"]
+    with pytest.raises(ValueError, match="lacks"):
+        supply.accounting_check(parts)
+    _, _, parts = accounted()
+    parts["a_part_ppm"] = float("nan")
+    with pytest.raises(ValueError):
+        supply.accounting_check(parts)
+
+
+# ------------------------------------------------------------------------------
+# Target code
+# ------------------------------------------------------------------------------
+
+CODE_TIME = T_DRV / 16384
+
+
+def test_place_code_known_answer():
+    delay = lambda code: 7.0e-9 + code * CODE_TIME
+    t_a = 2300 * CODE_TIME - 0.7e-9 + 7.0e-9
+    assert supply.place_code(t_a, delay, -0.7e-9) == 2300
+    assert supply.place_code(t_a + 0.4 * CODE_TIME, delay, -0.7e-9) == 2300
+    assert supply.place_code(t_a + 0.6 * CODE_TIME, delay, -0.7e-9) == 2301
+
+
+def test_place_code_follows_a_short_dtc():
+    # A DTC that spans 60 codes' time over its 64 codes reaches only 59 codes
+    # into its step, so a crossing 62 codes into it lands nearer the next
+    # step's code 0.
+    delay = lambda code: 7.0e-9 + code * CODE_TIME * 60 / 64
+    t_a = 2 * 64 * CODE_TIME - 0.7e-9 + 7.0e-9 + 62 * CODE_TIME
+    assert supply.place_code(t_a, delay, -0.7e-9) == 3 * 64
+    assert supply.place_code(t_a - 4 * CODE_TIME, delay, -0.7e-9) == 2 * 64 + 62
+
+
+def test_place_code_garbled_input_fails():
+    delay = lambda code: 7.0e-9 + code * CODE_TIME
+    with pytest.raises(ValueError):
+        supply.place_code(float("nan"), delay, -0.7e-9)
+    with pytest.raises(ValueError):
+        supply.place_code(-1e-9, delay, -0.7e-9)
+    with pytest.raises(ValueError):
+        supply.place_code(100e-9, lambda code: float("nan"), -0.7e-9)

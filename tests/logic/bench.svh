@@ -52,7 +52,7 @@ logic        preset_gear_hold = 1'b0;
 logic [2:0]  preset_gear      = 3'd0;
 logic [4:0]  preset_band      = 5'd16;
 logic [9:0]  preset_fine      = 10'd512;
-logic [6:0]  preset_gain      = 7'd64;
+logic [8:0]  preset_gain      = 9'd256;
 logic [13:0] preset_theta     = 14'd2025;
 logic [13:0] preset_phase_b   = 14'd2025;
 
@@ -62,7 +62,7 @@ logic [4:0]  sel_st;
 logic [2:0]  sel_ph;
 logic [5:0]  dtc_code;
 logic        dtc_cal;
-logic [6:0]  dtc_gain;
+logic [8:0]  dtc_gain;
 logic        locked;
 logic [2:0]  gear;
 logic        parity;
@@ -96,7 +96,7 @@ source_t source_a = MODEL;
 source_t source_b = MODEL;
 int      a_lock   = 16 * A_BAND_CODES + 600;
 int      b_lock   = 2100;
-int      cal_gain = 70;
+int      cal_gain = 280;
 logic [15:0] lfsr = 16'hace1;
 
 always @(negedge clk_drv) begin

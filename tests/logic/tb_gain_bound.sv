@@ -11,19 +11,33 @@ module tb_gain_bound;
   localparam int START_LIMIT = 20000;
   localparam int GAIN_BOUND  = 16384;
   localparam int GAIN_LIMIT  = 40000;
-  localparam int WANDER_LOW  = 40;
-  localparam int WANDER_HIGH = 90;
+  localparam int WANDER_LOW  = 160;
+  localparam int WANDER_HIGH = 360;
+
+  // 4% inside either end of the 512-code trim
+  localparam int NEAR_BOTTOM = 20;
+  localparam int NEAR_TOP    = 491;
+
+  // Noisy comparisons see the model gain spread uniformly over 8 codes
+  // around the centre, so coarse steps near the answer reverse at random.
+  localparam int NOISY_LOW   = 100;
+  localparam int NOISY_HIGH  = 400;
 
   int   count;
   logic wander = 1'b0;
+  logic noisy  = 1'b0;
+  int   centre;
 
-  // The wandering trim turns only when it reaches the far target, so it
-  // makes a reversal every 50 steps and never reaches an end.
+  // The wandering trim turns only when it reaches the far target, so once
+  // its steps are down to one code it makes a reversal every 200 steps and
+  // never reaches an end.
   always @(negedge clk_drv) begin
     if (wander && int'(dtc_gain) >= WANDER_HIGH)
       cal_gain = WANDER_LOW;
     else if (wander && int'(dtc_gain) <= WANDER_LOW)
       cal_gain = WANDER_HIGH;
+    else if (noisy)
+      cal_gain = centre + int'(lfsr[9:7]) - 4;
   end
 
   // ---------------------------------------------------------------------------
@@ -32,13 +46,15 @@ module tb_gain_bound;
 
   // Both boundaries see the same model gain, so the line is flat.
   task automatic calibrate(input string name, input int gain, input logic wandering,
-                           input logic expect_fail);
+                           input logic with_noise, input logic expect_fail);
     int          start;
     int          spent;
     logic [15:0] status;
 
     cal_gain = gain;
+    centre   = gain;
     wander   = wandering;
+    noisy    = with_noise;
     reset(1'b0);
 
     for (int boundary = 1; boundary <= 2; boundary++) begin
@@ -79,9 +95,11 @@ module tb_gain_bound;
 
   // Trims 4% inside either end of the range must still finish.
   initial begin
-    calibrate("wandering trim", WANDER_HIGH, 1'b1, 1'b1);
-    calibrate("trim near the bottom", 5, 1'b0, 1'b0);
-    calibrate("trim near the top", 122, 1'b0, 1'b0);
+    calibrate("wandering trim", WANDER_HIGH, 1'b1, 1'b0, 1'b1);
+    calibrate("trim near the bottom", NEAR_BOTTOM, 1'b0, 1'b0, 1'b0);
+    calibrate("trim near the top", NEAR_TOP, 1'b0, 1'b0, 1'b0);
+    calibrate("noisy trim, low", NOISY_LOW, 1'b0, 1'b1, 1'b0);
+    calibrate("noisy trim, high", NOISY_HIGH, 1'b0, 1'b1, 1'b0);
     finish("gain bound");
   end
 

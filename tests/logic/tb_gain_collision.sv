@@ -14,8 +14,8 @@ module tb_gain_collision;
 
   localparam int START_LIMIT = 20000;
   localparam int TRACK_LIMIT = 20000;
-  localparam int WRITTEN     = 20;
-  localparam int GAIN_RESET  = 64;
+  localparam int WRITTEN     = 80;
+  localparam int GAIN_RESET  = 256;
 
   // trim limit of 16,384 drive cycles and one pass of 512
   localparam int GAIN_LIMIT  = 16896;

@@ -16,7 +16,8 @@ module tb_gain_two_boundaries;
   localparam int          CAL_SINGLE_BIT = 14;
 
   localparam int START_LIMIT = 80000;
-  localparam int GAIN_RESET  = 64;
+  localparam int GAIN_RESET  = 256;
+  localparam int GAIN_TOP    = 511;
 
   // θ_A 2000 lies 16 codes above the lower boundary and 2040 lies 8 codes
   // below the upper one, so the two start on opposite boundaries.
@@ -26,17 +27,19 @@ module tb_gain_two_boundaries;
   localparam int NEAR_LOWER  = 2000;
   localparam int NEAR_UPPER  = 2040;
 
-  localparam int LOWER_GAIN  = 50;
-  localparam int UPPER_GAIN  = 70;
+  localparam int LOWER_GAIN  = 200;
+  localparam int UPPER_GAIN  = 280;
   localparam int BELOW_RANGE = -10;
-  localparam int ABOVE_RANGE = 200;
+  localparam int ABOVE_RANGE = 600;
+  localparam int WRITTEN     = 400;
+  localparam int PRESET      = 333;
 
   // ---------------------------------------------------------------------------
   // Plant stand-in
   // ---------------------------------------------------------------------------
 
   // The comparison edge (k, 64) belongs to boundary k + 1, and each boundary
-  // has its own gain. A model gain outside 1 to 126 drives the trim into an
+  // has its own gain. A model gain outside 1 to 510 drives the trim into an
   // end. With no_lock_upper set, A decides low while it is held on the upper
   // boundary, so the fine code runs out and that boundary never locks.
   // first_compared is the first boundary whose trim ran.
@@ -69,8 +72,8 @@ module tb_gain_two_boundaries;
     value = $floor(real'(lower) + real'(upper - lower) * real'(theta - BASE * 64) / 64.0 + 0.5);
     if (value < 0.0)
       return 0;
-    if (value > 127.0)
-      return 127;
+    if (value > real'(GAIN_TOP))
+      return GAIN_TOP;
     return int'(value);
   endfunction
 
@@ -172,23 +175,23 @@ module tb_gain_two_boundaries;
     expect_gain("upper boundary", UPPER * 64, upper);
     expect_gain("midpoint", LOWER * 64 + 32, line_at(lower, upper, LOWER * 64 + 32));
     expect_gain("quarter step", LOWER * 64 + 16, line_at(lower, upper, LOWER * 64 + 16));
-    expect_gain("tie rounded up", LOWER * 64 + 8, line_at(lower, upper, LOWER * 64 + 8));
-    expect_gain("fraction rounded up", LOWER * 64 + 41, line_at(lower, upper, LOWER * 64 + 41));
+    expect_gain("tie rounded up", LOWER * 64 + 2, line_at(lower, upper, LOWER * 64 + 2));
+    expect_gain("fraction rounded up", LOWER * 64 + 43, line_at(lower, upper, LOWER * 64 + 43));
     expect_gain("fraction below the lower boundary", LOWER * 64 - 9, line_at(lower, upper, LOWER * 64 - 9));
     expect_gain("one step above", (UPPER + 1) * 64, line_at(lower, upper, (UPPER + 1) * 64));
     expect_gain("one step below", (LOWER - 1) * 64, line_at(lower, upper, (LOWER - 1) * 64));
-    expect_gain("clamp at the top", LOWER * 64 + 320, 127);
+    expect_gain("clamp at the top", LOWER * 64 + 320, GAIN_TOP);
     expect_gain("clamp at the bottom", LOWER * 64 - 256, 0);
 
     // A DTC_GAIN write loads both results, so the line is flat.
-    reg_write(DTC_GAIN, 16'd40);
+    reg_write(DTC_GAIN, 16'(WRITTEN));
     reg_read(DTC_GAIN_LOWER, value);
-    if (value != 16'd40)
-      fail($sformatf("DTC_GAIN write: lower result %0d, expected 40", value));
+    if (int'(value) != WRITTEN)
+      fail($sformatf("DTC_GAIN write: lower result %0d, expected %0d", value, WRITTEN));
     reg_read(DTC_GAIN_UPPER, value);
-    if (value != 16'd40)
-      fail($sformatf("DTC_GAIN write: upper result %0d, expected 40", value));
-    expect_gain("DTC_GAIN write, far from the boundaries", LOWER * 64 + 320, 40);
+    if (int'(value) != WRITTEN)
+      fail($sformatf("DTC_GAIN write: upper result %0d, expected %0d", value, WRITTEN));
+    expect_gain("DTC_GAIN write, far from the boundaries", LOWER * 64 + 320, WRITTEN);
 
     // Both boundaries, upper one first
     calibrate("upper first", 1'b1, NEAR_UPPER, LOWER_GAIN, UPPER_GAIN, 1'b1, lower, upper, status);
@@ -233,7 +236,7 @@ module tb_gain_two_boundaries;
 
     // A preset loads both results, and the gain in use from the load edge
     // on is the preset gain.
-    preset_gain  = 7'd33;
+    preset_gain  = 9'(PRESET);
     preset_theta = 14'(LOWER * 64 + 320);
     reset(1'b1);
     wait_for_state(TRACK, 8, count);

@@ -9,8 +9,10 @@ module tb_write_with_load;
   `include "bench.svh"
 
   localparam logic [5:0]  TARGET     = 6'h04;
+  localparam logic [5:0]  SLOPE      = 6'h13;
   localparam logic [13:0] PRESET     = 14'd3000;
   localparam logic [13:0] WRITTEN    = 14'd1234;
+  localparam logic [15:0] NEGATIVE   = 16'hfc40;
 
   // In the logic the preset load falls on the first edge after reset, before
   // any request has passed the synchroniser, so the register block is run on
@@ -33,6 +35,7 @@ module tb_write_with_load;
   logic [15:0] a1;
   logic [15:0] c0;
   logic [15:0] c1;
+  logic [15:0] drift_slope;
   logic [2:0]  start_gear;
   logic [2:0]  relock_gear;
   logic [3:0]  lock_tolerance;
@@ -73,9 +76,10 @@ module tb_write_with_load;
     .theta           (14'd2025),
     .phase_b         (14'd2025),
     .average_b       (22'd0),
-    .dtc_gain        (7'd64),
-    .gain_lower      (7'd64),
-    .gain_upper      (7'd64),
+    .dtc_gain        (9'd256),
+    .gain_lower      (9'd256),
+    .gain_upper      (9'd256),
+    .gain_reading    (14'd2025),
     .band_step       (10'd0),
     .enable          (enable),
     .restart         (restart),
@@ -89,6 +93,7 @@ module tb_write_with_load;
     .a1              (a1),
     .c0              (c0),
     .c1              (c1),
+    .drift_slope     (drift_slope),
     .start_gear      (start_gear),
     .relock_gear     (relock_gear),
     .lock_tolerance  (lock_tolerance),
@@ -187,6 +192,10 @@ module tb_write_with_load;
     write_with_load("CONTROL before the load", CONTROL, CAL_SKIP | ENABLE, 1);
     check("CONTROL before the load", "gear_hold", int'(gear_hold), 1);
     check("CONTROL before the load", "target_override", int'(target_override), 1);
+
+    // The load leaves the drift slope alone.
+    write_with_load("DTC_GAIN_SLOPE with the load", SLOPE, NEGATIVE, 0);
+    check("DTC_GAIN_SLOPE with the load", "drift_slope", int'(drift_slope), int'(NEGATIVE));
 
     finish("write with load");
   end

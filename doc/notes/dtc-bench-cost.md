@@ -71,3 +71,23 @@ The row figures at ff are compared in the table below.
 | halving_ok | 1 | 1 | |
 
 The tracking figure and the trim room moved with the ring periods. The 85 °C period is now counted from a held state, 36.335 ns against 36.345 ns from the symmetric start, and the 27 °C period is interpolated on the secant, 0.008% shorter than the ring run gave. The 85 °C period of the half-step run, which starts from the whole state at 85 °C, lies 0.017% above it, and the bench printed a settling bound (ring_settle_ppm) of 563 ppm.
+
+## 4. Regulated rail and wider trim
+
+With luzrc_ldo in every deck and the fixed-delay row added, the bench took 1,499, 1,608 and 1,665 CPU s at tt, ss and ff against 480 s (signoff sim, dtc bench, schematic). The CPU time of each run is given below in seconds.
+
+| Run | tt | ss |
+|---|---|---|
+| Operating points of every band, and the probe | 3.5 and 13.2 | 3.8 and 12.2 |
+| Secant, two fine codes | 24.3 | 21.3 |
+| idtc operating points | 7.4 | 8.0 |
+| Ring periods, 0.18 ns | 22.4 | 19.4 |
+| Trim ends, 0.18 ns | 55.0 | 53.1 |
+| Code sweep, frozen trim and code memory, 0.18 ns | 834.6 | 805.4 |
+| Fixed delay at 1.71 V and 1.89 V, 0.18 ns | 21.5 and 26.1 | 47.4 and 47.1 |
+| Ring periods, 0.09 ns | 18.1 and 13.0 | 10.2 and 15.6 |
+| Points that set each figure, 0.09 ns | 352.4 | 447.4 |
+| Code tails at 0.18 ns for the INL repeat | 55.6 | 59.9 |
+| Fixed delay at 1.71 V and 1.89 V, 0.09 ns | 25.7 and 25.7 | 30.2 and 26.6 |
+
+The DTC edges set the cost. A chain of four edges at tt took 22 to 24 CPU s (hand-run deck on an ideal 1.60 V rail, gain 200, codes 0 and 31, schematic), with 5,981 accepted and 1,206 rejected time points. Each drive cycle takes about 700 accepted points in the timed window, 540 after the selector edge falls, 240 at the code change and about 250 in the rest of the cycle, so reltol 1e-6 rather than the step bound sets the density. Fine marks at twice the spacing changed the CPU by 3%, and a 0.18 ns bound over the whole run instead of the marks cost 2.2 times as much. The code sweep alone holds 69 edges, about 400 s, so a bench that times every code once and repeats what sets each figure at half the step cannot meet 480 s at this reltol. The row stays open.

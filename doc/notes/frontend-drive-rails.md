@@ -23,3 +23,5 @@ A first version took its loop and sink currents from a resistor to VDD. The low 
 ## 4. Still open
 
 The rails still sag by about 37 mV peak to peak after each driver edge, because each follower has about 1 kΩ of output resistance against current steps of some 30 µA that decay with the filters' RC. Against ideal rails the crossings sit about 1.8 ns (A) and 1.4 ns (B) late, and they move by 76 ps (A) and 61 ps (B) between 1.71 V and 1.89 V at tt, by 71 ps and 58 ps at ss and by 55 ps and 42 ps at ff, over the 20 ps row (front-end bench, tt, ss and ff, schematic). A rail impedance near 50 Ω up to a few MHz is needed, for example a flipped voltage follower on each rail, and headroom at 1.71 V is its difficulty.
+
+The rail capacitors were later enlarged about 2.7 times in area and filter A was given filter B's impedance, which brought the moves to 9.5 ps (A) and 12.3 ps (B) at tt, 4.6 ps and 3.1 ps at ss and 34.7 ps and 31.7 ps at ff (front-end bench, schematic). The pieces and the attempts are in A against B over supply, piece by piece, sections 3 to 7.

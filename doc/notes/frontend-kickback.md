@@ -48,3 +48,5 @@ The cascode takes the input pair's output resistance off the outputs, so the out
 ## 6. Integration
 
 The kick runs use the front end's setting, trtol 3 and reltol 1e-4 at 0.18 ns. Halving the step moved the figures by at most 0.37 ps at tt, 0.17 ps at ss and 0.19 ps at ff. At tt the moves lay within 0.31 ps of a run at trtol 1 and reltol 1e-5 (9.75 ps and 6.71 ps), within 0.16 ps of the same runs in the third drive cycle, and the 0 V sources moved the far crossings by 0.12 ps (scratch runs, tt, schematic). These are small against the 5 ps rows and the misses.
+
+With filter A at 77 kΩ and 2.3 pF (A against B over supply, piece by piece, section 6), A's kick at ss fell to about 1.2 ps at 0.18 ns against 1.69 ps at half the step, which failed frontend_step (ratio 1.29, front-end bench, ss, schematic). The kick runs now use the delay search's setting, trtol 1 and reltol 1e-5, which gave 1.69 ps and 1.67 ps at ss (ratio 0.05) and 13.86 ps and 13.85 ps at ff, for 27 to 32 CPU s a run against 23 s before.

@@ -15,3 +15,7 @@ Three parts add up, and only the first has been measured on its own:
 ## 3. Still open
 
 Each part needs its own fix: a lower rail impedance, a cascoded or smaller preamplifier input pair, and a gain that does not follow the bias cell's 1.2% current change. None has been made yet.
+
+## 4. Later measurement
+
+The parts were later measured one by one at tt without mismatch and on the same four samples (A against B over supply, piece by piece, sections 3 and 7). The preamplifier's load moved A's crossing by -123 ps and B's by -56 ps, the rail ripple both by about +90 ps, and on the mismatch samples the comparators' own supply moves (+29 ps to +148 ps on A, -37 ps to -263 ps on B) set the three rows.
