@@ -22,6 +22,8 @@ Vdd    vdd     0 {vdd}
 Vss    vss     0 0
 Vdrvhi vdrv_hi 0 {vdd/2+0.33}
 Vdrvlo vdrv_lo 0 {vdd/2-0.33}
+* the DTC's rail at its regulator's level, as the drive rails above
+Vdtc   vdtc    0 1.61
 
 * ------------------------------------------------------------------------------
 * Ring phases, 28 MHz, through kit inverters
@@ -57,7 +59,7 @@ Xsel ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 st4 st3 st2 st1 st0
 + sel_st4 sel_st3 sel_st2 sel_st1 sel_st0 sel_ph2 sel_ph1 sel_ph0 edge vdd vss luzrc_selector
 
 * DTC at mid code and nominal gain, its samplers as a capacitor
-Xdtc edge vdd vss vss vss vss vss vss vdd vss vss vss vss vss vss idtc target vdd vss luzrc_dtc
+Xdtc edge vdd vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss idtc target vdtc vss luzrc_dtc
 Iidtc  idtc   0 10u
 Ctarget target 0 20f
 

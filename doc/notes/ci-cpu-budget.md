@@ -34,3 +34,7 @@ Not met after three recorded runs. Each run cut the bench CPU without easing a r
 ## 4. Settling pair in the sign-off run
 
 With the settling pair in the sign-off run, the run is judged against the 90 minutes of wall time and about 680 CPU minutes set for the whole chain. The clean-clone run of 2b35eb9 met both (67.5 and 456 minutes), while each corner's loop bench (6071 to 6649 CPU s) was over its 90 CPU minutes and the in-lock run, at 391 CPU s a simulated µs, still does not fit.
+
+## 5. Supply and regulator benches in the sign-off run
+
+The clean-clone run of efe25bc, the first with the supply bench (three runs at a time at each corner) and the regulator bench in it, took 76.0 minutes of wall time and 489 CPU minutes. Up to 13 ngspice runs shared the 8 cores while the loop chains ran, so the chain at tt reached its in-lock run only 30 minutes in and ended at 59 minutes. Every command bench but the loop now runs under nice, so that the loop chains keep their cores and the other benches fill what they leave, and the DTC bench's time limit was raised to 80 minutes because it runs beside them.
