@@ -37,4 +37,6 @@ With the settling pair in the sign-off run, the run is judged against the 90 min
 
 ## 5. Supply and regulator benches in the sign-off run
 
-The clean-clone run of efe25bc, the first with the supply bench (three runs at a time at each corner) and the regulator bench in it, took 76.0 minutes of wall time and 489 CPU minutes. Up to 13 ngspice runs shared the 8 cores while the loop chains ran, so the chain at tt reached its in-lock run only 30 minutes in and ended at 59 minutes. Every command bench but the loop now runs under nice, so that the loop chains keep their cores and the other benches fill what they leave, and the DTC bench's time limit was raised to 80 minutes because it runs beside them.
+The clean-clone run of efe25bc, the first with the supply bench (three runs at a time at each corner) and the regulator bench in it, took 76.0 minutes of wall time and 489 CPU minutes. Up to 13 ngspice runs shared the 8 cores while the loop chains ran, so the chain at tt reached its in-lock run only 30 minutes in and ended at 59 minutes.
+
+The next clean-clone run (a1eb4f7) ran every command bench but the loop under nice, so that the loop chains would keep their cores. It failed after 89.1 minutes and 562 CPU minutes: the ring bench at tt and ss did not finish within its 30 minutes, because nice starved it while nine loop runs held the cores, and the loop chain at tt still ended 68 minutes in, later than without nice, since the loop chains alone hold more runs than there are cores. nice was taken out again. The DTC bench's limit stays at 80 minutes, because it starts about 27 minutes into the run and took up to 40 minutes beside the loop chains.
