@@ -8,6 +8,7 @@ import re
 import numpy as np
 
 from luzrc import dco
+from luzrc.measure import scalar
 from luzrc.dtcdeck import source
 
 SUPPLIES   = (1.71, 1.89)
@@ -48,16 +49,6 @@ _OFF = re.compile(r"^offpoint\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 # Input checks
 # ------------------------------------------------------------------------------
 
-def _number(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name} is not finite")
-    return number
-
-
 def _series(values, name, least=2):
     try:
         array = np.asarray(values, dtype=float)
@@ -83,10 +74,10 @@ def line_move(table):
     for temp, pair in table.items():
         if len(pair) != 2:
             raise ValueError(f"at {temp} C the rail needs two supply ends, got {pair!r}")
-        low, high = (_number(value, f"rail at {temp} C") for value in pair)
+        low, high = (scalar(value, f"rail at {temp} C") for value in pair)
         move = abs(high - low) * 1e3
         if worst is None or move > worst[0]:
-            worst = (move, _number(temp, "temperature"))
+            worst = (move, scalar(temp, "temperature"))
     return worst
 
 
@@ -116,7 +107,7 @@ def settle(before, settled, lead=LEAD):
     """Worst distance in mV of the rail just before each target edge, from
     edge LEAD on, from its settled value. Returns (mV, edge index)."""
     before = _series(before, "rail before the edges", lead + 1)
-    settled = _number(settled, "settled rail")
+    settled = scalar(settled, "settled rail")
     distance = np.abs(before[lead:] - settled)
     worst = int(np.argmax(distance))
     return float(distance[worst] * 1e3), worst + lead
@@ -158,7 +149,7 @@ def start_time(times, values, settled, tolerance=START_TOL):
         raise ValueError(f"{times.size} times against {values.size} rail values")
     if np.any(np.diff(times) < 0):
         raise ValueError("times must not fall")
-    settled = _number(settled, "settled rail")
+    settled = scalar(settled, "settled rail")
     outside = np.flatnonzero(np.abs(values - settled) > tolerance)
     if outside.size and outside[-1] == values.size - 1:
         raise ValueError("the rail is still outside its settled band at the end of the run")
@@ -169,9 +160,9 @@ def start_time(times, values, settled, tolerance=START_TOL):
 
 def own_power(supply_current, load_current, vdd):
     """Power in mW drawn from the supply beyond the load current."""
-    supply_current = _number(supply_current, "supply current")
-    load_current = _number(load_current, "load current")
-    vdd = _number(vdd, "supply")
+    supply_current = scalar(supply_current, "supply current")
+    load_current = scalar(load_current, "load current")
+    vdd = scalar(vdd, "supply")
     own = supply_current - load_current
     if supply_current <= 0 or own < 0 or vdd <= 0:
         raise ValueError(f"supply current {supply_current:.4g} A does not carry the load "
@@ -182,7 +173,7 @@ def own_power(supply_current, load_current, vdd):
 def halving_ok(full, half, low=None, high=None):
     """Whether halving the step moved a figure by at most a tenth of its
     margin from its limit."""
-    full, half = _number(full, "figure"), _number(half, "halved figure")
+    full, half = scalar(full, "figure"), scalar(half, "halved figure")
     if low is None and high is None:
         raise ValueError("a halving check needs a limit")
     margins = [full - low] if low is not None else []
@@ -198,16 +189,16 @@ def dc_points(text, count):
     dcpoint lines, which must number COUNT, and its one disabled point."""
     table = {}
     for temp, vdd, rail, draw in _DC.findall(text):
-        key = (_number(temp, "temperature"), _number(vdd, "supply"))
+        key = (scalar(temp, "temperature"), scalar(vdd, "supply"))
         if key in table:
             raise ValueError(f"the point at {key[0]:g} C, {key[1]:g} V is printed twice")
-        table[key] = (_number(rail, "rail"), _number(draw, "supply current"))
+        table[key] = (scalar(rail, "rail"), scalar(draw, "supply current"))
     if len(table) != count:
         raise ValueError(f"{len(table)} DC points printed, {count} expected")
     off = _OFF.findall(text)
     if len(off) != 1:
         raise ValueError(f"{len(off)} disabled points printed, one expected")
-    return table, tuple(_number(value, "disabled point") for value in off[0])
+    return table, tuple(scalar(value, "disabled point") for value in off[0])
 
 
 # ------------------------------------------------------------------------------

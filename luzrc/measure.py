@@ -30,7 +30,7 @@ def _vector(values, name: str, minimum: int = 2) -> np.ndarray:
     return array
 
 
-def _scalar(value, name: str) -> float:
+def scalar(value, name: str) -> float:
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -41,7 +41,7 @@ def _scalar(value, name: str) -> float:
 
 
 def _count(value, name: str, minimum: int) -> int:
-    number = _scalar(value, name)
+    number = scalar(value, name)
     if number != int(number) or number < minimum:
         raise ValueError(f"{name} must be an integer of at least {minimum}, got {value}")
     return int(number)
@@ -113,7 +113,7 @@ def edge_times(t, v, level, rising=True) -> np.ndarray:
     """Times where v crosses level in one direction, interpolated linearly.
     A sample exactly on the level belongs to the upper side."""
     t, v = _waveform(t, v)
-    level = _scalar(level, "level")
+    level = scalar(level, "level")
 
     below = v < level
     if rising:
@@ -161,12 +161,12 @@ def average_power(t, i_supply, vdd, t_start, t_stop) -> float:
     drawn. vdd is a number or a waveform on the same time points."""
     t, current = _waveform(t, i_supply)
     if np.ndim(vdd) == 0:
-        voltage = np.full_like(t, _scalar(vdd, "vdd"))
+        voltage = np.full_like(t, scalar(vdd, "vdd"))
     else:
         voltage = _vector(vdd, "vdd")
         _same_length(t, voltage, "t and vdd")
-    t_start = _scalar(t_start, "t_start")
-    t_stop = _scalar(t_stop, "t_stop")
+    t_start = scalar(t_start, "t_start")
+    t_stop = scalar(t_stop, "t_stop")
     if t_stop <= t_start:
         raise ValueError(f"window [{t_start}, {t_stop}] is empty")
     if t_start < t[0] or t_stop > t[-1]:
@@ -205,7 +205,7 @@ def spur_levels_dbc(edges, f_drive, submultiples=(1, 2, 4, 8, 16, 32)) -> dict:
     A phase tone of amplitude beta gives narrow-band FM sidebands of
     20*log10(beta/2) dBc. The record must last at least one period of the
     slowest tone."""
-    f_drive = _scalar(f_drive, "f_drive")
+    f_drive = scalar(f_drive, "f_drive")
     if f_drive <= 0:
         raise ValueError(f"f_drive must be positive, got {f_drive}")
     divisors = sorted({_count(n, "submultiple", 1) for n in submultiples})
@@ -270,7 +270,7 @@ def lock_from_trace(codes, gears, window=16, tolerance=6) -> tuple:
     all in gear 1, whose fine codes stay within +-tolerance of the first one.
     Returns (locked, index of that update), or (False, None)."""
     window = _count(window, "window", 1)
-    tolerance = _scalar(tolerance, "tolerance")
+    tolerance = scalar(tolerance, "tolerance")
     if tolerance < 0:
         raise ValueError(f"tolerance must not be negative, got {tolerance}")
     codes, gears = _trace(codes, gears, window)
@@ -290,7 +290,7 @@ def held_lock(codes, gears, start, count, tolerance=6) -> bool:
     fine code within +-tolerance of its value at `start`."""
     start = _count(start, "start", 0)
     count = _count(count, "count", 1)
-    tolerance = _scalar(tolerance, "tolerance")
+    tolerance = scalar(tolerance, "tolerance")
     if tolerance < 0:
         raise ValueError(f"tolerance must not be negative, got {tolerance}")
     codes, gears = _trace(codes, gears, 1)
@@ -340,7 +340,7 @@ def sideband_levels_dbc(t, v, start, stop, carrier_cycles, offsets) -> dict:
     Each level is the stronger of the two sidebands against the carrier line;
     the carrier must be the strongest line of those measured."""
     t, v = _waveform(t, v)
-    start, stop = _scalar(start, "start"), _scalar(stop, "stop")
+    start, stop = scalar(start, "start"), scalar(stop, "stop")
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError(f"record [{start}, {stop}] leaves the waveform [{t[0]}, {t[-1]}]")
     cycles = _count(carrier_cycles, "carrier_cycles", 2)
@@ -415,7 +415,7 @@ def predicted_fine(fine_path, f_path, target_delay, crossing_delay, f_crossing,
     F_CROSSING / 32. The target edge keeps its phase of the drive cycle as the
     DCO is tuned (selector and DTC are ratiometric), while the crossing's
     phase grows by K_RAD / 2 pi a unit of ln f (k = d phi / d ln RC)."""
-    values = [_scalar(x, name) for x, name in (
+    values = [scalar(x, name) for x, name in (
         (fine_path, "fine_path"), (f_path, "f_path"), (target_delay, "target_delay"),
         (crossing_delay, "crossing_delay"), (f_crossing, "f_crossing"),
         (hz_per_code, "hz_per_code"), (k_rad, "k_rad"))]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import _count, _edges, _scalar, _waveform, edge_times
+from .measure import _count, _edges, scalar, _waveform, edge_times
 
 PHASES = 8
 
@@ -21,8 +21,8 @@ def full_swing_cycles(t, v, low, high, t_from, t_to) -> int:
     A swing counts only if the signal was below LOW after the previous swing,
     so ripple around one threshold is never counted as a cycle."""
     t, v = _waveform(t, v)
-    low, high = _scalar(low, "low"), _scalar(high, "high")
-    t_from, t_to = _scalar(t_from, "t_from"), _scalar(t_to, "t_to")
+    low, high = scalar(low, "low"), scalar(high, "high")
+    t_from, t_to = scalar(t_from, "t_from"), scalar(t_to, "t_to")
     if not low < high:
         raise ValueError(f"low {low} must lie below high {high}")
     if not t_from < t_to:
@@ -127,8 +127,8 @@ def step_share(coarse, fine, limit) -> float:
     COARSE and FINE are a figure at the full and the half step, LIMIT its
     upper limit. A figure already at or over its limit has no margin, so the
     share is infinite."""
-    coarse, fine, limit = (_scalar(coarse, "coarse"), _scalar(fine, "fine"),
-                           _scalar(limit, "limit"))
+    coarse, fine, limit = (scalar(coarse, "coarse"), scalar(fine, "fine"),
+                           scalar(limit, "limit"))
     margin = limit - coarse
     if margin <= 0:
         return float("inf")
