@@ -53,8 +53,10 @@ stands in signoff/pending. The ring figures below come from the clean-clone
 run of efe25bc (76.0 minutes, 489 CPU minutes), whose ring bench is the
 same; its loop, DTC, regulator, supply and front-end figures, which were
 compared, were identical to those below, and its selector deck failed on the
-DTC's old pins. The commit after a1eb4f7 takes nice out again
-and changes nothing else that runs; it has not been run through .ci/run.
+DTC's old pins. The two commits after a1eb4f7 take nice out again and move
+the regulator's input check onto luzrc.measure's shared one (4b81237); a
+clean-clone run of 4b81237 was started, and its verdict is not yet given
+here.
 pytest passed 846 tests and listed 5 strict expected failures (the lock
 checks' misses of signoff/pending row lock-check-misses). Among the tests the
 planted RTL bugs gain-results-swapped and drift-slope-swapped were caught by
